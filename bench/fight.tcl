@@ -1,0 +1,450 @@
+#!/usr/bin/env tclsh
+# Keeper fight bench for bacelle__c2_weak_1
+
+set bench [file dirname [file normalize [info script]]]
+set top [file dirname $bench]
+source [file join $bench fightlib.tcl]
+
+set cell bacelle__c2_weak_1
+set conditions {
+    sf_m40 {sf -40}
+    sf_125 {sf 125}
+    fs_m40 {fs -40}
+    fs_125 {fs 125}
+}
+
+# Stimulus timing in seconds
+set first_time 1e-9
+set last_time 6e-9
+set write_window 40e-9
+set full_ramp 1.875e-9
+set short_gap 0.1
+set load 10f
+
+# Read options
+array set option {
+    jobs 2 netlist {} build build/fight conditions {} limit 5.0 margin 1.0 vdd 1.60
+    wn 0.65 wp 1.00 wkn 0.42 wkp 0.42 lkn 1 lkp 1
+}
+set sized {}
+
+proc usage {{status 1}} {
+    puts stderr "usage: tclsh bench/fight.tcl \[--jobs N\] \[--netlist FILE\] \[--build DIR\]
+       \[--conditions sf_m40,sf_125,fs_m40,fs_125\] \[--limit NS\] \[--margin NS\]
+       \[--wn LIST\] \[--wp LIST\] \[--wkn LIST\] \[--wkp LIST\] \[--lkn LIST\] \[--lkp LIST\] \[--lk LIST\]
+Size options take one value or a comma list; lists are swept as a cross product."
+    exit $status
+}
+
+set arguments $argv
+while {[llength $arguments]} {
+    set arguments [lassign $arguments flag]
+    if {$flag in {-h --help}} {
+        usage 0
+    }
+    if {![regexp {^--(jobs|netlist|build|conditions|limit|margin|wn|wp|wkn|wkp|lkn|lkp|lk)$} $flag -> key]
+            || ![llength $arguments]} {
+        puts stderr "fight: bad option '$flag'"
+        usage
+    }
+    set arguments [lassign $arguments value]
+    if {$key eq "lk"} {
+        set option(lkn) $value
+        set option(lkp) $value
+        lappend sized lkn lkp
+    } else {
+        set option($key) $value
+        if {$key in {wn wp wkn wkp lkn lkp}} {
+            lappend sized $key
+        }
+    }
+}
+
+if {![string is integer -strict $option(jobs)] || $option(jobs) < 1 || $option(jobs) > 4} {
+    puts stderr "fight: --jobs must be 1 to 4"
+    exit 1
+}
+foreach key {limit margin} {
+    if {![string is double -strict $option($key)]} {
+        puts stderr "fight: --$key must be a number"
+        exit 1
+    }
+}
+if {$option(netlist) ne "" && [llength $sized]} {
+    puts stderr "fight: size options do not apply to --netlist"
+    exit 1
+}
+
+# Pick conditions
+if {$option(conditions) eq ""} {
+    set chosen [dict keys $conditions]
+} else {
+    set chosen [split $option(conditions) ,]
+    foreach condition $chosen {
+        if {![dict exists $conditions $condition]} {
+            puts stderr "fight: unknown condition '$condition' (known: [dict keys $conditions])"
+            exit 1
+        }
+    }
+}
+
+# Expand sizes
+set sizes {}
+if {$option(netlist) eq ""} {
+    set lists {}
+    foreach key {wn wp wkn wkp lkn lkp} {
+        set values [split $option($key) ,]
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0} {
+                puts stderr "fight: --$key value '$value' is not a positive number"
+                exit 1
+            }
+            # Narrow nfets need the special_nfet model, which the sizing model does not switch to.
+            if {$value < 0.42 && [string match w* $key]} {
+                puts stderr "fight: --$key $value is under the 0.42 um this model supports"
+                exit 1
+            }
+        }
+        lappend lists $key $values
+    }
+    set combos {{}}
+    foreach {key values} $lists {
+        set grown {}
+        foreach combo $combos {
+            foreach value $values {
+                lappend grown [concat $combo [list $key $value]]
+            }
+        }
+        set combos $grown
+    }
+    set index 0
+    foreach combo $combos {
+        lappend sizes s$index $combo
+        incr index
+    }
+    set cell_file [file join $bench fight_cell.sp]
+    set ports {A B Q VPWR VGND VPB VNB}
+} else {
+    set cell_file [file normalize $option(netlist)]
+    if {![file readable $cell_file]} {
+        puts stderr "fight: cannot read netlist $cell_file"
+        exit 1
+    }
+    set handle [open $cell_file]
+    set text [read $handle]
+    close $handle
+    if {[catch {fight::subckt_ports $text $cell} ports]} {
+        puts stderr "fight: $cell_file: $ports"
+        exit 1
+    }
+    if {[lsort [string toupper $ports]] ne [lsort {A B Q VPWR VGND VPB VNB}]} {
+        puts stderr "fight: $cell_file: ports '$ports' do not match A B Q VPWR VGND VPB VNB"
+        exit 1
+    }
+    set sizes {s0 {}}
+}
+
+# Format times and levels for the deck
+proc ns {seconds} {
+    return [format %.6gn [expr {$seconds * 1e9}]]
+}
+
+proc volts {value} {
+    return [format %.6g $value]
+}
+
+# Write stimuli, instances and measures for one size
+proc size_block {tag params} {
+    global ports cell option first_time last_time full_ramp short_gap load
+    set vdd $option(vdd)
+    set cases {}
+    set measures {}
+    lappend cases "* size $tag[expr {[llength $params] ? " $params" : ""}]"
+    foreach case [fight::cases] {
+        lassign [split $case _] edge order swing
+        set low [expr {$swing eq "full" ? 0.0 : $short_gap}]
+        set high [expr {$swing eq "full" ? $vdd : $vdd - $short_gap}]
+        if {$edge eq "rise"} {
+            set old $low
+            set new $high
+        } else {
+            set old $high
+            set new $low
+        }
+        set ramp [expr {$full_ramp * ($high - $low) / $vdd}]
+        set node ${tag}_$case
+        set times [dict create [expr {$order eq "a" ? "b" : "a"}] $first_time $order $last_time]
+
+        foreach pin {a b} {
+            set start [dict get $times $pin]
+            lappend cases [format "V%s_%s %s_%s 0 pwl(0 %s %s %s %s %s)" \
+                $node $pin $node $pin [volts $old] [ns $start] [volts $old] \
+                [ns [expr {$start + $ramp}]] [volts $new]]
+        }
+
+        set nets [dict create A ${node}_a B ${node}_b Q ${node}_q VPWR vpwr VGND 0 VPB vpwr VNB 0]
+        set pins {}
+        foreach port $ports {
+            lappend pins [dict get $nets [string toupper $port]]
+        }
+        set line "X$node [join $pins] $cell"
+        dict for {key value} $params {
+            append line " $key=$value"
+        }
+        lappend cases $line
+        lappend cases "C$node ${node}_q 0 $load"
+
+        set target [expr {$edge eq "rise" ? 0.9 * $vdd : 0.1 * $vdd}]
+        lappend measures [format ".meas tran %s trig v(%s_%s) val=%s %s=1 td=%s targ v(%s_q) val=%s %s=1 td=%s" \
+            [fight::measure_name write $tag $case] $node $order [volts [expr {$vdd / 2}]] \
+            $edge [ns $last_time] $node [volts $target] $edge [ns $last_time]]
+        lappend measures [format ".meas tran %s %s v(%s_q) from=0 to=%s" \
+            [fight::measure_name hold $tag $case] [expr {$edge eq "rise" ? "max" : "min"}] \
+            $node [ns $last_time]]
+    }
+    return [list [join $cases \n] [join $measures \n]]
+}
+
+# Write the run folders
+set template_handle [open [file join $bench fight_deck.sp]]
+set template [read $template_handle]
+close $template_handle
+
+if {[info exists env(PDK_ROOT)]} {
+    set pdk_root $env(PDK_ROOT)
+} else {
+    set pdk_root /opt/pdk
+}
+set models [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+if {![file readable $models]} {
+    puts stderr "fight: cannot read models $models"
+    exit 1
+}
+
+set case_text {}
+set measure_text {}
+foreach {tag params} $sizes {
+    lassign [size_block $tag $params] cases measures
+    lappend case_text $cases\n
+    lappend measure_text $measures\n
+}
+
+set build [file join $top $option(build)]
+foreach condition $chosen {
+    lassign [dict get $conditions $condition] process temperature
+    set folder [file join $build $condition]
+    file mkdir $folder
+    set deck [string map [list \
+        @CONDITION@ $condition @MODELS@ $models @PROCESS@ $process @CELL@ $cell_file \
+        @TEMP@ $temperature @VDD@ [volts $option(vdd)] @CASES@ [join $case_text \n] \
+        @TSTEP@ 10p @TSTOP@ [ns [expr {$last_time + $write_window}]] @TMAX@ 20p \
+        @MEASURES@ [join $measure_text \n]] $template]
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set ngbehavior=hsa\nset rndseed=1"
+    close $handle
+    file delete [file join $folder ngspice.log]
+}
+
+# Run ngspice in parallel
+set env(OMP_NUM_THREADS) 1
+set queue $chosen
+set running 0
+array set started {}
+array set elapsed {}
+array set exit_problem {}
+
+proc start_run {condition} {
+    global build running started
+    set folder [file join $build $condition]
+    set here [pwd]
+    cd $folder
+    set pipe [open [list | ngspice -b deck.sp 2>@1] r]
+    cd $here
+    set log [open [file join $folder ngspice.log] w]
+    set started($condition) [clock milliseconds]
+    incr running
+    puts "fight: $condition started"
+    fcopy $pipe $log -command [list finish_run $condition $pipe $log]
+}
+
+proc finish_run {condition pipe log bytes {copy_error {}}} {
+    global running started elapsed exit_problem finished
+    close $log
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        set exit_problem($condition) "ngspice exited badly: $message"
+    }
+    if {$copy_error ne ""} {
+        set exit_problem($condition) "log copy failed: $copy_error"
+    }
+    set elapsed($condition) [expr {([clock milliseconds] - $started($condition)) / 1000.0}]
+    incr running -1
+    puts [format "fight: %s done in %.1f s" $condition $elapsed($condition)]
+    set finished $condition
+}
+
+while {[llength $queue] || $running} {
+    while {$running < $option(jobs) && [llength $queue]} {
+        set queue [lassign $queue condition]
+        start_run $condition
+    }
+    vwait finished
+}
+
+# Parse the logs
+set bench_errors {}
+array set results {}
+foreach condition $chosen {
+    set path [file join $build $condition ngspice.log]
+    set handle [open $path]
+    set log [fight::read_log [read $handle]]
+    close $handle
+    if {[info exists exit_problem($condition)]} {
+        lappend bench_errors "$condition: $exit_problem($condition)"
+    }
+    foreach line [dict get $log errors] {
+        lappend bench_errors "$condition: ngspice: $line"
+    }
+    if {[llength [dict get $log errors]] || [info exists exit_problem($condition)]} {
+        continue
+    }
+    foreach {tag params} $sizes {
+        if {[catch {fight::evaluate $log $tag $option(vdd)} result]} {
+            lappend bench_errors "$condition: $result"
+        } else {
+            set results($condition,$tag) $result
+        }
+    }
+}
+
+if {[llength $bench_errors]} {
+    foreach line $bench_errors {
+        puts stderr "fight: ERROR $line"
+    }
+    puts stderr "fight: logs under $build"
+    exit 1
+}
+
+# Print the tables
+proc cell_text {value} {
+    if {$value eq "never"} {
+        return never
+    }
+    return [format %.3f $value]
+}
+
+proc size_text {params} {
+    if {![llength $params]} {
+        return netlist
+    }
+    return [format "n %.2f p %.2f keeper n %.2f/%.2f p %.2f/%.2f" \
+        [dict get $params wn] [dict get $params wp] [dict get $params wkn] \
+        [dict get $params lkn] [dict get $params wkp] [dict get $params lkp]]
+}
+
+set failing 0
+set passing {}
+if {[llength $sizes] == 2} {
+    lassign $sizes tag params
+    if {$option(netlist) ne ""} {
+        puts "\n$cell from $cell_file"
+    } else {
+        puts "\n$cell sizing model: [size_text $params]"
+    }
+    puts [format "%-8s %-5s %8s %8s %9s %8s %8s %9s %8s %6s" \
+        condition edge full_a full_b write_ns short_a short_b short_ns hold_mV time_s]
+    set problems {}
+    foreach condition $chosen {
+        set result $results($condition,$tag)
+        foreach edge $fight::edges {
+            set row [list $condition $edge]
+            foreach swing $fight::swings {
+                foreach order $fight::orders {
+                    lappend row [cell_text [dict get $result write ${edge}_${order}_$swing]]
+                }
+                lappend row [cell_text [fight::worst_write $result $edge $swing]]
+            }
+            set offset 0.0
+            dict for {case value} [dict get $result hold] {
+                if {[string match ${edge}_* $case] && $value > $offset} {
+                    set offset $value
+                }
+            }
+            lappend row [format %.1f [expr {$offset * 1e3}]] [format %.1f $elapsed($condition)]
+            puts [format "%-8s %-5s %8s %8s %9s %8s %8s %9s %8s %6s" {*}$row]
+        }
+        foreach problem [fight::problems $result $option(vdd) $option(limit)] {
+            lappend problems "$condition $problem"
+        }
+    }
+    if {[llength $problems]} {
+        foreach problem $problems {
+            puts "FAIL $problem"
+        }
+        set failing 1
+    } else {
+        puts [format "PASS every write within %.2f ns, every hold within 10 %% of its rail" $option(limit)]
+    }
+} else {
+    set header [format "%-5s %5s %5s %5s %5s %5s %5s" size wn wp wkn lkn wkp lkp]
+    foreach condition $chosen {
+        append header [format " %15s" $condition]
+    }
+    puts "\nworst write_ns / write_short_ns per condition"
+    puts "$header  verdict"
+    foreach {tag params} $sizes {
+        set row [format "%-5s %5.2f %5.2f %5.2f %5.2f %5.2f %5.2f" $tag \
+            [dict get $params wn] [dict get $params wp] [dict get $params wkn] \
+            [dict get $params lkn] [dict get $params wkp] [dict get $params lkp]]
+        set problems {}
+        set worst {}
+        foreach condition $chosen {
+            set result $results($condition,$tag)
+            set full [fight::worst [list [fight::worst_write $result rise full] [fight::worst_write $result fall full]]]
+            set short [fight::worst [list [fight::worst_write $result rise short] [fight::worst_write $result fall short]]]
+            lappend worst $full $short
+            append row [format " %15s" "[cell_text $full]/[cell_text $short]"]
+            lappend problems {*}[fight::problems $result $option(vdd) $option(limit)]
+        }
+        if {[llength $problems]} {
+            append row "  fail"
+            set failing 1
+        } else {
+            append row "  pass"
+            set worst [fight::worst $worst]
+            if {$worst <= $option(limit) - $option(margin)} {
+                lappend passing [list $tag $params $worst]
+            }
+        }
+        puts $row
+    }
+
+    # Rank sizes with margin by keeper length, then row height, then stack width
+    set ranked {}
+    foreach entry $passing {
+        lassign $entry tag params worst
+        set keeper [expr {max([dict get $params lkn], [dict get $params lkp])}]
+        set tall [expr {[dict get $params wn] > 0.65 || [dict get $params wp] > 1.00}]
+        set width [expr {[dict get $params wn] + [dict get $params wp]}]
+        lappend ranked [list $keeper $tall $width $tag $params $worst]
+    }
+    set ranked [lsort -real -index 2 $ranked]
+    set ranked [lsort -integer -index 1 $ranked]
+    set ranked [lsort -real -index 0 $ranked]
+    if {[llength $ranked]} {
+        lassign [lindex $ranked 0] keeper tall width tag params worst
+        puts [format "smallest within %.2f ns: %s %s, worst write %.3f ns" \
+            [expr {$option(limit) - $option(margin)}] $tag [size_text $params] $worst]
+    } else {
+        puts [format "no size within %.2f ns" [expr {$option(limit) - $option(margin)}]]
+    }
+}
+
+foreach condition $chosen {
+    puts [format "fight: %s ran in %.1f s, log %s" $condition $elapsed($condition) \
+        [file join $build $condition ngspice.log]]
+}
+exit [expr {$failing ? 2 : 0}]

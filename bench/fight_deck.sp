@@ -1,0 +1,14 @@
+bacelle__c2_weak_1 keeper fight, @CONDITION@
+.lib @MODELS@ @PROCESS@
+.include @CELL@
+.temp @TEMP@
+.option seed=1
+
+* supplies
+Vpwr vpwr 0 @VDD@
+
+@CASES@
+.tran @TSTEP@ @TSTOP@ 0 @TMAX@
+
+@MEASURES@
+.end

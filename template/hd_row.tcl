@@ -1,0 +1,90 @@
+# sky130_fd_sc_hd row template
+#
+# Every row number that bacelle draws, abstracts or places by lives here.
+# The values are read off the kit's unithd site, its LEF and its cell
+# layouts (sky130_fd_sc_hd__inv_1, __tapvpwrvgnd_1). Lengths are in um.
+
+namespace eval row {
+    # site and cell frame
+    variable height 2.72
+    variable site 0.46
+    variable site_name unithd
+
+    # supply rails, centred on y = 0 (VGND) and y = height (VPWR)
+    variable met1_rail 0.48
+    variable li1_rail 0.17
+    variable rail_mcon_x0 0.23
+    variable rail_mcon_pitch 0.46
+
+    # signal pin grid on li1
+    variable pin_x0 0.23
+    variable pin_dx 0.46
+    variable pin_y0 0.17
+    variable pin_dy 0.34
+
+    # wells: the n-well carries VPB, a p-well marker under the nfets carries VNB
+    variable nwell_y0 1.305
+    variable nwell_y1 2.910
+    variable nwell_overhang 0.19
+    variable pwell_y0 0.0
+    variable pwell_y1 1.015
+
+    # implants and the poly-contact implant band, full cell width
+    variable nsdm_y0 -0.19
+    variable nsdm_y1 1.015
+    variable psdm_y0 1.355
+    variable psdm_y1 2.910
+    variable npc_y0 0.975
+    variable npc_y1 1.345
+
+    # diffusion bands of the kit's drive-1 devices
+    variable ndiff_y0 0.235
+    variable ndiff_y1 0.885
+    variable pdiff_y0 1.485
+    variable pdiff_y1 2.485
+
+    # kit neighbours carry hvtp from this height to the top edge
+    variable neighbour_hvtp_y0 1.25
+
+    # Keep every shape that does not run through a side edge this far inside
+    # it: half of the layer's spacing rule, so that any neighbour abuts.
+    variable keepout
+    array set keepout {
+        diff 0.135
+        tap 0.135
+        poly 0.105
+        licon 0.085
+        li1 0.085
+        mcon 0.095
+        met1 0.07
+        npc 0.135
+        pfet_gate 0.18
+    }
+
+    variable tap_cell sky130_fd_sc_hd__tapvpwrvgnd_1
+}
+
+# Width of a cell of n sites
+proc row::width {sites} {
+    variable site
+    return [expr {$sites * $site}]
+}
+
+# Fewest sites that hold a drawing of the given width
+proc row::sites_for {width_um} {
+    variable site
+    return [expr {int(ceil($width_um / $site - 1e-9))}]
+}
+
+# Pin track coordinates
+proc row::pin_x {k} {
+    variable pin_x0
+    variable pin_dx
+    return [expr {$pin_x0 + $k * $pin_dx}]
+}
+
+proc row::pin_y {k} {
+    variable pin_y0
+    variable pin_dy
+    return [expr {$pin_y0 + $k * $pin_dy}]
+}

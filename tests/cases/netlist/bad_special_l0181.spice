@@ -1,0 +1,5 @@
+** special_nfet_01v8 just past its longest modelled L
+.subckt narrow A Y VGND VNB
+XM1 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 L=0.181 W=0.36 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ mult=1 m=1
+.ends

@@ -1,0 +1,32 @@
+# Shared set-up for bacelle tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set ::tests_dir [file normalize [file dirname [info script]]]
+set ::project_root [file dirname $::tests_dir]
+
+proc case_path {args} {
+    return [file join $::tests_dir cases {*}$args]
+}
+
+proc read_text {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Report counts in the project's closing-line form and exit with the result
+proc finish {} {
+    set passed $::tcltest::numTests(Passed)
+    set failed $::tcltest::numTests(Failed)
+    cleanupTests
+    file delete -force $::scratch_root
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
+
+# Scratch files go to a fresh folder outside the project
+set ::scratch_root [exec mktemp -d]
+configure -verbose {pass error} -tmpdir $::scratch_root

@@ -1,0 +1,56 @@
+# bacelle
+
+bacelle is a library of asynchronous control cells for SKY130 that sit in
+`sky130_fd_sc_hd` rows. Each cell is drawn at transistor level in Magic from an
+xschem schematic, abstracted to LEF, and judged by `signoff`.
+
+| cell | function | width | status |
+|---|---|---|---|
+| `bacelle__c2_weak_1` | two-input Muller C-element, weak-feedback keeper, drive 1 | 9 sites (4.14 um) | layout, LEF, behavioural Verilog |
+
+The rest of the plan (the rival C2 cells, the study, Liberty, the routed
+block and the release 2 cells) is listed in `signoff/pending`.
+
+## Commands
+
+    make          # build every view of every cell
+    make test     # run the tests of the project's own code, then signoff
+
+`make test` is the test command that CI runs. Its last line is signoff's
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending` with its reason.
+
+Other targets: `make lef` (and `make update-lef` to copy the rebuilt LEF over
+the committed one), `make schematic`, `make layout`, `make gds`, `make lvs`,
+`make pex`, `make extracted`, and `make fight` for the keeper fight bench.
+
+## Tools
+
+You need these on PATH, with the sky130A kit under `$PDK_ROOT`:
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off: DRC, abutment, LVS, parasitic extraction, LEF, originality, faults |
+| `xschem` | schematic netlists |
+| `magic` | layout, GDS, LEF and extraction |
+| `netgen` | LVS (called by signoff) |
+| `ngspice` | benches |
+| `klayout` | DRC (called by signoff) |
+| `tclsh` with tcllib, `make`, `patch` | flow driver, tests |
+
+xschem and Magic crash when HOME is unset or empty. The flow driver and
+`.ci/run` point HOME at `build/home` in that case.
+
+## Layout
+
+| path | content |
+|---|---|
+| `template/hd_row.tcl` | every row number: height, site, rails, pin grid, wells, implants, keep-out, tap cell |
+| `template/draw.tcl` | Magic drawing helpers that paint the row frame |
+| `cells/CELL/` | schematic, symbol, Magic Tcl drawing script, behavioural Verilog |
+| `flow/bacelle.tcl` | `tclsh flow/bacelle.tcl STEP CELL` for the steps netlist, layout, gds, lef, lvs, pex, extract |
+| `lef/` | committed LEF, held equal to the rebuilt one by signoff |
+| `bench/` | ngspice benches |
+| `signoff/` | sign-off configuration and the pending list |
+| `tests/` | tests of own code (`tclsh tests/all.tcl`), cases, fixtures and fault patches |
+| `doc/` | datasheets and the design review table |
