@@ -49,11 +49,15 @@ build/pex/%.spice: build/mag/%.mag
 build/extracted/%.spice: build/mag/%.mag build/schematic/%.spice signoff/celements.toml
 	$(FLOW) extract $*
 
+# keeper fight at sf and fs, 1.60 V, -40 and 125 C, on the sign-off netlist
+fight: $(EXTRACTED)
+	tclsh bench/fight.tcl --netlist build/extracted/bacelle__c2_weak_1.spice
+
 # copy rebuilt abstracts over the committed ones
 update-lef: $(LEFS)
 	cp $(LEFS) lef/
 
-test: test-own signoff
+test: test-own fight signoff
 
 test-own:
 	tclsh tests/all.tcl

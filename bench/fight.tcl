@@ -13,26 +13,34 @@ set conditions {
     fs_125 {fs 125}
 }
 
-# Stimulus timing in seconds
+# Set stimulus timing in seconds
 set first_time 1e-9
 set last_time 6e-9
+
+# A write that has not landed 40 ns after the last input starts is counted as never landing.
 set write_window 40e-9
+
+# Cap the step at 20 ps, not 10 ps: with a 10 ps cap ngspice 45 stops runs longer than
+# about 43 ns with "timestep too small" right at the stop time.
+set print_step 10p
+set max_step 20p
 set full_ramp 1.875e-9
 set short_gap 0.1
 set load 10f
 
 # Read options
 array set option {
-    jobs 2 netlist {} build build/fight conditions {} limit 5.0 margin 1.0 vdd 1.60
-    wn 0.65 wp 1.00 wkn 0.42 wkp 0.42 lkn 1 lkp 1
+    jobs 2 chunk 8 netlist {} build build/fight conditions {} limit 5.0 margin 1.0 vdd 1.60
+    wn 0.65 wp 1.00 wkn 0.42 wkp 0.42 lkn 2 lkp 2 lk 2
 }
 set sized {}
 
 proc usage {{status 1}} {
-    puts stderr "usage: tclsh bench/fight.tcl \[--jobs N\] \[--netlist FILE\] \[--build DIR\]
+    puts stderr "usage: tclsh bench/fight.tcl \[--jobs N\] \[--chunk N\] \[--netlist FILE\] \[--build DIR\]
        \[--conditions sf_m40,sf_125,fs_m40,fs_125\] \[--limit NS\] \[--margin NS\]
        \[--wn LIST\] \[--wp LIST\] \[--wkn LIST\] \[--wkp LIST\] \[--lkn LIST\] \[--lkp LIST\] \[--lk LIST\]
-Size options take one value or a comma list; lists are swept as a cross product."
+Size options take one value or a comma list; lists are swept as a cross product,
+--chunk sizes to a deck."
     exit $status
 }
 
@@ -42,26 +50,24 @@ while {[llength $arguments]} {
     if {$flag in {-h --help}} {
         usage 0
     }
-    if {![regexp {^--(jobs|netlist|build|conditions|limit|margin|wn|wp|wkn|wkp|lkn|lkp|lk)$} $flag -> key]
+    if {![regexp {^--(jobs|chunk|netlist|build|conditions|limit|margin|wn|wp|wkn|wkp|lkn|lkp|lk)$} $flag -> key]
             || ![llength $arguments]} {
         puts stderr "fight: bad option '$flag'"
         usage
     }
     set arguments [lassign $arguments value]
-    if {$key eq "lk"} {
-        set option(lkn) $value
-        set option(lkp) $value
-        lappend sized lkn lkp
-    } else {
-        set option($key) $value
-        if {$key in {wn wp wkn wkp lkn lkp}} {
-            lappend sized $key
-        }
+    set option($key) $value
+    if {$key in {wn wp wkn wkp lkn lkp lk}} {
+        lappend sized $key
     }
 }
 
 if {![string is integer -strict $option(jobs)] || $option(jobs) < 1 || $option(jobs) > 4} {
     puts stderr "fight: --jobs must be 1 to 4"
+    exit 1
+}
+if {![string is integer -strict $option(chunk)] || $option(chunk) < 1} {
+    puts stderr "fight: --chunk must be a positive count"
     exit 1
 }
 foreach key {limit margin} {
@@ -72,6 +78,10 @@ foreach key {limit margin} {
 }
 if {$option(netlist) ne "" && [llength $sized]} {
     puts stderr "fight: size options do not apply to --netlist"
+    exit 1
+}
+if {"lk" in $sized && ("lkn" in $sized || "lkp" in $sized)} {
+    puts stderr "fight: --lk sets both keeper lengths; drop --lkn and --lkp"
     exit 1
 }
 
@@ -91,15 +101,20 @@ if {$option(conditions) eq ""} {
 # Expand sizes
 set sizes {}
 if {$option(netlist) eq ""} {
+    set keys {wn wp wkn wkp lkn lkp}
+    if {"lk" in $sized} {
+        set keys {wn wp wkn wkp lk}
+    }
     set lists {}
-    foreach key {wn wp wkn wkp lkn lkp} {
+    foreach key $keys {
         set values [split $option($key) ,]
         foreach value $values {
             if {![string is double -strict $value] || $value <= 0} {
                 puts stderr "fight: --$key value '$value' is not a positive number"
                 exit 1
             }
-            # Narrow nfets need the special_nfet model, which the sizing model does not switch to.
+            # Stop below 0.42 um: pfets go no narrower, and narrower nfets need the
+            # special_nfet model, which the sizing model does not switch to.
             if {$value < 0.42 && [string match w* $key]} {
                 puts stderr "fight: --$key $value is under the 0.42 um this model supports"
                 exit 1
@@ -119,6 +134,11 @@ if {$option(netlist) eq ""} {
     }
     set index 0
     foreach combo $combos {
+        if {[dict exists $combo lk]} {
+            dict set combo lkn [dict get $combo lk]
+            dict set combo lkp [dict get $combo lk]
+            dict unset combo lk
+        }
         lappend sizes s$index $combo
         incr index
     }
@@ -158,10 +178,14 @@ proc size_block {tag params} {
     global ports cell option first_time last_time full_ramp short_gap load
     set vdd $option(vdd)
     set cases {}
+    set saves {}
     set measures {}
     lappend cases "* size $tag[expr {[llength $params] ? " $params" : ""}]"
     foreach case [fight::cases] {
         lassign [split $case _] edge order swing
+
+        # Keep a short swing 0.1 V inside both rails, so its midpoint stays at VDD/2 and its
+        # ramp keeps the full-swing slope.
         set low [expr {$swing eq "full" ? 0.0 : $short_gap}]
         set high [expr {$swing eq "full" ? $vdd : $vdd - $short_gap}]
         if {$edge eq "rise"} {
@@ -175,6 +199,7 @@ proc size_block {tag params} {
         set node ${tag}_$case
         set times [dict create [expr {$order eq "a" ? "b" : "a"}] $first_time $order $last_time]
 
+        # Move the other input first, then the last one
         foreach pin {a b} {
             set start [dict get $times $pin]
             lappend cases [format "V%s_%s %s_%s 0 pwl(0 %s %s %s %s %s)" \
@@ -182,6 +207,7 @@ proc size_block {tag params} {
                 [ns [expr {$start + $ramp}]] [volts $new]]
         }
 
+        # Place the cell in its own port order
         set nets [dict create A ${node}_a B ${node}_b Q ${node}_q VPWR vpwr VGND 0 VPB vpwr VNB 0]
         set pins {}
         foreach port $ports {
@@ -193,7 +219,9 @@ proc size_block {tag params} {
         }
         lappend cases $line
         lappend cases "C$node ${node}_q 0 $load"
+        lappend saves ".save v(${node}_a) v(${node}_b) v(${node}_q)"
 
+        # Measure the write, and the hold up to the last input
         set target [expr {$edge eq "rise" ? 0.9 * $vdd : 0.1 * $vdd}]
         lappend measures [format ".meas tran %s trig v(%s_%s) val=%s %s=1 td=%s targ v(%s_q) val=%s %s=1 td=%s" \
             [fight::measure_name write $tag $case] $node $order [volts [expr {$vdd / 2}]] \
@@ -202,10 +230,10 @@ proc size_block {tag params} {
             [fight::measure_name hold $tag $case] [expr {$edge eq "rise" ? "max" : "min"}] \
             $node [ns $last_time]]
     }
-    return [list [join $cases \n] [join $measures \n]]
+    return [list [join $cases \n] [join $saves \n] [join $measures \n]]
 }
 
-# Write the run folders
+# Read the deck template and models
 set template_handle [open [file join $bench fight_deck.sp]]
 set template [read $template_handle]
 close $template_handle
@@ -221,75 +249,100 @@ if {![file readable $models]} {
     exit 1
 }
 
-set case_text {}
-set measure_text {}
-foreach {tag params} $sizes {
-    lassign [size_block $tag $params] cases measures
-    lappend case_text $cases\n
-    lappend measure_text $measures\n
+# Split the sizes into decks
+set parts {}
+for {set first 0} {$first < [llength $sizes]} {incr first [expr {2 * $option(chunk)}]} {
+    lappend parts [lrange $sizes $first [expr {$first + 2 * $option(chunk) - 1}]]
 }
 
+# Write one run folder per condition and part
 set build [file join $top $option(build)]
+set runs {}
 foreach condition $chosen {
     lassign [dict get $conditions $condition] process temperature
-    set folder [file join $build $condition]
-    file mkdir $folder
-    set deck [string map [list \
-        @CONDITION@ $condition @MODELS@ $models @PROCESS@ $process @CELL@ $cell_file \
-        @TEMP@ $temperature @VDD@ [volts $option(vdd)] @CASES@ [join $case_text \n] \
-        @TSTEP@ 10p @TSTOP@ [ns [expr {$last_time + $write_window}]] @TMAX@ 20p \
-        @MEASURES@ [join $measure_text \n]] $template]
-    set handle [open [file join $folder deck.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset rndseed=1"
-    close $handle
-    file delete [file join $folder ngspice.log]
+    set index 0
+    foreach part $parts {
+        set folder [file join $build $condition]
+        if {[llength $parts] > 1} {
+            set folder [file join $folder part$index]
+        }
+        incr index
+        set case_text {}
+        set save_text {}
+        set measure_text {}
+        foreach {tag params} $part {
+            lassign [size_block $tag $params] cases saves measures
+            lappend case_text $cases\n
+            lappend save_text $saves
+            lappend measure_text $measures\n
+        }
+        file mkdir $folder
+        set deck [string map [list \
+            @CONDITION@ $condition @MODELS@ $models @PROCESS@ $process @CELL@ $cell_file \
+            @TEMP@ $temperature @VDD@ [volts $option(vdd)] @CASES@ [join $case_text \n] \
+            @SAVES@ [join $save_text \n] \
+            @TSTEP@ $print_step @TSTOP@ [ns [expr {$last_time + $write_window}]] @TMAX@ $max_step \
+            @MEASURES@ [join $measure_text \n]] $template]
+        set handle [open [file join $folder deck.sp] w]
+        puts -nonewline $handle $deck
+        close $handle
+        set handle [open [file join $folder .spiceinit] w]
+        puts $handle "set ngbehavior=hsa\nset rndseed=1"
+        close $handle
+        file delete [file join $folder ngspice.log]
+        lappend runs [list $condition $folder $part]
+    }
 }
 
 # Run ngspice in parallel
 set env(OMP_NUM_THREADS) 1
-set queue $chosen
+set queue $runs
 set running 0
 array set started {}
 array set elapsed {}
 array set exit_problem {}
 
-proc start_run {condition} {
-    global build running started
-    set folder [file join $build $condition]
-    set here [pwd]
-    cd $folder
-    set pipe [open [list | ngspice -b deck.sp 2>@1] r]
-    cd $here
-    set log [open [file join $folder ngspice.log] w]
-    set started($condition) [clock milliseconds]
-    incr running
-    puts "fight: $condition started"
-    fcopy $pipe $log -command [list finish_run $condition $pipe $log]
+proc short_name {folder} {
+    global build
+    return [string range $folder [expr {[string length $build] + 1}] end]
 }
 
-proc finish_run {condition pipe log bytes {copy_error {}}} {
+proc start_run {folder} {
+    global running started
+    set here [pwd]
+    cd $folder
+    if {[catch {open [list | ngspice -b deck.sp 2>@1] r} pipe]} {
+        puts stderr "fight: cannot start ngspice: $pipe"
+        exit 1
+    }
+    cd $here
+    set log [open [file join $folder ngspice.log] w]
+    set started($folder) [clock milliseconds]
+    incr running
+    puts "fight: [short_name $folder] started"
+    fcopy $pipe $log -command [list finish_run $folder $pipe $log]
+}
+
+proc finish_run {folder pipe log bytes {copy_error {}}} {
     global running started elapsed exit_problem finished
     close $log
     fconfigure $pipe -blocking 1
     if {[catch {close $pipe} message]} {
-        set exit_problem($condition) "ngspice exited badly: $message"
+        set exit_problem($folder) "ngspice exited badly: $message"
     }
     if {$copy_error ne ""} {
-        set exit_problem($condition) "log copy failed: $copy_error"
+        set exit_problem($folder) "log copy failed: $copy_error"
     }
-    set elapsed($condition) [expr {([clock milliseconds] - $started($condition)) / 1000.0}]
+    set elapsed($folder) [expr {([clock milliseconds] - $started($folder)) / 1000.0}]
     incr running -1
-    puts [format "fight: %s done in %.1f s" $condition $elapsed($condition)]
-    set finished $condition
+    puts [format "fight: %s done in %.1f s" [short_name $folder] $elapsed($folder)]
+    set finished $folder
 }
 
 while {[llength $queue] || $running} {
     while {$running < $option(jobs) && [llength $queue]} {
-        set queue [lassign $queue condition]
-        start_run $condition
+        set queue [lassign $queue run]
+        start_run [lindex $run 1]
     }
     vwait finished
 }
@@ -297,23 +350,27 @@ while {[llength $queue] || $running} {
 # Parse the logs
 set bench_errors {}
 array set results {}
-foreach condition $chosen {
-    set path [file join $build $condition ngspice.log]
-    set handle [open $path]
+array set condition_time {}
+foreach run $runs {
+    lassign $run condition folder part
+    set name [short_name $folder]
+    set handle [open [file join $folder ngspice.log]]
     set log [fight::read_log [read $handle]]
     close $handle
-    if {[info exists exit_problem($condition)]} {
-        lappend bench_errors "$condition: $exit_problem($condition)"
+    set condition_time($condition) [expr {[info exists condition_time($condition)]
+        ? $condition_time($condition) + $elapsed($folder) : $elapsed($folder)}]
+    if {[info exists exit_problem($folder)]} {
+        lappend bench_errors "$name: $exit_problem($folder)"
     }
     foreach line [dict get $log errors] {
-        lappend bench_errors "$condition: ngspice: $line"
+        lappend bench_errors "$name: ngspice: $line"
     }
-    if {[llength [dict get $log errors]] || [info exists exit_problem($condition)]} {
+    if {[llength [dict get $log errors]] || [info exists exit_problem($folder)]} {
         continue
     }
-    foreach {tag params} $sizes {
+    foreach {tag params} $part {
         if {[catch {fight::evaluate $log $tag $option(vdd)} result]} {
-            lappend bench_errors "$condition: $result"
+            lappend bench_errors "$name: $result"
         } else {
             set results($condition,$tag) $result
         }
@@ -373,10 +430,10 @@ if {[llength $sizes] == 2} {
                     set offset $value
                 }
             }
-            lappend row [format %.1f [expr {$offset * 1e3}]] [format %.1f $elapsed($condition)]
+            lappend row [format %.1f [expr {$offset * 1e3}]] [format %.1f $condition_time($condition)]
             puts [format "%-8s %-5s %8s %8s %9s %8s %8s %9s %8s %6s" {*}$row]
         }
-        foreach problem [fight::problems $result $option(vdd) $option(limit)] {
+        foreach problem [fight::problems $result $tag $option(vdd) $option(limit)] {
             lappend problems "$condition $problem"
         }
     }
@@ -407,7 +464,7 @@ if {[llength $sizes] == 2} {
             set short [fight::worst [list [fight::worst_write $result rise short] [fight::worst_write $result fall short]]]
             lappend worst $full $short
             append row [format " %15s" "[cell_text $full]/[cell_text $short]"]
-            lappend problems {*}[fight::problems $result $option(vdd) $option(limit)]
+            lappend problems {*}[fight::problems $result $tag $option(vdd) $option(limit)]
         }
         if {[llength $problems]} {
             append row "  fail"
@@ -422,20 +479,19 @@ if {[llength $sizes] == 2} {
         puts $row
     }
 
-    # Rank sizes with margin by keeper length, then row height, then stack width
+    # Rank sizes with margin by row height, then keeper length, then worst write
     set ranked {}
     foreach entry $passing {
         lassign $entry tag params worst
         set keeper [expr {max([dict get $params lkn], [dict get $params lkp])}]
         set tall [expr {[dict get $params wn] > 0.65 || [dict get $params wp] > 1.00}]
-        set width [expr {[dict get $params wn] + [dict get $params wp]}]
-        lappend ranked [list $keeper $tall $width $tag $params $worst]
+        lappend ranked [list $tall $keeper $worst $tag $params]
     }
     set ranked [lsort -real -index 2 $ranked]
-    set ranked [lsort -integer -index 1 $ranked]
-    set ranked [lsort -real -index 0 $ranked]
+    set ranked [lsort -real -index 1 $ranked]
+    set ranked [lsort -integer -index 0 $ranked]
     if {[llength $ranked]} {
-        lassign [lindex $ranked 0] keeper tall width tag params worst
+        lassign [lindex $ranked 0] tall keeper worst tag params
         puts [format "smallest within %.2f ns: %s %s, worst write %.3f ns" \
             [expr {$option(limit) - $option(margin)}] $tag [size_text $params] $worst]
     } else {
@@ -444,7 +500,7 @@ if {[llength $sizes] == 2} {
 }
 
 foreach condition $chosen {
-    puts [format "fight: %s ran in %.1f s, log %s" $condition $elapsed($condition) \
-        [file join $build $condition ngspice.log]]
+    puts [format "fight: %s ran %.1f s of ngspice time" $condition $condition_time($condition)]
 }
+puts "fight: logs under $build"
 exit [expr {$failing ? 2 : 0}]

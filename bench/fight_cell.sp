@@ -1,20 +1,32 @@
 * bacelle__c2_weak_1 sizing model
 
+* Diffusions take the schematic's single-finger estimate, 0.29 um beyond the gate on each
+* side. Leaving them out drops the junction load on qn and the stack midpoints, and the
+* short fall write at sf -40 C then comes out 0.9 ns fast.
+
 .subckt bacelle__c2_weak_1 A B Q VPWR VGND VPB VNB
-+ wn=0.65 wp=1.00 wkn=0.42 wkp=0.42 lkn=1 lkp=1
++ wn=0.65 wp=1.00 wkn=0.42 wkp=0.42 lkn=2 lkp=2
 
 * input stacks
-XNA qn A ns VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-XNB ns B VGND VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-XPA qn A ps VPB sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-XPB ps B VPWR VPB sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+XNB qn B ns VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
++ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn}
+XNA ns A VGND VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
++ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn}
+XPB qn B ps VPB sky130_fd_pr__pfet_01v8 w={wp} l=0.15
++ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp}
+XPA ps A VPWR VPB sky130_fd_pr__pfet_01v8 w={wp} l=0.15
++ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp}
 
 * output stage
 XNO Q qn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.4462 nrs=0.4462
 XPO Q qn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * keeper
 XNK qn Q VGND VNB sky130_fd_pr__nfet_01v8 w={wkn} l={lkn}
++ ad={0.29*wkn} as={0.29*wkn} pd={2*(wkn+0.29)} ps={2*(wkn+0.29)} nrd={0.29/wkn} nrs={0.29/wkn}
 XPK qn Q VPWR VPB sky130_fd_pr__pfet_01v8 w={wkp} l={lkp}
++ ad={0.29*wkp} as={0.29*wkp} pd={2*(wkp+0.29)} ps={2*(wkp+0.29)} nrd={0.29/wkp} nrs={0.29/wkp}
 
 .ends bacelle__c2_weak_1

@@ -4,10 +4,13 @@ bacelle__c2_weak_1 keeper fight, @CONDITION@
 .temp @TEMP@
 .option seed=1
 
-* supplies
+* supply
 Vpwr vpwr 0 @VDD@
 
 @CASES@
+* probed nodes only
+@SAVES@
+
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 
 @MEASURES@

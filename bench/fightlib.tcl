@@ -144,18 +144,19 @@ proc fight::within_limit {value limit} {
 }
 
 # List what one size fails in one condition
-proc fight::problems {result vdd limit} {
+proc fight::problems {result tag vdd limit} {
     variable edges
     variable swings
     set problems {}
     dict for {case offset} [dict get $result hold] {
         if {$offset > 0.1 * $vdd} {
-            lappend problems [format "%s: Q lost hold by %.0f mV" $case [expr {$offset * 1e3}]]
+            lappend problems [format "%s: Q lost hold by %.0f mV" \
+                [measure_name hold $tag $case] [expr {$offset * 1e3}]]
         }
     }
     dict for {case write} [dict get $result write] {
         if {$write eq "never"} {
-            lappend problems "$case: Q never reached its rail"
+            lappend problems "[measure_name write $tag $case]: Q never reached its rail"
         }
     }
     foreach edge $edges {

@@ -124,7 +124,7 @@ switch -- $step {
         if {$step eq "lvs"} {
             set options "ext2spice lvs"
         } else {
-            set options "ext2spice cthresh 0\next2spice rthresh 0"
+            set options "ext2spice format ngspice\next2spice subcircuit top on\next2spice cthresh 0\next2spice rthresh 0"
         }
         run_magic $rundir "${load}cd [list $rundir]\nextract all\n$options\next2spice -o [list $out]"
         need $out

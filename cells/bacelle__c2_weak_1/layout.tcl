@@ -15,7 +15,18 @@ set gA0 0.40
 set gB0 0.76
 set gK0 1.25
 set gK1 [expr {$gK0 + $kl}]
-set gQ0 [expr {$gK1 + 0.34}]
+
+# Slide the output column right until the Q strap holds a pin track
+set shift 0.0
+while {1} {
+    set strap [expr {$gK1 + 0.60 + $shift}]
+    set kq [expr {int(ceil(($strap + 0.05 - $row::pin_x0) / $row::pin_dx - 1e-9))}]
+    if {[row::pin_x $kq] + 0.05 <= $strap + 0.17 + 1e-9} {
+        break
+    }
+    set shift [expr {$shift + 0.005}]
+}
+set gQ0 [expr {$gK1 + 0.34 + $shift}]
 foreach g {gA gB gQ} {
     set ${g}1 [expr {[set ${g}0] + 0.15}]
 }
@@ -105,7 +116,6 @@ draw::hint NPC 1.725 1.345 2.095 1.765
 # ports
 draw::pin A 0 3 1 input
 draw::pin B 2 3 2 input
-set kq [expr {int(round(($c3 + 0.14 - $row::pin_x0) / $row::pin_dx))}]
 draw::pin Q $kq 3 3 output
 draw::supplies 4
 draw::setbox $qnx 1.11 [expr {$qnx + 0.17}] 1.21

@@ -1,0 +1,162 @@
+# Keeper fight parser tests
+
+package require tcltest 2
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases fight]
+source [file join [file dirname $here] bench fightlib.tcl]
+
+configure -verbose {start pass error}
+
+# Read one case log
+proc load_log {name} {
+    global cases
+    set handle [open [file join $cases $name]]
+    set text [read $handle]
+    close $handle
+    return [fight::read_log $text]
+}
+
+proc load_text {name} {
+    global cases
+    set handle [open [file join $cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Return the error code of a failing script
+proc error_code {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error: $message"
+    }
+    return [lrange [dict get $options -errorcode] 0 2]
+}
+
+# Limit
+test limit-just-over {5.01 ns fails a 5.0 ns limit} -body {
+    fight::within_limit 5.01 5.0
+} -result 0
+
+test limit-just-under {4.99 ns meets a 5.0 ns limit} -body {
+    fight::within_limit 4.99 5.0
+} -result 1
+
+test limit-at-limit {5.0 ns meets a 5.0 ns limit} -body {
+    fight::within_limit [expr {5.0e-9 * 1e9}] 5.0
+} -result 1
+
+test limit-never {a write that never lands fails the limit} -body {
+    fight::within_limit never 5.0
+} -result 0
+
+test limit-log-over {a log with a 5.01 ns write fails the check} -body {
+    set result [fight::evaluate [load_log limit_over.out] s0 1.6]
+    list [format %.2f [fight::worst_write $result fall full]] [fight::problems $result s0 1.6 5.0]
+} -result {5.01 {{fall full: write 5.01 ns over 5.00 ns}}}
+
+test limit-log-under {a log with a 4.99 ns write passes the check} -body {
+    set result [fight::evaluate [load_log limit_under.out] s0 1.6]
+    list [format %.2f [fight::worst_write $result fall full]] [fight::problems $result s0 1.6 5.0]
+} -result {4.99 {}}
+
+# Worst pick
+test worst-plain {the greatest of unequal values wins in either order} -body {
+    list [fight::worst {2.7 1.3}] [fight::worst {1.3 2.7}]
+} -result {2.7 2.7}
+
+test worst-never {a write that never lands is the worst} -body {
+    list [fight::worst {1.2 never 3.0}] [fight::worst {never 0.5}]
+} -result {never never}
+
+test worst-garbled {a non-number in the list is an error} -body {
+    fight::worst {1.2 1.2x}
+} -returnCodes error -result {write time '1.2x' is not a number}
+
+test worst-orders {the worst of both orders is picked for every edge} -body {
+    set result [fight::evaluate [load_log orders.out] s0 1.6]
+    set picked {}
+    foreach edge {rise fall} {
+        foreach swing {full short} {
+            lappend picked [format %.1f [fight::worst_write $result $edge $swing]]
+        }
+    }
+    set picked
+} -result {2.7 3.9 3.4 4.2}
+
+# Bad measures
+test measure-missing {a missing measure is an error naming it} -body {
+    error_code {fight::evaluate [load_log missing.out] s0 1.6}
+} -result {FIGHT MISSING write_s0_fall_a_short}
+
+test measure-missing-message {the message names the missing measure} -body {
+    catch {fight::evaluate [load_log missing.out] s0 1.6} message
+    set message
+} -result {measure write_s0_fall_a_short: missing from the log}
+
+test measure-garbled {a value with trailing junk is an error naming it} -body {
+    error_code {fight::evaluate [load_log garbled.out] s0 1.6}
+} -result {FIGHT GARBLED write_s0_rise_a_full}
+
+test measure-failed-value {a measure reported as failed is an error} -body {
+    error_code {fight::measure_value [load_log failed.out] write_s0_rise_a_full}
+} -result {FIGHT FAILED write_s0_rise_a_full}
+
+test measure-failed-write {a failed write counts as never and fails the check} -body {
+    set result [fight::evaluate [load_log failed.out] s0 1.6]
+    list [fight::worst_write $result rise full] [fight::problems $result s0 1.6 5.0]
+} -result {never {{write_s0_rise_a_full: Q never reached its rail}}}
+
+test measure-ngspice-failed {an ngspice measure error counts as never} -body {
+    set log [load_log never.out]
+    set result [fight::evaluate $log s0 1.6]
+    list [dict get $log failed] [fight::worst_write $result fall short] \
+        [fight::within_limit [fight::worst_write $result fall short] 5.0]
+} -result {write_s0_fall_b_short never 0}
+
+test measure-negative {a write time that is not positive is an error} -body {
+    set log [fight::read_log "write_s0_rise_a_full = -1.0e-10 targ= 1 trig= 2"]
+    dict set log values hold_s0_rise_a_full 0.0
+    error_code {fight::evaluate $log s0 1.6}
+} -result {FIGHT GARBLED write_s0_rise_a_full}
+
+test measure-repeated {a measure reported twice is an error} -body {
+    error_code {fight::measure_value [fight::read_log "x = 1.0\nx = 2.0"] x}
+} -result {FIGHT GARBLED x}
+
+# Hold and simulator errors
+test hold-lost {a hold outside 10 % of the rail fails} -body {
+    set result [fight::evaluate [load_log hold_lost.out] s0 1.6]
+    fight::problems $result s0 1.6 5.0
+} -result {{hold_s0_rise_b_full: Q lost hold by 412 mV}}
+
+test ngspice-abort {a timestep abort is reported as an ngspice error} -body {
+    set log [load_log timestep.out]
+    list [llength [dict get $log errors]] [string match *Timestep* [lindex [dict get $log errors] 0]]
+} -result {2 1}
+
+test clean-log {a clean log has no errors and no failures} -body {
+    set log [load_log limit_under.out]
+    list [dict get $log errors] [dict get $log failed]
+} -result {{} {}}
+
+# Port order
+test ports-continued {port order is read across a continuation line} -body {
+    fight::subckt_ports [load_text ports.spice] bacelle__c2_weak_1
+} -result {VGND VNB VPB VPWR Q B A}
+
+test ports-params {parameters after the ports are dropped} -body {
+    fight::subckt_ports [load_text ports_params.spice] bacelle__c2_weak_1
+} -result {Q A B VPWR VGND VPB VNB}
+
+test ports-absent {a file without the cell is an error} -body {
+    fight::subckt_ports [load_text ports_missing.spice] bacelle__c2_weak_1
+} -returnCodes error -result {expected one .subckt bacelle__c2_weak_1, found 0}
+
+# Report totals
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -22,7 +22,8 @@ failing item stands in `signoff/pending` with its reason.
 
 Other targets: `make lef` (and `make update-lef` to copy the rebuilt LEF over
 the committed one), `make schematic`, `make layout`, `make gds`, `make lvs`,
-`make pex`, `make extracted`, and `make fight` for the keeper fight bench.
+`make pex`, `make extracted`, and `make fight`, which runs the keeper fight
+bench on the sign-off netlist. `make test` runs `make fight` too.
 
 ## Tools
 
