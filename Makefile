@@ -50,6 +50,7 @@ build/extracted/%.spice: build/mag/%.mag build/schematic/%.spice signoff/celemen
 	$(FLOW) extract $*
 
 # keeper fight at sf and fs, 1.60 V, -40 and 125 C, on the sign-off netlist
+# (signoff runs the same bench for its write_ns rows)
 fight: $(EXTRACTED)
 	tclsh bench/fight.tcl --netlist build/extracted/bacelle__c2_weak_1.spice
 
@@ -57,7 +58,7 @@ fight: $(EXTRACTED)
 update-lef: $(LEFS)
 	cp $(LEFS) lef/
 
-test: test-own fight signoff
+test: test-own signoff
 
 test-own:
 	tclsh tests/all.tcl

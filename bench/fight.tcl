@@ -31,12 +31,13 @@ set load 10f
 # Read options
 array set option {
     jobs 2 chunk 8 netlist {} build build/fight conditions {} limit 5.0 margin 1.0 vdd 1.60
+    signoff 0
     wn 0.65 wp 1.00 wkn 0.42 wkp 0.42 lkn 2 lkp 2 lk 2
 }
 set sized {}
 
 proc usage {{status 1}} {
-    puts stderr "usage: tclsh bench/fight.tcl \[--jobs N\] \[--chunk N\] \[--netlist FILE\] \[--build DIR\]
+    puts stderr "usage: tclsh bench/fight.tcl \[--signoff\] \[--jobs N\] \[--chunk N\] \[--netlist FILE\] \[--build DIR\]
        \[--conditions sf_m40,sf_125,fs_m40,fs_125\] \[--limit NS\] \[--margin NS\]
        \[--wn LIST\] \[--wp LIST\] \[--wkn LIST\] \[--wkp LIST\] \[--lkn LIST\] \[--lkp LIST\] \[--lk LIST\]
 Size options take one value or a comma list; lists are swept as a cross product,
@@ -49,6 +50,10 @@ while {[llength $arguments]} {
     set arguments [lassign $arguments flag]
     if {$flag in {-h --help}} {
         usage 0
+    }
+    if {$flag eq "--signoff"} {
+        set option(signoff) 1
+        continue
     }
     if {![regexp {^--(jobs|chunk|netlist|build|conditions|limit|margin|wn|wp|wkn|wkp|lkn|lkp|lk)$} $flag -> key]
             || ![llength $arguments]} {
@@ -83,6 +88,33 @@ if {$option(netlist) ne "" && [llength $sized]} {
 if {"lk" in $sized && ("lkn" in $sized || "lkp" in $sized)} {
     puts stderr "fight: --lk sets both keeper lengths; drop --lkn and --lkp"
     exit 1
+}
+
+# Take the condition, models and netlist from a signoff [[bench]] run
+set header ""
+if {$option(signoff)} {
+    foreach name {HEADER NETLIST DIR CORNER PROCESS TEMP VDD} {
+        if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+            puts stderr "fight: --signoff needs SIGNOFF_$name"
+            exit 1
+        }
+    }
+    if {[llength $sized] || $option(netlist) ne "" || $option(conditions) ne ""} {
+        puts stderr "fight: --signoff takes its netlist and condition from signoff"
+        exit 1
+    }
+    if {![string is double -strict $env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_TEMP)]} {
+        puts stderr "fight: SIGNOFF_VDD and SIGNOFF_TEMP must be numbers"
+        exit 1
+    }
+    set header $env(SIGNOFF_HEADER)
+    set option(netlist) $env(SIGNOFF_NETLIST)
+    set option(build) $env(SIGNOFF_DIR)
+    set option(vdd) $env(SIGNOFF_VDD)
+    set option(jobs) 1
+    set condition [string map {- m . p} "$env(SIGNOFF_CORNER)_$env(SIGNOFF_TEMP)"]
+    set conditions [dict create $condition [list $env(SIGNOFF_PROCESS) $env(SIGNOFF_TEMP)]]
+    set option(conditions) $condition
 }
 
 # Pick conditions
@@ -277,9 +309,14 @@ foreach condition $chosen {
             lappend measure_text $measures\n
         }
         file mkdir $folder
+        if {$header ne ""} {
+            set setup ".include \"$header\""
+        } else {
+            set setup ".lib $models $process\n.temp $temperature\n.option seed=1"
+        }
         set deck [string map [list \
-            @CONDITION@ $condition @MODELS@ $models @PROCESS@ $process @CELL@ $cell_file \
-            @TEMP@ $temperature @VDD@ [volts $option(vdd)] @CASES@ [join $case_text \n] \
+            @CONDITION@ $condition @SETUP@ $setup @CELL@ $cell_file \
+            @VDD@ [volts $option(vdd)] @CASES@ [join $case_text \n] \
             @SAVES@ [join $save_text \n] \
             @TSTEP@ $print_step @TSTOP@ [ns [expr {$last_time + $write_window}]] @TMAX@ $max_step \
             @MEASURES@ [join $measure_text \n]] $template]
@@ -497,6 +534,23 @@ if {[llength $sizes] == 2} {
     } else {
         puts [format "no size within %.2f ns" [expr {$option(limit) - $option(margin)}]]
     }
+}
+
+# Print figures for signoff; a write that never lands gives no figure, which fails its row
+if {$option(signoff)} {
+    lassign $sizes tag
+    set result $results([lindex $chosen 0],$tag)
+    foreach {figure swing} {write_ns full write_short_ns short} {
+        set worst [fight::worst [list [fight::worst_write $result rise $swing] \
+                                     [fight::worst_write $result fall $swing]]]
+        if {$worst eq "never"} {
+            puts "fight: $figure: Q never reached its rail"
+        } else {
+            puts [format "%s = %.4f" $figure $worst]
+        }
+    }
+    puts [format "hold_offset_mV = %.3f" [expr {1e3 * [tcl::mathfunc::max {*}[dict values [dict get $result hold]]]}]]
+    set failing 0
 }
 
 foreach condition $chosen {

@@ -1,8 +1,6 @@
 bacelle__c2_weak_1 keeper fight, @CONDITION@
-.lib @MODELS@ @PROCESS@
+@SETUP@
 .include @CELL@
-.temp @TEMP@
-.option seed=1
 
 * supply
 Vpwr vpwr 0 @VDD@

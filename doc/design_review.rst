@@ -33,9 +33,11 @@ named in its last column, and that part stands in ``signoff/pending``.
      - wrong result
      - Size keeper and stacks with a fight bench at sf and fs, 1.60 V, -40
        and 125 C, before layout.
-     - **Covered now** by ``bench/fight.tcl`` (see the cell's datasheet).
-       The gating ``write_ns`` spec rows wait for the study bench (open,
-       ``plan:spec:write_ns``).
+     - **Covered now** for ``bacelle__c2_weak_1``. ``bench/fight.tcl`` sized
+       the keeper (see the cell's datasheet), and signoff runs it as the
+       ``fight`` bench for the spec row ``write_ns`` (at most 5.0 ns) at
+       ``sf_1v60`` and ``fs_1v60``, -40 and 125 C. The rivals' rows wait for
+       the study bench.
    * - R3
      - The falling-output energy comes out negative when C V^2 is taken off
        both edges.
@@ -87,8 +89,8 @@ named in its last column, and that part stands in ``signoff/pending``.
      - Generated Verilog was not held to its rebuild.
      - drift unseen
      - ``[[rebuilt]]`` for ``verilog/*.v``.
-     - *Open*. The Verilog of this release is the hand-written behaviour in
-       ``cells/CELL/CELL.v`` and nothing is generated yet.
+     - *Open*. The Verilog of this release is the behaviour written in
+       ``cells/CELL/CELL.v``, and nothing is generated yet.
    * - R11
      - A current into QN cannot flip a QN-high state, and an unbracketed
        bisection would be dropped by "the least taken".
@@ -129,6 +131,7 @@ named in its last column, and that part stands in ``signoff/pending``.
      - wrong result
      - The fight bench also writes with both inputs stopping 0.1 V short of
        their new rail, and takes the worst of both output edges.
-     - See the datasheet of ``bacelle__c2_weak_1`` for the short-input
-       write times. The gating spec row waits for the study bench
-       (``plan:spec:write_ns``).
+     - **Covered now** for ``bacelle__c2_weak_1``: the spec row
+       ``write_short_ns`` (at most 5.0 ns at both overwrite corners and both
+       temperatures) runs the fight bench with inputs 0.1 V short. The
+       margin beyond 0.1 V is thin (see the datasheet).

@@ -86,7 +86,7 @@ proc draw::frame {cell sites} {
 proc draw::hint {layer x0 y0 x1 y1} {
     variable hints
     foreach value [list $x0 $y0 $x1 $y1] {
-        lappend hints($layer) [format %.3fum $value]
+        lappend hints($layer) [um $value]
     }
     property MASKHINTS_$layer {*}$hints($layer)
 }
@@ -97,8 +97,9 @@ proc draw::supplies {first_index} {
     set h $row::height
     set x0 [expr {$row::rail_mcon_x0 - 0.085}]
     set x1 [expr {$row::rail_mcon_x0 + 0.085}]
-    label_port VPWR metal1 0 [expr {$h - 0.24}] $width [expr {$h + 0.24}] $first_index inout power abutment
-    label_port VGND metal1 0 -0.24 $width 0.24 [expr {$first_index + 1}] inout ground abutment
+    set half [expr {$row::met1_rail / 2.0}]
+    label_port VPWR metal1 0 [expr {$h - $half}] $width [expr {$h + $half}] $first_index inout power abutment
+    label_port VGND metal1 0 [expr {-$half}] $width $half [expr {$first_index + 1}] inout ground abutment
     label_port VPB nwell $x0 [expr {$h - 0.085}] $x1 [expr {$h + 0.085}] [expr {$first_index + 2}] inout power
     label_port VNB pwell $x0 [expr {$row::pwell_y0}] $x1 [expr {$row::pwell_y0 + 0.17}] [expr {$first_index + 3}] inout ground
 }

@@ -154,6 +154,32 @@ test ports-absent {a file without the cell is an error} -body {
     fight::subckt_ports [load_text ports_missing.spice] bacelle__c2_weak_1
 } -returnCodes error -result {expected one .subckt bacelle__c2_weak_1, found 0}
 
+# Signoff mode set-up
+proc run_signoff_mode {settings args} {
+    set words {}
+    foreach {name value} $settings {
+        lappend words SIGNOFF_$name=$value
+    }
+    set bench [file join [file dirname [file dirname [file normalize [info script]]]] bench fight.tcl]
+    set status [catch {exec env -u SIGNOFF_HEADER {*}$words [info nameofexecutable] \
+                           $bench --signoff {*}$args < /dev/null 2>@1} output]
+    return [list $status [lindex [split [string trim $output] \n] 0]]
+}
+
+set complete {HEADER /dev/null NETLIST /dev/null DIR /tmp CORNER sf_1v60 PROCESS sf TEMP -40 VDD 1.6}
+
+test signoff-missing {a missing SIGNOFF_ variable stops the run} -body {
+    run_signoff_mode [dict remove $complete NETLIST]
+} -result {1 {fight: --signoff needs SIGNOFF_NETLIST}}
+
+test signoff-garbled {a SIGNOFF_VDD that is no number stops the run} -body {
+    run_signoff_mode [dict replace $complete VDD 1.6V]
+} -result {1 {fight: SIGNOFF_VDD and SIGNOFF_TEMP must be numbers}}
+
+test signoff-sizes {size options are refused in signoff mode} -body {
+    run_signoff_mode $complete --lk 2
+} -result {1 {fight: --signoff takes its netlist and condition from signoff}}
+
 # Report totals
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

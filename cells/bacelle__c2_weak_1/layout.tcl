@@ -30,6 +30,7 @@ set gQ0 [expr {$gK1 + 0.34 + $shift}]
 foreach g {gA gB gQ} {
     set ${g}1 [expr {[set ${g}0] + 0.15}]
 }
+set xleft $row::keepout(diff)
 set xright [expr {$gQ1 + 0.265}]
 set sites [row::sites_for [expr {$xright + $row::keepout(diff)}]]
 
@@ -39,11 +40,11 @@ set nb $row::ndiff_y0
 set pt $row::pdiff_y1
 
 # diffusion: keeper height through the strip, stacks and output taller
-draw::rect ndiff 0.135 $nb $xright [expr {$nb + $kw}]
-draw::rect ndiff 0.135 $nb [expr {$gK0 - 0.075}] [expr {$nb + $wn}]
+draw::rect ndiff $xleft $nb $xright [expr {$nb + $kw}]
+draw::rect ndiff $xleft $nb [expr {$gK0 - 0.075}] [expr {$nb + $wn}]
 draw::rect ndiff [expr {$gK1 + 0.075}] $nb $xright [expr {$nb + $on}]
-draw::rect pdiff 0.135 [expr {$pt - $kw}] $xright $pt
-draw::rect pdiff 0.135 [expr {$pt - $wp}] [expr {$gK0 - 0.075}] $pt
+draw::rect pdiff $xleft [expr {$pt - $kw}] $xright $pt
+draw::rect pdiff $xleft [expr {$pt - $wp}] [expr {$gK0 - 0.075}] $pt
 draw::rect pdiff [expr {$gK1 + 0.075}] [expr {$pt - $op}] $xright $pt
 
 # gates

@@ -23,7 +23,8 @@ failing item stands in `signoff/pending` with its reason.
 Other targets: `make lef` (and `make update-lef` to copy the rebuilt LEF over
 the committed one), `make schematic`, `make layout`, `make gds`, `make lvs`,
 `make pex`, `make extracted`, and `make fight`, which runs the keeper fight
-bench on the sign-off netlist. `make test` runs `make fight` too.
+bench on the sign-off netlist and prints every write. signoff runs the same
+bench for its `write_ns` and `write_short_ns` rows.
 
 ## Tools
 
