@@ -2,8 +2,8 @@ Design review table
 ===================
 
 This table tracks each finding of the plan's design review (R1 to R13) and
-the cases of the second review of the plan (S1 and S2), with the test or run
-that covers it in this repository. A row marked *open* waits for the part
+the two cases of the second review of the plan (S1 and S2), with the test or
+run that covers it in this repository. A row marked *open* waits for the part
 named in its last column, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -26,7 +26,7 @@ named in its last column, and that part stands in ``signoff/pending``.
        refuses a ``special_nfet_01v8`` with L above 0.18 um.
      - **Covered now.** ``tests/flow.test`` (guard cases at 0.18 and 0.181 um,
        a 0.36/1.0 keeper, a garbled and a missing L), and signoff ``logic``
-       simulating the extracted cell at both corners.
+       simulating the extracted cell at every corner of the configuration.
    * - R2
      - At minimum stacks a 0.42 um keeper with L below 4 um is never
        overwritten at sf, -40 C.
@@ -121,8 +121,9 @@ named in its last column, and that part stands in ``signoff/pending``.
      - Each stage's acknowledge inverter becomes a kit nor2 with a shared
        active-high reset, so every C-element sees (0, 0) and clears in
        order while the input request is low.
-     - *Open*. The rule is in the description of
-       ``plan:block:release1_pipeline``.
+     - *Open*. The case was worked through from the C-element's truth
+       table, not simulated, because the pipeline is not built. The rule is
+       in the description of ``plan:block:release1_pipeline``.
    * - S2
      - The overwrite limit accepts a keeper just past its critical length.
        QN then settles barely past the output inverter's threshold, nominal
@@ -133,5 +134,8 @@ named in its last column, and that part stands in ``signoff/pending``.
        their new rail, and takes the worst of both output edges.
      - **Covered now** for ``bacelle__c2_weak_1``: the spec row
        ``write_short_ns`` (at most 5.0 ns at both overwrite corners and both
-       temperatures) runs the fight bench with inputs 0.1 V short. The
-       margin beyond 0.1 V is thin (see the datasheet).
+       temperatures) runs the fight bench with inputs 0.1 V short. The case
+       held: with a 1.7 um keeper the layout writes in 1.666 ns with
+       full-swing inputs at sf, -40 C, and is never written with inputs
+       0.1 V short. The drawn 2.0 um keeper writes in 2.651 ns there, and
+       its margin beyond 0.1 V is thin (see the datasheet).

@@ -99,21 +99,14 @@ switch -- $step {
         need $mag
         puts "flow: wrote $mag"
     }
-    gds {
+    gds - lef {
         need $mag
-        set gds [file join $root build gds $cell.gds]
-        file mkdir [file dirname $gds]
-        run_magic [file join $root build run gds $cell] "${load}gds write [list $gds]"
-        need $gds
-        puts "flow: wrote $gds"
-    }
-    lef {
-        need $mag
-        set lef [file join $root build lef $cell.lef]
-        file mkdir [file dirname $lef]
-        run_magic [file join $root build run lef $cell] "${load}lef write [list $lef]"
-        need $lef
-        puts "flow: wrote $lef"
+        set out [file join $root build $step $cell.$step]
+        file mkdir [file dirname $out]
+        # Plain lef write: -pinonly shrinks pins to their labels and blocks the router
+        run_magic [file join $root build run $step $cell] "${load}$step write [list $out]"
+        need $out
+        puts "flow: wrote $out"
     }
     lvs - pex {
         need $mag

@@ -121,7 +121,7 @@ wire returns above it to the keeper's pad. The output column is slid right, if
 needed, until its strap holds a pin track, so every signal pin sits on the
 li1 track grid.
 
-Figures from ``make test`` at commit ``93bdc06``: the size from
+Figures from ``make test`` at commit ``a2e059f``: the size from
 ``build/lef/bacelle__c2_weak_1.lef``, the area from signoff's ``lvs`` figure
 ``bacelle__c2_weak_1.area_um2``, and the transistor count from the devices
 in ``build/lvs/bacelle__c2_weak_1.spice`` (Magic ``ext2spice lvs``).
@@ -137,14 +137,19 @@ the other, and is timed from the last input's 50 % point to Q within 10 % of
 its new rail. Both output edges and both input orders are run, and the worst
 is kept. Every write is run twice: with full-swing inputs, and with inputs
 that stay 0.1 V inside both rails, so that some margin for threshold mismatch
-is checked. The limit is 5.0 ns at every condition.
+is checked. The limit is 5.0 ns at every condition, from the architecture
+plan's Study benches section (specification limits).
 
 In this kit sf means fast nfets and slow pfets, so the hardest write is Q
 falling at sf, -40 C, where the slow pfet stack lifts QN against the fast
 keeper nfet.
 
-On the sign-off netlist (``make fight``, which runs ``tclsh bench/fight.tcl
---netlist build/extracted/bacelle__c2_weak_1.spice``, at commit ``93bdc06``):
+signoff runs the same bench at its corners ``sf_1v60`` and ``fs_1v60`` for
+two spec rows, ``write_ns`` (full swing) and ``write_short_ns`` (0.1 V short),
+each at most 5.0 ns at -40 and 125 C. ``make fight`` prints every write on the
+sign-off netlist. From ``make fight`` (``tclsh bench/fight.tcl --netlist
+build/extracted/bacelle__c2_weak_1.spice``) at commit ``a2e059f``, with the
+worst of both input orders:
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +180,8 @@ On the sign-off netlist (``make fight``, which runs ``tclsh bench/fight.tcl
      - 0.772
      - 0.694
 
-While the inputs disagree, Q stays within 0.8 mV of its rail in every case.
+While the inputs disagree, Q stays within 0.8 mV of its rail in every case
+(the bench fails a hold that leaves the same 10 % band that ``write_ns`` uses).
 On the schematic netlist (``tclsh bench/fight.tcl --netlist
 build/schematic/bacelle__c2_weak_1.spice``, same commit) the worst write is
 3.169 ns (Q falling, 0.1 V short, sf, -40 C), slower than the extracted
@@ -194,50 +200,64 @@ up to 6 um passes.
 Margin
 ------
 
-The short-input write at sf, -40 C has a cliff close to the chosen size. These
-probes were run on edited working copies at commit ``93bdc06`` and are not
-part of ``make test``:
+The short-input write at sf, -40 C has a cliff close to the chosen size.
+The table gives the Q-falling write at sf, -40 C on Magic's parasitic
+netlist (``make pex``) of the layout drawn with other keeper lengths (``set kl``
+in ``layout.tcl``), with the inputs stopping short of their rail by other
+amounts (``short_gap`` in ``bench/fight.tcl``). These probes were run on
+edited copies of a clone at commit ``a2e059f`` and are not part of
+``make test``. At L = 2.0 um the parasitic netlist gives the same write times
+as the sign-off netlist.
 
 .. list-table::
    :header-rows: 1
 
-   * - change
-     - netlist
-     - Q fall at sf, -40 C, inputs 0.1 V short
-   * - keeper L 1.5 um (``set kl 1.5`` in ``layout.tcl``, 8 sites)
-     - Magic parasitic netlist
-     - never written
-   * - keeper L 1.7 um (9 sites once the output column is aligned)
-     - Magic parasitic netlist
-     - never written
-   * - keeper L 2.0 um (this cell, 9 sites)
-     - Magic parasitic netlist
-     - 2.651 ns
-   * - keeper L 2.4 um (10 sites)
-     - Magic parasitic netlist
-     - 1.785 ns
-   * - inputs 0.15 V short (``short_gap`` in ``bench/fight.tcl``)
-     - sign-off netlist
-     - never written
-   * - keeper L 2.4 um, inputs 0.15 V short
-     - Magic parasitic netlist
-     - 2.783 ns
-   * - keeper L 2.4 um, inputs 0.2 V short
-     - Magic parasitic netlist
-     - never written
+   * - keeper L
+     - width
+     - full swing (ns)
+     - 0.10 V short (ns)
+     - 0.15 V short (ns)
+     - 0.20 V short (ns)
+   * - 1.5 um
+     - 8 sites
+     - 2.241
+     - never
+     - never
+     - never
+   * - 1.7 um
+     - 9 sites
+     - 1.666
+     - never
+     - never
+     - never
+   * - 2.0 um (this cell)
+     - 9 sites
+     - 1.443
+     - 2.651
+     - never
+     - never
+   * - 2.4 um
+     - 10 sites
+     - 1.348
+     - 1.785
+     - 2.783
+     - never
 
-So this cell meets the 0.1 V short-input case with 2.3 ns to spare, but a
-shortfall between 0.10 and 0.15 V leaves it stuck at sf, -40 C. A 10-site
-version with a 2.4 um keeper holds up to 0.15 V. No mismatch (Monte Carlo)
-run has been made.
+"never" means that Q did not reach its rail within 40 ns. This cell meets the
+0.1 V short-input case with 2.3 ns to spare, but a shortfall between 0.10 and
+0.15 V leaves it stuck at sf, -40 C. A 10-site version with a 2.4 um keeper
+holds up to 0.15 V. At 1.7 um the output column must slide right to reach a
+pin track, so that length saves no site. No mismatch (Monte Carlo) run has
+been made.
 
 Cross-check
 -----------
 
 ``tests/fight_cross.test`` runs a second, separately written deck with its own
 stimulus and measures at sf, -40 C on the sizing model, and compares it with
-the fight bench's B-last, full-swing writes. At commit ``93bdc06`` both gave
-1.447 ns for Q falling and 0.713 ns for Q rising; the test allows 10 %.
+the fight bench's B-last, full-swing writes. At commit ``a2e059f`` both gave
+1.447 ns for Q falling and 0.713 ns for Q rising; the test allows 10 %, and
+checks that the two edges differ by more than that.
 
 Not yet available
 -----------------

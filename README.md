@@ -4,9 +4,9 @@ bacelle is a library of asynchronous control cells for SKY130 that sit in
 `sky130_fd_sc_hd` rows. Each cell is drawn at transistor level in Magic from an
 xschem schematic, abstracted to LEF, and judged by `signoff`.
 
-| cell | function | width | status |
+| cell | function | datasheet | views |
 |---|---|---|---|
-| `bacelle__c2_weak_1` | two-input Muller C-element, weak-feedback keeper, drive 1 | 9 sites (4.14 um) | layout, LEF, behavioural Verilog |
+| `bacelle__c2_weak_1` | two-input Muller C-element, weak-feedback keeper, drive 1 | `doc/cells/bacelle__c2_weak_1.rst` | schematic, layout, LEF, behavioural Verilog |
 
 The rest of the plan (the rival C2 cells, the study, Liberty, the routed
 block and the release 2 cells) is listed in `signoff/pending`.
