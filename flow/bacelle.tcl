@@ -56,6 +56,8 @@ proc read_file {path} {
     close $in
     return $text
 }
+
+# Each step deletes its output first, so a tool that writes nothing fails
 set mag [file join $root build mag $cell.mag]
 set magdir [file join $root build mag]
 set layout_script [file join $root cells $cell layout.tcl]
@@ -94,6 +96,7 @@ switch -- $step {
     layout {
         need $layout_script
         file mkdir $magdir
+        file delete -force $mag
         run_magic [file join $root build run layout $cell] \
             "source [list $layout_script]\ncd [list $magdir]\nsave $cell"
         need $mag
@@ -103,6 +106,7 @@ switch -- $step {
         need $mag
         set out [file join $root build $step $cell.$step]
         file mkdir [file dirname $out]
+        file delete -force $out
         # Plain lef write: -pinonly shrinks pins to their labels and blocks the router
         run_magic [file join $root build run $step $cell] "${load}$step write [list $out]"
         need $out
@@ -112,6 +116,7 @@ switch -- $step {
         need $mag
         set out [file join $root build $step $cell.spice]
         file mkdir [file dirname $out]
+        file delete -force $out
         set rundir [file join $root build run $step $cell]
         file delete -force $rundir
         if {$step eq "lvs"} {
@@ -125,6 +130,7 @@ switch -- $step {
     }
     extract {
         need $mag
+        file delete -force [file join $root build extracted $cell.spice]
         set status [catch {exec signoff extract signoff/celements.toml $cell < /dev/null 2>@1} result]
         puts $result
         if {$status != 0} {
