@@ -4,6 +4,7 @@
 set bench [file dirname [file normalize [info script]]]
 set top [file dirname $bench]
 source [file join $bench fightlib.tcl]
+source [file join $top template hd_row.tcl]
 
 set cell bacelle__c2_weak_1
 set conditions {
@@ -521,7 +522,8 @@ if {[llength $sizes] == 2} {
     foreach entry $passing {
         lassign $entry tag params worst
         set keeper [expr {max([dict get $params lkn], [dict get $params lkp])}]
-        set tall [expr {[dict get $params wn] > 0.65 || [dict get $params wp] > 1.00}]
+        set tall [expr {[dict get $params wn] > $row::ndiff_y1 - $row::ndiff_y0 + 1e-9
+                        || [dict get $params wp] > $row::pdiff_y1 - $row::pdiff_y0 + 1e-9}]
         lappend ranked [list $tall $keeper $worst $tag $params]
     }
     set ranked [lsort -real -index 2 $ranked]

@@ -1,29 +1,15 @@
 # Keeper fight parser tests
 
-package require tcltest 2
-namespace import tcltest::*
-
-set here [file dirname [file normalize [info script]]]
-set cases [file join $here cases fight]
-source [file join [file dirname $here] bench fightlib.tcl]
-
-configure -verbose {start pass error}
+source [file join [file dirname [info script]] testlib.tcl]
+source [file join $::project_root bench fightlib.tcl]
 
 # Read one case log
 proc load_log {name} {
-    global cases
-    set handle [open [file join $cases $name]]
-    set text [read $handle]
-    close $handle
-    return [fight::read_log $text]
+    return [fight::read_log [read_text [case_path fight $name]]]
 }
 
 proc load_text {name} {
-    global cases
-    set handle [open [file join $cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [read_text [case_path fight $name]]
 }
 
 # Return the error code of a failing script
@@ -160,7 +146,7 @@ proc run_signoff_mode {settings args} {
     foreach {name value} $settings {
         lappend words SIGNOFF_$name=$value
     }
-    set bench [file join [file dirname [file dirname [file normalize [info script]]]] bench fight.tcl]
+    set bench [file join $::project_root bench fight.tcl]
     set status [catch {exec env -u SIGNOFF_HEADER {*}$words [info nameofexecutable] \
                            $bench --signoff {*}$args < /dev/null 2>@1} output]
     return [list $status [lindex [split [string trim $output] \n] 0]]
@@ -180,9 +166,4 @@ test signoff-sizes {size options are refused in signoff mode} -body {
     run_signoff_mode $complete --lk 2
 } -result {1 {fight: --signoff takes its netlist and condition from signoff}}
 
-# Report totals
-set passed $tcltest::numTests(Passed)
-set failed $tcltest::numTests(Failed)
-cleanupTests
-puts "$passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+finish
