@@ -138,4 +138,6 @@ named in its last column, and that part stands in ``signoff/pending``.
        held: with a 1.7 um keeper the layout writes in 1.666 ns with
        full-swing inputs at sf, -40 C, and is never written with inputs
        0.1 V short. The drawn 2.0 um keeper writes in 2.651 ns there, and
-       its margin beyond 0.1 V is thin (see the datasheet).
+       its margin beyond 0.1 V is thin. These are the fight bench's figures
+       at sf, -40 C on Magic's parasitic netlist at commit ``a2e059f``; the
+       datasheet's Margin section gives the commands.

@@ -44,7 +44,8 @@ Ports
    * - A, B
      - input
      - li1
-     - data inputs, 0.2475 um^2 of gate each
+     - data inputs, 0.2475 um^2 of gate each (``ANTENNAGATEAREA`` in the LEF
+       from ``make lef`` at commit ``a2e059f``)
    * - Q
      - output
      - li1
