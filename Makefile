@@ -1,9 +1,11 @@
 # bacelle build
 
-CELLS := bacelle__c2_weak_1
+CELLS := bacelle__c2_weak_1 bacelle__c2_conv_1 bacelle__c2_sym_1
+ARRAYS := tap_row open_edge_row $(foreach cell,c2_weak c2_conv c2_sym,checker_$(cell) stack_$(cell))
+REFERENCE := sky130_fd_sc_hd__maj3_1
 FLOW := tclsh flow/bacelle.tcl
 TEMPLATE := template/hd_row.tcl template/draw.tcl
-FLOW_SOURCES := flow/bacelle.tcl flow/lib.tcl
+FLOW_SOURCES := flow/bacelle.tcl flow/lib.tcl flow/array.tcl
 
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
@@ -12,21 +14,24 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 PEX_NETLISTS := $(CELLS:%=build/pex/%.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+ARRAY_VIEWS := $(ARRAYS:%=build/schematic/%.spice) $(ARRAYS:%=build/mag/%.mag)
+REFERENCE_PEX := build/pex/$(REFERENCE).spice
 
-.PHONY: all views schematic layout gds lef lvs pex extracted test test-own signoff update-lef fight clean
+.PHONY: all views schematic layout gds lef lvs pex extracted arrays test test-own signoff update-lef fight drive clean
 .SECONDEXPANSION:
 
 all: views
 
-views: schematic layout gds lef lvs pex extracted
+views: schematic layout gds lef lvs pex extracted arrays
 
 schematic: $(SCHEMATICS)
 layout: $(LAYOUTS)
 gds: $(GDS)
 lef: $(LEFS)
 lvs: $(LVS_NETLISTS)
-pex: $(PEX_NETLISTS)
+pex: $(PEX_NETLISTS) $(REFERENCE_PEX)
 extracted: $(EXTRACTED)
+arrays: $(ARRAY_VIEWS)
 
 build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(FLOW_SOURCES)
 	$(FLOW) netlist $*
@@ -43,8 +48,19 @@ build/lef/%.lef: build/mag/%.mag
 build/lvs/%.spice: build/mag/%.mag
 	$(FLOW) lvs $*
 
-build/pex/%.spice: build/mag/%.mag
+build/pex/%.spice: build/mag/%.mag build/schematic/%.spice
 	$(FLOW) pex $*
+
+# the study's reference, extracted from the kit's own layout
+$(REFERENCE_PEX): $(FLOW_SOURCES)
+	$(FLOW) pex $(REFERENCE)
+
+# test arrays of row cells and kit cells, described under tests/cases
+build/schematic/%.spice: tests/cases/$$*/$$*.tcl $(LEFS) $(CELLS:%=build/schematic/%.spice) $(FLOW_SOURCES)
+	$(FLOW) netlist $*
+
+build/mag/%.mag: tests/cases/$$*/$$*.tcl $(LEFS) $(LAYOUTS) $(FLOW_SOURCES)
+	$(FLOW) layout $*
 
 build/extracted/%.spice: build/mag/%.mag build/schematic/%.spice signoff/celements.toml
 	$(FLOW) extract $*
@@ -53,6 +69,18 @@ build/extracted/%.spice: build/mag/%.mag build/schematic/%.spice signoff/celemen
 # (signoff runs the same bench for its write_ns rows)
 fight: $(EXTRACTED)
 	tclsh bench/fight.tcl --netlist build/extracted/bacelle__c2_weak_1.spice
+
+# one 0.675 um pfet finger against the kit's hvt 1.00 um pfet, 10 fF, 0.1 ns ramp
+DRIVE_CORNERS := tt:27:1.8 ss:125:1.6 sf:-40:1.6 fs:-40:1.6
+drive:
+	mkdir -p build/drive
+	for entry in $(DRIVE_CORNERS); do \
+	  set -- $$(echo $$entry | tr : ' '); \
+	  sed -e "s|@MODELS@|$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|@PROCESS@|$$1|" \
+	      -e "s|@TEMP@|$$2|" -e "s|@VDD@|$$3|" bench/output_drive.sp > build/drive/$$1.sp; \
+	  echo "== $$1, $$2 C, $$3 V"; \
+	  OMP_NUM_THREADS=1 ngspice -b build/drive/$$1.sp 2>&1 | grep -E '^(rise_|ratio)' || exit 1; \
+	done
 
 # copy rebuilt abstracts over the committed ones
 update-lef: $(LEFS)

@@ -26,20 +26,22 @@ set write_window 40e-9
 set print_step 10p
 set max_step 20p
 set full_ramp 1.875e-9
-set short_gap 0.1
 set load 10f
+
+# The pull-up stack is drawn as two fingers, so --wp is their total
+set pfet_fingers 2
 
 # Read options
 array set option {
     jobs 2 chunk 8 netlist {} build build/fight conditions {} limit 5.0 margin 1.0 vdd 1.60
-    signoff 0
-    wn 0.65 wp 1.00 wkn 0.42 wkp 0.42 lkn 2 lkp 2 lk 2
+    signoff 0 short 0.1
+    wn 0.65 wp 1.35 wkn 0.42 wkp 0.42 lkn 1.6 lkp 1.6 lk 1.6
 }
 set sized {}
 
 proc usage {{status 1}} {
     puts stderr "usage: tclsh bench/fight.tcl \[--signoff\] \[--jobs N\] \[--chunk N\] \[--netlist FILE\] \[--build DIR\]
-       \[--conditions sf_m40,sf_125,fs_m40,fs_125\] \[--limit NS\] \[--margin NS\]
+       \[--conditions sf_m40,sf_125,fs_m40,fs_125\] \[--limit NS\] \[--margin NS\] \[--short V\]
        \[--wn LIST\] \[--wp LIST\] \[--wkn LIST\] \[--wkp LIST\] \[--lkn LIST\] \[--lkp LIST\] \[--lk LIST\]
 Size options take one value or a comma list; lists are swept as a cross product,
 --chunk sizes to a deck."
@@ -56,7 +58,7 @@ while {[llength $arguments]} {
         set option(signoff) 1
         continue
     }
-    if {![regexp {^--(jobs|chunk|netlist|build|conditions|limit|margin|wn|wp|wkn|wkp|lkn|lkp|lk)$} $flag -> key]
+    if {![regexp {^--(jobs|chunk|netlist|build|conditions|limit|margin|short|wn|wp|wkn|wkp|lkn|lkp|lk)$} $flag -> key]
             || ![llength $arguments]} {
         puts stderr "fight: bad option '$flag'"
         usage
@@ -76,11 +78,16 @@ if {![string is integer -strict $option(chunk)] || $option(chunk) < 1} {
     puts stderr "fight: --chunk must be a positive count"
     exit 1
 }
-foreach key {limit margin} {
+foreach key {limit margin short} {
     if {![string is double -strict $option($key)]} {
         puts stderr "fight: --$key must be a number"
         exit 1
     }
+}
+# The short swing must leave the inputs on their side of mid-rail
+if {$option(short) <= 0 || $option(short) >= 0.5} {
+    puts stderr "fight: --short must be above 0 and below 0.5 V"
+    exit 1
 }
 if {$option(netlist) ne "" && [llength $sized]} {
     puts stderr "fight: size options do not apply to --netlist"
@@ -208,7 +215,7 @@ proc volts {value} {
 
 # Write stimuli, instances and measures for one size
 proc size_block {tag params} {
-    global ports cell option first_time last_time full_ramp short_gap load
+    global ports cell option first_time last_time full_ramp load
     set vdd $option(vdd)
     set cases {}
     set saves {}
@@ -219,8 +226,8 @@ proc size_block {tag params} {
 
         # Keep a short swing 0.1 V inside both rails, so its midpoint stays at VDD/2 and its
         # ramp keeps the full-swing slope.
-        set low [expr {$swing eq "full" ? 0.0 : $short_gap}]
-        set high [expr {$swing eq "full" ? $vdd : $vdd - $short_gap}]
+        set low [expr {$swing eq "full" ? 0.0 : $option(short)}]
+        set high [expr {$swing eq "full" ? $vdd : $vdd - $option(short)}]
         if {$edge eq "rise"} {
             set old $low
             set new $high
@@ -523,7 +530,7 @@ if {[llength $sizes] == 2} {
         lassign $entry tag params worst
         set keeper [expr {max([dict get $params lkn], [dict get $params lkp])}]
         set tall [expr {[dict get $params wn] > $row::ndiff_y1 - $row::ndiff_y0 + 1e-9
-                        || [dict get $params wp] > $row::pdiff_y1 - $row::pdiff_y0 + 1e-9}]
+                        || [dict get $params wp] / $pfet_fingers > $row::pdiff_y1 - $row::pdiff_y0 + 1e-9}]
         lappend ranked [list $tall $keeper $worst $tag $params]
     }
     set ranked [lsort -real -index 2 $ranked]

@@ -5,9 +5,9 @@
 * short fall write at sf -40 C then comes out 0.9 ns fast.
 
 .subckt bacelle__c2_weak_1 A B Q VPWR VGND VPB VNB
-+ wn=0.65 wp=1.00 wkn=0.42 wkp=0.42 lkn=2 lkp=2
++ wn=0.65 wp=1.35 wkn=0.42 wkp=0.42 lkn=1.6 lkp=1.6
 
-* input stacks
+* input stacks (wp is the total of the two pull-up fingers)
 XNB qn B ns VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 + ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn}
 XNA ns A VGND VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
@@ -20,8 +20,8 @@ XPA ps A VPWR VPB sky130_fd_pr__pfet_01v8 w={wp} l=0.15
 * output stage
 XNO Q qn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 + ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.4462 nrs=0.4462
-XPO Q qn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XPO Q qn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
++ ad=0.1958 as=0.1958 pd=1.93 ps=1.93 nrd=0.4296 nrs=0.4296
 
 * keeper
 XNK qn Q VGND VNB sky130_fd_pr__nfet_01v8 w={wkn} l={lkn}

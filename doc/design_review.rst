@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-This table tracks each finding of the plan's design review (R1 to R13) and
-the two cases of the second review of the plan (S1 and S2), with the test or
-run that covers it in this repository. A row marked *open* waits for the part
+This table tracks each finding of the plan's design reviews (R1 to R17), the
+two cases of the second review of the plan (S1 and S2) and the routed trial
+that failed on hvtp (B1), with the test or run that covers it in this
+repository. A row marked *open* waits for the part
 named in its last column, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -36,8 +37,11 @@ named in its last column, and that part stands in ``signoff/pending``.
      - **Covered now** for ``bacelle__c2_weak_1``. ``bench/fight.tcl`` sized
        the keeper (see the cell's datasheet), and signoff runs it as the
        ``fight`` bench for the spec row ``write_ns`` (at most 5.0 ns) at
-       ``sf_1v60`` and ``fs_1v60``, -40 and 125 C. The rivals' rows wait for
-       the study bench.
+       ``sf_1v60`` and ``fs_1v60``, -40 and 125 C, on the RC netlist
+       (``parasitics = "rc"``). The worst write there is @RC_FULL@ ns with
+       full-swing inputs (``make fight`` at commit ``@A@``). The other two
+       cells have no ratioed fight, and their ``write_ns`` waits for the
+       study bench.
    * - R3
      - The falling-output energy comes out negative when C V^2 is taken off
        both edges.
@@ -58,7 +62,15 @@ named in its last column, and that part stands in ``signoff/pending``.
      - blocks release
      - ``tests/cases/tap_row`` with ``row = false``, at most 28 um wide, and
        a fault that fails ``lvs``.
-     - *Open*, waits for the tap row (``plan:row:tap_row``).
+     - **Covered now.** ``tests/cases/tap_row`` holds the kit tap and the
+       three row cells (26 sites, 11.96 um wide, listed with ``row = false``), and the
+       fault ``tests/faults/tap_row_without_tap.patch`` fails ``lvs``. With
+       that patch applied to a copy at commit ``@A@``, ``signoff run
+       signoff/celements.toml --only drc -v`` passed the kit's KLayout deck
+       on the tapless row (no item reported) and failed three of Magic's
+       rules on it: nwell.4 (1), LU.2 (23) and LU.3 (26). Those three stand
+       as a listed miss against the expectation that the tapless array
+       passes DRC. Every other cell and array passed both decks in that run.
    * - R6
      - xschem and Magic exit 139 with HOME unset, and xschem exits 1 with
        HOME empty.
@@ -135,9 +147,64 @@ named in its last column, and that part stands in ``signoff/pending``.
      - **Covered now** for ``bacelle__c2_weak_1``: the spec row
        ``write_short_ns`` (at most 5.0 ns at both overwrite corners and both
        temperatures) runs the fight bench with inputs 0.1 V short. The case
-       held: with a 1.7 um keeper the layout writes in 1.666 ns with
-       full-swing inputs at sf, -40 C, and is never written with inputs
-       0.1 V short. The drawn 2.0 um keeper writes in 2.651 ns there, and
-       its margin beyond 0.1 V is thin. These are the fight bench's figures
-       at sf, -40 C on Magic's parasitic netlist at commit ``a2e059f``; the
-       datasheet's Margin section gives the commands.
+       held at commit ``a2e059f``: a 1.7 um keeper with single 1.00 um pfets
+       wrote in 1.666 ns with full-swing inputs at sf, -40 C, and was never
+       written with inputs 0.1 V short. On the RC netlist the 9-site cell of
+       commit ``4980023`` wrote in 2.975 ns there (2.651 ns C-only). The
+       redrawn cell, with two 0.675 um pull-up stacks and a 1.70 um keeper,
+       writes in @RC_SHORT@ ns (@C_SHORT@ ns C-only), in @S15@ ns with
+       inputs 0.15 V short (over the limit) and never at 0.20 V short
+       (``tclsh bench/fight.tcl --netlist build/extracted/bacelle__c2_weak_1.spice``
+       with ``--short``, commit ``@A@``).
+   * - R14
+     - The reference ``sky130_fd_sc_hd__maj3_1`` stays C-only while the
+       rivals carry wire resistance, because signoff extracts resistance only
+       for listed cells and the kit cell cannot be listed. Its delays would
+       come out 4 to 8 % fast.
+     - wrong result
+     - Extract the reference from the kit's own layout with Magic
+       ``extresist`` in the flow's ``pex`` step, and name the netlist behind
+       each column of the study.
+     - **Covered now** for the netlist. ``make pex`` writes
+       ``build/pex/sky130_fd_sc_hd__maj3_1.spice`` with wire resistors, and
+       the step refuses a netlist without a resistor or with devices other
+       than the kit's. ``tests/pex.test`` extracts it and fails when it holds
+       no resistor, not the kit's 14 devices, or no node ``a_27_47``. The
+       study that uses it is *open* (``plan:bench:study``).
+   * - R15
+     - hvtp patches in the top corners of our cells leave a neck or a gap
+       under 0.38 um where two of our cells face each other across a VPWR
+       line at some site offset (hvtp.1, hvtp.2).
+     - blocks release
+     - Every cell carries hvtp across its full width along its n-well edge.
+       The inner band (y = 2.34 to 2.72 um) was chosen.
+     - **Covered now.** The arrays ``stack_c2_weak``, ``stack_c2_conv`` and
+       ``stack_c2_sym`` place each cell under every row cell at every site
+       offset from 0 to its width, and signoff ``drc`` judges them.
+   * - R16
+     - A checkerboard with kit cells alone passes cells that still fail R15,
+       and signoff's abutment pairs never stack rows.
+     - wrong result
+     - Stacked arrays and a row whose n-well edge faces nothing, besides the
+       checkerboard.
+     - **Covered now** by the arrays ``checker_c2_*``, ``stack_c2_*`` and
+       ``open_edge_row`` as ``row = false`` cells in signoff.
+   * - R17
+     - A 0.38 um corner patch sits 0.02 um from the weak cell's outer pfet
+       gates (hvtp.4), and a lone patch of 0.265 um^2 leaves gates too short
+       for a 0.42 um pfet.
+     - blocks release
+     - No patch. Our pfet gates end at y = 2.16 um, 0.18 um below the band
+       (``template/hd_row.tcl``), so a finger is at most 0.675 um.
+     - **Covered now** by signoff ``drc`` on every cell and array, and
+       ``lvs`` finding only ``pfet_01v8`` in every extraction.
+   * - B1
+     - A routed three-stage pipeline of ``bacelle__c2_weak_1`` with kit
+       ``nor2_1`` acknowledges failed the kit's KLayout deck with hvtp.1 and
+       hvtp.2 where a ``fill_1`` and a ``fill_8`` sat diagonally across a row
+       corner from two of our cells, which carried no hvtp.
+     - blocks release
+     - As R15.
+     - **Covered now** at cell level by the arrays above. The routed block
+       is *open* (``celements:routed``).
+

@@ -2,6 +2,7 @@
 # bacelle cell flow
 
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] array.tcl]
 
 set usage "usage: tclsh flow/bacelle.tcl netlist|layout|gds|lef|lvs|pex|extract CELL"
 if {[llength $argv] != 2} {
@@ -61,10 +62,28 @@ proc read_file {path} {
 set mag [file join $root build mag $cell.mag]
 set magdir [file join $root build mag]
 set layout_script [file join $root cells $cell layout.tcl]
+
+# A test array is described under tests/cases and has no cell folder
+set array_description [file join $root tests cases $cell $cell.tcl]
+set is_array [expr {![file isdirectory [file join $root cells $cell]] && [file exists $array_description]}]
 set load "cd [list $magdir]\nload $cell\n"
 
 switch -- $step {
     netlist {
+        if {$is_array} {
+            set outdir [file join $root build schematic]
+            file mkdir $outdir
+            set netlist [file join $outdir $cell.spice]
+            file delete -force $netlist
+            if {[catch {array::load $array_description; array::netlist $cell flow/array.tcl} text]} {
+                fail "array $cell: $text"
+            }
+            set handle [open $netlist w]
+            puts -nonewline $handle $text
+            close $handle
+            puts "flow: wrote $netlist"
+            exit 0
+        }
         set sch [file join $root cells $cell $cell.sch]
         need $sch
         set outdir [file join $root build schematic]
@@ -94,6 +113,18 @@ switch -- $step {
         puts "flow: wrote $netlist"
     }
     layout {
+        if {$is_array} {
+            file mkdir $magdir
+            file delete -force $mag
+            if {[catch {array::load $array_description; array::mag_text $cell} text]} {
+                fail "array $cell: $text"
+            }
+            set handle [open $mag w]
+            puts -nonewline $handle $text
+            close $handle
+            puts "flow: wrote $mag"
+            exit 0
+        }
         need $layout_script
         file mkdir $magdir
         file delete -force $mag
@@ -112,21 +143,68 @@ switch -- $step {
         need $out
         puts "flow: wrote $out"
     }
-    lvs - pex {
+    lvs {
         need $mag
-        set out [file join $root build $step $cell.spice]
+        set out [file join $root build lvs $cell.spice]
         file mkdir [file dirname $out]
         file delete -force $out
-        set rundir [file join $root build run $step $cell]
+        set rundir [file join $root build run lvs $cell]
         file delete -force $rundir
-        if {$step eq "lvs"} {
-            set options "ext2spice lvs"
-        } else {
-            set options "ext2spice format ngspice\next2spice subcircuit top on\next2spice cthresh 0\next2spice rthresh 0"
-        }
-        run_magic $rundir "${load}cd [list $rundir]\nextract all\n$options\next2spice -o [list $out]"
+        run_magic $rundir "${load}cd [list $rundir]\nextract all\next2spice lvs\next2spice -o [list $out]"
         need $out
         puts "flow: wrote $out"
+    }
+    pex {
+        # The kit's reference cell is extracted from its own layout, never copied
+        if {[string match sky130_fd_sc_hd__* $cell]} {
+            set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+            set source [file join $library mag $cell.mag]
+            set reference [file join $library spice sky130_fd_sc_hd.spice]
+            set load "load [list $source]\n"
+        } else {
+            set source $mag
+            set reference [file join $root build schematic $cell.spice]
+        }
+        need $source
+        need $reference
+        set out [file join $root build pex $cell.spice]
+        file mkdir [file dirname $out]
+        file delete -force $out
+        set rundir [file join $root build run pex $cell]
+        file delete -force $rundir
+        file mkdir $rundir
+
+        # Keep every extraction file in the run folder, away from the kit's
+        run_magic $rundir [join [list "${load}cd [list $rundir]" \
+            "extract path [list $rundir]" \
+            "extract do resistance" \
+            "extract all" \
+            "ext2sim labels on" \
+            "ext2sim" \
+            "extresist tolerance 10" \
+            "extresist all" \
+            "ext2spice format ngspice" \
+            "ext2spice subcircuit top on" \
+            "ext2spice cthresh 0" \
+            "ext2spice rthresh 0" \
+            "ext2spice extresist on" \
+            "ext2spice -o [list $out]"] \n]
+        need $out
+
+        # Refuse a netlist without wire resistance or with other devices
+        set text [read_file $out]
+        if {[flow::count_resistors $text] == 0} {
+            file rename -force $out $out.refused
+            fail "$out holds no resistor"
+        }
+        set problems [flow::census_differences \
+                          [flow::device_census [read_file $reference] $cell] \
+                          [flow::device_census $text]]
+        if {[llength $problems]} {
+            file rename -force $out $out.refused
+            fail "$out does not hold the devices of $reference:\n  [join $problems "\n  "]"
+        }
+        puts "flow: wrote $out ([flow::count_resistors $text] resistors)"
     }
     extract {
         need $mag

@@ -98,3 +98,106 @@ proc flow::check_special_nfets {text} {
     }
     return $problems
 }
+
+# SPICE number with an optional scale suffix
+proc flow::spice_value {text} {
+    set text [string trim $text "'\""]
+    array set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])$} $text -> number suffix]} {
+        return [expr {$number * $scale([string tolower $suffix])}]
+    }
+    error "not a SPICE number: '$text'"
+}
+
+# Body of one .subckt, or the whole text when no name is given
+proc flow::subckt_text {text name} {
+    if {$name eq ""} {
+        return $text
+    }
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {!$inside} {
+            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $name]} {
+                set inside 1
+            }
+        } elseif {[lindex $words 0] eq ".ends"} {
+            return [join $body \n]
+        } else {
+            lappend body $line
+        }
+    }
+    error "no .subckt $name"
+}
+
+# MOS devices as sorted "model W L" entries, one for each m, W and L in um
+proc flow::device_census {text {name ""}} {
+    set entries {}
+    foreach device [spice_devices [subckt_text $text $name]] {
+        set model [dict get $device model]
+        if {![regexp {^sky130_fd_pr__([np]fet\w*)$} $model -> kind]} {
+            continue
+        }
+        set params [dict get $device params]
+        foreach key {w l} {
+            if {![dict exists $params $key]} {
+                error "[dict get $device name]: no $key"
+            }
+            set $key [spice_value [dict get $params $key]]
+        }
+        set copies 1
+        foreach key {m mult} {
+            if {[dict exists $params $key]} {
+                set count [spice_value [dict get $params $key]]
+                if {$count != int($count) || $count < 1} {
+                    error "[dict get $device name]: $key = $count is not a whole count"
+                }
+                set copies [expr {$copies * int($count)}]
+            }
+        }
+        for {set index 0} {$index < $copies} {incr index} {
+            lappend entries [format "%s %.3f %.3f" $kind $w $l]
+        }
+    }
+    return [lsort $entries]
+}
+
+# Differences between two device censuses, as readable lines
+proc flow::census_differences {reference extracted} {
+    set problems {}
+    foreach entry $reference {
+        dict incr want $entry
+    }
+    foreach entry $extracted {
+        dict incr have $entry
+    }
+    if {![info exists want]} {
+        set want {}
+    }
+    if {![info exists have]} {
+        set have {}
+    }
+    foreach entry [lsort -unique [concat $reference $extracted]] {
+        set wanted [expr {[dict exists $want $entry] ? [dict get $want $entry] : 0}]
+        set found [expr {[dict exists $have $entry] ? [dict get $have $entry] : 0}]
+        if {$wanted != $found} {
+            lappend problems "$entry: $wanted in the reference, $found extracted"
+        }
+    }
+    return $problems
+}
+
+# Resistors in a netlist
+proc flow::count_resistors {text} {
+    set count 0
+    foreach line [spice_lines $text] {
+        if {[string match -nocase {r*} $line]} {
+            incr count
+        }
+    }
+    return $count
+}

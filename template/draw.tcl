@@ -73,9 +73,12 @@ proc draw::frame {cell sites} {
     # implants and abstract
     foreach {name y0 y1} [list NSDM $row::nsdm_y0 $row::nsdm_y1 \
                               PSDM $row::psdm_y0 $row::psdm_y1 \
-                              NPC $row::npc_y0 $row::npc_y1] {
+                              NPC $row::npc_y0 $row::npc_y1 \
+                              HVTP $row::hvtp_y0 $row::hvtp_y1] {
         hint $name 0 $y0 $width $y1
     }
+    # areaid.sc over the cell box, so that GDS reads back standard-cell devices
+    hint STDCELL 0 0 $width $h
     property FIXED_BBOX [um 0] [um 0] [um $width] [um $h]
     property LEFclass CORE
     property LEFsite $row::site_name

@@ -37,11 +37,18 @@ namespace eval row {
     variable npc_y0 0.975
     variable npc_y1 1.345
 
-    # diffusion bands of the kit's drive-1 devices
+    # diffusion bands: the nfet band is the kit's drive-1 one; pfet gates end
+    # 0.18 um below our own hvtp band (hvtp.4), so a pfet finger is 0.675 um at most
     variable ndiff_y0 0.235
     variable ndiff_y1 0.885
     variable pdiff_y0 1.485
-    variable pdiff_y1 2.485
+    variable pdiff_y1 2.16
+
+    # Every cell carries hvtp across its full width along the n-well edge, so
+    # that kit hvtp meeting ours at a row corner or across a VPWR boundary
+    # never leaves a neck or gap under 0.38 um (hvtp.1, hvtp.2).
+    variable hvtp_y0 2.34
+    variable hvtp_y1 2.72
 
     # kit neighbours carry hvtp from this height to the top edge
     variable neighbour_hvtp_y0 1.25

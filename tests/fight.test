@@ -166,4 +166,28 @@ test signoff-sizes {size options are refused in signoff mode} -body {
     run_signoff_mode $complete --lk 2
 } -result {1 {fight: --signoff takes its netlist and condition from signoff}}
 
+# Short swing
+proc run_short {value} {
+    set bench [file join $::project_root bench fight.tcl]
+    set status [catch {exec [info nameofexecutable] $bench --short $value --netlist /dev/null \
+                           < /dev/null 2>@1} output]
+    return [list $status [lindex [split [string trim $output] \n] 0]]
+}
+
+test short-at-half {a 0.5 V short swing is refused} -body {
+    run_short 0.5
+} -result {1 {fight: --short must be above 0 and below 0.5 V}}
+
+test short-zero {a zero short swing is refused} -body {
+    run_short 0
+} -result {1 {fight: --short must be above 0 and below 0.5 V}}
+
+test short-garbled {a short swing that is no number is refused} -body {
+    run_short 0.1V
+} -result {1 {fight: --short must be a number}}
+
+test short-inside {0.49 V passes the check and reaches the netlist} -body {
+    run_short 0.49
+} -match glob -result {1 {fight: /dev/null: expected one .subckt*}}
+
 finish

@@ -33,6 +33,13 @@ N 380 20 380 50 {lab=VGND}
 N 380 -110 420 -110 {lab=VPB}
 N 380 -10 420 -10 {lab=VNB}
 N 380 -60 420 -60 {lab=QN}
+N 560 -260 560 -230 {lab=VPWR}
+N 560 -170 560 -140 {lab=PMID2}
+N 560 -80 560 -40 {lab=QN}
+N 500 -200 520 -200 {lab=A}
+N 500 -110 520 -110 {lab=B}
+N 560 -200 600 -200 {lab=VPB}
+N 560 -110 600 -110 {lab=VPB}
 C {devices/ipin.sym} -260 -200 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -260 -170 0 0 {name=p2 lab=B}
 C {devices/opin.sym} -300 -140 0 0 {name=p3 lab=Q}
@@ -41,7 +48,7 @@ C {devices/iopin.sym} -300 -70 0 0 {name=p5 lab=VGND}
 C {devices/iopin.sym} -300 -40 0 0 {name=p6 lab=VPB}
 C {devices/iopin.sym} -300 -10 0 0 {name=p7 lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPA
-W=1.00
+W=0.675
 L=0.15
 nf=1
 mult=1
@@ -55,7 +62,35 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 -110 0 0 {name=MPB
-W=1.00
+W=0.675
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=MPA2
+W=0.675
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -110 0 0 {name=MPB2
+W=0.675
 L=0.15
 nf=1
 mult=1
@@ -97,7 +132,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 180 -110 0 0 {name=MPOUT
-W=1.00
+W=0.675
 L=0.15
 nf=1
 mult=1
@@ -126,7 +161,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 360 -110 0 0 {name=MPKEEP
 W=0.42
-L=2
+L=1.70
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +175,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 360 -10 0 0 {name=MNKEEP
 W=0.42
-L=2
+L=1.70
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -175,3 +210,10 @@ C {devices/lab_pin.sym} 380 50 0 1 {name=l20 lab=VGND}
 C {devices/lab_pin.sym} 420 -110 0 1 {name=l21 lab=VPB}
 C {devices/lab_pin.sym} 420 -10 0 1 {name=l22 lab=VNB}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l23 lab=QN}
+C {devices/lab_pin.sym} 560 -260 0 1 {name=l24 lab=VPWR}
+C {devices/lab_pin.sym} 500 -200 0 0 {name=l25 lab=A}
+C {devices/lab_pin.sym} 500 -110 0 0 {name=l26 lab=B}
+C {devices/lab_pin.sym} 600 -200 0 1 {name=l27 lab=VPB}
+C {devices/lab_pin.sym} 600 -110 0 1 {name=l28 lab=VPB}
+C {devices/lab_wire.sym} 560 -150 3 0 {name=l29 lab=PMID2}
+C {devices/lab_pin.sym} 560 -40 0 1 {name=l30 lab=QN}

@@ -1,123 +1,168 @@
 # bacelle__c2_weak_1 layout
 
+# keeper gate length, um
+set kl 1.70
+
 source [file join [file dirname [info script]] .. .. template draw.tcl]
 
-# device sizes, um
+# device widths, um: stack and output nfets, keeper pair
 set wn 0.65
-set wp 1.00
-set kw 0.42
-set kl 2.0
-set on 0.65
-set op 1.00
+set wk 0.42
 
-# gate columns
-set gA0 0.40
-set gB0 0.76
-set gK0 1.25
+# contact to gate, contact width, uncontacted gate spacing
+set cg 0.055
+set lc 0.17
+set gg 0.21
+
+# diffusion bands; the keepers sit against the rails
+set nb $row::ndiff_y0
+set nt [expr {$nb + $wn}]
+set nk [expr {$nb + $wk}]
+set pb $row::pdiff_y0
+set pt $row::pdiff_y1
+set pk [expr {$pt - $wk}]
+
+# Place columns: Q, output, supply, keeper, QN, B, A, supply, A2, B2, QN.
+# The full-height diffusion on each side of the keeper ends 0.25 past the
+# neighbouring gate, and the keeper's poly stays 0.075 clear of it.
+set xl $row::keepout(diff)
+set c0 [expr {$xl + 0.04}]
+set gO0 [expr {$c0 + $lc + $cg}]
+set c1 [expr {$gO0 + 0.15 + $cg}]
+set tall1 [expr {$gO0 + 0.15 + 0.25}]
+set gK0 [expr {$tall1 + 0.075}]
 set gK1 [expr {$gK0 + $kl}]
-
-# Slide the output column right until the Q strap holds a pin track
-set shift 0.0
-while {1} {
-    set strap [expr {$gK1 + 0.60 + $shift}]
-    set kq [expr {int(ceil(($strap + 0.05 - $row::pin_x0) / $row::pin_dx - 1e-9))}]
-    if {[row::pin_x $kq] + 0.05 <= $strap + 0.17 + 1e-9} {
-        break
-    }
-    set shift [expr {$shift + 0.005}]
-}
-set gQ0 [expr {$gK1 + 0.34 + $shift}]
-foreach g {gA gB gQ} {
+set tall2 [expr {$gK1 + 0.075}]
+set gB0 [expr {$tall2 + 0.25}]
+set c2 [expr {$gB0 - $cg - $lc}]
+set gA0 [expr {$gB0 + 0.15 + $gg}]
+set c3 [expr {$gA0 + 0.15 + $cg}]
+set gA20 [expr {$c3 + $lc + $cg}]
+set gB20 [expr {$gA20 + 0.15 + $gg}]
+set c4 [expr {$gB20 + 0.15 + $cg}]
+set xn [expr {$c3 + $lc + 0.04}]
+set xr [expr {$c4 + $lc + 0.04}]
+foreach g {gO gB gA gA2 gB2} {
     set ${g}1 [expr {[set ${g}0] + 0.15}]
 }
-set xleft $row::keepout(diff)
-set xright [expr {$gQ1 + 0.265}]
-set sites [row::sites_for [expr {$xright + $row::keepout(diff)}]]
+set sites [row::sites_for [expr {$xr + $row::keepout(diff)}]]
 
 draw::frame bacelle__c2_weak_1 $sites
 set h $row::height
-set nb $row::ndiff_y0
-set pt $row::pdiff_y1
 
-# diffusion: keeper height through the strip, stacks and output taller
-draw::rect ndiff $xleft $nb $xright [expr {$nb + $kw}]
-draw::rect ndiff $xleft $nb [expr {$gK0 - 0.075}] [expr {$nb + $wn}]
-draw::rect ndiff [expr {$gK1 + 0.075}] $nb $xright [expr {$nb + $on}]
-draw::rect pdiff $xleft [expr {$pt - $kw}] $xright $pt
-draw::rect pdiff $xleft [expr {$pt - $wp}] [expr {$gK0 - 0.075}] $pt
-draw::rect pdiff [expr {$gK1 + 0.075}] [expr {$pt - $op}] $xright $pt
+# paint diffusion
+draw::rect ndiff $xl $nb $tall1 $nt
+draw::rect ndiff $xl $nb $tall2 $nk
+draw::rect ndiff $tall2 $nb $xn $nt
+draw::rect pdiff $xl $pb $tall1 $pt
+draw::rect pdiff $xl $pk $tall2 $pt
+draw::rect pdiff $tall2 $pb $xr $pt
 
-# gates
-set pbot [expr {$nb - 0.13}]
-set ptop [expr {$pt + 0.13}]
-foreach {g x0 x1} [list A $gA0 $gA1 B $gB0 $gB1 K $gK0 $gK1 Q $gQ0 $gQ1] {
-    draw::rect poly $x0 $pbot $x1 $ptop
+# paint gates; A2 and B2 are pfet only
+set ybot [expr {$nb - 0.13}]
+set ytop [expr {$pt + 0.13}]
+foreach {x0 x1} [list $gO0 $gO1 $gB0 $gB1 $gA0 $gA1] {
+    draw::rect poly $x0 $ybot $x1 $ytop
+    draw::rect scnfet $x0 $nb $x1 $nt
+    draw::rect scpfet $x0 $pb $x1 $pt
 }
-draw::rect scnfet $gA0 $nb $gA1 [expr {$nb + $wn}]
-draw::rect scnfet $gB0 $nb $gB1 [expr {$nb + $wn}]
-draw::rect scnfet $gK0 $nb $gK1 [expr {$nb + $kw}]
-draw::rect scnfet $gQ0 $nb $gQ1 [expr {$nb + $on}]
-draw::rect scpfet $gA0 [expr {$pt - $wp}] $gA1 $pt
-draw::rect scpfet $gB0 [expr {$pt - $wp}] $gB1 $pt
-draw::rect scpfet $gK0 [expr {$pt - $kw}] $gK1 $pt
-draw::rect scpfet $gQ0 [expr {$pt - $op}] $gQ1 $pt
+foreach {x0 x1} [list $gA20 $gA21 $gB20 $gB21] {
+    draw::rect poly $x0 [expr {$pb - 0.13}] $x1 $ytop
+    draw::rect scpfet $x0 $pb $x1 $pt
+}
+draw::rect poly $gK0 $ybot $gK1 [expr {$nk + 0.13}]
+draw::rect poly $gK0 [expr {$pk - 0.13}] $gK1 $ytop
+draw::rect scnfet $gK0 $nb $gK1 $nk
+draw::rect scpfet $gK0 $pk $gK1 $pt
 
-# diffusion contacts and their li1
-set c2 [expr {$gK1 + 0.115}]
-set c3 [expr {$gQ1 + 0.055}]
-set ntop [expr {$nb + $wn - 0.06}]
-set pbotc [expr {$pt - $wp + 0.06}]
-set ctop [expr {$pt - 0.06}]
-foreach {x y0 y1 layer} [list \
-        0.175 [expr {$nb + 0.06}] $ntop ndiffc \
-        0.965 [expr {$nb + 0.06}] $ntop ndiffc \
-        $c3 [expr {$nb + 0.06}] [expr {$nb + $on - 0.06}] ndiffc \
-        0.175 $pbotc $ctop pdiffc \
-        0.965 $pbotc $ctop pdiffc \
-        $c3 [expr {$pt - $op + 0.06}] $ctop pdiffc] {
-    draw::rect $layer $x $y0 [expr {$x + 0.17}] $y1
-    draw::rect locali [expr {$x - 0.08}] $y0 [expr {$x + 0.25}] $y1
+# Place the supply and QN contacts at the rail side of each band, so that
+# the li1 lanes below can pass them.
+proc contact {layer x y0} {
+    draw::rect $layer $x $y0 [expr {$x + 0.17}] [expr {$y0 + 0.17}]
+}
+set nlow [expr {$nb + 0.06}]
+set phigh [expr {$pt - 0.06}]
+contact ndiffc $c0 $nlow
+contact pdiffc $c0 [expr {$pb + 0.08}]
+contact pdiffc $c0 [expr {$pb + 0.42}]
+foreach x [list $c1 $c2 $c3] {
+    contact ndiffc $x $nlow
+    contact pdiffc $x [expr {$phigh - 0.17}]
+}
+contact pdiffc $c4 [expr {$pb + 0.06}]
+contact pdiffc $c4 [expr {$pb + 0.40}]
+
+# strap supplies to the rails
+foreach x [list $c1 $c3] {
+    draw::rect locali $x 0 [expr {$x + 0.17}] [expr {$nlow + 0.25}]
+    draw::rect locali $x [expr {$phigh - 0.25}] [expr {$x + 0.17}] $h
 }
 
-# The output source contacts sit between the QN pad and the Q run, so
-# their li1 overlaps them on the rail side only and they stay short.
-draw::rect ndiffc $c2 [expr {$nb + 0.06}] [expr {$c2 + 0.17}] 0.745
-draw::rect locali $c2 0 [expr {$c2 + 0.17}] 0.825
-draw::rect pdiffc $c2 1.915 [expr {$c2 + 0.17}] $ctop
-draw::rect locali $c2 1.835 [expr {$c2 + 0.17}] $h
+# li1 lanes: top of the n band, the poly contact row, bottom of the p band
+set ln1 $nt
+set ln0 [expr {$ln1 - 0.17}]
+set lg0 [expr {$nt + 0.19}]
+set lg1 [expr {$lg0 + 0.17}]
+set lp0 [expr {$lg1 + 0.08 + 0.17}]
+set lp1 [expr {$lp0 + 0.17}]
 
-# supply straps to the rails
-draw::rect locali 0.095 0 0.425 [expr {$nb + 0.06}]
-draw::rect locali 0.095 $ctop 0.425 $h
+# Q: output drains, up the left edge, along the p lane to the keeper pad
+set qwall [expr {$c0 - 0.08}]
+draw::rect locali $qwall $nlow [expr {$c0 + 0.25}] [expr {$nlow + 0.17}]
+draw::rect locali $c0 $pb [expr {$c0 + 0.17}] [expr {$pb + 0.67}]
+draw::rect locali $qwall $nlow [expr {$qwall + 0.17}] $lp1
+set qx [expr {$gK0 + 0.05}]
+draw::rect locali $qwall $lp0 [expr {$qx + 0.17}] $lp1
+draw::rect locali $qx $lg0 [expr {$qx + 0.17}] $lp1
+draw::rect locali [expr {$qx - 0.08}] $lg0 [expr {$qx + 0.25}] $lg1
+draw::rect poly $gK0 [expr {$nk + 0.13}] [expr {$qx + 0.22}] [expr {$pk - 0.13}]
+draw::rect polycont $qx $lg0 [expr {$qx + 0.17}] $lg1
 
-# input pads
-draw::rect poly 0.15 0.995 0.55 1.325
-draw::rect polycont 0.20 1.075 0.37 1.245
-draw::rect locali 0.12 1.075 0.45 1.245
-draw::rect poly 0.76 0.995 1.03 1.325
-draw::rect polycont 0.81 1.075 0.98 1.245
-draw::rect locali 0.73 1.075 1.235 1.245
+# QN: output gate pad, n lane over the keeper, up past the keeper's end to
+# the stack drains, p lane to the far drain
+set ox [expr {$qwall + 0.17 + 0.17}]
+draw::rect poly [expr {$ox - 0.05}] [expr {$lg0 - 0.08}] [expr {$ox + 0.22}] [expr {$lg1 + 0.08}]
+draw::rect polycont $ox $lg0 [expr {$ox + 0.17}] $lg1
+draw::rect locali $ox $ln0 [expr {$ox + 0.17}] [expr {$lg1 + 0.08}]
+set qnx [expr {$gK1 - 0.165}]
+draw::rect locali $ox $ln0 [expr {$qnx + 0.17}] $ln1
+draw::rect locali $qnx $nlow [expr {$qnx + 0.17}] $phigh
+draw::rect locali $qnx $nlow [expr {$c2 + 0.25}] [expr {$nlow + 0.17}]
+draw::rect locali $qnx [expr {$phigh - 0.17}] [expr {$c2 + 0.25}] $phigh
+draw::rect locali $qnx $lp0 [expr {$c4 + 0.17}] $lp1
+draw::rect locali $c4 [expr {$pb - 0.02}] [expr {$c4 + 0.17}] [expr {$pb + 0.65}]
 
-# QN: stack drains over the keeper gate to the output gate pad
-set qnx [expr {$gK1 + 0.26}]
-draw::rect locali 0.885 0.655 1.575 $ntop
-draw::rect locali 0.885 1.545 1.575 1.715
-draw::rect locali 1.405 0.655 1.575 1.715
-draw::rect locali 1.405 1.075 [expr {$qnx + 0.17}] 1.245
-draw::rect poly [expr {$gK1 + 0.21}] 0.995 $gQ1 1.325
-draw::rect polycont $qnx 1.075 [expr {$qnx + 0.17}] 1.245
-draw::rect locali $qnx 0.995 [expr {$qnx + 0.17}] 1.325
+# B: pad left of the B column, down to a lane on the pin track, along to a
+# B2 pad beyond the n diffusion
+set bx [expr {$gB1 - 0.22}]
+draw::rect poly [expr {$bx - 0.05}] [expr {$lg0 - 0.08}] $gB1 [expr {$lg1 + 0.08}]
+draw::rect polycont $bx $lg0 [expr {$bx + 0.17}] $lg1
+set lb1 [expr {[row::pin_y 2] + 0.05}]
+set lb0 [expr {$lb1 - 0.17}]
+draw::rect locali $bx $lb0 [expr {$bx + 0.17}] [expr {$lg1 + 0.08}]
 
-# Q: output drains, keeper gate pad
-draw::rect polycont 1.825 1.495 1.995 1.665
-draw::rect locali 1.745 1.495 [expr {$c3 + 0.25}] 1.665
-draw::rect locali [expr {$c3 + 0.055}] [expr {$nb + 0.06}] [expr {$c3 + 0.225}] $ctop
-draw::hint NPC 1.725 1.345 2.095 1.765
+# Drop the B2 pad so that its corner keeps 0.21 from the A plate.
+set b2x [expr {$gB20 - 0.01}]
+set b2y [expr {$lg0 - 0.08 - 0.18 - 0.25}]
+draw::rect locali $bx $lb0 [expr {$b2x + 0.25}] $lb1
+draw::rect locali [expr {$b2x - 0.08}] $b2y [expr {$b2x + 0.25}] $lb1
+draw::rect poly [expr {$b2x - 0.05}] [expr {$b2y - 0.08}] [expr {$b2x + 0.22}] [expr {$b2y + 0.25}]
+draw::rect poly $gB20 [expr {$b2y + 0.25}] $gB21 $pb
+draw::rect polycont $b2x $b2y [expr {$b2x + 0.17}] [expr {$b2y + 0.17}]
+draw::hint NPC [expr {$b2x - 0.1}] [expr {$b2y - 0.1}] [expr {$b2x + 0.27}] $row::npc_y0
+
+# A: poly plate from the A column to A2 over the supply contact
+set ax [expr {$gA0 + 0.05}]
+draw::rect poly $gA0 [expr {$lg0 - 0.08}] $gA21 [expr {$pb - 0.13}]
+draw::rect polycont $ax $lg0 [expr {$ax + 0.17}] $lg1
+set ka [expr {int(ceil(($ax - 0.08 + 0.05 - $row::pin_x0) / $row::pin_dx - 1e-9))}]
+draw::rect locali [expr {$ax - 0.08}] $lg0 [expr {max($ax + 0.25, [row::pin_x $ka] + 0.085)}] $lg1
 
 # ports
-draw::pin A 0 3 1 input
-draw::pin B 2 3 2 input
-draw::pin Q $kq 3 3 output
+set kb [expr {int(ceil(($bx + 0.05 - $row::pin_x0) / $row::pin_dx - 1e-9))}]
+draw::pin A $ka 3 1 input
+draw::pin B $kb 2 2 input
+draw::pin Q 0 5 3 output
 draw::supplies 4
-draw::setbox $qnx 1.11 [expr {$qnx + 0.17}] 1.21
+draw::setbox $qnx $lg0 [expr {$qnx + 0.17}] $lg1
 label QN c locali

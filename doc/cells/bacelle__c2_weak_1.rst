@@ -44,8 +44,7 @@ Ports
    * - A, B
      - input
      - li1
-     - data inputs, 0.2475 um^2 of gate each (``ANTENNAGATEAREA`` in the LEF
-       from ``make lef`` at commit ``a2e059f``)
+     - data inputs, 0.300 um^2 of gate each (``ANTENNAGATEAREA`` in the LEF)
    * - Q
      - output
      - li1
@@ -70,8 +69,9 @@ Circuit
 -------
 
 QN is pulled down by two series nfets (A next to VGND, B next to QN) and up by
-two series pfets (A next to VPWR, B next to QN). The output inverter drives Q
-from QN, and a weak inverter with long gates feeds Q back to QN.
+two series pfet stacks in parallel (A next to VPWR, B next to QN in each). The
+output inverter drives Q from QN, and a weak inverter with long gates feeds Q
+back to QN.
 
 .. list-table::
    :header-rows: 1
@@ -84,21 +84,29 @@ from QN, and a weak inverter with long gates feeds Q back to QN.
      - ``sky130_fd_pr__nfet_01v8``
      - 0.65
      - 0.15
-   * - MPA, MPB (stack)
+   * - MPA, MPB and MPA2, MPB2 (two stacks)
      - ``sky130_fd_pr__pfet_01v8``
-     - 1.00
+     - 0.675 each
      - 0.15
    * - MNOUT, MPOUT (output)
      - nfet_01v8, pfet_01v8
-     - 0.65, 1.00
+     - 0.65, 0.675
      - 0.15
    * - MNKEEP, MPKEEP (keeper)
      - nfet_01v8, pfet_01v8
      - 0.42
-     - 2.0
+     - 1.70
 
-The pfets are standard threshold. The kit's drive-1 cells use
-``pfet_01v8_hvt``, so delay and leakage do not compare like for like with them.
+Every cell carries hvtp from y = 2.34 um to its top edge, so that the kit's
+hvtp meets ours at row corners and across VPWR lines without a neck or a gap
+under 0.38 um. Our pfet gates end 0.18 um below that band (hvtp.4), which
+limits a pfet finger to 0.675 um. The pull-up is therefore drawn as two
+stacks of 0.675 um fingers, and each stack has its own midpoint, as Magic
+extracts it. The output pfet is one finger of 0.675 um, which gives the same
+rise delay into 10 fF as the kit's ``pfet_01v8_hvt`` of 1.00 um (see Output
+stage). The pfets are standard threshold. The kit's drive-1 cells use
+``pfet_01v8_hvt``, so delay and leakage do not compare like for like with
+them.
 
 Layout
 ------
@@ -109,23 +117,28 @@ Layout
    * - figure
      - value
    * - size
-     - 9 sites, 4.14 um by 2.72 um (11.261 um^2)
+     - 10 sites, 4.60 um by 2.72 um (12.512 um^2)
    * - transistors in the layout's own extraction
-     - 8
+     - 10
    * - taps
      - none; the cell relies on the row's ``sky130_fd_sc_hd__tapvpwrvgnd_1``
 
-The cell is one diffusion strip with four gate columns: the A and B stack, the
-2.0 um keeper gate, and the output gate. The keeper's length sets the width.
-The QN wire crosses over the keeper gate to the output gate's pad, and the Q
-wire returns above it to the keeper's pad. The output column is slid right, if
-needed, until its strap holds a pin track, so every signal pin sits on the
-li1 track grid.
+The n side runs Q, output gate, VGND, keeper, QN, B, A, VGND from left to
+right, and the p side runs Q, output gate, VPWR, keeper, QN, B, A, VPWR, A2,
+B2, QN. The keeper's nfet and pfet share one column beside the output stage,
+so the Q wire back to the keeper is short and crosses nothing. The keeper is
+the longest gate that keeps the cell at 10 sites. Signal wiring uses li1 and
+poly only.
 
-Figures from ``make test`` at commit ``a2e059f``: the size from
+Figures from ``make test`` at commit ``@A@``: the size from
 ``build/lef/bacelle__c2_weak_1.lef``, the area from signoff's ``lvs`` figure
 ``bacelle__c2_weak_1.area_um2``, and the transistor count from the devices
 in ``build/lvs/bacelle__c2_weak_1.spice`` (Magic ``ext2spice lvs``).
+
+Until commit ``4980023`` the cell was 9 sites wide, with single 1.00 um pfets
+and a 2.0 um keeper, and carried no hvtp. In a checkerboard with kit cells it
+failed the kit's KLayout deck with hvtp.1 and hvtp.2 at the corners on its
+VPWR line.
 
 Keeper sizing
 -------------
@@ -142,122 +155,112 @@ is checked. The limit is 5.0 ns at every condition, from the architecture
 plan's Study benches section (specification limits).
 
 In this kit sf means fast nfets and slow pfets, so the hardest write is Q
-falling at sf, -40 C, where the slow pfet stack lifts QN against the fast
+falling at sf, -40 C, where the slow pfet stacks lift QN against the fast
 keeper nfet.
 
 signoff runs the same bench at its corners ``sf_1v60`` and ``fs_1v60`` for
 two spec rows, ``write_ns`` (full swing) and ``write_short_ns`` (0.1 V short),
-each at most 5.0 ns at -40 and 125 C. ``make fight`` prints every write on the
-sign-off netlist. From ``make fight`` (``tclsh bench/fight.tcl --netlist
-build/extracted/bacelle__c2_weak_1.spice``) at commit ``a2e059f``, with the
-worst of both input orders:
+each at most 5.0 ns at -40 and 125 C, on the RC netlist that ``signoff
+extract`` writes (``parasitics = "rc"``). ``make fight`` prints every write on
+that netlist. From ``make fight`` at commit ``@A@``, with the worst of both
+input orders:
+
+@FIGHT_TABLE@
+
+While the inputs disagree, Q stays within 1 mV of its rail in every case
+(the bench fails a hold that leaves the same 10 % band that ``write_ns`` uses).
+
+The sizes were chosen from sweeps on the bench's sizing model, which takes
+the pull-up width as the total of its two fingers
+(``tclsh bench/fight.tcl --jobs 4 --wp 1.35 --lk 1.0,1.2,1.4,1.6,1.8,2.0`` and
+``--wp 0.675 --lk 2.0,2.2,2.4,2.6,2.8,3.0,3.2,3.4``, bench as at commit
+``@A@``). With one 0.675 um finger in each pull-up device the keeper must be
+3.2 um long, which costs about two sites more than folding the pull-up.
+With two fingers (1.35 um) a 1.4 um keeper is the shortest that passes, and
+the drawing holds up to 1.70 um in 10 sites, so 1.70 um was drawn for margin.
+
+Wire resistance
+---------------
+
+signoff's default netlist holds capacitance only. The RC netlist is slower
+in the hardest write, so every figure above comes from it. The Q-falling
+write at sf, -40 C, from ``tclsh bench/fight.tcl --netlist`` on each netlist:
 
 .. list-table::
    :header-rows: 1
 
-   * - condition
-     - Q rise, full (ns)
-     - Q fall, full (ns)
-     - Q rise, 0.1 V short (ns)
-     - Q fall, 0.1 V short (ns)
-   * - sf, -40 C
-     - 0.744
+   * - cell
+     - netlist
+     - full swing (ns)
+     - 0.1 V short (ns)
+   * - this cell (commit ``@A@``)
+     - C only
+     - @C_FULL@
+     - @C_SHORT@
+   * - this cell (commit ``@A@``)
+     - RC
+     - @RC_FULL@
+     - @RC_SHORT@
+   * - 9-site cell (commit ``4980023``)
+     - C only
      - 1.443
-     - 0.747
      - 2.651
-   * - sf, 125 C
-     - 0.616
-     - 0.833
-     - 0.620
-     - 0.854
-   * - fs, -40 C
-     - 0.801
-     - 1.043
-     - 0.807
-     - 1.079
-   * - fs, 125 C
-     - 0.765
-     - 0.679
-     - 0.772
-     - 0.694
+   * - 9-site cell (commit ``4980023``)
+     - RC
+     - 1.510
+     - 2.975
 
-While the inputs disagree, Q stays within 0.8 mV of its rail in every case
-(the bench fails a hold that leaves the same 10 % band that ``write_ns`` uses).
-On the schematic netlist (``tclsh bench/fight.tcl --netlist
-build/schematic/bacelle__c2_weak_1.spice``, same commit) the worst write is
-3.169 ns (Q falling, 0.1 V short, sf, -40 C), slower than the extracted
-figure because the schematic's diffusion estimate (0.29 um beyond each gate)
-is larger than the drawn diffusions.
-
-The sizes were chosen from a sweep on the bench's sizing model
-(``tclsh bench/fight.tcl --jobs 4 --build build/fight_sweep --lk
-0.5,1,1.5,2,2.5,3,4,5,6 --wn 0.42,0.52,0.65,0.84 --wp 0.42,0.65,1.00,1.26``,
-bench as at commit ``df2da2b``). With stacks up to 0.65 um (n) and 1.00 um
-(p), which fit the row's diffusion bands, the shortest keeper that passes
-both cases at all four conditions is 2.0 um with the 1.00 um pfet stack. With
-a 0.65 um pfet stack the keeper must be 4 um long, and with 0.42 um no keeper
-up to 6 um passes.
+The C-only netlists come from ``signoff extract`` with ``parasitics``
+removed from a copy of the configuration, and the RC ones with
+``parasitics = "rc"`` (added to a clone for commit ``4980023``).
 
 Margin
 ------
 
-The short-input write at sf, -40 C has a cliff close to the chosen size.
-The table gives the Q-falling write at sf, -40 C on Magic's parasitic
-netlist (``make pex``) of the layout drawn with other keeper lengths (``set kl``
-in ``layout.tcl``), with the inputs stopping short of their rail by other
-amounts (``short_gap`` in ``bench/fight.tcl``). These probes were run on
-edited copies of a clone at commit ``a2e059f`` and are not part of
-``make test``. At L = 2.0 um the parasitic netlist gives the same write times
-as the sign-off netlist.
+The short-input write at sf, -40 C has a cliff. The table gives the
+Q-falling write there on the RC netlist with the inputs stopping short of
+their rail by more than 0.1 V (``tclsh bench/fight.tcl --netlist
+build/extracted/bacelle__c2_weak_1.spice --short V`` at commit ``@A@``, and
+the same probe with the edited bench at commit ``4980023``).
 
 .. list-table::
    :header-rows: 1
 
-   * - keeper L
-     - width
-     - full swing (ns)
+   * - cell
      - 0.10 V short (ns)
      - 0.15 V short (ns)
      - 0.20 V short (ns)
-   * - 1.5 um
-     - 8 sites
-     - 2.241
-     - never
-     - never
-     - never
-   * - 1.7 um
-     - 9 sites
-     - 1.666
-     - never
-     - never
-     - never
-   * - 2.0 um (this cell)
-     - 9 sites
-     - 1.443
+   * - this cell, 1.70 um keeper, 10 sites
+     - @RC_SHORT@
+     - @S15@
+     - @S20@
+   * - 9-site cell, 2.0 um keeper (C only)
      - 2.651
      - never
      - never
-   * - 2.4 um
-     - 10 sites
-     - 1.348
-     - 1.785
-     - 2.783
-     - never
 
 "never" means that Q did not reach its rail within 40 ns. This cell meets the
-0.1 V short-input case with 2.3 ns to spare, but a shortfall between 0.10 and
-0.15 V leaves it stuck at sf, -40 C. A 10-site version with a 2.4 um keeper
-holds up to 0.15 V. At 1.7 um the output column must slide right to reach a
-pin track, so that length saves no site. No mismatch (Monte Carlo) run has
-been made.
+0.1 V short-input case with about 3 ns to spare. With inputs 0.15 V short it
+is still written at sf, -40 C, but later than the 5.0 ns limit, and at 0.20 V
+it stays stuck. No mismatch (Monte Carlo) run has been made.
+
+Output stage
+------------
+
+A single 0.675 um standard-threshold pfet and the kit's 1.00 um
+``pfet_01v8_hvt`` give the same output rise into 10 fF. From ``make drive``
+(``bench/output_drive.sp``, 0.65 um nfet, 0.1 ns input ramp) at commit
+``@A@``:
+
+@DRIVE_TABLE@
 
 Cross-check
 -----------
 
 ``tests/fight_cross.test`` runs a second, separately written deck with its own
 stimulus and measures at sf, -40 C on the sizing model, and compares it with
-the fight bench's B-last, full-swing writes. At commit ``a2e059f`` both gave
-1.447 ns for Q falling and 0.713 ns for Q rising; the test allows 10 %, and
+the fight bench's B-last, full-swing writes. At commit ``@A@`` both gave
+1.194 ns for Q falling and 0.880 ns for Q rising; the test allows 10 %, and
 checks that the two edges differ by more than that.
 
 Not yet available

@@ -1,0 +1,204 @@
+bacelle__c2_conv_1
+==================
+
+Two-input Muller C-element of the conventional kind with a staticizer, drive
+1. This is a draft: the cell is drawn, LVS-clean and abstracted, but it has no
+Liberty yet, so the delay, energy and hold figures of the study are not given
+here.
+
+Function
+--------
+
+Q follows A and B when they agree and holds its value while they differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A
+     - B
+     - Q next
+   * - 0
+     - 0
+     - 0
+   * - 1
+     - 1
+     - 1
+   * - 0
+     - 1
+     - Q
+   * - 1
+     - 0
+     - Q
+
+The cell has no reset. After power-up Q is unknown until A and B agree.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer
+     - description
+   * - A, B
+     - input
+     - li1
+     - data inputs, 0.252 um^2 of gate each (``ANTENNAGATEAREA`` in the LEF
+       from ``tclsh flow/bacelle.tcl lef bacelle__c2_conv_1`` at commit
+       ``@COMMIT@``)
+   * - Q
+     - output
+     - li1
+     - output
+   * - VPWR, VGND
+     - inout
+     - met1
+     - supply rails, shared by abutment
+   * - VPB
+     - inout
+     - nwell
+     - n-well bias, tied by the row's tap cells
+   * - VNB
+     - inout
+     - pwell
+     - substrate bias, tied by the row's tap cells
+
+The pins sit on the li1 track grid at A (0.69, 1.19), B (1.15, 1.19) and
+Q (2.99, 1.87), in um from the cell origin. The inner node is named QN in the
+schematic and labelled QN in the layout, so that you can probe it in an
+extracted netlist.
+
+Circuit
+-------
+
+QN is pulled low exactly when the majority of A, B and Q is 1, and pulled high
+exactly when it is 0. The pull-down has two branches to QN: nA in series with
+nB (A next to VGND), and nQ in series with nA2 and nB2 in parallel (nQ next to
+QN). The pull-up is the dual, with the same series order from VPWR. The output
+inverter drives Q from QN.
+
+While A and B differ, the Q branch of the network that matches the old state
+is on and holds QN. When A and B agree, one of them cuts every path that holds
+the old state, so the cell has no ratioed fight and needs no keeper sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - type
+     - W (um)
+     - L (um)
+   * - MNA, MNB (stack)
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+   * - MNQ, MNA2, MNB2 (staticizer branch)
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+   * - MPA, MPB (stack)
+     - ``sky130_fd_pr__pfet_01v8``
+     - 0.42
+     - 0.15
+   * - MPQ, MPA2, MPB2 (staticizer branch)
+     - ``sky130_fd_pr__pfet_01v8``
+     - 0.42
+     - 0.15
+   * - MNOUT, MPOUT (output)
+     - nfet_01v8, pfet_01v8
+     - 0.65, 0.675
+     - 0.15
+
+Every inner device is at the minimum width. No bench has yet shown a need to
+grow them. The study bench, which measures delay and hold charge, comes later
+and may change that. The output pfet is one finger of 0.675 um, the widest
+that fits below the cell's hvtp band. The pfets are standard threshold. The
+kit's drive-1 cells use ``pfet_01v8_hvt``, so delay and leakage do not compare
+like for like with them.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - size
+     - 7 sites, 3.22 um by 2.72 um (8.758 um^2)
+   * - transistors in the layout's own extraction
+     - 12
+   * - wiring capacitance (signoff ``pex``)
+     - 4.73 fF
+   * - taps
+     - none; the cell relies on the row's ``sky130_fd_sc_hd__tapvpwrvgnd_1``
+
+The cell is one diffusion strip with six gate columns, and every column
+carries an nfet and a pfet on one poly line. From left to right the strip
+runs x, A2, VGND, A, m, B, QN, Q, x, B2, VGND, OUT, Q, where x is the node
+between nQ and the parallel pair and m is the node inside the stack. The
+pfet side has the same order with VPWR. The A and B columns share an
+uncontacted diffusion, and every other gap is contacted.
+
+The A and A2 columns are joined by a poly bar across the VGND gap, and the A
+pin sits on its contact. The B and B2 columns are joined by a poly bar above
+the pfets, which is why the inner pfets end at y = 2.125 um rather than at the
+row's 2.16 um. The QN contacts are joined to the output gate by a met1 strap,
+which the LEF lists as an obstruction. Every order of the six columns puts
+the QN contact between a stack gate and the Q gate, so a QN wire on li1 from
+the nfet to the pfet side would separate the two gates of both A and B, or the
+two x diffusions. The poly bar above the pfets can carry only one gate net
+across, so the strap goes on met1. The Q wire runs below and above the output
+gate contact to the output drains.
+
+With six gate columns, four contacted gaps (0.28 um), one shared gap
+(0.21 um), two end gaps (0.265 um) and the diffusion keep-out on both sides,
+no order of the strip is narrower than 3.03 um, so 7 sites is the smallest
+width for this circuit in one strip. The drawing is 3.195 um wide. The gaps
+beside the B and Q columns are widened to 0.35 and 0.33 um to hold their poly
+contacts, and the gap before the output column to 0.325 um so that the output
+stage's taller diffusion keeps clear of the B2 gate.
+
+The figures come from the flow steps ``tclsh flow/bacelle.tcl layout``,
+``lef``, ``lvs`` and ``netlist`` for ``bacelle__c2_conv_1`` at commit
+``@COMMIT@``: the size from ``build/lef/bacelle__c2_conv_1.lef``, the
+transistor count from the devices in ``build/lvs/bacelle__c2_conv_1.spice``
+(Magic ``ext2spice lvs``), and the area and wiring capacitance from signoff's
+``lvs`` and ``pex`` figures (``bacelle__c2_conv_1.area_um2`` and
+``bacelle__c2_conv_1.wiring_fF``). Signoff was run on a copy of
+``signoff/celements.toml`` that lists this cell alone and has no benches,
+spec rows, rebuilt views or faults, with ``--only
+drc,abutment,lvs,pex,lef,original,logic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - drc
+     - no violation in the kit's KLayout deck and Magic's full rules
+   * - abutment
+     - no violation on 15 side-by-side junctions in 6 rows
+   * - lvs
+     - 12 devices and 7 ports match
+   * - pex
+     - passed
+   * - lef
+     - size 3.22 by 2.72 um, 7 pins, no metal outside a PIN or OBS
+   * - original
+     - differs from all 1170 kit cells
+   * - logic
+     - 48 steps agree with ``bacelle__c2_conv_1.v`` at each of the four
+       corners
+
+The test arrays that hold this cell (``checker_c2_conv`` with kit cells and
+``stack_c2_conv`` with the row cells) were not part of this run.
+
+Not yet available
+-----------------
+
+Liberty, delays per arc, energy per transition, ``hold_qcrit_fC`` and
+``write_ns`` at the weakest-driver corners come with the characteriser and the
+study bench. ``signoff/pending`` lists them.

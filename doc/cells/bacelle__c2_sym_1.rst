@@ -1,0 +1,244 @@
+bacelle__c2_sym_1
+=================
+
+Two-input Muller C-element of van Berkel's symmetric kind, drive 1. This is a
+draft: the cell is drawn, LVS-clean and abstracted, but it has no Liberty yet,
+so the delay, energy and hold figures of the study are not given here.
+
+Function
+--------
+
+Q follows A and B when they agree and holds its value while they differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A
+     - B
+     - Q next
+   * - 0
+     - 0
+     - 0
+   * - 1
+     - 1
+     - 1
+   * - 0
+     - 1
+     - Q
+   * - 1
+     - 0
+     - Q
+
+The cell has no reset. After power-up Q is unknown until A and B agree.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer
+     - description
+   * - A
+     - input
+     - li1, met1
+     - data input, 0.252 um^2 of gate (``ANTENNAGATEAREA`` in the LEF). The
+       met1 strap that joins its two gate pads belongs to the pin.
+   * - B
+     - input
+     - li1
+     - data input, 0.252 um^2 of gate
+   * - Q
+     - output
+     - li1
+     - output
+   * - VPWR, VGND
+     - inout
+     - met1
+     - supply rails, shared by abutment
+   * - VPB
+     - inout
+     - nwell
+     - n-well bias, tied by the row's tap cells
+   * - VNB
+     - inout
+     - pwell
+     - substrate bias, tied by the row's tap cells
+
+The pins sit on the li1 track grid at A (0.23, 1.19), B (2.53, 1.19) and
+Q (2.99, 1.19), in um from the cell origin. The inner node is named QN in the
+schematic and labelled QN in the layout, so that you can probe it in an
+extracted netlist.
+
+Circuit
+-------
+
+QN is pulled low exactly when the majority of A, B and Q is 1, and pulled high
+exactly when it is 0. The pull-down has two branches from QN to VGND: nA above
+nB, and nB2 above nA2. The bridge nfet nQ, gated by Q, joins their midpoints
+NM1 and NM2, which adds the paths A.Q (nA, nQ, nA2) and B.Q (nB2, nQ, nB) to
+A.B. The pull-up is the dual, with pA above pB, pB2 above pA2 and the bridge
+pQ between PM1 and PM2. The output inverter drives Q from QN.
+
+While A and B differ, the bridge path that matches the old state is on and
+holds QN, and the opposite network has no path. When A and B agree, the old
+state loses every path, so the cell has no ratioed fight and needs no keeper
+sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - type
+     - W (um)
+     - L (um)
+   * - MNA, MNB, MNB2, MNA2 (branches)
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+   * - MNQ (bridge)
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+   * - MPA, MPB, MPB2, MPA2 (branches)
+     - ``sky130_fd_pr__pfet_01v8``
+     - 0.42
+     - 0.15
+   * - MPQ (bridge)
+     - ``sky130_fd_pr__pfet_01v8``
+     - 0.42
+     - 0.15
+   * - MNOUT, MPOUT (output)
+     - nfet_01v8, pfet_01v8
+     - 0.65, 0.675
+     - 0.15
+
+Every inner device is at the minimum width. No bench has yet shown a need to
+grow them. The study bench, which measures delay and hold charge, comes later
+and may change that. The output pfet is one finger of 0.675 um, the widest
+that fits below the cell's hvtp band. The pfets are standard threshold. The
+kit's drive-1 cells use ``pfet_01v8_hvt``, so delay and leakage do not compare
+like for like with them.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - size
+     - 8 sites, 3.68 um by 2.72 um (10.01 um^2)
+   * - transistors in the layout's own extraction
+     - 12
+   * - wiring capacitance (signoff ``pex``)
+     - 6.339 fF
+   * - taps
+     - none; the cell relies on the row's ``sky130_fd_sc_hd__tapvpwrvgnd_1``
+
+The inner devices share one diffusion strip with five gate columns. From left
+to right it runs NM1, A, QN, B, NM2, Q, NM1, B, VGND, A, NM2, and the pfet
+side has the same order with PM1, PM2 and VPWR. Series pairs share their
+diffusion, and the bridge device sits in the same strip, so every gap of the
+strip is contacted. The output inverter is a second strip at the right edge,
+with the Q contact beside the break and the supply contact at the edge.
+
+The wiring is as follows:
+
+- NM1 is joined under the nfets and PM1 over the pfets, both on li1.
+- The two B gates rise to a poly runner above the pfets, which comes down in
+  the break between the strips to the B pad.
+- The A pads on the outer gates are joined by a met1 strap, which is part of
+  the A pin.
+- The Q pad on the bridge gate runs on li1 across the gap to the output
+  drains.
+- NM2, PM2 and QN cross on met1 straps, which the LEF lists as obstructions.
+
+The li1 rows above and below the strips are taken by NM1 and PM1, and the gap
+between the strips holds one row of poly contacts and the Q run, so NM2 and
+PM2 cannot cross on li1 as well. QN joins its nfet and pfet contacts on li1
+and reaches the output gate on met1 because the Q run lies between them.
+
+Diffusion contacts sit 0.05 um from the gates, the kit's spacing for
+standard cells inside areaid.sc, which the frame draws over the cell box.
+Magic's check of the .mag alone sees no areaid.sc and reports licon.11 at
+those contacts. Signoff judges the GDS, where the spacing holds.
+
+The pull-down network with the output nfet has four nodes of odd degree
+(NM1, NM2, VGND and Q), so no single strip can hold all six nfets, and every
+order needs one diffusion break. The inner strip with six contacts and five
+gates is 2.35 um long, the output strip 0.67 um, and the break 0.27 um. With
+the diffusion keep-out of 0.135 um on both sides this is 3.56 um, so 8 sites
+is the smallest width for this circuit in one row. The drawing needs 0.09 um
+more for the B bridge and its pad, which still fits 8 sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - floor plan
+     - width
+     - state
+   * - one inner strip as above, output strip at the edge, met1 for NM2, PM2
+       and QN
+     - 8 sites (3.68 um)
+     - drawn, passes the checks below
+   * - each branch and the output in one strip, the bridge devices in a
+       second strip
+     - 9 sites (3.69 um needed)
+     - worked out from the rules, not drawn
+   * - each branch and the bridge devices in a strip of their own, inner nets
+       on li1
+     - at least 9 sites (4.08 um of diffusion)
+     - worked out from the rules, not drawn
+
+In the second plan the chain of diffusion fits 8 sites, but the gates on both
+sides of the QN contact (A and B2) then need a connection. The poly runner can
+join only one of the pairs A and B, and a poly contact beside the QN column
+costs 0.13 um, above the 0.12 um left in 8 sites. That plan also needs NM1 and
+PM1 on met1. The third plan pays for a second break.
+
+The figures come from the flow steps ``tclsh flow/bacelle.tcl netlist``,
+``layout``, ``gds``, ``lef`` and ``lvs`` for ``bacelle__c2_sym_1`` at commit
+``@COMMIT@``: the size from ``build/lef/bacelle__c2_sym_1.lef``, the
+transistor count from the devices in ``build/lvs/bacelle__c2_sym_1.spice``
+(Magic ``ext2spice lvs``), and the area and wiring capacitance from signoff's
+``lvs`` and ``pex`` figures (``bacelle__c2_sym_1.area_um2`` and
+``bacelle__c2_sym_1.wiring_fF``). Signoff was run on a copy of
+``signoff/celements.toml`` that lists this cell alone and has no test arrays,
+benches, spec rows, rebuilt views or faults, with ``--only
+drc,abutment,lvs,pex,lef,original,logic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - drc
+     - no violation in the kit's KLayout deck and Magic's full rules
+   * - abutment
+     - no violation on 15 side-by-side junctions in 6 rows
+   * - lvs
+     - 12 devices and 7 ports match
+   * - pex
+     - passed
+   * - lef
+     - size 3.68 by 2.72 um, 7 pins, no metal outside a PIN or OBS
+   * - original
+     - differs from all 1170 kit cells
+   * - logic
+     - 48 steps agree with ``bacelle__c2_sym_1.v`` at each of the four
+       corners
+
+The test arrays that hold this cell (``checker_c2_sym`` with kit cells and
+``stack_c2_sym`` with the row cells) were not part of this run, and neither
+was a routed block.
+
+Not yet available
+-----------------
+
+Liberty, delays per arc, energy per transition, ``hold_qcrit_fC`` and
+``write_ns`` at the weakest-driver corners come with the characteriser and the
+study bench. ``signoff/pending`` lists them.

@@ -7,9 +7,13 @@ xschem schematic, abstracted to LEF, and judged by `signoff`.
 | cell | function | datasheet | views |
 |---|---|---|---|
 | `bacelle__c2_weak_1` | two-input Muller C-element, weak-feedback keeper, drive 1 | `doc/cells/bacelle__c2_weak_1.rst` | schematic, layout, LEF, behavioural Verilog |
+| `bacelle__c2_conv_1` | two-input Muller C-element, conventional with staticizer, drive 1 | `doc/cells/bacelle__c2_conv_1.rst` | schematic, layout, LEF, behavioural Verilog |
+| `bacelle__c2_sym_1` | two-input Muller C-element, van Berkel's symmetric form, drive 1 | `doc/cells/bacelle__c2_sym_1.rst` | schematic, layout, LEF, behavioural Verilog |
 
-The rest of the plan (the rival C2 cells, the study, Liberty, the routed
-block and the release 2 cells) is listed in `signoff/pending`.
+Every cell carries hvtp from y = 2.34 um to its top edge, across its full
+width, so that it abuts the kit's cells in any placement, and our pfets end
+0.18 um below that band. The rest of the plan (the study, Liberty, the
+routed block and the release 2 cells) is listed in `signoff/pending`.
 
 ## Commands
 
@@ -22,9 +26,19 @@ failing item stands in `signoff/pending` with its reason.
 
 Other targets: `make lef` (and `make update-lef` to copy the rebuilt LEF over
 the committed one), `make schematic`, `make layout`, `make gds`, `make lvs`,
-`make pex`, `make extracted`, and `make fight`, which runs the keeper fight
-bench on the sign-off netlist and prints every write. signoff runs the same
-bench for its `write_ns` and `write_short_ns` rows.
+`make pex`, `make extracted`, `make arrays`, `make fight`, which runs the
+keeper fight bench on the sign-off netlist and prints every write, and
+`make drive`, which compares one 0.675 um output pfet with the kit's hvt
+1.00 um one. signoff runs the fight bench for its `write_ns` and
+`write_short_ns` rows.
+
+Every bench runs on netlists with wire resistance. `make extracted` runs
+`signoff extract` with `parasitics = "rc"`, and `make pex` runs Magic's
+`extresist` for a second RC netlist of each cell and of the study's reference
+`sky130_fd_sc_hd__maj3_1`, extracted from the kit's own layout. On
+`bacelle__c2_weak_1` the hardest write (Q falling at sf, -40 C, inputs 0.1 V
+short) is @RC_SHORT@ ns on the RC netlist against @C_SHORT@ ns on a C-only one
+(`tclsh bench/fight.tcl --netlist`, commit `@A@`).
 
 ## Tools
 
@@ -51,8 +65,10 @@ xschem and Magic crash when HOME is unset or empty. The flow driver and
 | `template/draw.tcl` | Magic drawing helpers that paint the row frame |
 | `cells/CELL/` | schematic, symbol, Magic Tcl drawing script, behavioural Verilog |
 | `flow/bacelle.tcl` | `tclsh flow/bacelle.tcl STEP CELL` for the steps netlist, layout, gds, lef, lvs, pex, extract |
+| `flow/array.tcl` | test arrays: the layout and schematic of each array described in `tests/cases/ARRAY/ARRAY.tcl` |
 | `lef/` | committed LEF, held equal to the rebuilt one by signoff |
 | `bench/` | ngspice benches |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | tests of own code (`tclsh tests/all.tcl`), cases, fixtures and fault patches |
+| `tests/cases/tap_row`, `checker_*`, `stack_*`, `open_edge_row` | test arrays that signoff judges as `row = false` cells: one tap with every row cell, each cell in a checkerboard with kit cells, each cell under every row cell at every site offset, and a row with nothing beyond its n-well edge |
 | `doc/` | datasheets and the design review table |
