@@ -38,8 +38,8 @@ named in its last column, and that part stands in ``signoff/pending``.
        the keeper (see the cell's datasheet), and signoff runs it as the
        ``fight`` bench for the spec row ``write_ns`` (at most 5.0 ns) at
        ``sf_1v60`` and ``fs_1v60``, -40 and 125 C, on the RC netlist
-       (``parasitics = "rc"``). The worst write there is @RC_FULL@ ns with
-       full-swing inputs (``make fight`` at commit ``@A@``). The other two
+       (``parasitics = "rc"``). The worst write there is 1.335 ns with
+       full-swing inputs (``make fight`` at commit ``a69f796``). The other two
        cells have no ratioed fight, and their ``write_ns`` waits for the
        study bench.
    * - R3
@@ -65,7 +65,7 @@ named in its last column, and that part stands in ``signoff/pending``.
      - **Covered now.** ``tests/cases/tap_row`` holds the kit tap and the
        three row cells (26 sites, 11.96 um wide, listed with ``row = false``), and the
        fault ``tests/faults/tap_row_without_tap.patch`` fails ``lvs``. With
-       that patch applied to a copy at commit ``@A@``, ``signoff run
+       that patch applied to a copy at commit ``a69f796``, ``signoff run
        signoff/celements.toml --only drc -v`` passed the kit's KLayout deck
        on the tapless row (no item reported) and failed three of Magic's
        rules on it: nwell.4 (1), LU.2 (23) and LU.3 (26). Those three stand
@@ -152,10 +152,10 @@ named in its last column, and that part stands in ``signoff/pending``.
        written with inputs 0.1 V short. On the RC netlist the 9-site cell of
        commit ``4980023`` wrote in 2.975 ns there (2.651 ns C-only). The
        redrawn cell, with two 0.675 um pull-up stacks and a 1.70 um keeper,
-       writes in @RC_SHORT@ ns (@C_SHORT@ ns C-only), in @S15@ ns with
+       writes in 2.129 ns (1.645 ns C-only), in 7.908 ns with
        inputs 0.15 V short (over the limit) and never at 0.20 V short
        (``tclsh bench/fight.tcl --netlist build/extracted/bacelle__c2_weak_1.spice``
-       with ``--short``, commit ``@A@``).
+       with ``--short``, commit ``a69f796``).
    * - R14
      - The reference ``sky130_fd_sc_hd__maj3_1`` stays C-only while the
        rivals carry wire resistance, because signoff extracts resistance only
@@ -177,7 +177,13 @@ named in its last column, and that part stands in ``signoff/pending``.
        line at some site offset (hvtp.1, hvtp.2).
      - blocks release
      - Every cell carries hvtp across its full width along its n-well edge.
-       The inner band (y = 2.34 to 2.72 um) was chosen.
+       The inner band (y = 2.34 to 2.72 um) was chosen because it costs
+       fewer sites. Drawn to it, the cells take 10, 7 and 8 sites (weak,
+       conv, sym). The straddling band's 0.56 um keep-out of pfet gates from
+       the side edges adds 0.32 um to each drawing, which by arithmetic on
+       the drawn widths would give 10, 8 and 9 sites. One 0.675 um output
+       finger matches the kit's drive (``make drive``), so the inner band
+       costs the conv and sym cells nothing.
      - **Covered now.** The arrays ``stack_c2_weak``, ``stack_c2_conv`` and
        ``stack_c2_sym`` place each cell under every row cell at every site
        offset from 0 to its width, and signoff ``drc`` judges them.

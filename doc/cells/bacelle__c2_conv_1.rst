@@ -47,7 +47,7 @@ Ports
      - li1
      - data inputs, 0.252 um^2 of gate each (``ANTENNAGATEAREA`` in the LEF
        from ``tclsh flow/bacelle.tcl lef bacelle__c2_conv_1`` at commit
-       ``@COMMIT@``)
+       ``a69f796``)
    * - Q
      - output
      - li1
@@ -163,14 +163,12 @@ stage's taller diffusion keeps clear of the B2 gate.
 
 The figures come from the flow steps ``tclsh flow/bacelle.tcl layout``,
 ``lef``, ``lvs`` and ``netlist`` for ``bacelle__c2_conv_1`` at commit
-``@COMMIT@``: the size from ``build/lef/bacelle__c2_conv_1.lef``, the
+``a69f796``: the size from ``build/lef/bacelle__c2_conv_1.lef``, the
 transistor count from the devices in ``build/lvs/bacelle__c2_conv_1.spice``
 (Magic ``ext2spice lvs``), and the area and wiring capacitance from signoff's
 ``lvs`` and ``pex`` figures (``bacelle__c2_conv_1.area_um2`` and
-``bacelle__c2_conv_1.wiring_fF``). Signoff was run on a copy of
-``signoff/celements.toml`` that lists this cell alone and has no benches,
-spec rows, rebuilt views or faults, with ``--only
-drc,abutment,lvs,pex,lef,original,logic``.
+``bacelle__c2_conv_1.wiring_fF``) in ``make test`` as CI runs it (``bash
+.ci/run`` on a fresh clone with an empty HOME).
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +178,8 @@ drc,abutment,lvs,pex,lef,original,logic``.
    * - drc
      - no violation in the kit's KLayout deck and Magic's full rules
    * - abutment
-     - no violation on 15 side-by-side junctions in 6 rows
+     - no violation on 57 side-by-side junctions in 11 rows, with the
+       other two C2 cells and the kit's cells
    * - lvs
      - 12 devices and 7 ports match
    * - pex
@@ -193,8 +192,9 @@ drc,abutment,lvs,pex,lef,original,logic``.
      - 48 steps agree with ``bacelle__c2_conv_1.v`` at each of the four
        corners
 
-The test arrays that hold this cell (``checker_c2_conv`` with kit cells and
-``stack_c2_conv`` with the row cells) were not part of this run.
+In the same run signoff passed drc and lvs on all eight test arrays, which
+hold this cell in ``tap_row``, ``open_edge_row``, ``checker_c2_conv`` and
+every stack. No routed block has been run.
 
 Not yet available
 -----------------

@@ -130,15 +130,17 @@ so the Q wire back to the keeper is short and crosses nothing. The keeper is
 the longest gate that keeps the cell at 10 sites. Signal wiring uses li1 and
 poly only.
 
-Figures from ``make test`` at commit ``@A@``: the size from
+Figures from ``make test`` at commit ``a69f796``: the size from
 ``build/lef/bacelle__c2_weak_1.lef``, the area from signoff's ``lvs`` figure
 ``bacelle__c2_weak_1.area_um2``, and the transistor count from the devices
 in ``build/lvs/bacelle__c2_weak_1.spice`` (Magic ``ext2spice lvs``).
 
 Until commit ``4980023`` the cell was 9 sites wide, with single 1.00 um pfets
-and a 2.0 um keeper, and carried no hvtp. In a checkerboard with kit cells it
-failed the kit's KLayout deck with hvtp.1 and hvtp.2 at the corners on its
-VPWR line.
+and a 2.0 um keeper, and carried no hvtp. Placed in the test arrays of this
+release, that drawing failed the kit's KLayout deck with hvtp.1 and hvtp.2 at
+the corners on its VPWR line, in the checkerboard at (4.14, 2.72) and
+(8.28, 2.72) and in the stack at (4.6, 51.68), where the upper cell starts at
+the lower cell's right edge.
 
 Keeper sizing
 -------------
@@ -162,10 +164,37 @@ signoff runs the same bench at its corners ``sf_1v60`` and ``fs_1v60`` for
 two spec rows, ``write_ns`` (full swing) and ``write_short_ns`` (0.1 V short),
 each at most 5.0 ns at -40 and 125 C, on the RC netlist that ``signoff
 extract`` writes (``parasitics = "rc"``). ``make fight`` prints every write on
-that netlist. From ``make fight`` at commit ``@A@``, with the worst of both
+that netlist. From ``make fight`` at commit ``a69f796``, with the worst of both
 input orders:
 
-@FIGHT_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - Q rise, full (ns)
+     - Q fall, full (ns)
+     - Q rise, 0.1 V short (ns)
+     - Q fall, 0.1 V short (ns)
+   * - sf, -40 C
+     - 1.004
+     - 1.335
+     - 1.007
+     - 2.129
+   * - sf, 125 C
+     - 0.810
+     - 0.767
+     - 0.813
+     - 0.784
+   * - fs, -40 C
+     - 0.964
+     - 0.951
+     - 0.970
+     - 0.977
+   * - fs, 125 C
+     - 0.911
+     - 0.566
+     - 0.918
+     - 0.577
 
 While the inputs disagree, Q stays within 1 mV of its rail in every case
 (the bench fails a hold that leaves the same 10 % band that ``write_ns`` uses).
@@ -174,7 +203,7 @@ The sizes were chosen from sweeps on the bench's sizing model, which takes
 the pull-up width as the total of its two fingers
 (``tclsh bench/fight.tcl --jobs 4 --wp 1.35 --lk 1.0,1.2,1.4,1.6,1.8,2.0`` and
 ``--wp 0.675 --lk 2.0,2.2,2.4,2.6,2.8,3.0,3.2,3.4``, bench as at commit
-``@A@``). With one 0.675 um finger in each pull-up device the keeper must be
+``a69f796``). With one 0.675 um finger in each pull-up device the keeper must be
 3.2 um long, which costs about two sites more than folding the pull-up.
 With two fingers (1.35 um) a 1.4 um keeper is the shortest that passes, and
 the drawing holds up to 1.70 um in 10 sites, so 1.70 um was drawn for margin.
@@ -193,15 +222,15 @@ write at sf, -40 C, from ``tclsh bench/fight.tcl --netlist`` on each netlist:
      - netlist
      - full swing (ns)
      - 0.1 V short (ns)
-   * - this cell (commit ``@A@``)
+   * - this cell (commit ``a69f796``)
      - C only
-     - @C_FULL@
-     - @C_SHORT@
-   * - this cell (commit ``@A@``)
+     - 1.230
+     - 1.645
+   * - this cell (commit ``a69f796``)
      - RC
-     - @RC_FULL@
-     - @RC_SHORT@
-   * - 9-site cell (commit ``4980023``)
+     - 1.335
+     - 2.129
+   * - 9-site cell (commit ``a2e059f``)
      - C only
      - 1.443
      - 2.651
@@ -210,9 +239,11 @@ write at sf, -40 C, from ``tclsh bench/fight.tcl --netlist`` on each netlist:
      - 1.510
      - 2.975
 
-The C-only netlists come from ``signoff extract`` with ``parasitics``
-removed from a copy of the configuration, and the RC ones with
-``parasitics = "rc"`` (added to a clone for commit ``4980023``).
+The C-only netlist of this cell comes from ``signoff extract`` with
+``parasitics`` removed from a copy of the configuration, and that of the
+9-site cell from ``make fight`` at commit ``a2e059f``, before the setting
+existed. The RC netlist of the 9-site cell comes from a clone at commit
+``4980023`` with ``parasitics = "rc"`` added.
 
 Margin
 ------
@@ -220,8 +251,9 @@ Margin
 The short-input write at sf, -40 C has a cliff. The table gives the
 Q-falling write there on the RC netlist with the inputs stopping short of
 their rail by more than 0.1 V (``tclsh bench/fight.tcl --netlist
-build/extracted/bacelle__c2_weak_1.spice --short V`` at commit ``@A@``, and
-the same probe with the edited bench at commit ``4980023``).
+build/extracted/bacelle__c2_weak_1.spice --short V`` at commit ``a69f796``).
+The row for the 9-site cell is the earlier probe on its C-only netlist, with
+the gap edited in the bench at commit ``a2e059f``.
 
 .. list-table::
    :header-rows: 1
@@ -231,9 +263,9 @@ the same probe with the edited bench at commit ``4980023``).
      - 0.15 V short (ns)
      - 0.20 V short (ns)
    * - this cell, 1.70 um keeper, 10 sites
-     - @RC_SHORT@
-     - @S15@
-     - @S20@
+     - 2.129
+     - 7.908
+     - never
    * - 9-site cell, 2.0 um keeper (C only)
      - 2.651
      - never
@@ -250,16 +282,41 @@ Output stage
 A single 0.675 um standard-threshold pfet and the kit's 1.00 um
 ``pfet_01v8_hvt`` give the same output rise into 10 fF. From ``make drive``
 (``bench/output_drive.sp``, 0.65 um nfet, 0.1 ns input ramp) at commit
-``@A@``:
+``a69f796``:
 
-@DRIVE_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - kit hvt 1.00 um (ps)
+     - one 0.675 um finger (ps)
+     - ratio
+   * - tt, 27 C, 1.80 V
+     - 118.3
+     - 118.7
+     - 1.003
+   * - ss, 125 C, 1.60 V
+     - 147.7
+     - 144.7
+     - 0.979
+   * - sf, -40 C, 1.60 V
+     - 208.5
+     - 199.7
+     - 0.958
+   * - fs, -40 C, 1.60 V
+     - 134.2
+     - 133.3
+     - 0.993
+
+The single finger is within 0.3 % of the kit's pfet at the typical corner and
+faster at the others, so the cell keeps one output finger.
 
 Cross-check
 -----------
 
 ``tests/fight_cross.test`` runs a second, separately written deck with its own
 stimulus and measures at sf, -40 C on the sizing model, and compares it with
-the fight bench's B-last, full-swing writes. At commit ``@A@`` both gave
+the fight bench's B-last, full-swing writes. At commit ``a69f796`` both gave
 1.194 ns for Q falling and 0.880 ns for Q rising; the test allows 10 %, and
 checks that the two edges differ by more than that.
 
