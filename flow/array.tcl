@@ -146,7 +146,6 @@ proc array::placements {} {
     set y 0.0
     set index 0
     foreach cells $rows {
-        set x 0.0
         set total 0
         foreach cell $cells {
             lappend placed [list $cell [expr {$total * $row::site}] $y [expr {$index % 2}]]
@@ -239,10 +238,11 @@ proc array::mag_text {name} {
         set top [expr {[llength $rows] * $height}]
         set via [expr {round(0.13 * $scale)}]
         set strap [expr {round(0.16 * $scale)}]
+        set end [expr {$via + round(0.06 * $scale)}]
         set metal2 {}
         set via1 {}
         foreach {net centre} [list VGND [expr {round(0.23 * $scale)}] VPWR [expr {round(0.69 * $scale)}]] {
-            lappend metal2 "rect [expr {$centre - $strap}] [expr {-$via - 12}] [expr {$centre + $strap}] [expr {$top + $via + 12}]"
+            lappend metal2 "rect [expr {$centre - $strap}] [expr {-$end}] [expr {$centre + $strap}] [expr {$top + $end}]"
             for {set line 0} {$line <= [llength $rows]} {incr line} {
                 if {[rail_net $line] eq $net} {
                     set y [expr {$line * $height}]

@@ -51,6 +51,18 @@ proc run_magic {rundir body} {
     return $text
 }
 
+# Fresh output and run folder for an extraction step
+proc fresh_run {step cell} {
+    global root
+    set out [file join $root build $step $cell.spice]
+    file mkdir [file dirname $out]
+    file delete -force $out
+    set rundir [file join $root build run $step $cell]
+    file delete -force $rundir
+    file mkdir $rundir
+    return [list $out $rundir]
+}
+
 proc read_file {path} {
     set in [open $path]
     set text [read $in]
@@ -145,11 +157,7 @@ switch -- $step {
     }
     lvs {
         need $mag
-        set out [file join $root build lvs $cell.spice]
-        file mkdir [file dirname $out]
-        file delete -force $out
-        set rundir [file join $root build run lvs $cell]
-        file delete -force $rundir
+        lassign [fresh_run lvs $cell] out rundir
         run_magic $rundir "${load}cd [list $rundir]\nextract all\next2spice lvs\next2spice -o [list $out]"
         need $out
         puts "flow: wrote $out"
@@ -167,12 +175,7 @@ switch -- $step {
         }
         need $source
         need $reference
-        set out [file join $root build pex $cell.spice]
-        file mkdir [file dirname $out]
-        file delete -force $out
-        set rundir [file join $root build run pex $cell]
-        file delete -force $rundir
-        file mkdir $rundir
+        lassign [fresh_run pex $cell] out rundir
 
         # Keep every extraction file in the run folder, away from the kit's
         run_magic $rundir [join [list "${load}cd [list $rundir]" \
