@@ -34,7 +34,7 @@ proc array::sites {cell} {
     }
     set width ""
     set inside 0
-    foreach line [split [flow_read $path] \n] {
+    foreach line [split [flow::read_file $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] eq "MACRO"} {
             set inside [expr {[lindex $words 1] eq $cell}]
@@ -55,16 +55,6 @@ proc array::sites {cell} {
     }
     set width_cache($cell) $count
     return $count
-}
-
-proc array::flow_read {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Kit fillers for a gap of the given sites, widest first
@@ -182,7 +172,7 @@ proc array::cell_ports {cell} {
     } else {
         set path [file join $schematic_dir $cell.spice]
     }
-    foreach line [flow::spice_lines [flow_read $path]] {
+    foreach line [flow::spice_lines [flow::read_file $path]] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
             return [lrange $words 2 end]

@@ -38,12 +38,14 @@ proc run_magic {rundir body} {
     file mkdir $rundir
     set script [file join $rundir run.tcl]
     set out [open $script w]
-    puts $out "if {\[catch {\n$body\n} err\]} {\n    puts stderr \"MAGIC-ERROR: \$::errorInfo\"\n    exit 1\n}\nquit -noprompt"
+    # A .mag that another Magic holds opens read-only without locking, and
+    # lef write then drops the LEF header, so parallel steps run unlocked.
+    puts $out "locking disable\nif {\[catch {\n$body\n} err\]} {\n    puts stderr \"MAGIC-ERROR: \$::errorInfo\"\n    exit 1\n}\nquit -noprompt"
     close $out
     set log [file join $rundir magic.log]
     set status [catch {exec sh -c "cd '$rundir' && exec magic -dnull -noconsole -rcfile '$magicrc' run.tcl" \
                            < /dev/null > $log 2>@1} result]
-    set text [read_file $log]
+    set text [flow::read_file $log]
     if {$status != 0 || [string match *MAGIC-ERROR* $text]} {
         puts stderr $text
         fail "magic failed in $rundir"
@@ -51,7 +53,8 @@ proc run_magic {rundir body} {
     return $text
 }
 
-# Fresh output and run folder for an extraction step
+# Fresh output and run folder for an extraction step. Extraction files stay
+# in the run folder, because next to a kit cell they would land in the PDK.
 proc fresh_run {step cell} {
     global root
     set out [file join $root build $step $cell.spice]
@@ -61,13 +64,6 @@ proc fresh_run {step cell} {
     file delete -force $rundir
     file mkdir $rundir
     return [list $out $rundir]
-}
-
-proc read_file {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
 }
 
 # Each step deletes its output first, so a tool that writes nothing fails
@@ -90,9 +86,7 @@ switch -- $step {
             if {[catch {array::load $array_description; array::netlist $cell flow/array.tcl} text]} {
                 fail "array $cell: $text"
             }
-            set handle [open $netlist w]
-            puts -nonewline $handle $text
-            close $handle
+            flow::write_file $netlist $text
             puts "flow: wrote $netlist"
             exit 0
         }
@@ -109,10 +103,10 @@ switch -- $step {
                                -o $outdir -N $cell.spice $sch \
                                < /dev/null > $log 2>@1} result]
         if {$status != 0 || ![file exists $netlist]} {
-            puts stderr [read_file $log]
+            puts stderr [flow::read_file $log]
             fail "xschem wrote no netlist for $cell"
         }
-        set text [read_file $netlist]
+        set text [flow::read_file $netlist]
         if {![regexp -line -nocase "^\\.subckt $cell\\s" $text]} {
             file rename -force $netlist $netlist.refused
             fail "the netlist of $cell is not a .subckt $cell"
@@ -131,9 +125,7 @@ switch -- $step {
             if {[catch {array::load $array_description; array::mag_text $cell} text]} {
                 fail "array $cell: $text"
             }
-            set handle [open $mag w]
-            puts -nonewline $handle $text
-            close $handle
+            flow::write_file $mag $text
             puts "flow: wrote $mag"
             exit 0
         }
@@ -158,14 +150,14 @@ switch -- $step {
     lvs {
         need $mag
         lassign [fresh_run lvs $cell] out rundir
-        run_magic $rundir "${load}cd [list $rundir]\nextract all\next2spice lvs\next2spice -o [list $out]"
+        run_magic $rundir "${load}cd [list $rundir]\nextract path [list $rundir]\nextract all\next2spice lvs\next2spice -o [list $out]"
         need $out
         puts "flow: wrote $out"
     }
     pex {
         # The kit's reference cell is extracted from its own layout, never copied
-        if {[string match sky130_fd_sc_hd__* $cell]} {
-            set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+        if {[array::is_kit $cell]} {
+            set library [array::kit_library]
             set source [file join $library mag $cell.mag]
             set reference [file join $library spice sky130_fd_sc_hd.spice]
             set load "load [list $source]\n"
@@ -177,7 +169,6 @@ switch -- $step {
         need $reference
         lassign [fresh_run pex $cell] out rundir
 
-        # Keep every extraction file in the run folder, away from the kit's
         run_magic $rundir [join [list "${load}cd [list $rundir]" \
             "extract path [list $rundir]" \
             "extract do resistance" \
@@ -195,13 +186,13 @@ switch -- $step {
         need $out
 
         # Refuse a netlist without wire resistance or with other devices
-        set text [read_file $out]
+        set text [flow::read_file $out]
         if {[flow::count_resistors $text] == 0} {
             file rename -force $out $out.refused
             fail "$out holds no resistor"
         }
         set problems [flow::census_differences \
-                          [flow::device_census [read_file $reference] $cell] \
+                          [flow::device_census [flow::read_file $reference] $cell] \
                           [flow::device_census $text]]
         if {[llength $problems]} {
             file rename -force $out $out.refused

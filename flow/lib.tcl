@@ -25,6 +25,23 @@ proc flow::setup_home {} {
     return $home
 }
 
+# Whole text of a file; a missing file is an error that names it
+proc flow::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc flow::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # Join SPICE continuation lines and drop comments
 proc flow::spice_lines {text} {
     set lines {}
@@ -169,17 +186,13 @@ proc flow::device_census {text {name ""}} {
 # Differences between two device censuses, as readable lines
 proc flow::census_differences {reference extracted} {
     set problems {}
+    set want {}
+    set have {}
     foreach entry $reference {
         dict incr want $entry
     }
     foreach entry $extracted {
         dict incr have $entry
-    }
-    if {![info exists want]} {
-        set want {}
-    }
-    if {![info exists have]} {
-        set have {}
     }
     foreach entry [lsort -unique [concat $reference $extracted]] {
         set wanted [expr {[dict exists $want $entry] ? [dict get $want $entry] : 0}]
