@@ -16,13 +16,17 @@ PEX_NETLISTS := $(CELLS:%=build/pex/%.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 ARRAY_VIEWS := $(ARRAYS:%=build/schematic/%.spice) $(ARRAYS:%=build/mag/%.mag)
 REFERENCE_PEX := build/pex/$(REFERENCE).spice
+REFERENCE_EXTRACTED := build/extracted/$(REFERENCE).spice
+STUDY_DECK := build/study/study.sp
+STUDY_SOURCES := bench/study.tcl bench/studylib.tcl
+JOBS ?= 2
 
-.PHONY: all views schematic layout gds lef lvs pex extracted arrays test test-own signoff update-lef fight drive clean
+.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck test test-own signoff update-lef fight drive study sweep clean
 .SECONDEXPANSION:
 
 all: views
 
-views: schematic layout gds lef lvs pex extracted arrays
+views: schematic layout gds lef lvs pex extracted arrays study-deck
 
 schematic: $(SCHEMATICS)
 layout: $(LAYOUTS)
@@ -30,8 +34,9 @@ gds: $(GDS)
 lef: $(LEFS)
 lvs: $(LVS_NETLISTS)
 pex: $(PEX_NETLISTS) $(REFERENCE_PEX)
-extracted: $(EXTRACTED)
+extracted: $(EXTRACTED) $(REFERENCE_EXTRACTED)
 arrays: $(ARRAY_VIEWS)
+study-deck: $(STUDY_DECK)
 
 build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(FLOW_SOURCES)
 	$(FLOW) netlist $*
@@ -54,6 +59,14 @@ build/pex/%.spice: build/mag/%.mag build/schematic/%.spice
 # the study's reference, extracted from the kit's own layout
 $(REFERENCE_PEX): $(FLOW_SOURCES)
 	$(FLOW) pex $(REFERENCE)
+
+# the reference as signoff extracts it (C only), for the study's second reference column
+$(REFERENCE_EXTRACTED): signoff/celements.toml
+	$(FLOW) extract $(REFERENCE)
+
+# the study deck that signoff runs at every corner, with the reference's RC netlist inside
+$(STUDY_DECK): $(REFERENCE_PEX) $(STUDY_SOURCES)
+	tclsh bench/study.tcl deck
 
 # test arrays of row cells and kit cells, described under tests/cases
 build/schematic/%.spice: tests/cases/$$*/$$*.tcl $(LEFS) $(CELLS:%=build/schematic/%.spice) $(FLOW_SOURCES)
@@ -82,13 +95,27 @@ drive:
 	  OMP_NUM_THREADS=1 ngspice -b build/drive/$$1.sp 2>&1 | grep -E '^(rise_|ratio)' || exit 1; \
 	done
 
+# study at the configuration's conditions on the sign-off netlists, and at the typical and
+# slow corner on Magic's own RC extraction of all four cells, its cross-checks, then
+# doc/study.rst, which judges the winner at the sweep's conditions too
+study: sweep
+	tclsh bench/study.tcl run --set signoff --conditions study --jobs $(JOBS)
+	tclsh bench/study.tcl run --set pex --conditions tt_027C_1v80,ss_m40C_1v60 --jobs $(JOBS)
+	tclsh bench/study_cross.tcl --jobs 2
+	tclsh bench/study_report.tcl study --sweep build/sweep/signoff/figures.tcl --cross build/study/cross.tcl
+
+# the fifteen conditions (five process corners at -40, 27 and 125 C), then doc/sweep.rst
+sweep: views
+	tclsh bench/study.tcl run --set signoff --conditions sweep --jobs $(JOBS) --build build/sweep
+	tclsh bench/study_report.tcl sweep
+
 # copy rebuilt abstracts over the committed ones
 update-lef: $(LEFS)
 	cp $(LEFS) lef/
 
 test: test-own signoff
 
-test-own:
+test-own: views
 	tclsh tests/all.tcl
 
 signoff: views

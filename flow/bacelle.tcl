@@ -201,7 +201,10 @@ switch -- $step {
         puts "flow: wrote $out ([flow::count_resistors $text] resistors)"
     }
     extract {
-        need $mag
+        # signoff extracts a kit cell from the kit's own layout
+        if {![array::is_kit $cell]} {
+            need $mag
+        }
         file delete -force [file join $root build extracted $cell.spice]
         set status [catch {exec signoff extract signoff/celements.toml $cell < /dev/null 2>@1} result]
         puts $result

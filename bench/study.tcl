@@ -1,0 +1,320 @@
+#!/usr/bin/env tclsh
+# C2 study bench
+
+set bench [file dirname [file normalize [info script]]]
+set top [file dirname $bench]
+source [file join $bench studylib.tcl]
+
+set cells {bacelle__c2_weak_1 bacelle__c2_conv_1 bacelle__c2_sym_1}
+set reference sky130_fd_sc_hd__maj3_1
+
+# Conditions: process, temperature, supply
+set conditions {
+    tt_027C_1v80 {tt 27 1.80}
+    ss_m40C_1v60 {ss -40 1.60}
+    sf_m40C_1v60 {sf -40 1.60}
+    sf_125C_1v60 {sf 125 1.60}
+    fs_m40C_1v60 {fs -40 1.60}
+    fs_125C_1v60 {fs 125 1.60}
+}
+foreach process {tt ss sf fs ff} vdd {1.80 1.60 1.60 1.60 1.95} {
+    foreach temperature {-40 27 125} {
+        set name [format "%s_%sC_%s" $process \
+            [string map {- m} [format %03d $temperature]] [string map {. v} [format %.2f $vdd]]]
+        dict set conditions $name [list $process $temperature $vdd]
+    }
+}
+set study_conditions {tt_027C_1v80 ss_m40C_1v60 sf_m40C_1v60 sf_125C_1v60 fs_m40C_1v60 fs_125C_1v60}
+set sweep_conditions {}
+foreach process {tt ss sf fs ff} {
+    foreach temperature {m40 027 125} {
+        lappend sweep_conditions [lindex [dict keys $conditions ${process}_${temperature}C_*] 0]
+    }
+}
+
+proc usage {{status 1}} {
+    puts stderr "usage: tclsh bench/study.tcl deck \[--out FILE\] \[--reference NETLIST\]
+       tclsh bench/study.tcl post \[--log FILE\]
+       tclsh bench/study.tcl run \[--set signoff|pex\] \[--conditions LIST|study|sweep\] \[--jobs N\]
+                                 \[--build DIR\] \[--load FARADS\]"
+    exit $status
+}
+
+proc fail {message} {
+    puts stderr "study: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Read options into an array, each with a default
+proc options {arguments defaults} {
+    array set option $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments flag]
+        if {$flag in {-h --help}} {
+            usage 0
+        }
+        set key [string range $flag 2 end]
+        if {![string match --* $flag] || ![info exists option($key)] || ![llength $arguments]} {
+            puts stderr "study: bad option '$flag'"
+            usage
+        }
+        set arguments [lassign $arguments option($key)]
+    }
+    return [array get option]
+}
+
+# Load in farads, a positive number
+proc load_value {text} {
+    if {![string is double -strict $text] || $text <= 0 || $text > 1e-12} {
+        fail "--load must be in farads, above 0 and at most 1e-12"
+    }
+    return $text
+}
+
+# The reference's RC netlist, renamed
+proc reference_text {path} {
+    if {[catch {study::reference_text [read_file $path]} text]} {
+        fail "$path: $text"
+    }
+    return $text
+}
+
+# Print the figures of every column of one log, or fail
+proc print_figures {text columns} {
+    if {[catch {study::read_log $text} log]} {
+        fail $log
+    }
+    set all [dict create]
+    foreach column $columns {
+        set name [dict get $column name]
+        if {[catch {study::figures $log $name} figures]} {
+            fail $figures
+        }
+        dict set all $name $figures
+    }
+    return $all
+}
+
+set arguments [lassign $argv command]
+switch -- $command {
+    deck {
+        # Deck for signoff, which supplies models, corner and the listed and kit cells
+        array set option [options $arguments [list out build/study/study.sp \
+            reference build/pex/$reference.spice load 1e-14]]
+        set text [study::deck [study::columns signoff] {} \
+                      [reference_text [file join $top $option(reference)]] [load_value $option(load)]]
+        write_file [file join $top $option(out)] $text
+        puts "study: wrote $option(out)"
+    }
+    post {
+        # Figures for signoff from the run's log
+        set default_log ""
+        if {[info exists env(SIGNOFF_DIR)]} {
+            set default_log [file join $env(SIGNOFF_DIR) run.log]
+        }
+        array set option [options $arguments [list log $default_log]]
+        if {$option(log) eq ""} {
+            fail "post needs --log or SIGNOFF_DIR"
+        }
+        set columns [study::columns signoff]
+        set all [print_figures [read_file $option(log)] $columns]
+        dict for {name figures} $all {
+            dict for {figure value} $figures {
+                if {$value eq "never"} {
+                    puts "study: $name $figure: Q never reached its rail"
+                } else {
+                    puts [format "%s_%s = %.6g" $name $figure $value]
+                }
+            }
+        }
+
+        # Each rival's slowest arc against the reference's same arc
+        foreach name {c2_weak c2_conv c2_sym} {
+            set ratios {}
+            foreach {arc pin edge start} $study::arcs {
+                lappend ratios [expr {[dict get $all $name ${arc}_ps] / [dict get $all maj3 ${arc}_ps]}]
+            }
+            puts [format "%s_delay_ratio = %.4f" $name [study::greatest $ratios]]
+        }
+    }
+    run {
+        array set option [options $arguments {
+            set signoff conditions study jobs 2 build build/study load 1e-14
+        }]
+        if {![string is integer -strict $option(jobs)] || $option(jobs) < 1 || $option(jobs) > 8} {
+            fail "--jobs must be 1 to 8"
+        }
+        switch -- $option(conditions) {
+            study {set chosen $study_conditions}
+            sweep {set chosen $sweep_conditions}
+            default {set chosen [split $option(conditions) ,]}
+        }
+        foreach condition $chosen {
+            if {![dict exists $conditions $condition]} {
+                fail "unknown condition '$condition' (known: [dict keys $conditions])"
+            }
+        }
+        if {[catch {study::columns $option(set)} columns]} {
+            fail $columns
+        }
+        set load [load_value $option(load)]
+
+        # Netlists of the set
+        set includes {}
+        set folder [expr {$option(set) eq "pex" ? "pex" : "extracted"}]
+        foreach cell $cells {
+            lappend includes [file join $top build $folder $cell.spice]
+        }
+        if {$option(set) eq "signoff"} {
+            lappend includes [file join $top build extracted $reference.spice]
+        }
+        foreach path $includes {
+            if {![file readable $path]} {
+                fail "cannot read $path (make views builds it)"
+            }
+        }
+        set reference_rc [reference_text [file join $top build pex $reference.spice]]
+
+        set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+        set models [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+        if {![file readable $models]} {
+            fail "cannot read models $models"
+        }
+
+        # Write one run folder per condition
+        set build [file join $top $option(build) $option(set)]
+        set runs {}
+        foreach condition $chosen {
+            lassign [dict get $conditions $condition] process temperature vdd
+            set setup [list ".lib \"$models\" $process" ".temp $temperature" ".param vdd=$vdd" ".option seed=1"]
+            foreach path $includes {
+                lappend setup ".include \"$path\""
+            }
+            set folder [file join $build $condition]
+            file delete -force $folder
+            write_file [file join $folder deck.sp] \
+                [study::deck $columns [join $setup \n] $reference_rc $load]
+            write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset rndseed=1\n"
+            lappend runs $condition $folder
+        }
+
+        # Run ngspice, a few conditions at a time
+        set env(OMP_NUM_THREADS) 1
+        set queue $runs
+        set running 0
+        proc start_run {condition folder} {
+            global running started
+            set here [pwd]
+            cd $folder
+            if {[catch {open [list | ngspice -b deck.sp 2>@1] r} pipe]} {
+                fail "cannot start ngspice: $pipe"
+            }
+            cd $here
+            set log [open [file join $folder ngspice.log] w]
+            set started($condition) [clock milliseconds]
+            incr running
+            puts "study: $condition started"
+            fcopy $pipe $log -command [list finish_run $condition $pipe $log]
+        }
+        proc finish_run {condition pipe log bytes {copy_error {}}} {
+            global running started problems finished
+            close $log
+            fconfigure $pipe -blocking 1
+            if {[catch {close $pipe} message]} {
+                dict set problems $condition "ngspice exited badly: $message"
+            }
+            if {$copy_error ne ""} {
+                dict set problems $condition "log copy failed: $copy_error"
+            }
+            incr running -1
+            puts [format "study: %s done in %.0f s" $condition \
+                      [expr {([clock milliseconds] - $started($condition)) / 1000.0}]]
+            set finished $condition
+        }
+        set problems [dict create]
+        while {[llength $queue] || $running} {
+            while {$running < $option(jobs) && [llength $queue]} {
+                set queue [lassign $queue condition folder]
+                start_run $condition $folder
+            }
+            vwait finished
+        }
+        dict for {condition problem} $problems {
+            fail "$condition: $problem"
+        }
+
+        # Collect the figures of every condition
+        set results [dict create]
+        foreach {condition folder} $runs {
+            if {[catch {study::read_log [read_file [file join $folder ngspice.log]]} log]} {
+                fail "$condition: $log"
+            }
+            foreach column $columns {
+                set name [dict get $column name]
+                if {[catch {study::figures $log $name} figures]} {
+                    fail "$condition: $figures"
+                }
+                dict set results $condition $name $figures
+            }
+        }
+        # Name the run: its command and the commit it ran at
+        set commit unknown
+        set dirty 1
+        if {![catch {exec git -C $top rev-parse HEAD 2>/dev/null} head]} {
+            set commit $head
+            set dirty [expr {[catch {exec git -C $top status --porcelain} changes]
+                             || [string trim $changes] ne ""}]
+        }
+        set record [dict create \
+            command [concat tclsh bench/study.tcl run $arguments] \
+            commit $commit dirty $dirty set $option(set) load $load results $results]
+        write_file [file join $build figures.tcl] \
+            "# Written by bench/study.tcl run: the command, its commit and a dict of figures per condition and column\n$record\n"
+
+        # Print one table per condition
+        foreach condition $chosen {
+            puts "\n$condition ($option(set) netlists)"
+            puts [format "%-11s %8s %8s %8s %8s %9s %9s %8s %8s" column a_rise a_fall b_rise b_fall \
+                      e_rise_fJ e_fall_fJ write_ns qcrit_fC]
+            foreach column $columns {
+                set name [dict get $column name]
+                set figures [dict get $results $condition $name]
+                set row [list $name]
+                foreach key {a_rise_ps a_fall_ps b_rise_ps b_fall_ps energy_rise_fJ energy_fall_fJ} {
+                    lappend row [expr {[dict exists $figures $key] ? [format %.1f [dict get $figures $key]] : "-"}]
+                }
+                foreach key {write_ns hold_qcrit_fC} {
+                    if {![dict exists $figures $key]} {
+                        lappend row -
+                    } elseif {[dict get $figures $key] eq "never"} {
+                        lappend row never
+                    } else {
+                        lappend row [format %.3f [dict get $figures $key]]
+                    }
+                }
+                puts [format "%-11s %8s %8s %8s %8s %9s %9s %8s %8s" {*}$row]
+            }
+        }
+        puts "\nstudy: figures in [file join $option(build) $option(set) figures.tcl]"
+    }
+    default {
+        usage
+    }
+}

@@ -1,0 +1,986 @@
+#!/usr/bin/env tclsh
+# C2 study pages
+
+namespace eval report {
+    variable bench [file dirname [file normalize [info script]]]
+    variable top [file dirname $bench]
+
+    # Rival columns and their cells, in the plan's order
+    variable rivals {
+        c2_weak bacelle__c2_weak_1
+        c2_conv bacelle__c2_conv_1
+        c2_sym bacelle__c2_sym_1
+    }
+    variable reference sky130_fd_sc_hd__maj3_1
+    variable planned {c2_weak 8 c2_conv 12 c2_sym 12 maj3 14}
+
+    # Columns of each netlist set: every figure, or delay and energy only
+    variable sets {
+        signoff {c2_weak all c2_conv all c2_sym all maj3 all maj3_conly timing}
+        pex {c2_weak all c2_conv all c2_sym all maj3 all}
+    }
+    variable all_keys {a_rise_ps a_fall_ps b_rise_ps b_fall_ps energy_rise_fJ energy_fall_fJ
+        write_ns hold_qcrit_fC charge_error_pct}
+    variable timing_keys {a_rise_ps a_fall_ps b_rise_ps b_fall_ps energy_rise_fJ energy_fall_fJ}
+    variable delay_keys {a_rise_ps a_fall_ps b_rise_ps b_fall_ps}
+    variable arc_names {a_rise_ps {A rise} a_fall_ps {A fall} b_rise_ps {B rise} b_fall_ps {B fall}}
+
+    # Conditions
+    variable typical tt_027C_1v80
+    variable slow ss_m40C_1v60
+    variable ss_hot ss_125C_1v60
+    variable ss_cold ss_m40C_1v60
+    variable write_conditions {sf_m40C_1v60 sf_125C_1v60 fs_m40C_1v60 fs_125C_1v60}
+    variable study_conditions {tt_027C_1v80 ss_m40C_1v60 sf_m40C_1v60 sf_125C_1v60 fs_m40C_1v60 fs_125C_1v60}
+    variable pex_conditions {tt_027C_1v80 ss_m40C_1v60}
+    variable sweep_conditions {
+        tt_m40C_1v80 tt_027C_1v80 tt_125C_1v80
+        ss_m40C_1v60 ss_027C_1v60 ss_125C_1v60
+        sf_m40C_1v60 sf_027C_1v60 sf_125C_1v60
+        fs_m40C_1v60 fs_027C_1v60 fs_125C_1v60
+        ff_m40C_1v95 ff_027C_1v95 ff_125C_1v95
+    }
+
+    # Limits from the plan's Study benches section
+    variable hold_limit 2.0
+    variable write_limit 5.0
+    variable citation "architecture plan, Study benches"
+
+    variable cross_checks {energy write delay charge}
+}
+
+source [file join $report::top template hd_row.tcl]
+
+# Read a whole file, or fail with its name
+proc report::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Show a path from the repository root where it lies inside it
+proc report::shown {path} {
+    variable top
+    set path [file normalize $path]
+    if {[string first $top/ $path] == 0} {
+        return [string range $path [string length $top/] end]
+    }
+    return $path
+}
+
+# Skip the leading comment lines and read the rest as one dict
+proc report::read_dict {path} {
+    set lines [split [read_text $path] \n]
+    while {[llength $lines] && [regexp {^\s*(#|$)} [lindex $lines 0]]} {
+        set lines [lrange $lines 1 end]
+    }
+    set body [join $lines \n]
+    if {[catch {dict size $body}] || [string trim $body] eq ""} {
+        error "$path: the text after the comment line is not a Tcl dict"
+    }
+    return $body
+}
+
+# Check the run keys that every record carries
+proc report::check_run {run where} {
+    foreach key {command commit dirty} {
+        if {![dict exists $run $key]} {
+            error "$where: no $key key"
+        }
+    }
+    if {[dict get $run dirty] ni {0 1}} {
+        error "$where: dirty is '[dict get $run dirty]', not 0 or 1"
+    }
+    if {[string trim [dict get $run commit]] eq ""} {
+        error "$where: the commit is empty"
+    }
+}
+
+# Read one figures file and check that it holds every figure the pages use
+proc report::read_figures {path set conditions} {
+    variable sets
+    variable all_keys
+    variable timing_keys
+    set record [read_dict $path]
+    check_run $record $path
+    foreach key {set load results} {
+        if {![dict exists $record $key]} {
+            error "$path: no $key key"
+        }
+    }
+    if {[dict get $record set] ne $set} {
+        error "$path: holds the [dict get $record set] set, not $set"
+    }
+    set load [dict get $record load]
+    if {![string is double -strict $load] || $load <= 0} {
+        error "$path: load '$load' is not a positive number of farads"
+    }
+    set results [dict get $record results]
+    foreach condition $conditions {
+        if {![dict exists $results $condition]} {
+            error "$path: no condition $condition"
+        }
+        foreach {column kind} [dict get $sets $set] {
+            if {![dict exists $results $condition $column]} {
+                error "$path: no column $column at $condition"
+            }
+            foreach key [expr {$kind eq "all" ? $all_keys : $timing_keys}] {
+                if {![dict exists $results $condition $column $key]} {
+                    error "$path: no $key for $column at $condition"
+                }
+                set value [dict get $results $condition $column $key]
+                if {!([string is double -strict $value] || ($key eq "write_ns" && $value eq "never"))} {
+                    error "$path: $key for $column at $condition is '$value', not a number"
+                }
+            }
+        }
+    }
+    dict set record path $path
+    return $record
+}
+
+# Read the cross-check file: every check with figures, limit, verdict and its run
+proc report::read_cross {path} {
+    variable cross_checks
+    set checks [read_dict $path]
+    foreach check $cross_checks {
+        if {![dict exists $checks $check]} {
+            error "$path: no $check check"
+        }
+    }
+    dict for {check entry} $checks {
+        set where "$path: check $check"
+        if {[catch {dict size $entry}]} {
+            error "$where is not a dict"
+        }
+        foreach key {figures limit verdict} {
+            if {![dict exists $entry $key]} {
+                error "$where: no $key key"
+            }
+        }
+        if {[catch {dict size [dict get $entry figures]}] || ![dict size [dict get $entry figures]]} {
+            error "$where: figures must be key and value pairs"
+        }
+        if {[string trim [dict get $entry limit]] eq ""} {
+            error "$where: the limit is empty"
+        }
+        if {[dict get $entry verdict] ni {pass fail}} {
+            error "$where: verdict is '[dict get $entry verdict]', not pass or fail"
+        }
+        check_run $entry $where
+    }
+    return $checks
+}
+
+# Width and height of one macro from its LEF SIZE line
+proc report::lef_size {text macro} {
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "MACRO"} {
+            set inside [expr {[lindex $words 1] eq $macro}]
+            if {$inside} {
+                set found 1
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$words eq [list END $macro]} {
+            break
+        }
+        if {[lindex $words 0] eq "SIZE"} {
+            if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]
+                    || ![string is double -strict $width] || ![string is double -strict $height]} {
+                error "MACRO $macro: cannot read '[string trim $line]'"
+            }
+            return [list $width $height]
+        }
+    }
+    if {![info exists found]} {
+        error "no MACRO $macro"
+    }
+    error "MACRO $macro has no SIZE line"
+}
+
+# Sites and area of a cell, which must fill whole sites of one row
+proc report::cell_area {width height} {
+    if {abs($height - $row::height) > 1e-6} {
+        error "height $height um is not the row's $row::height um"
+    }
+    set sites [expr {$width / $row::site}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        error "width $width um is not a whole number of $row::site um sites"
+    }
+    return [dict create sites [expr {round($sites)}] width $width height $height \
+                area [expr {$width * $height}]]
+}
+
+# Count the device lines that call sky130_fd_pr__ models, and each model
+proc report::count_devices {text} {
+    set lines {}
+    foreach line [split [string map {\r ""} $text] \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set count 0
+    set models [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^[xm]} [lindex $words 0]]} {
+            continue
+        }
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] < 0} {
+                set model $word
+            }
+        }
+        if {[string match sky130_fd_pr__* $model]} {
+            incr count
+            dict incr models [string range $model 14 end]
+        }
+    }
+    if {$count == 0} {
+        error "no device calls a sky130_fd_pr__ model"
+    }
+    return [dict create count $count models $models]
+}
+
+# Slowest delay arc of one column's figures, as {key value}
+proc report::slowest {figures} {
+    variable delay_keys
+    set worst {}
+    foreach key $delay_keys {
+        set value [dict get $figures $key]
+        if {![llength $worst] || $value > [lindex $worst 1]} {
+            set worst [list $key $value]
+        }
+    }
+    return $worst
+}
+
+# Greater of the two transition energies
+proc report::energy {figures} {
+    return [expr {max([dict get $figures energy_rise_fJ], [dict get $figures energy_fall_fJ])}]
+}
+
+# What one column misses of the hold and write limits; each judged set is a dict of
+# label (may be empty), results, hold (conditions) and write (conditions)
+proc report::misses {column judged} {
+    variable hold_limit
+    variable write_limit
+    set missed {}
+    foreach set $judged {
+        set label [expr {[dict get $set label] eq "" ? "" : " ([dict get $set label])"}]
+        set results [dict get $set results]
+        foreach condition [dict get $set hold] {
+            set value [dict get $results $condition $column hold_qcrit_fC]
+            if {$value < $hold_limit} {
+                lappend missed [format "hold_qcrit_fC %.2f fC at %s%s" $value $condition $label]
+            }
+        }
+        foreach condition [dict get $set write] {
+            set value [dict get $results $condition $column write_ns]
+            if {$value eq "never"} {
+                lappend missed "write_ns never at $condition$label"
+            } elseif {$value > $write_limit} {
+                lappend missed [format "write_ns %.3f ns at %s%s" $value $condition $label]
+            }
+        }
+    }
+    return $missed
+}
+
+# Smallest qualifying cell; an area tie goes to the shorter slowest arc at the typical
+# corner, then to the lower energy. candidates: column -> sites; typical: column -> figures
+proc report::choose_winner {candidates judged typical} {
+    set ranked {}
+    set missed [dict create]
+    set order 0
+    dict for {column sites} $candidates {
+        set misses [misses $column $judged]
+        dict set missed $column $misses
+        if {![llength $misses]} {
+            set figures [dict get $typical $column]
+            lappend ranked [list $column $sites [lindex [slowest $figures] 1] [energy $figures] $order]
+        }
+        incr order
+    }
+
+    # Sort on the last key first; lsort is stable, so earlier keys win
+    foreach index {4 3 2 1} {
+        set ranked [lsort -real -index $index $ranked]
+    }
+    set winner [expr {[llength $ranked] ? [lindex $ranked 0 0] : ""}]
+    return [dict create winner $winner misses $missed ranked [lmap entry $ranked {lindex $entry 0}]]
+}
+
+# Format one figure for a table
+proc report::figure {key value} {
+    switch -glob -- $key {
+        *_ps {return [format %.1f $value]}
+        *_fJ {return [format %.2f $value]}
+        hold_qcrit_fC {return [format %.2f $value]}
+        write_ns {
+            if {$value eq "never"} {
+                return never
+            }
+            return [format %.3f $value]
+        }
+        *_pct {return [format %.3f $value]}
+    }
+    error "no format for figure $key"
+}
+
+# Write a reStructuredText list-table; no cell may be empty
+proc report::table {header rows} {
+    set width [llength $header]
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        if {[llength $row] != $width} {
+            error "table row '$row' has [llength $row] cells, not $width"
+        }
+        set first 1
+        foreach cell $row {
+            if {[string trim $cell] eq ""} {
+                error "table row '$row' has an empty cell"
+            }
+
+            # Keep each cell on one line, and escape a start that would read as a list
+            set cell [regsub -all {\s+} [string trim $cell] " "]
+            if {[regexp {^([-*+]|[0-9]+[.)]|#\.)( |$)} $cell]} {
+                set cell "\\$cell"
+            }
+            lappend lines "   [expr {$first ? "*" : " "}] - $cell"
+            set first 0
+        }
+    }
+    return [join $lines \n]
+}
+
+# Section heading
+proc report::heading {title {mark -}} {
+    return "$title\n[string repeat $mark [string length $title]]"
+}
+
+# Break prose into lines of at most 78 characters
+proc report::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 78} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [expr {$line eq "" ? $word : "$line $word"}]
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+# Join names as "a, b and c"
+proc report::series {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# Commit of a run, with a note when its tree had changes
+proc report::commit_text {run} {
+    set text "``[dict get $run commit]``"
+    if {[dict get $run dirty]} {
+        append text " (the run had uncommitted changes)"
+    }
+    return $text
+}
+
+# Column name as shown in the tables
+proc report::label {column} {
+    variable rivals
+    variable reference
+    switch -- $column {
+        maj3 {return "``$reference`` fed back (maj3)"}
+        maj3_conly {return "``$reference`` fed back, C only (maj3_conly)"}
+    }
+    return "``[dict get $rivals $column]``"
+}
+
+# Comment that heads every page
+proc report::generated_header {target} {
+    return [join [list \
+        ".. This page is generated by ``make $target`` (bench/study_report.tcl) from the" \
+        "   study's figures files. It must not be edited by hand."] \n]
+}
+
+# Delay table of every column of a set at two conditions
+proc report::delay_table {results columns conditions names} {
+    variable delay_keys
+    variable arc_names
+    set header {cell}
+    foreach condition $conditions name $names {
+        foreach key $delay_keys {
+            lappend header "[dict get $arc_names $key] ($name)"
+        }
+    }
+    set rows {}
+    foreach column $columns {
+        set row [list [label $column]]
+        foreach condition $conditions {
+            foreach key $delay_keys {
+                lappend row [figure $key [dict get $results $condition $column $key]]
+            }
+        }
+        lappend rows $row
+    }
+    return [table $header $rows]
+}
+
+# One figure of several columns across conditions; rows are columns
+proc report::figure_table {results columns conditions key} {
+    set rows {}
+    foreach column $columns {
+        set row [list [label $column]]
+        foreach condition $conditions {
+            lappend row [figure $key [dict get $results $condition $column $key]]
+        }
+        lappend rows $row
+    }
+    return [table [concat cell $conditions] $rows]
+}
+
+# Round every number in an opaque value to four significant digits
+proc report::plain {value} {
+    set text ""
+    set start 0
+    while {[regexp -indices -start $start {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?} $value span]} {
+        lassign $span first last
+        set token [string range $value $first $last]
+        set before [string index $value [expr {$first - 1}]]
+        set after [string index $value [expr {$last + 1}]]
+        append text [string range $value $start [expr {$first - 1}]]
+        if {[regexp {[A-Za-z_]} $before$after]} {
+            append text $token
+        } else {
+            append text [format %.4g $token]
+        }
+        set start [expr {$last + 1}]
+    }
+    return "$text[string range $value $start end]"
+}
+
+# Key and value pairs as "key = value", or the text itself when it is no such list
+proc report::pairs {value} {
+    if {[catch {dict keys $value} keys] || ![llength $keys]} {
+        return [plain $value]
+    }
+    foreach key $keys {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $key]} {
+            return [plain $value]
+        }
+    }
+    return [join [lmap {key entry} $value {string cat "$key = [plain $entry]"}] {, }]
+}
+
+# Percent by which a exceeds b
+proc report::percent {a b} {
+    return [format %.1f [expr {($a - $b) / $b * 100}]]
+}
+
+# The study page from read inputs
+proc report::study_page {inputs} {
+    variable rivals
+    variable reference
+    variable planned
+    variable typical
+    variable slow
+    variable write_conditions
+    variable study_conditions
+    variable sweep_conditions
+    variable pex_conditions
+    variable hold_limit
+    variable write_limit
+    variable citation
+    variable cross_checks
+
+    set signoff [dict get $inputs signoff]
+    set results [dict get $signoff results]
+    set areas [dict get $inputs areas]
+    set counts [dict get $inputs counts]
+    set load_fF [format %g [expr {[dict get $signoff load] * 1e15}]]
+    set rival_columns [dict keys $rivals]
+    set cell_columns [concat $rival_columns maj3]
+
+    # Judge the rivals
+    set judged [list [dict create label "signoff set" results $results \
+                          hold $study_conditions write $write_conditions]]
+    set judged_text "hold at [series $study_conditions] and write at [series $write_conditions] in the signoff set"
+    if {[dict exists $inputs sweep]} {
+        lappend judged [dict create label "sweep" results [dict get $inputs sweep results] \
+                            hold $sweep_conditions write $write_conditions]
+        append judged_text ", and hold at all fifteen conditions and write at the same four in the sweep"
+    }
+    set typical_figures [dict create]
+    set candidates [dict create]
+    foreach column $rival_columns {
+        dict set typical_figures $column [dict get $results $typical $column]
+        dict set candidates $column [dict get $areas $column sites]
+    }
+    set choice [choose_winner $candidates $judged $typical_figures]
+    set winner [dict get $choice winner]
+
+    set page {}
+    lappend page [generated_header study] ""
+    lappend page [heading "C2 study" =] ""
+    lappend page [wrap "This study asks which two-input Muller C-element is the smallest once\
+        it is drawn, LVS-clean and extracted. Three topologies at drive 1 are compared with\
+        the kit's ``$reference`` with its output X fed back to input C."] ""
+
+    # State the answer
+    set limits "A cell qualifies when hold_qcrit_fC is at least $hold_limit fC at every judged\
+        condition and write_ns is at most $write_limit ns at the four sf and fs conditions\
+        ($citation). Only the three bacelle cells are candidates, and the kit's cell is shown\
+        for comparison. Among the cells that qualify, the one with the fewest sites wins. A tie\
+        in area goes to the cell whose slowest delay arc at $typical is shorter, then to the\
+        one with the lower energy per transition. The limits were judged on $judged_text."
+    set reference_sites [dict get $areas maj3 sites]
+    if {$winner ne ""} {
+        set cell [dict get $rivals $winner]
+        set sites [dict get $areas $winner sites]
+        set answer "The winner is ``$cell`` at $sites sites\
+            ([format %.2f [dict get $areas $winner area]] um^2), against $reference_sites sites\
+            for ``$reference``."
+        set tied {}
+        foreach other [dict get $choice ranked] {
+            if {$other ne $winner && [dict get $areas $other sites] == $sites} {
+                lappend tied ``[dict get $rivals $other]``
+            }
+        }
+        if {[llength $tied]} {
+            append answer " It ties in area with [series $tied] and wins on delay or energy at $typical."
+        }
+    } else {
+        set answer "No cell meets both limits, so the study has no winner."
+    }
+    lappend page [wrap $answer] "" [wrap $limits] ""
+    set passed_over {}
+    dict for {column missed} [dict get $choice misses] {
+        if {[llength $missed]} {
+            lappend passed_over [list ``[dict get $rivals $column]`` [join $missed {, }]]
+        }
+    }
+    if {[llength $passed_over]} {
+        lappend page [wrap "These cells miss a limit:"] ""
+        lappend page [table {cell missed} $passed_over] ""
+    }
+
+    # List the cells
+    lappend page [heading Cells] ""
+    lappend page [wrap "The area is the SIZE of each cell's LEF macro (``lef/CELL.lef``, and the\
+        kit's LEF for ``$reference``) in $row::site um sites of a $row::height um row. The\
+        transistor count is the number of device lines in the layout's own extraction\
+        (``build/lvs/CELL.spice``, and ``build/pex/$reference.spice`` for the kit's cell).\
+        The last column names the netlist that every figure of that column comes from."] ""
+    set rows {}
+    foreach column $cell_columns {
+        set cell [expr {$column eq "maj3" ? $reference : [dict get $rivals $column]}]
+        set netlist [expr {$column eq "maj3"
+                           ? "``build/pex/$reference.spice`` (Magic ``extresist``, RC)"
+                           : "``build/extracted/$cell.spice`` (``signoff extract``, RC)"}]
+        lappend rows [list [label $column] [dict get $areas $column sites] \
+                          [format %.2f [dict get $areas $column area]] \
+                          [dict get $counts $column count] [dict get $planned $column] $netlist]
+    }
+    lappend rows [list [label maj3_conly] [dict get $areas maj3 sites] \
+                      [format %.2f [dict get $areas maj3 area]] [dict get $counts maj3 count] \
+                      [dict get $planned maj3] \
+                      "``build/extracted/$reference.spice`` (``signoff extract``, C only)"]
+    lappend page [table {cell sites {area (um^2)} transistors {planned transistors} netlist} $rows] ""
+
+    # Tabulate the figures
+    lappend page [heading Figures] ""
+    lappend page [wrap "Every figure comes from one ngspice session per condition that runs all\
+        columns, on the netlists named above, with $load_fF fF on Q."] ""
+    lappend page [wrap "Delay is taken from 50 % of the input to 50 % of Q with a 0.1 ns\
+        input ramp (10 to 90 %), while the other input already sits at the new value."]
+    lappend page [wrap "Energy is the supply energy of one output transition less leakage,\
+        the greater of the A and B arcs, with the load's C V^2 taken off the rising output\
+        only, because the supply does not charge the load on a fall."]
+    lappend page [wrap "The critical charge (hold_qcrit_fC) is the least charge, as a\
+        double-exponential current (10 ps rise, 50 ps fall) into QN (``a_27_47`` in the kit's\
+        cell) while the inputs disagree, that flips Q for 1 ns, over both held states and\
+        both disagreeing input pairs, with Q unloaded during the search, its worst case."]
+    lappend page [wrap "The write time (write_ns) runs from 50 % of the last input to Q within\
+        10 % of its new rail, with a 1.5 ns input ramp, and is the slowest of both output edges\
+        and both input orders. A write given as never did not reach the rail."] ""
+
+    set signoff_columns [concat $cell_columns maj3_conly]
+    lappend page [wrap "Delay per arc in ps at $typical (tt) and $slow (ss):"] ""
+    lappend page [delay_table $results $signoff_columns [list $typical $slow] {tt ss}] ""
+    lappend page [wrap "Energy per output transition in fJ:"] ""
+    set rows {}
+    foreach column $signoff_columns {
+        set row [list [label $column]]
+        foreach condition [list $typical $slow] {
+            foreach key {energy_rise_fJ energy_fall_fJ} {
+                lappend row [figure $key [dict get $results $condition $column $key]]
+            }
+        }
+        lappend rows $row
+    }
+    lappend page [table [list cell "rise ($typical)" "fall ($typical)" "rise ($slow)" "fall ($slow)"] $rows] ""
+    lappend page [wrap "Critical charge in fC at every condition of the signoff set (the limit\
+        is at least $hold_limit fC):"] ""
+    lappend page [figure_table $results $cell_columns $study_conditions hold_qcrit_fC] ""
+    lappend page [wrap "Write time in ns at the weakest-driver conditions (the limit is at most\
+        $write_limit ns):"] ""
+    lappend page [figure_table $results $cell_columns $write_conditions write_ns] ""
+    set errors {}
+    foreach condition $study_conditions {
+        foreach column $cell_columns {
+            lappend errors [dict get $results $condition $column charge_error_pct]
+        }
+    }
+    lappend page [wrap "The charge that each source delivered matches the charge it was set to\
+        within [figure charge_error_pct [tcl::mathfunc::max {*}$errors]] % in every case\
+        of the signoff set."] ""
+
+    # Repeat the delays on one extraction
+    set pex [dict get $inputs pex]
+    lappend page [heading "Like-for-like delays"] ""
+    lappend page [wrap "The table below repeats the delays in ps at $typical (tt) and $slow\
+        (ss) with all four cells taken from the same step, Magic's own RC extraction\
+        (``extresist``, then ``ext2spice extresist on``, in ``build/pex``)."] ""
+    lappend page [delay_table [dict get $pex results] $cell_columns $pex_conditions {tt ss}] ""
+
+    # Name what differs
+    lappend page [heading "Where the comparison is not like for like"] ""
+    set our_pfets {}
+    foreach column $rival_columns {
+        dict for {model number} [dict get $counts $column models] {
+            if {[string match pfet* $model] && $model ni $our_pfets} {
+                lappend our_pfets $model
+            }
+        }
+    }
+    set kit_pfets {}
+    dict for {model number} [dict get $counts maj3 models] {
+        if {[string match pfet* $model]} {
+            lappend kit_pfets $model
+        }
+    }
+    set kit_text [series [lmap model $kit_pfets {string cat ``$model``}]]
+    set our_text [series [lmap model $our_pfets {string cat ``$model``}]]
+    if {[lsort -unique $kit_pfets] eq "pfet_01v8_hvt" && [lsort -unique $our_pfets] eq "pfet_01v8"} {
+        lappend page [wrap "The kit's ``$reference`` is drawn with high-threshold\
+            $kit_text devices, and our cells use standard-threshold $our_text. This favours\
+            our delays and costs leakage, which the study does not measure."] ""
+    } else {
+        lappend page [wrap "The layouts' own extractions give $kit_text pfets for\
+            ``$reference`` and $our_text for our cells."] ""
+    }
+    set rc [lindex [slowest [dict get $results $typical maj3]] 1]
+    set conly [lindex [slowest [dict get $results $typical maj3_conly]] 1]
+    lappend page [wrap "The reference column comes from a different extraction step than the\
+        rivals, because ``signoff extract`` writes resistance only for listed cells and the\
+        kit's cell cannot be listed. The maj3 column uses Magic's RC extraction of the kit's\
+        layout, and maj3_conly shows the same cell as ``signoff extract`` writes it, with\
+        capacitance only. At $typical the slowest arc of maj3 is [percent $rc $conly] % slower\
+        with wire resistance ([format %.1f $rc] ps) than without ([format %.1f $conly] ps). The\
+        like-for-like table above takes all four cells from Magic's extraction instead."] ""
+    lappend page [wrap "The keeper of ``[dict get $rivals c2_weak]`` fights its stacks on every\
+        write, so its write time and energy include that contention. The feedback of the\
+        other two cells is switched off by the inputs that write them."] ""
+
+    # Tabulate the cross-checks
+    if {[dict exists $inputs cross]} {
+        set cross [dict get $inputs cross]
+        lappend page [heading Cross-checks] ""
+        lappend page [wrap "Each figure that signoff does not re-simulate is compared once with a\
+            hand calculation or a second simulation:"] ""
+        set rows {}
+        set failed {}
+        set names $cross_checks
+        foreach name [dict keys $cross] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+        foreach check $names {
+            set entry [dict get $cross $check]
+            lappend rows [list $check [pairs [dict get $entry figures]] [pairs [dict get $entry limit]] \
+                              [dict get $entry verdict]]
+            if {[dict get $entry verdict] eq "fail"} {
+                lappend failed $check
+            }
+        }
+        lappend page [table {check figures limit verdict} $rows] ""
+        if {[llength $failed]} {
+            lappend page [wrap "Not every check passes, so the figures that a failed check covers\
+                must not be relied on."] ""
+        } else {
+            lappend page [wrap "Every check passes."] ""
+        }
+    }
+
+    # Name the runs
+    lappend page [heading Runs] ""
+    lappend page [wrap "Each table comes from the run below. ``make study`` runs both netlist sets\
+        and writes this page with ``tclsh bench/study_report.tcl study``. This copy was written by\
+        ``[dict get $inputs command]``."] ""
+    set rows {}
+    lappend rows [list "answer, cells and figures ([shown [dict get $signoff path]])" \
+                      "``[dict get $signoff command]``" [commit_text $signoff]]
+    lappend rows [list "like-for-like delays ([shown [dict get $pex path]])" \
+                      "``[dict get $pex command]``" [commit_text $pex]]
+    if {[dict exists $inputs sweep]} {
+        set sweep [dict get $inputs sweep]
+        lappend rows [list "answer, sweep conditions ([shown [dict get $sweep path]])" \
+                          "``[dict get $sweep command]``" [commit_text $sweep]]
+    }
+    if {[dict exists $inputs cross]} {
+        foreach check $names {
+            set entry [dict get $inputs cross $check]
+            lappend rows [list "cross-check $check" "``[dict get $entry command]``" [commit_text $entry]]
+        }
+    }
+    lappend page [table {table command commit} $rows]
+    return "[join $page \n]\n"
+}
+
+# The sweep page from its read figures
+proc report::sweep_page {inputs} {
+    variable rivals
+    variable reference
+    variable sweep_conditions
+    variable write_conditions
+    variable ss_hot
+    variable ss_cold
+    variable hold_limit
+    variable write_limit
+    variable citation
+    variable arc_names
+
+    set sweep [dict get $inputs sweep]
+    set results [dict get $sweep results]
+    set cell_columns [concat [dict keys $rivals] maj3]
+    set load_fF [format %g [expr {[dict get $sweep load] * 1e15}]]
+
+    set page {}
+    lappend page [generated_header sweep] ""
+    lappend page [heading "C2 corner sweep" =] ""
+    lappend page [wrap "The sweep runs the study bench on the sign-off netlists at five process\
+        corners and three temperatures, with 1.80 V at tt, 1.60 V at ss, sf and fs, and 1.95 V\
+        at ff, and $load_fF fF on Q. The figures are defined as in the study page\
+        (``doc/study.rst``). Each column is one cell, and maj3 is the kit's ``$reference``\
+        with X fed back to C, from Magic's RC extraction of the kit's layout."] ""
+
+    # Judge hold and write
+    lappend page [heading "Hold and write"] ""
+    set missed {}
+    foreach column $cell_columns {
+        set misses [misses $column [list [dict create label "" results $results \
+                                              hold $sweep_conditions write $write_conditions]]]
+        if {[llength $misses]} {
+            lappend missed [list [label $column] [join $misses {, }]]
+        }
+    }
+    set limits "The limits are at least $hold_limit fC of critical charge at every condition and\
+        at most $write_limit ns of write time at [series $write_conditions] ($citation)."
+    if {[llength $missed]} {
+        lappend page [wrap "$limits These cells miss them:"] "" [table {cell missed} $missed] ""
+    } else {
+        lappend page [wrap "$limits Every cell meets both."] ""
+    }
+    foreach {key title} {hold_qcrit_fC "Critical charge in fC:" write_ns "Write time in ns:"} {
+        lappend page [wrap $title] ""
+        set rows {}
+        foreach condition $sweep_conditions {
+            set row [list $condition]
+            foreach column $cell_columns {
+                lappend row [figure $key [dict get $results $condition $column $key]]
+            }
+            lappend rows $row
+        }
+        lappend page [table [concat condition [lmap column $cell_columns {label $column}]] $rows] ""
+    }
+
+    # Find the slowest arcs
+    lappend page [heading "Slowest delay"] ""
+    lappend page [wrap "The slowest of the four delay arcs in ps, with the arc:"] ""
+    set delay_columns [concat $cell_columns maj3_conly]
+    set rows {}
+    foreach condition $sweep_conditions {
+        set row [list $condition]
+        foreach column $delay_columns {
+            lassign [slowest [dict get $results $condition $column]] key value
+            lappend row "[figure $key $value] ([dict get $arc_names $key])"
+        }
+        lappend rows $row
+    }
+    lappend page [table [concat condition [lmap column $delay_columns {label $column}]] $rows] ""
+    set colder {}
+    foreach column $cell_columns {
+        set cold [lindex [slowest [dict get $results $ss_cold $column]] 1]
+        set hot [lindex [slowest [dict get $results $ss_hot $column]] 1]
+        if {$cold > $hot} {
+            lappend colder [format "%s (%.1f ps against %.1f ps)" [label $column] $cold $hot]
+        }
+    }
+    if {[llength $colder]} {
+        lappend page [wrap "At ss, -40 C is slower than 125 C for [series $colder], so the slow\
+            corner is $ss_cold (architecture plan, Corners)."] ""
+    } else {
+        lappend page [wrap "At ss, no cell is slower at -40 C than at 125 C, so the slow corner\
+            would stay at $ss_hot (architecture plan, Corners)."] ""
+    }
+
+    # Name the run
+    lappend page [heading Runs] ""
+    lappend page [wrap "``make sweep`` runs the sweep and writes this page with ``tclsh\
+        bench/study_report.tcl sweep``. This copy was written by ``[dict get $inputs command]``\
+        from [shown [dict get $sweep path]]."] ""
+    lappend page [table {table command commit} [list [list "every table" \
+        "``[dict get $sweep command]``" [commit_text $sweep]]]]
+    return "[join $page \n]\n"
+}
+
+proc report::usage {{status 1}} {
+    puts stderr "usage: tclsh bench/study_report.tcl study \[--signoff FILE\] \[--pex FILE\] \[--sweep FILE\]
+                                    \[--cross FILE\] \[--out FILE\] \[--lef DIR\] \[--lvs DIR\]
+                                    \[--reference NETLIST\] \[--kit-lef FILE\]
+       tclsh bench/study_report.tcl sweep \[--sweep FILE\] \[--out FILE\]
+Relative paths are taken from the repository root."
+    exit $status
+}
+
+# Read options into a dict, each with a default
+proc report::options {arguments defaults} {
+    set option $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments flag]
+        if {$flag in {-h --help}} {
+            usage 0
+        }
+        set key [string range $flag 2 end]
+        if {![string match --* $flag] || ![dict exists $option $key] || ![llength $arguments]} {
+            puts stderr "study_report: bad option '$flag'"
+            usage
+        }
+        set arguments [lassign $arguments value]
+        dict set option $key $value
+    }
+    return $option
+}
+
+# Write a page whole, through a temporary file beside it
+proc report::write_page {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path.new w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.new $path
+}
+
+proc report::main {arguments} {
+    variable top
+    variable rivals
+    variable reference
+    variable study_conditions
+    variable pex_conditions
+    variable sweep_conditions
+
+    set command [concat tclsh bench/study_report.tcl $arguments]
+    set arguments [lassign $arguments mode]
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    switch -- $mode {
+        study {
+            set option [options $arguments [list \
+                signoff build/study/signoff/figures.tcl pex build/study/pex/figures.tcl \
+                sweep "" cross "" out doc/study.rst lef lef lvs build/lvs \
+                reference build/pex/$reference.spice \
+                kit-lef [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]]
+            set path [dict map {key value} $option {
+                expr {$value eq "" ? "" : [file join $top $value]}
+            }]
+            set inputs [dict create command $command]
+
+            # Read the figures files
+            foreach {key set conditions} [list signoff signoff $study_conditions pex pex $pex_conditions \
+                                              sweep signoff $sweep_conditions] {
+                if {[dict get $path $key] ne ""} {
+                    puts "study_report: reading [dict get $path $key]"
+                    dict set inputs $key [read_figures [dict get $path $key] $set $conditions]
+                }
+            }
+            set loads {}
+            foreach key {signoff pex sweep} {
+                if {[dict exists $inputs $key]} {
+                    lappend loads [dict get $inputs $key load]
+                }
+            }
+            set loads [lsort -unique -real $loads]
+            if {[llength $loads] > 1} {
+                error "the figures files were run at different loads ([join $loads {, }] F)"
+            }
+            if {[dict get $path cross] ne ""} {
+                puts "study_report: reading [dict get $path cross]"
+                dict set inputs cross [read_cross [dict get $path cross]]
+            }
+
+            # Areas and device counts of every cell
+            set sources {}
+            dict for {column cell} $rivals {
+                dict set sources $column [list $cell [file join [dict get $path lef] $cell.lef] \
+                                              [file join [dict get $path lvs] $cell.spice]]
+            }
+            dict set sources maj3 [list $reference [dict get $path kit-lef] [dict get $path reference]]
+            dict for {column source} $sources {
+                lassign $source cell lef netlist
+                set text [read_text $lef]
+                if {[catch {cell_area {*}[lef_size $text $cell]} area]} {
+                    error "$lef: $area"
+                }
+                set text [read_text $netlist]
+                if {[catch {count_devices $text} count]} {
+                    error "$netlist: $count"
+                }
+                dict set inputs areas $column $area
+                dict set inputs counts $column $count
+            }
+
+            set text [study_page $inputs]
+        }
+        sweep {
+            set option [options $arguments {sweep build/sweep/signoff/figures.tcl out doc/sweep.rst}]
+            set path [dict map {key value} $option {file join $top $value}]
+            puts "study_report: reading [dict get $path sweep]"
+            set inputs [dict create command $command \
+                            sweep [read_figures [dict get $path sweep] signoff $sweep_conditions]]
+            set text [sweep_page $inputs]
+        }
+        default {
+            usage
+        }
+    }
+    write_page [dict get $path out] $text
+    puts "study_report: wrote [shown [dict get $path out]]"
+}
+
+# Run only when called as a program, so that tests can source the procs
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {report::main $::argv} message]} {
+        puts stderr "study_report: $message"
+        exit 1
+    }
+}

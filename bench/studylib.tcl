@@ -1,0 +1,697 @@
+# C2 study deck and figures
+
+namespace eval study {
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # Hold cases: held Q and the disagreeing inputs. Each case's instance goes on after
+    # the hold window to measure delays or writes, so that every run holds as few
+    # instances as it can.
+    variable holds {q1_a1b0 q1_a0b1 q0_a1b0 q0_a0b1}
+    variable roles {q1_a1b0 delay q1_a0b1 write_a q0_a1b0 write_b q0_a0b1 {}}
+
+    # Hold timing in ns: inputs part, charge, then Q is judged over the window
+    variable hold_part 0.2
+    variable inject 0.7
+    variable hold_from 1.7
+    variable hold_to 2.7
+    variable hold_step 20p
+    variable hold_grid 0.005
+    variable hold_grid_span 0.3
+
+    # Both inputs fall at the reset time, and the timed part starts at the offset (ns)
+    variable reset 3
+    variable offset 4
+
+    # Delay and energy arcs: name, moving input, its edge, start after the offset (ns)
+    variable arcs {
+        a_rise a rise 5
+        a_fall a fall 13
+        b_rise b rise 21
+        b_fall b fall 29
+    }
+    variable edges_a {5 1 13 0 17 1 25 0}
+    variable edges_b {1 1 9 0 21 1 29 0}
+    variable energy_window 3.5
+    variable leak_window 0.5
+
+    # Write cases: Q edge and the input that moves last. One instance per last input
+    # writes Q high, then low; the edges are the other input's start after the offset (ns).
+    variable writes {rise_a rise_b fall_a fall_b}
+    variable write_edges {rise 1 fall 16}
+    variable write_lag 5
+
+    # Timed part length and steps
+    variable stop 33
+    variable timed_step 20p
+    variable fast_ramp 0.125
+    variable slow_ramp 1.875
+
+    # Charge search in fC
+    variable charge_low 0.05
+    variable charge_high 50.0
+    variable charge_step 0.01
+    variable rise_tau 10e-12
+    variable fall_tau 50e-12
+}
+
+# Count the bisection steps that bring the bracket within the step
+proc study::search_steps {low high step} {
+    if {!($low > 0 && $high > $low && $step > 0)} {
+        error "charge search needs 0 < low < high and a positive step"
+    }
+    set steps 0
+    set width [expr {$high - $low}]
+    while {$width > $step} {
+        set width [expr {$width / 2.0}]
+        incr steps
+    }
+    return $steps
+}
+
+# Build a column: figure prefix, subcircuit, inner node below the instance
+proc study::column {name subckt inner {parts {delay write hold}}} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "column name '$name' must be lower case letters, digits and _"
+    }
+    foreach part $parts {
+        if {$part ni {delay write hold}} {
+            error "unknown part '$part' (known: delay write hold)"
+        }
+    }
+    return [dict create name $name subckt $subckt inner $inner parts $parts]
+}
+
+# The study cells, and the reference fed back, for one netlist set
+proc study::columns {set} {
+    set columns {}
+    foreach cell {c2_weak c2_conv c2_sym} {
+        lappend columns [column $cell bacelle__${cell}_1 qn]
+    }
+    switch -- $set {
+        signoff {
+            lappend columns [column maj3 study_maj3_rc_fed x0.a_27_47#]
+            lappend columns [column maj3_conly study_maj3_fed x0.a_27_47 delay]
+        }
+        pex {
+            lappend columns [column maj3 study_maj3_rc_fed x0.a_27_47#]
+        }
+        default {
+            error "unknown netlist set '$set' (known: signoff pex)"
+        }
+    }
+    return $columns
+}
+
+# Rename the reference's subcircuit so that it cannot clash with a supplied cell
+proc study::reference_text {text} {
+    set subckts [regsub -all -nocase -line {^(\s*\.subckt\s+)sky130_fd_sc_hd__maj3_1\y} \
+                     $text {\1study_maj3_1_rc} text]
+    regsub -all -nocase -line {^(\s*\.ends\s+)sky130_fd_sc_hd__maj3_1\y} $text {\1study_maj3_1_rc} text
+    set ends [regexp -all -nocase -line {^\s*\.ends\y} $text]
+    if {$subckts != 1 || $ends != 1} {
+        error "reference netlist must hold one sky130_fd_sc_hd__maj3_1 and one .ends"
+    }
+    set resistors [regexp -all -nocase -line {^\s*R\S*\s} $text]
+    if {$resistors == 0} {
+        error "reference netlist holds no resistor, so it is not an RC extraction"
+    }
+    return $text
+}
+
+# Format a time in ns for the deck
+proc study::ns {value} {
+    return [format %.6gn $value]
+}
+
+
+# Plan a column's instances: tag, hold case or empty, and role
+proc study::instances {column} {
+    variable holds
+    variable roles
+    set parts [dict get $column parts]
+    set name [dict get $column name]
+    set wanted {}
+    if {"delay" in $parts} {
+        lappend wanted delay
+    }
+    if {"write" in $parts} {
+        lappend wanted write_a write_b
+    }
+    set planned {}
+    if {"hold" in $parts} {
+        foreach case $holds {
+            set role [dict get $roles $case]
+            lappend planned [list ${name}_$case $case [expr {$role in $wanted ? $role : ""}]]
+        }
+    } else {
+        foreach role $wanted {
+            lappend planned [list ${name}_$role "" $role]
+        }
+    }
+    return $planned
+}
+
+# Find the instance tag that plays a role in a column
+proc study::role_tag {column role} {
+    foreach entry [instances $column] {
+        lassign $entry tag case played
+        if {$played eq $role} {
+            return $tag
+        }
+    }
+    error "[dict get $column name]: no instance plays $role"
+}
+
+# Levels of one input over the whole run, as {time level} pairs
+proc study::input_steps {pin case role} {
+    variable hold_part
+    variable reset
+    variable offset
+    variable edges_a
+    variable edges_b
+    variable write_edges
+    variable write_lag
+
+    # Hold part: agree, then part
+    if {$case ne ""} {
+        regexp {^q([01])_a([01])b([01])$} $case -> held a b
+        set level [expr {$pin eq "a" ? $a : $b}]
+        set steps [list 0 $held]
+        if {$level != $held} {
+            lappend steps $hold_part $level
+        }
+        lappend steps $reset 0
+    } else {
+        set steps {0 0}
+    }
+
+    # Timed part
+    switch -glob -- $role {
+        delay {
+            foreach {time level} [expr {$pin eq "a" ? $edges_a : $edges_b}] {
+                lappend steps [expr {$offset + $time}] $level
+            }
+        }
+        write_* {
+            set last [string index $role end]
+            foreach {edge time} $write_edges {
+                lappend steps [expr {$offset + $time + ($pin eq $last ? $write_lag : 0)}] \
+                    [expr {$edge eq "rise"}]
+            }
+        }
+    }
+    return $steps
+}
+
+# Write a piecewise-linear input from {time level} pairs, with a ramp into each change
+proc study::pwl {name node steps ramps} {
+    set level [lindex $steps 1]
+    set points [list 0 [expr {$level ? "{vdd}" : 0}]]
+    foreach {time next} [lrange $steps 2 end] {
+        if {$next == $level} {
+            continue
+        }
+        set ramp [dict get $ramps $time]
+        lappend points [ns $time] [expr {$level ? "{vdd}" : 0}]
+        lappend points [ns [expr {$time + $ramp}]] [expr {$next ? "{vdd}" : 0}]
+        set level $next
+    }
+    return "V$name $node 0 pwl([join $points])"
+}
+
+# Write the netlist part of the deck
+proc study::circuit {columns load} {
+    variable fast_ramp
+    variable slow_ramp
+    variable inject
+    variable rise_tau
+    variable fall_tau
+    variable hold_grid
+    variable hold_grid_span
+    variable offset
+    variable write_edges
+    variable write_lag
+    variable reset
+
+    set switched 0
+    set lines {}
+    set saves {v(vpwr)}
+    lappend lines "Vpwr vpwr 0 {vdd}"
+    foreach column $columns {
+        set name [dict get $column name]
+        set subckt [dict get $column subckt]
+        set inner [dict get $column inner]
+        lappend lines "" "* $name"
+        foreach entry [instances $column] {
+            lassign $entry tag case role
+
+            # Writes ramp slowly; every other edge is fast
+            set pins {}
+            foreach pin {a b} {
+                set steps [input_steps $pin $case $role]
+                set ramps [dict create]
+                foreach {time level} [lrange $steps 2 end] {
+                    dict set ramps $time $fast_ramp
+                }
+                if {[string match write_* $role]} {
+                    foreach {edge time} $write_edges {
+                        dict set ramps [expr {$offset + $time}] $slow_ramp
+                        dict set ramps [expr {$offset + $time + $write_lag}] $slow_ramp
+                    }
+                }
+                lappend lines [pwl ${pin}_$tag ${pin}_$tag $steps $ramps]
+                lappend saves v(${pin}_$tag)
+            }
+
+            # Delay instance has its own supply, for its energy
+            set supply vpwr
+            if {$role eq "delay"} {
+                set supply vdd_$name
+                lappend lines "Vdd_$name vdd_$name 0 {vdd}"
+                lappend saves i(vdd_$name)
+            }
+            lappend lines "X$tag a_$tag b_$tag q_$tag $supply 0 $supply 0 $subckt"
+            lappend saves v(q_$tag)
+
+            # Load for the timed part only: a held Q is judged unloaded, its worst case
+            if {$role ne ""} {
+                if {$case eq ""} {
+                    lappend lines "C$tag q_$tag 0 $load"
+                } else {
+                    lappend lines "S$tag q_$tag l_$tag load_on 0 study_switch" "C$tag l_$tag 0 $load"
+                    set switched 1
+                }
+            }
+
+            # Charge into the inverted node, with the sign that flips the held state
+            if {$case ne ""} {
+                set exp "exp(0 0 [ns $inject] $rise_tau [ns $inject] $fall_tau)"
+                if {[string index $case 1]} {
+                    lappend lines "Ih_$tag 0 hi_$tag $exp" "Vs_$tag hi_$tag x$tag.$inner 0"
+                } else {
+                    lappend lines "Ih_$tag hi_$tag 0 $exp" "Vs_$tag x$tag.$inner hi_$tag 0"
+                }
+                lappend saves i(vs_$tag)
+            }
+        }
+    }
+
+    # Close the load switches as the inputs reset
+    if {$switched} {
+        lappend lines "" "Vload_on load_on 0 pwl(0 0 [ns $reset] 0 [ns [expr {$reset + 0.01}]] 1)" \
+            ".model study_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)"
+    }
+
+    # Force fine steps through the charge pulses only, so that the rest of the run can take long steps
+    if {$hold_grid > 0} {
+        set points {0 0}
+        for {set index 0} {$index <= $hold_grid_span / $hold_grid + 1e-9} {incr index} {
+            lappend points [ns [expr {$inject + $index * $hold_grid}]] 0
+        }
+        lappend lines "" "Vgrid hold_grid 0 pwl([join $points])"
+    }
+    lappend lines "" ".save [join $saves]"
+    return [join $lines \n]
+}
+
+# Write one charge source's amplitude for a charge vector in fC
+proc study::alter_charge {tag vector} {
+    variable inject
+    variable rise_tau
+    variable fall_tau
+    set scale [expr {1e-15 / ($fall_tau - $rise_tau)}]
+    return [list \
+        "let amp_$tag = $vector * $scale" \
+        "alter @ih_$tag\[exp\] = \[ 0 \$&amp_$tag [expr {$inject * 1e-9}] $rise_tau [expr {$inject * 1e-9}] $fall_tau \]"]
+}
+
+# Test the hold window of one case into flip_<tag> (1 when Q has flipped)
+proc study::flip_test {tag held} {
+    variable hold_from
+    variable hold_to
+    if {$held} {
+        return [list \
+            "meas tran hx_$tag max v(q_$tag) from=[ns $hold_from] to=[ns $hold_to]" \
+            "let flip_$tag = hx_$tag lt vmid"]
+    }
+    return [list \
+        "meas tran hx_$tag min v(q_$tag) from=[ns $hold_from] to=[ns $hold_to]" \
+        "let flip_$tag = hx_$tag gt vmid"]
+}
+
+# Write the control part of the deck
+proc study::control {columns load} {
+    variable arcs
+    variable writes
+    variable holds
+    variable write_edges
+    variable write_lag
+    variable offset
+    variable stop
+    variable timed_step
+    variable energy_window
+    variable leak_window
+    variable inject
+    variable hold_to
+    variable hold_step
+    variable charge_low
+    variable charge_high
+    variable charge_step
+
+    set steps [search_steps $charge_low $charge_high $charge_step]
+    set tags {}
+    set timed 0
+    foreach column $columns {
+        foreach entry [instances $column] {
+            lassign $entry tag case role
+            if {$case ne ""} {
+                lappend tags [list [dict get $column name] $case [string index $case 1] $tag]
+            }
+            if {$role ne ""} {
+                set timed 1
+            }
+        }
+    }
+
+    set lines {}
+    lappend lines ".control"
+
+    # Create every vector that the searches change before the first run, in the constant plot
+    lappend lines "let vmid = 0" "let vhigh = 0" "let vlow = 0" "let vrun = 0"
+    foreach entry $tags {
+        set tag [lindex $entry 3]
+        lappend lines "let lo_$tag = $charge_low" "let hi_$tag = $charge_high" "let mid_$tag = 0" \
+            "let st_$tag = 0" "let flip_$tag = 0" "let amp_$tag = 0"
+    }
+
+    # Run delays, energy and writes; a deck of searches alone takes its supply from an operating point
+    set end [expr {$offset + $stop}]
+    lappend lines "" [expr {$timed ? "tran 1p [ns $end] 0 $timed_step" : "op"}]
+    lappend lines "let vrun = vecmax(vpwr)" "let vmid = vrun / 2" "let vhigh = 0.9 * vrun" "let vlow = 0.1 * vrun"
+    lappend lines "echo \"study: setup vdd \$&vrun load $load window [expr {$energy_window * 1e-9}]\""
+    foreach column $columns {
+        set name [dict get $column name]
+        set parts [dict get $column parts]
+        if {"delay" in $parts} {
+            set tag [role_tag $column delay]
+            foreach {arc pin edge start} $arcs {
+                set begin [expr {$offset + $start}]
+                set from [ns [expr {$begin - 0.5}]]
+                set measure ${name}_$arc
+                lappend lines "meas tran d_$measure trig v(${pin}_$tag) val=\$&vmid $edge=1 td=$from targ v(q_$tag) val=\$&vmid $edge=1 td=$from"
+                lappend lines "meas tran e_$measure integ i(vdd_$name) from=[ns $begin] to=[ns [expr {$begin + $energy_window}]]"
+                lappend lines "meas tran l_$measure avg i(vdd_$name) from=[ns [expr {$begin + $energy_window - $leak_window}]] to=[ns [expr {$begin + $energy_window}]]"
+                lappend lines "echo \"study: $name delay $arc \$&d_$measure\""
+                lappend lines "echo \"study: $name supply $arc \$&e_$measure \$&l_$measure\""
+            }
+        }
+        if {"write" in $parts} {
+            foreach case $writes {
+                lassign [split $case _] edge last
+                set tag [role_tag $column write_$last]
+                set measure ${name}_$case
+                set begin [dict get $write_edges $edge]
+                set from [ns [expr {$offset + $begin + $write_lag - 0.5}]]
+
+                # Q must reach its rail before the other edge starts, or by the stop
+                set check $stop
+                dict for {other time} $write_edges {
+                    if {$time > $begin && $time < $check} {
+                        set check $time
+                    }
+                }
+                lappend lines "meas tran we_$measure find v(q_$tag) at=[ns [expr {$offset + $check - 0.1}]]"
+                if {$edge eq "rise"} {
+                    lappend lines "if we_$measure gt vhigh"
+                    set target vhigh
+                } else {
+                    lappend lines "if we_$measure lt vlow"
+                    set target vlow
+                }
+                lappend lines "  meas tran w_$measure trig v(${last}_$tag) val=\$&vmid $edge=1 td=$from targ v(q_$tag) val=\$&$target $edge=1 td=$from"
+                lappend lines "  echo \"study: $name write $case \$&w_$measure\""
+                lappend lines "else" "  echo \"study: $name write $case never\"" "end"
+            }
+        }
+    }
+    lappend lines "destroy all"
+    if {![llength $tags]} {
+        lappend lines "echo \"study: done\"" ".endc"
+        return [join $lines \n]
+    }
+
+    # Bracket every charge search at both ends
+    set hold_run "tran 1p [ns $hold_to] 0 $hold_step"
+    foreach {limit value outcome} [list high $charge_high 2 low $charge_low 1] {
+        lappend lines "" "* search bracket, $limit end"
+        foreach entry $tags {
+            lappend lines {*}[alter_charge [lindex $entry 3] $value]
+        }
+        lappend lines $hold_run
+        foreach entry $tags {
+            lassign $entry name case held tag
+            lappend lines {*}[flip_test $tag $held]
+            if {$limit eq "high"} {
+                lappend lines "if flip_$tag eq 0" "  let st_$tag = $outcome" "end"
+            } else {
+                lappend lines "if flip_$tag eq 1" "  let st_$tag = $outcome" "end"
+            }
+        }
+        lappend lines "destroy all"
+    }
+
+    # Bisect every search at once
+    lappend lines "" "* bisection, $steps steps" "repeat $steps"
+    foreach entry $tags {
+        set tag [lindex $entry 3]
+        lappend lines "let mid_$tag = (lo_$tag + hi_$tag) / 2"
+        lappend lines {*}[alter_charge $tag mid_$tag]
+    }
+    lappend lines $hold_run
+    foreach entry $tags {
+        lassign $entry name case held tag
+        lappend lines {*}[flip_test $tag $held]
+        lappend lines "if flip_$tag eq 1" "  let hi_$tag = mid_$tag" "else" "  let lo_$tag = mid_$tag" "end"
+    }
+    lappend lines "destroy all" "end"
+
+    # Run the found charges once more and integrate what each source gave
+    lappend lines "" "* charge check at the upper bound"
+    foreach entry $tags {
+        set tag [lindex $entry 3]
+        lappend lines {*}[alter_charge $tag hi_$tag]
+    }
+    lappend lines $hold_run
+    foreach entry $tags {
+        lassign $entry name case held tag
+        lappend lines {*}[flip_test $tag $held]
+        lappend lines "meas tran q_$tag integ i(vs_$tag) from=[ns [expr {$inject - 0.1}]] to=[ns $hold_to]"
+        lappend lines "echo \"study: $name hold $case \$&st_$tag \$&lo_$tag \$&hi_$tag \$&flip_$tag\""
+        lappend lines "echo \"study: $name charge $case \$&hi_$tag \$&q_$tag\""
+    }
+    lappend lines "echo \"study: done\"" ".endc"
+    return [join $lines \n]
+}
+
+# Write a whole deck; setup holds models, corner and netlists, empty under signoff
+proc study::deck {columns setup reference load} {
+    set parts {}
+    lappend parts "bacelle C2 study bench"
+    lappend parts "* Written by bench/study.tcl; the reference is the flow's RC extraction of the kit's layout"
+    lappend parts ".option klu"
+    if {$setup ne ""} {
+        lappend parts $setup
+    }
+    if {$reference ne ""} {
+        lappend parts "" "* kit maj3_1, RC, renamed" [string trim $reference]
+        lappend parts "" "* maj3_1 with X fed back to C"
+        lappend parts ".subckt study_maj3_rc_fed A B Q VPWR VGND VPB VNB" \
+            "X0 A B Q VGND VNB VPB VPWR Q study_maj3_1_rc" ".ends"
+    }
+    set names {}
+    foreach column $columns {
+        lappend names [dict get $column subckt]
+    }
+    if {"study_maj3_fed" in $names} {
+        lappend parts ".subckt study_maj3_fed A B Q VPWR VGND VPB VNB" \
+            "X0 A B Q VGND VNB VPB VPWR Q sky130_fd_sc_hd__maj3_1" ".ends"
+    }
+    lappend parts "" [circuit $columns $load] "" [control $columns $load] ".end" ""
+    return [join $parts \n]
+}
+
+# Read one number from a log field
+proc study::number {value what} {
+    variable number
+    if {![regexp $number $value]} {
+        error "$what: cannot read '$value' as a number"
+    }
+    return [expr {double($value)}]
+}
+
+# Sort the study lines of an ngspice log by column and kind
+proc study::read_log {text} {
+    set log [dict create setup {} columns {} errors {} done 0]
+    foreach line [split [string map {\r \n} $text] \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^error\y|\yerror:|too small|aborted|fatal|no such vector} $line]} {
+            dict lappend log errors $line
+            continue
+        }
+        if {![string match "study:*" $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} [string range $line 6 end]]
+        if {$fields eq "done"} {
+            if {[dict get $log done]} {
+                error "log ends twice"
+            }
+            dict set log done 1
+            continue
+        }
+        if {[lindex $fields 0] eq "setup"} {
+            if {[llength $fields] != 7 || [lindex $fields 1] ne "vdd" || [lindex $fields 3] ne "load"
+                    || [lindex $fields 5] ne "window"} {
+                error "garbled setup line '$line'"
+            }
+            dict set log setup [dict create \
+                vdd [number [lindex $fields 2] "supply"] \
+                load [number [lindex $fields 4] "load"] \
+                window [number [lindex $fields 6] "energy window"]]
+            continue
+        }
+        lassign $fields name kind case
+        set values [lrange $fields 3 end]
+        set counts {delay 1 supply 2 write 1 hold 4 charge 2}
+        if {![dict exists $counts $kind] || [llength $values] != [dict get $counts $kind]} {
+            error "garbled study line '$line'"
+        }
+        foreach value $values {
+            if {!($kind eq "write" && $value eq "never")} {
+                number $value "$name $kind $case"
+            }
+        }
+        if {[dict exists $log columns $name $kind $case]} {
+            error "$name $kind $case is reported twice"
+        }
+        dict set log columns $name $kind $case $values
+    }
+    return $log
+}
+
+# Take one entry of a read log, failing when it is missing
+proc study::entry {log name kind case} {
+    if {![dict exists $log columns $name $kind $case]} {
+        error "$name: no $kind figure for $case in the log"
+    }
+    return [dict get $log columns $name $kind $case]
+}
+
+# Least of a list of numbers
+proc study::least {values} {
+    if {![llength $values]} {
+        error "nothing to take the least of"
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# Greatest of a list, where "never" beats every number
+proc study::greatest {values} {
+    if {![llength $values]} {
+        error "nothing to take the greatest of"
+    }
+    if {"never" in $values} {
+        return never
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# Energy of one arc in fJ: supply charge less leakage, and the load's C V^2 off a rising output
+proc study::energy {log name arc} {
+    set setup [dict get $log setup]
+    lassign [entry $log $name supply $arc] charge leak
+    set vdd [dict get $setup vdd]
+    set joules [expr {-$vdd * ($charge - $leak * [dict get $setup window])}]
+    if {[string match *_rise $arc]} {
+        set joules [expr {$joules - [dict get $setup load] * $vdd * $vdd}]
+    }
+    return [expr {$joules * 1e15}]
+}
+
+# Critical charge of one case in fC; a search that never flipped Q fails
+proc study::qcrit {log name case} {
+    variable charge_low
+    variable charge_high
+    lassign [entry $log $name hold $case] state low high flipped
+    switch -- [expr {int($state)}] {
+        0 {
+            if {$flipped != 1} {
+                error "$name $case: Q did not flip again at the found charge [format %.3f $high] fC"
+            }
+            return $high
+        }
+        1 {
+            return $charge_low
+        }
+        2 {
+            error "$name $case: no flip up to $charge_high fC, so the search has no bracket"
+        }
+        default {
+            error "$name $case: unknown search state '$state'"
+        }
+    }
+}
+
+# Every figure of one column
+proc study::figures {log name} {
+    variable arcs
+    variable writes
+    variable holds
+    if {![dict get $log done]} {
+        error "the log stops before the end of the study"
+    }
+    if {[llength [dict get $log errors]]} {
+        error "ngspice: [lindex [dict get $log errors] 0]"
+    }
+    if {![dict size [dict get $log setup]]} {
+        error "the log has no setup line"
+    }
+    if {![dict exists $log columns $name]} {
+        error "$name: not in the log"
+    }
+    set kinds [dict keys [dict get $log columns $name]]
+    set figures [dict create]
+    if {"delay" in $kinds} {
+        set rises {}
+        set falls {}
+        foreach {arc pin edge start} $arcs {
+            dict set figures ${arc}_ps [expr {[lindex [entry $log $name delay $arc] 0] * 1e12}]
+            if {[dict get $figures ${arc}_ps] <= 0} {
+                error "$name $arc: delay is not positive"
+            }
+            lappend [expr {$edge eq "rise" ? "rises" : "falls"}] [energy $log $name $arc]
+        }
+        dict set figures energy_rise_fJ [greatest $rises]
+        dict set figures energy_fall_fJ [greatest $falls]
+    }
+    if {"write" in $kinds} {
+        set times {}
+        foreach case $writes {
+            set value [lindex [entry $log $name write $case] 0]
+            lappend times [expr {$value eq "never" ? "never" : $value * 1e9}]
+        }
+        dict set figures write_ns [greatest $times]
+    }
+    if {"hold" in $kinds} {
+        set charges {}
+        set errors {}
+        foreach case $holds {
+            lappend charges [qcrit $log $name $case]
+            lassign [entry $log $name charge $case] wanted given
+            lappend errors [expr {abs($given * 1e15 - $wanted) / $wanted * 100}]
+        }
+        dict set figures hold_qcrit_fC [least $charges]
+        dict set figures charge_error_pct [greatest $errors]
+    }
+    return $figures
+}
