@@ -279,7 +279,8 @@ switch -- $command {
         set dirty 1
         if {![catch {exec git -C $top rev-parse HEAD 2>/dev/null} head]} {
             set commit $head
-            set dirty [expr {[catch {exec git -C $top status --porcelain} changes]
+            set dirty [expr {[catch {exec git -C $top status --porcelain -- . \
+                             {:(exclude)doc/study.rst} {:(exclude)doc/sweep.rst}} changes]
                              || [string trim $changes] ne ""}]
         }
         set record [dict create \

@@ -497,6 +497,99 @@ proc report::percent {a b} {
     return [format %.1f [expr {($a - $b) / $b * 100}]]
 }
 
+# What one cross-check compared, what it measured and its limit, as text
+proc report::cross_summary {check entry} {
+    set figures [dict get $entry figures]
+    set limit [dict get $entry limit]
+    set needed {
+        energy {rise_change_fJ hand_fJ fall_change_fJ rise_tolerance_pct fall_limit_fJ}
+        write {worst tolerance_pct}
+        delay {tolerance_pct}
+        charge {charge_error_pct}
+    }
+    if {[dict exists $needed $check]} {
+        foreach key [dict get $needed $check] {
+            if {![dict exists $figures $key] && ![dict exists $limit $key]} {
+                error "cross-check $check has no $key"
+            }
+        }
+    }
+    switch -- $check {
+        energy {
+            return [list \
+                "rising output's raw energy of bacelle__c2_conv_1 at 10 and 20 fF, tt, against\
+                 the hand figure 10 fF * (1.80 V)^2" \
+                [format "rise grows %.2f fJ against %.2f fJ by hand; fall changes %.2f fJ" \
+                     [dict get $figures rise_change_fJ] [dict get $figures hand_fJ] \
+                     [dict get $figures fall_change_fJ]] \
+                [format "within %g %%; fall under %.2f fJ" [dict get $limit rise_tolerance_pct] \
+                     [dict get $limit fall_limit_fJ]]]
+        }
+        write {
+            set worst [dict get $figures worst]
+            set largest 0.0
+            dict for {case values} $figures {
+                set largest [expr {max($largest, abs([dict get $values difference_pct]))}]
+            }
+            return [list \
+                "write_ns of bacelle__c2_weak_1 at sf, -40 C, against bench/fight.tcl on the same\
+                 netlist, four cases" \
+                [format "worst %.3f ns against %.3f ns; largest case difference %.4f %%" \
+                     [dict get $worst study_ns] [dict get $worst fight_ns] $largest] \
+                [format "within %g %%" [dict get $limit tolerance_pct]]]
+        }
+        delay {
+            set largest {}
+            dict for {arc values} $figures {
+                set difference [dict get $values difference_pct]
+                if {$largest eq "" || abs($difference) > abs([lindex $largest 1])} {
+                    set largest [list $arc $difference [dict get $values extracted_ps] [dict get $values pex_ps]]
+                }
+            }
+            lassign $largest arc difference extracted pex
+            return [list \
+                "delays of bacelle__c2_conv_1 at tt, sign-off netlist against Magic's RC netlist" \
+                [format "largest difference %+.2f %% (%s: %.1f ps against %.1f ps)" \
+                     $difference $arc $extracted $pex] \
+                [format "within %g %%" [dict get $limit tolerance_pct]]]
+        }
+        charge {
+            return [list \
+                "set charge of every search of bacelle__c2_sym_1 at tt against ngspice's integral\
+                 of the source current" \
+                [format "largest difference %.3f %%" [dict get $figures charge_error_pct]] \
+                [format "at most %g %%" [dict get $limit charge_error_pct]]]
+        }
+    }
+    return [list $check [pairs $figures] [pairs $limit]]
+}
+
+# Least critical charge and slowest write of one column over the judged sets
+proc report::margins {column judged} {
+    set least {}
+    set slowest {}
+    foreach set $judged {
+        set results [dict get $set results]
+        foreach condition [dict get $set hold] {
+            set value [dict get $results $condition $column hold_qcrit_fC]
+            if {$least eq "" || $value < [lindex $least 0]} {
+                set least [list $value $condition]
+            }
+        }
+        foreach condition [dict get $set write] {
+            set value [dict get $results $condition $column write_ns]
+            if {$value eq "never"} {
+                set slowest [list never $condition]
+                break
+            }
+            if {$slowest eq "" || $value > [lindex $slowest 0]} {
+                set slowest [list $value $condition]
+            }
+        }
+    }
+    return [list $least $slowest]
+}
+
 # The study page from read inputs
 proc report::study_page {inputs} {
     variable rivals
@@ -557,9 +650,12 @@ proc report::study_page {inputs} {
     if {$winner ne ""} {
         set cell [dict get $rivals $winner]
         set sites [dict get $areas $winner sites]
+        lassign [margins $winner $judged] least slowest
         set answer "The winner is ``$cell`` at $sites sites\
             ([format %.2f [dict get $areas $winner area]] um^2), against $reference_sites sites\
-            for ``$reference``."
+            for ``$reference``. Its least critical charge is [format %.2f [lindex $least 0]] fC\
+            (at [lindex $least 1]) and its slowest write [format %.3f [lindex $slowest 0]] ns\
+            (at [lindex $slowest 1])."
         set tied {}
         foreach other [dict get $choice ranked] {
             if {$other ne $winner && [dict get $areas $other sites] == $sites} {
@@ -718,13 +814,12 @@ proc report::study_page {inputs} {
         }
         foreach check $names {
             set entry [dict get $cross $check]
-            lappend rows [list $check [pairs [dict get $entry figures]] [pairs [dict get $entry limit]] \
-                              [dict get $entry verdict]]
+            lappend rows [list $check {*}[cross_summary $check $entry] [dict get $entry verdict]]
             if {[dict get $entry verdict] eq "fail"} {
                 lappend failed $check
             }
         }
-        lappend page [table {check figures limit verdict} $rows] ""
+        lappend page [table {check compared measured limit verdict} $rows] ""
         if {[llength $failed]} {
             lappend page [wrap "Not every check passes, so the figures that a failed check covers\
                 must not be relied on."] ""

@@ -270,6 +270,11 @@ test figure-format {figures keep their places, and never stays a word} {
         [report::figure hold_qcrit_fC 1.5]
 } {1.040 never 201.7 1.50}
 
+test cross-summary-missing {a write cross-check without its worst case fails} -body {
+    report::cross_summary write [dict create figures {rise_a {study_ns 1 fight_ns 1 difference_pct 0}} \
+                                     limit {tolerance_pct 5.0}]
+} -returnCodes error -result {cross-check write has no worst}
+
 # Pages from the fixtures
 
 test page-study {the study page names the winner, the dirty run and the cross-checks} {
@@ -281,7 +286,7 @@ test page-study {the study page names the winner, the dirty run and the cross-ch
         [string match "*The winner is ``bacelle__c2_weak_1`` at 10 sites (12.51 um^2)*" [flat $text]] \
         [string match "*\n   * - ``bacelle__c2_conv_1``\n     - 7\n     - 8.76\n     - 12\n*" $text] \
         [string match "*\n     - ``2222222222222222222222222222222222222222`` (the run had uncommitted changes)\n*" $text] \
-        [string match "*\n   * - charge\n     - charge_error_pct = 0.04525\n     - charge_error_pct = 1\n     - pass\n*" $text]
+        [string match "*\n     - largest difference 0.045 %\n     - at most 1 %\n     - pass\n*" $text]
 } {0 1 1 1 1 1}
 
 test page-study-without-sweep {without the sweep, hold is judged on the signoff set alone} {

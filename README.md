@@ -12,7 +12,9 @@ xschem schematic, abstracted to LEF, and judged by `signoff`.
 
 Every cell carries hvtp from y = 2.34 um to its top edge, across its full
 width, so that it abuts the kit's cells in any placement, and our pfets end
-0.18 um below that band. The rest of the plan (the study, Liberty, the
+0.18 um below that band. The study in `doc/study.rst` compares the three cells
+with the kit's `sky130_fd_sc_hd__maj3_1` fed back, and `doc/sweep.rst` holds
+the same figures at fifteen conditions. The rest of the plan (Liberty, the
 routed block and the release 2 cells) is listed in `signoff/pending`.
 
 ## Commands
@@ -31,6 +33,16 @@ keeper fight bench on the sign-off netlist and prints every write, and
 `make drive`, which compares one 0.675 um output pfet with the kit's hvt
 1.00 um one. signoff runs the fight bench for its `write_ns` and
 `write_short_ns` rows.
+
+`make study` runs the study bench (`bench/study.tcl`) at the six conditions of
+the sign-off configuration on the sign-off netlists, and at the typical and
+slow corner on Magic's own RC netlists, then the cross-checks
+(`bench/study_cross.tcl`), and writes `doc/study.rst`. It runs `make sweep`
+first, which runs the bench at five process corners and -40, 27 and 125 C and
+writes `doc/sweep.rst`. Each condition is one ngspice session with every cell
+and the reference in it, so `JOBS=N` (default 2) sets how many run at once.
+signoff runs the same deck, `build/study/study.sp`, at every corner of
+`signoff/celements.toml` as the `study` bench.
 
 Every bench runs on netlists with wire resistance. `make extracted` runs
 `signoff extract` with `parasitics = "rc"`, and `make pex` runs Magic's
