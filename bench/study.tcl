@@ -46,38 +46,22 @@ proc fail {message} {
 }
 
 proc read_file {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
+    if {[catch {study::read_text $path} text]} {
+        fail $text
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     return $text
 }
 
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Read options into an array, each with a default
+# Read options over their defaults
 proc options {arguments defaults} {
-    array set option $defaults
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments flag]
-        if {$flag in {-h --help}} {
+    if {[catch {study::options $arguments $defaults} option]} {
+        if {$option eq "help"} {
             usage 0
         }
-        set key [string range $flag 2 end]
-        if {![string match --* $flag] || ![info exists option($key)] || ![llength $arguments]} {
-            puts stderr "study: bad option '$flag'"
-            usage
-        }
-        set arguments [lassign $arguments option($key)]
+        puts stderr "study: $option"
+        usage
     }
-    return [array get option]
+    return $option
 }
 
 # Load in farads, a positive number
@@ -120,7 +104,7 @@ switch -- $command {
             reference build/pex/$reference.spice load 1e-14]]
         set text [study::deck [study::columns signoff] {} \
                       [reference_text [file join $top $option(reference)]] [load_value $option(load)]]
-        write_file [file join $top $option(out)] $text
+        study::write_text [file join $top $option(out)] $text
         puts "study: wrote $option(out)"
     }
     post {
@@ -209,54 +193,19 @@ switch -- $command {
             }
             set folder [file join $build $condition]
             file delete -force $folder
-            write_file [file join $folder deck.sp] \
+            study::write_text [file join $folder deck.sp] \
                 [study::deck $columns [join $setup \n] $reference_rc $load]
-            write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset rndseed=1\n"
+            study::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset rndseed=1\n"
             lappend runs $condition $folder
         }
 
         # Run ngspice, a few conditions at a time
-        set env(OMP_NUM_THREADS) 1
-        set queue $runs
-        set running 0
-        proc start_run {condition folder} {
-            global running started
-            set here [pwd]
-            cd $folder
-            if {[catch {open [list | ngspice -b deck.sp 2>@1] r} pipe]} {
-                fail "cannot start ngspice: $pipe"
-            }
-            cd $here
-            set log [open [file join $folder ngspice.log] w]
-            set started($condition) [clock milliseconds]
-            incr running
-            puts "study: $condition started"
-            fcopy $pipe $log -command [list finish_run $condition $pipe $log]
+        set batch {}
+        foreach {condition folder} $runs {
+            lappend batch [dict create name $condition folder $folder command {ngspice -b deck.sp} \
+                               log ngspice.log statuses 0]
         }
-        proc finish_run {condition pipe log bytes {copy_error {}}} {
-            global running started problems finished
-            close $log
-            fconfigure $pipe -blocking 1
-            if {[catch {close $pipe} message]} {
-                dict set problems $condition "ngspice exited badly: $message"
-            }
-            if {$copy_error ne ""} {
-                dict set problems $condition "log copy failed: $copy_error"
-            }
-            incr running -1
-            puts [format "study: %s done in %.0f s" $condition \
-                      [expr {([clock milliseconds] - $started($condition)) / 1000.0}]]
-            set finished $condition
-        }
-        set problems [dict create]
-        while {[llength $queue] || $running} {
-            while {$running < $option(jobs) && [llength $queue]} {
-                set queue [lassign $queue condition folder]
-                start_run $condition $folder
-            }
-            vwait finished
-        }
-        dict for {condition problem} $problems {
+        dict for {condition problem} [study::run_all $batch $option(jobs) study] {
             fail "$condition: $problem"
         }
 
@@ -286,7 +235,7 @@ switch -- $command {
         set record [dict create \
             command [concat tclsh bench/study.tcl run $arguments] \
             commit $commit dirty $dirty set $option(set) load $load results $results]
-        write_file [file join $build figures.tcl] \
+        study::write_text [file join $build figures.tcl] \
             "# Written by bench/study.tcl run: the command, its commit and a dict of figures per condition and column\n$record\n"
 
         # Print one table per condition

@@ -239,20 +239,10 @@ The record goes next to the run folder, in DIR.tcl."
 }
 
 proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
+    if {[catch {study::read_text $path} text]} {
+        fail $text
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # Write one study deck and its ngspice start-up file; return its run
@@ -265,8 +255,8 @@ proc study_run {name columns condition includes load} {
     }
     set folder [file join $build $name]
     file delete -force $folder
-    write_text [file join $folder deck.sp] [study::deck $columns [join $setup \n] "" $load]
-    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset rndseed=1\n"
+    study::write_text [file join $folder deck.sp] [study::deck $columns [join $setup \n] "" $load]
+    study::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset rndseed=1\n"
     return [dict create name $name folder $folder log ngspice.log command {ngspice -b deck.sp} statuses 0]
 }
 
@@ -283,57 +273,15 @@ proc study_figures {name column} {
     return [list $log $figures]
 }
 
-proc start_run {run} {
-    global running started
-    set here [pwd]
-    cd [dict get $run folder]
-    if {[catch {open [list | {*}[dict get $run command] 2>@1] r} pipe]} {
-        cd $here
-        fail "[dict get $run name]: cannot start [lindex [dict get $run command] 0]: $pipe"
-    }
-    cd $here
-    set log [open [file join [dict get $run folder] [dict get $run log]] w]
-    set started([dict get $run name]) [clock milliseconds]
-    incr running
-    puts "study_cross: [dict get $run name] started"
-    fcopy $pipe $log -command [list finish_run $run $pipe $log]
-}
-
-proc finish_run {run pipe log bytes {copy_error {}}} {
-    global running started problems finished
-    set name [dict get $run name]
-    close $log
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] ni [dict get $run statuses]} {
-            dict set problems $name "[lindex [dict get $run command] 0] exited badly: $message"
-        }
-    }
-    if {$copy_error ne ""} {
-        dict set problems $name "log copy failed: $copy_error"
-    }
-    incr running -1
-    puts [format "study_cross: %s done in %.0f s" $name \
-              [expr {([clock milliseconds] - $started($name)) / 1000.0}]]
-    set finished $name
-}
-
 # Read options
-array set option {build build/study/cross jobs 2 checks energy,write,delay,charge}
-set arguments $argv
-while {[llength $arguments]} {
-    set arguments [lassign $arguments flag]
-    if {$flag in {-h --help}} {
+if {[catch {study::options $argv {build build/study/cross jobs 2 checks energy,write,delay,charge}} parsed]} {
+    if {$parsed eq "help"} {
         usage 0
     }
-    set key [string range $flag 2 end]
-    if {![string match --* $flag] || ![info exists option($key)] || ![llength $arguments]} {
-        puts stderr "study_cross: bad option '$flag'"
-        usage
-    }
-    set arguments [lassign $arguments option($key)]
+    puts stderr "study_cross: $parsed"
+    usage
 }
+array set option $parsed
 if {$option(jobs) ni {1 2}} {
     fail "--jobs must be 1 or 2"
 }
@@ -420,7 +368,7 @@ foreach check $chosen {
                              [study::column pex bacelle__c2_conv_1_pex qn delay]]
             set run [study_run delay $columns $condition \
                          [list $netlist(extracted/bacelle__c2_conv_1) $pex_copy] 1e-14]
-            write_text $pex_copy "* build/pex/bacelle__c2_conv_1.spice, renamed by bench/study_cross.tcl\n$text"
+            study::write_text $pex_copy "* build/pex/bacelle__c2_conv_1.spice, renamed by bench/study_cross.tcl\n$text"
             lappend runs $run
         }
         charge {
@@ -432,18 +380,8 @@ foreach check $chosen {
 }
 
 # Run ngspice and the fight bench, at most two at once
-set env(OMP_NUM_THREADS) 1
 set begun [clock milliseconds]
-set queue $runs
-set running 0
-set problems [dict create]
-while {[llength $queue] || $running} {
-    while {$running < $option(jobs) && [llength $queue]} {
-        set queue [lassign $queue run]
-        start_run $run
-    }
-    vwait finished
-}
+set problems [study::run_all $runs $option(jobs) study_cross]
 dict for {name problem} $problems {
     fail "$name: $problem (logs under $build/$name)"
 }
@@ -536,7 +474,7 @@ dict for {check result} $results {
         lappend failed $check
     }
 }
-write_text $record_path $record
+study::write_text $record_path $record
 
 puts [format "\nstudy_cross: ran in %.0f s, record in %s" \
           [expr {([clock milliseconds] - $begun) / 1000.0}] $record_path]

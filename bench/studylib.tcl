@@ -1,5 +1,7 @@
 # C2 study deck and figures
 
+source [file join [file dirname [file normalize [info script]]] .. flow lib.tcl]
+
 namespace eval study {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -52,6 +54,99 @@ namespace eval study {
     variable charge_step 0.01
     variable rise_tau 10e-12
     variable fall_tau 50e-12
+}
+
+# Whole text of a file; a missing file is an error that names it
+proc study::read_text {path} {
+    return [flow::read_file $path]
+}
+
+# Write a file whole, making its folder first
+proc study::write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Read --key value options over their defaults into a dict; -h and --help give the error "help"
+proc study::options {arguments defaults} {
+    set option $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments flag]
+        if {$flag in {-h --help}} {
+            error help
+        }
+        set key [string range $flag 2 end]
+        if {![string match --* $flag] || ![dict exists $option $key] || ![llength $arguments]} {
+            error "bad option '$flag'"
+        }
+        set arguments [lassign $arguments value]
+        dict set option $key $value
+    }
+    return $option
+}
+
+# Run commands in their folders, a few at a time, each with its output in its log.
+# A run is a dict of name, folder, command, log and the exit statuses it may end with.
+# Returns a dict of name and problem for every run that did not end well.
+proc study::run_all {runs jobs label} {
+    variable running 0
+    variable problems [dict create]
+    set ::env(OMP_NUM_THREADS) 1
+    set queue $runs
+    while {[llength $queue] || $running} {
+        while {$running < $jobs && [llength $queue]} {
+            set queue [lassign $queue run]
+            start_run $run $label
+        }
+        if {$running} {
+            vwait study::finished
+        }
+    }
+    return $problems
+}
+
+proc study::start_run {run label} {
+    variable running
+    variable started
+    variable problems
+    set name [dict get $run name]
+    set here [pwd]
+    cd [dict get $run folder]
+    set status [catch {open [list | {*}[dict get $run command] 2>@1] r} pipe]
+    cd $here
+    if {$status} {
+        dict set problems $name "cannot start [lindex [dict get $run command] 0]: $pipe"
+        return
+    }
+    set log [open [file join [dict get $run folder] [dict get $run log]] w]
+    set started($name) [clock milliseconds]
+    incr running
+    puts "$label: $name started"
+    fcopy $pipe $log -command [list study::finish_run $run $pipe $log $label]
+}
+
+proc study::finish_run {run pipe log label bytes {copy_error {}}} {
+    variable running
+    variable started
+    variable problems
+    set name [dict get $run name]
+    close $log
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] ni [dict get $run statuses]} {
+            dict set problems $name "[lindex [dict get $run command] 0] exited badly: $message"
+        }
+    }
+    if {$copy_error ne ""} {
+        dict set problems $name "log copy failed: $copy_error"
+    }
+    incr running -1
+    puts [format "%s: %s done in %.0f s" $label $name \
+              [expr {([clock milliseconds] - $started($name)) / 1000.0}]]
+    set ::study::finished $name
 }
 
 # Count the bisection steps that bring the bracket within the step
@@ -678,6 +773,9 @@ proc study::figures {log name} {
         set times {}
         foreach case $writes {
             set value [lindex [entry $log $name write $case] 0]
+            if {$value ne "never" && $value <= 0} {
+                error "$name $case: write time is not positive"
+            }
             lappend times [expr {$value eq "never" ? "never" : $value * 1e9}]
         }
         dict set figures write_ns [greatest $times]

@@ -37,17 +37,27 @@ named in its last column, and that part stands in ``signoff/pending``.
      - **Covered now** for ``bacelle__c2_weak_1``. ``bench/fight.tcl`` sized
        the keeper (see the cell's datasheet), and signoff runs it as the
        ``fight`` bench for the spec row ``write_ns`` (at most 5.0 ns) at
-       ``sf_1v60`` and ``fs_1v60``, -40 and 125 C, on the RC netlist
-       (``parasitics = "rc"``). The worst write there is 1.335 ns with
-       full-swing inputs (``make fight`` at commit ``a69f796``). The other two
-       cells have no ratioed fight, and their ``write_ns`` waits for the
-       study bench.
+       sf and fs, 1.60 V, -40 and 125 C (the corners ``sf_m40C_1v60``,
+       ``sf_125C_1v60``, ``fs_m40C_1v60`` and ``fs_125C_1v60``), on the RC
+       netlist (``parasitics = "rc"``). The worst write there is 1.335 ns with
+       full-swing inputs (``make fight`` at commit ``a69f796``). The study
+       bench holds all three cells to the same limit at the same corners. The
+       worst writes are 1.335, 1.174 and 0.908 ns for the weak, conventional
+       and symmetric cells (``make study`` at commit ``50384c2``).
    * - R3
      - The falling-output energy comes out negative when C V^2 is taken off
        both edges.
      - wrong result
      - Take the load's C V^2 off the rising output only.
-     - *Open*, waits for the study bench and the characteriser.
+     - **Covered now** for the study. ``study::energy`` in
+       ``bench/studylib.tcl`` takes the load's C V^2 off the rising output
+       only, and ``tests/study.test`` checks both edges against hand figures
+       on a written log. The cross-check in ``bench/study_cross.tcl`` runs
+       ``bacelle__c2_conv_1`` at tt with 10 and 20 fF: the rising output's raw
+       energy grows by 32.65 fJ against the hand figure 10 fF * (1.80 V)^2 =
+       32.40 fJ, and the falling output's energy changes by 0.17 fJ (``make
+       study`` at commit ``50384c2``). The Liberty half is *open* with the
+       characteriser (``celements:arcs``).
    * - R4
      - ``lef write -pinonly`` shrinks pins to their labels and the router
        stops with DRT-0085.
@@ -96,7 +106,11 @@ named in its last column, and that part stands in ``signoff/pending``.
      - One ngspice session per cell and corner instead of one per corner.
      - requirement missed
      - One study deck instantiates every cell and the reference.
-     - *Open*, waits for the study bench.
+     - **Covered now.** ``tclsh bench/study.tcl deck`` writes one deck with
+       every study cell and both reference columns, and signoff runs it once
+       at each of the six corners of ``signoff/celements.toml`` as the
+       ``study`` bench. ``make study`` and ``make sweep`` run the same deck
+       once per condition (six and two, and fifteen).
    * - R10
      - Generated Verilog was not held to its rebuild.
      - drift unseen
@@ -109,7 +123,17 @@ named in its last column, and that part stands in ``signoff/pending``.
      - wrong result
      - Inject with the flipping sign, fail an unbracketed search, limit at
        2.0 fC.
-     - *Open*, waits for the study bench.
+     - **Covered now.** The study deck puts charge into QN when Q is held
+       high and takes it out when Q is held low, checks both ends of 0.05 to
+       50 fC before 13 bisection steps, and ``study::qcrit`` fails a search
+       that never flips and gives 0.05 fC for one that flips at the lowest
+       charge. ``tests/study.test`` runs the search in ngspice on behavioural
+       cells whose critical charge follows from their capacitance and
+       threshold (0.45 and 1.35 fC, in both orders of the weaker state), on
+       one that never flips and on one that flips at the lowest charge. signoff holds every cell to at least
+       2.0 fC at every corner. The least figure is 6.12 fC
+       (``bacelle__c2_conv_1`` at sf, -40 C, ``make study`` at commit
+       ``50384c2``).
    * - R12
      - The mutex race has no Verilog answer, and a fixed offset step misses
        the unresolved window.
@@ -170,7 +194,12 @@ named in its last column, and that part stands in ``signoff/pending``.
        the step refuses a netlist without a resistor or with devices other
        than the kit's. ``tests/pex.test`` extracts it and fails when it holds
        no resistor, not the kit's 14 devices, or no node ``a_27_47``. The
-       study that uses it is *open* (``plan:bench:study``).
+       study deck takes the reference from that netlist, and
+       ``tests/study.test`` fails a reference netlist with no resistor.
+       ``doc/study.rst`` names the netlist behind each column, shows the
+       C-only netlist from ``signoff extract`` beside it (6.8 % faster on the
+       slowest arc at tt), and repeats the delays with all four cells from
+       Magic's extraction (``make study`` at commit ``50384c2``).
    * - R15
      - hvtp patches in the top corners of our cells leave a neck or a gap
        under 0.38 um where two of our cells face each other across a VPWR

@@ -122,10 +122,72 @@ test log-no-setup {a log without its setup line fails} {
     list [catch {figures_of $text} message] [string match "*no setup line*" $message]
 } {1 1}
 
+test log-negative-write {a write time that is not positive fails} {
+    set text [string map {"fall_b 5.0e-10" "fall_b -5.0e-10"} $::one_column]
+    list [catch {figures_of $text} message] [string match "*write time is not positive*" $message]
+} {1 1}
+
 test log-negative-delay {a delay that is not positive fails} {
     set text [string map {"a_rise 2.0e-10" "a_rise -2.0e-10"} $::one_column]
     list [catch {figures_of $text} message] [string match "*not positive*" $message]
 } {1 1}
+
+# The post step that signoff runs after the deck
+
+proc post {path} {
+    set status [catch {exec [info nameofexecutable] [file join $::project_root bench study.tcl] \
+                           post --log $path < /dev/null 2>@1} output]
+    return [list $status $output]
+}
+
+test post-figures {post prints every column's figures and each rival's delay ratio} {
+    lassign [post [case_path study signoff_tt.txt]] status output
+    list $status [regexp -line {^c2_conv_hold_qcrit_fC = 7\.68396$} $output] \
+        [regexp -line {^c2_sym_write_ns = 0\.476161$} $output] \
+        [regexp -line {^c2_weak_delay_ratio = 1\.1282$} $output] \
+        [regexp -all -line {^\S+ = \S+$} $output]
+} {0 1 1 1 45}
+
+test post-ratio-hand {the weak cell's ratio is its B rise over maj3's: 304.365 / 269.789 ps} {
+    lassign [post [case_path study signoff_tt.txt]] status output
+    regexp -line {^c2_weak_delay_ratio = (\S+)$} $output -> ratio
+    near $ratio [expr {304.365 / 269.789}] 1e-4
+} 1
+
+test post-missing-column {post fails on a log without the reference column} {
+    set path [file join [temporaryDirectory] no_maj3.txt]
+    set out [open $path w]
+    foreach line [split [read_text [case_path study signoff_tt.txt]] \n] {
+        if {![string match "study: maj3 *" $line]} {
+            puts $out $line
+        }
+    }
+    close $out
+    lassign [post $path] status output
+    file delete $path
+    list $status [string match "*maj3: not in the log*" $output]
+} {1 1}
+
+test post-missing-log {post fails when the log is missing} {
+    lindex [post [file join [temporaryDirectory] none.txt]] 0
+} 1
+
+# Runs a few at a time
+
+test run-all-statuses {run_all accepts the listed exit statuses and reports the others} {
+    set dir [file join [temporaryDirectory] runs]
+    file mkdir $dir
+    set runs {}
+    foreach {name code statuses} {fine 0 0 allowed 2 {0 2} bad 3 0} {
+        lappend runs [dict create name $name folder $dir command [list sh -c "echo $name; exit $code"] \
+                          log $name.out statuses $statuses]
+    }
+    lappend runs [dict create name missing folder $dir command {nokit_no_such_program} log missing.out statuses 0]
+    set problems [study::run_all $runs 2 test]
+    set text [read_text [file join $dir fine.out]]
+    file delete -force $dir
+    list [lsort [dict keys $problems]] [string trim $text]
+} {{bad missing} fine}
 
 # Search length and the deck's inputs
 
@@ -216,6 +278,37 @@ test search-no-flip {a cell that never flips fails its search} {
 
 test search-charge-integral {each source gives its set charge within 1 %} {
     expr {[dict get [study::figures $::toys toy_low] charge_error_pct] < 1.0}
+} 1
+
+# Arcs and writes in ngspice, on a cell whose B input is 1 ns slower than A
+
+proc slow_b_figures {} {
+    set columns [list [study::column toy_slow_b study_toy_slow_b qn {delay write}]]
+    set setup ".param vdd=1.8\n.include \"[case_path study toys.sp]\""
+    set dir [file join [temporaryDirectory] toy_slow_b]
+    file mkdir $dir
+    set out [open [file join $dir deck.sp] w]
+    puts $out [study::deck $columns $setup "" 1e-14]
+    close $out
+    puts "running the arcs and writes on toy_slow_b"
+    set ::env(OMP_NUM_THREADS) 1
+    catch {exec sh -c "cd '$dir' && exec ngspice -b deck.sp" < /dev/null 2>@1} output
+    file delete -force $dir
+    return [study::figures [study::read_log $output] toy_slow_b]
+}
+
+set ::slow_b [slow_b_figures]
+
+test arcs-a-fast {the A arcs are the fast ones, under 0.2 ns} {
+    expr {[dict get $::slow_b a_rise_ps] < 200 && [dict get $::slow_b a_fall_ps] < 200}
+} 1
+
+test arcs-b-slow {the B arcs carry the 1 ns RC: ln 2 * 1 ns = 0.69 ns, within 0.2 ns} {
+    list [near [dict get $::slow_b b_rise_ps] 693 200] [near [dict get $::slow_b b_fall_ps] 693 200]
+} {1 1}
+
+test writes-b-last {the slowest write has B moving last, so it carries B's delay} {
+    expr {[dict get $::slow_b write_ns] > 0.5}
 } 1
 
 finish

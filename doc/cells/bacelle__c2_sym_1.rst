@@ -2,8 +2,8 @@ bacelle__c2_sym_1
 =================
 
 Two-input Muller C-element of van Berkel's symmetric kind, drive 1. This is a
-draft: the cell is drawn, LVS-clean and abstracted, but it has no Liberty yet,
-so the delay, energy and hold figures of the study are not given here.
+draft: the cell is drawn, LVS-clean, abstracted and measured by the study
+bench, but it has no Liberty yet.
 
 Function
 --------
@@ -235,9 +235,50 @@ In the same run signoff passed drc and lvs on all eight test arrays, which
 hold this cell in ``tap_row``, ``open_edge_row``, ``checker_c2_sym`` and
 every stack. No routed block has been run.
 
+Study figures
+-------------
+
+The study bench (``bench/study.tcl``) measures the cell on the RC netlist
+that ``signoff extract`` writes, with 10 fF on Q, in one ngspice session per
+condition together with the other two cells and the kit's
+``sky130_fd_sc_hd__maj3_1`` fed back. ``doc/study.rst`` defines each figure
+and compares the cells, and ``doc/sweep.rst`` gives the same figures at
+fifteen conditions. signoff runs the same deck as its ``study`` bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_027C_1v80
+     - ss_m40C_1v60
+   * - A rise, A fall (ps)
+     - 201.7, 201.7
+     - 327.5, 318.6
+   * - B rise, B fall (ps)
+     - 200.6, 202.2
+     - 324.9, 315.8
+   * - energy per rising, falling output (fJ)
+     - 9.6, 19.4
+     - 7.6, 14.4
+
+Delays run from 50 % of the input, with a 0.1 ns ramp, to 50 % of Q. Energy
+is the supply energy of one output transition less leakage, with the load's
+C V^2 taken off the rising output only. The slow corner is ss at -40 C,
+because the sweep found every cell slower there than at 125 C.
+
+The least critical charge into QN that flips Q is 6.23 fC (at sf_m40C_1v60,
+over the six sign-off conditions and the fifteen of the sweep, Q unloaded),
+and the limit is at least 2.0 fC. The slowest write is 0.908 ns (at
+sf_m40C_1v60), and the limit is at most 5.0 ns at sf and fs, -40 and 125 C
+(architecture plan, Study benches). It meets both limits and is the fastest of
+the three, but at 8 sites it is one site larger than ``bacelle__c2_conv_1``,
+so it is not the study's winner.
+
+The figures come from ``make study`` on a fresh clone at commit ``50384c2``
+(``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``).
+
 Not yet available
 -----------------
 
-Liberty, delays per arc, energy per transition, ``hold_qcrit_fC`` and
-``write_ns`` at the weakest-driver corners come with the characteriser and the
-study bench. ``signoff/pending`` lists them.
+Liberty, with its delay and power tables, comes with the characteriser.
+``signoff/pending`` lists it.

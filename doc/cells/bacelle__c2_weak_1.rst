@@ -2,8 +2,8 @@ bacelle__c2_weak_1
 ==================
 
 Two-input Muller C-element with a weak-feedback keeper, drive 1. This is a
-draft: the cell is drawn, LVS-clean and abstracted, but it has no Liberty
-yet, so the delay, energy and hold figures of the study are not given here.
+draft: the cell is drawn, LVS-clean, abstracted and measured by the study
+bench, but it has no Liberty yet.
 
 Function
 --------
@@ -160,10 +160,11 @@ In this kit sf means fast nfets and slow pfets, so the hardest write is Q
 falling at sf, -40 C, where the slow pfet stacks lift QN against the fast
 keeper nfet.
 
-signoff runs the same bench at its corners ``sf_1v60`` and ``fs_1v60`` for
-two spec rows, ``write_ns`` (full swing) and ``write_short_ns`` (0.1 V short),
-each at most 5.0 ns at -40 and 125 C, on the RC netlist that ``signoff
-extract`` writes (``parasitics = "rc"``). ``make fight`` prints every write on
+signoff runs the same bench at its corners ``sf_m40C_1v60``,
+``sf_125C_1v60``, ``fs_m40C_1v60`` and ``fs_125C_1v60`` for two spec rows,
+``write_ns`` (full swing) and ``write_short_ns`` (0.1 V short), each at most
+5.0 ns, on the RC netlist that ``signoff extract`` writes
+(``parasitics = "rc"``). ``make fight`` prints every write on
 that netlist. From ``make fight`` at commit ``a69f796``, with the worst of both
 input orders:
 
@@ -320,8 +321,49 @@ the fight bench's B-last, full-swing writes. At commit ``a69f796`` both gave
 1.194 ns for Q falling and 0.880 ns for Q rising; the test allows 10 %, and
 checks that the two edges differ by more than that.
 
+Study figures
+-------------
+
+The study bench (``bench/study.tcl``) measures the cell on the RC netlist
+that ``signoff extract`` writes, with 10 fF on Q, in one ngspice session per
+condition together with the other two cells and the kit's
+``sky130_fd_sc_hd__maj3_1`` fed back. ``doc/study.rst`` defines each figure
+and compares the cells, and ``doc/sweep.rst`` gives the same figures at
+fifteen conditions. signoff runs the same deck as its ``study`` bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_027C_1v80
+     - ss_m40C_1v60
+   * - A rise, A fall (ps)
+     - 294.5, 268.9
+     - 459.9, 519.9
+   * - B rise, B fall (ps)
+     - 304.4, 263.4
+     - 468.1, 509.5
+   * - energy per rising, falling output (fJ)
+     - 31.3, 46.8
+     - 22.8, 40.9
+
+Delays run from 50 % of the input, with a 0.1 ns ramp, to 50 % of Q. Energy
+is the supply energy of one output transition less leakage, with the load's
+C V^2 taken off the rising output only. The slow corner is ss at -40 C,
+because the sweep found every cell slower there than at 125 C.
+
+The least critical charge into QN that flips Q is 7.18 fC (at fs_m40C_1v60,
+over the six sign-off conditions and the fifteen of the sweep, Q unloaded),
+and the limit is at least 2.0 fC. The slowest write is 1.335 ns (at
+sf_m40C_1v60), and the limit is at most 5.0 ns at sf and fs, -40 and 125 C
+(architecture plan, Study benches). It meets both limits, but at 10 sites it
+is the largest of the three, so it is not the study's winner.
+
+The figures come from ``make study`` on a fresh clone at commit ``50384c2``
+(``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``).
+
 Not yet available
 -----------------
 
-Liberty, delays per arc, energy per transition and ``hold_qcrit_fC`` come
-with the characteriser and the study bench. ``signoff/pending`` lists them.
+Liberty, with its delay and power tables, comes with the characteriser.
+``signoff/pending`` lists it.

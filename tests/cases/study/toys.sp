@@ -29,3 +29,15 @@ X1 A B Q VPWR VGND VPB VNB study_toy c=1f th=0.25
 .subckt study_toy_high A B Q VPWR VGND VPB VNB
 X1 A B Q VPWR VGND VPB VNB study_toy c=1f th=0.75
 .ends
+
+* A C2 stand-in whose B input reaches the state node through a 1 ns RC delay,
+* so that every B arc is far slower than its A arc. Q drives its load through
+* 5 kOhm, so every arc takes some tens of ps.
+.subckt study_toy_slow_b A B Q VPWR VGND VPB VNB
+Rb B bd 10k
+Cb bd VGND 100f
+Cqn qn VGND 1f
+Bhold qn VGND I = (v(qn, VGND) - (v(A, VGND) > v(VPWR, VGND) / 2 && v(bd, VGND) > v(VPWR, VGND) / 2 ? 0 : v(A, VGND) < v(VPWR, VGND) / 2 && v(bd, VGND) < v(VPWR, VGND) / 2 ? v(VPWR, VGND) : v(qn, VGND))) * 1m
+Bq qi VGND V = v(VPWR, VGND) / (1 + exp(60 * (v(qn, VGND) - 0.5 * v(VPWR, VGND))))
+Rout qi Q 5k
+.ends

@@ -14,7 +14,9 @@ Every cell carries hvtp from y = 2.34 um to its top edge, across its full
 width, so that it abuts the kit's cells in any placement, and our pfets end
 0.18 um below that band. The study in `doc/study.rst` compares the three cells
 with the kit's `sky130_fd_sc_hd__maj3_1` fed back, and `doc/sweep.rst` holds
-the same figures at fifteen conditions. The rest of the plan (Liberty, the
+the same figures at fifteen conditions. All three meet the hold and overwrite
+limits, and `bacelle__c2_conv_1` is the smallest at 7 sites, against 8 for
+`sky130_fd_sc_hd__maj3_1` (`make study` at commit `50384c2`). The rest of the plan (Liberty, the
 routed block and the release 2 cells) is listed in `signoff/pending`.
 
 ## Commands
