@@ -100,7 +100,7 @@ drive:
 # doc/study.rst, which judges the winner at the sweep's conditions too
 study: sweep
 	tclsh bench/study.tcl run --set signoff --conditions study --jobs $(JOBS)
-	tclsh bench/study.tcl run --set pex --conditions tt_027C_1v80,ss_m40C_1v60 --jobs $(JOBS)
+	tclsh bench/study.tcl run --set pex --conditions pex --jobs $(JOBS)
 	tclsh bench/study_cross.tcl --jobs 2
 	tclsh bench/study_report.tcl study --sweep build/sweep/signoff/figures.tcl --cross build/study/cross.tcl
 

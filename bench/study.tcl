@@ -8,34 +8,12 @@ source [file join $bench studylib.tcl]
 set cells {bacelle__c2_weak_1 bacelle__c2_conv_1 bacelle__c2_sym_1}
 set reference sky130_fd_sc_hd__maj3_1
 
-# Conditions: process, temperature, supply
-set conditions {
-    tt_027C_1v80 {tt 27 1.80}
-    ss_m40C_1v60 {ss -40 1.60}
-    sf_m40C_1v60 {sf -40 1.60}
-    sf_125C_1v60 {sf 125 1.60}
-    fs_m40C_1v60 {fs -40 1.60}
-    fs_125C_1v60 {fs 125 1.60}
-}
-foreach process {tt ss sf fs ff} vdd {1.80 1.60 1.60 1.60 1.95} {
-    foreach temperature {-40 27 125} {
-        set name [format "%s_%sC_%s" $process \
-            [string map {- m} [format %03d $temperature]] [string map {. v} [format %.2f $vdd]]]
-        dict set conditions $name [list $process $temperature $vdd]
-    }
-}
-set study_conditions {tt_027C_1v80 ss_m40C_1v60 sf_m40C_1v60 sf_125C_1v60 fs_m40C_1v60 fs_125C_1v60}
-set sweep_conditions {}
-foreach process {tt ss sf fs ff} {
-    foreach temperature {m40 027 125} {
-        lappend sweep_conditions [lindex [dict keys $conditions ${process}_${temperature}C_*] 0]
-    }
-}
+set conditions $study::conditions
 
 proc usage {{status 1}} {
     puts stderr "usage: tclsh bench/study.tcl deck \[--out FILE\] \[--reference NETLIST\]
        tclsh bench/study.tcl post \[--log FILE\]
-       tclsh bench/study.tcl run \[--set signoff|pex\] \[--conditions LIST|study|sweep\] \[--jobs N\]
+       tclsh bench/study.tcl run \[--set signoff|pex\] \[--conditions LIST|study|pex|sweep\] \[--jobs N\]
                                  \[--build DIR\] \[--load FARADS\]"
     exit $status
 }
@@ -46,7 +24,7 @@ proc fail {message} {
 }
 
 proc read_file {path} {
-    if {[catch {study::read_text $path} text]} {
+    if {[catch {flow::read_file $path} text]} {
         fail $text
     }
     return $text
@@ -146,8 +124,9 @@ switch -- $command {
             fail "--jobs must be 1 to 8"
         }
         switch -- $option(conditions) {
-            study {set chosen $study_conditions}
-            sweep {set chosen $sweep_conditions}
+            study {set chosen $study::study_conditions}
+            pex {set chosen $study::pex_conditions}
+            sweep {set chosen $study::sweep_conditions}
             default {set chosen [split $option(conditions) ,]}
         }
         foreach condition $chosen {

@@ -239,7 +239,7 @@ The record goes next to the run folder, in DIR.tcl."
 }
 
 proc read_text {path} {
-    if {[catch {study::read_text $path} text]} {
+    if {[catch {flow::read_file $path} text]} {
         fail $text
     }
     return $text

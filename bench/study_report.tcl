@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # C2 study pages
 
+source [file join [file dirname [file normalize [info script]]] studylib.tcl]
+
 namespace eval report {
     variable bench [file dirname [file normalize [info script]]]
     variable top [file dirname $bench]
@@ -25,21 +27,15 @@ namespace eval report {
     variable delay_keys {a_rise_ps a_fall_ps b_rise_ps b_fall_ps}
     variable arc_names {a_rise_ps {A rise} a_fall_ps {A fall} b_rise_ps {B rise} b_fall_ps {B fall}}
 
-    # Conditions
-    variable typical tt_027C_1v80
-    variable slow ss_m40C_1v60
+    # Conditions, as the study bench runs them
+    variable typical $study::typical
+    variable slow $study::slow
     variable ss_hot ss_125C_1v60
     variable ss_cold ss_m40C_1v60
-    variable write_conditions {sf_m40C_1v60 sf_125C_1v60 fs_m40C_1v60 fs_125C_1v60}
-    variable study_conditions {tt_027C_1v80 ss_m40C_1v60 sf_m40C_1v60 sf_125C_1v60 fs_m40C_1v60 fs_125C_1v60}
-    variable pex_conditions {tt_027C_1v80 ss_m40C_1v60}
-    variable sweep_conditions {
-        tt_m40C_1v80 tt_027C_1v80 tt_125C_1v80
-        ss_m40C_1v60 ss_027C_1v60 ss_125C_1v60
-        sf_m40C_1v60 sf_027C_1v60 sf_125C_1v60
-        fs_m40C_1v60 fs_027C_1v60 fs_125C_1v60
-        ff_m40C_1v95 ff_027C_1v95 ff_125C_1v95
-    }
+    variable write_conditions $study::write_conditions
+    variable study_conditions $study::study_conditions
+    variable pex_conditions $study::pex_conditions
+    variable sweep_conditions $study::sweep_conditions
 
     # Limits from the plan's Study benches section
     variable hold_limit 2.0
@@ -50,11 +46,10 @@ namespace eval report {
 }
 
 source [file join $report::top template hd_row.tcl]
-source [file join $report::bench studylib.tcl]
 
 # Read a whole file, or fail with its name
 proc report::read_text {path} {
-    return [study::read_text $path]
+    return [flow::read_file $path]
 }
 
 # Show a path from the repository root where it lies inside it

@@ -54,19 +54,31 @@ namespace eval study {
     variable charge_step 0.01
     variable rise_tau 10e-12
     variable fall_tau 50e-12
-}
 
-# Whole text of a file; a missing file is an error that names it
-proc study::read_text {path} {
-    return [flow::read_file $path]
+    # Conditions: process, temperature, supply. The slow corner is ss at -40 C, because
+    # the sweep found every cell slower there than at 125 C.
+    variable conditions {}
+    variable sweep_conditions {}
+    foreach process {tt ss sf fs ff} vdd {1.80 1.60 1.60 1.60 1.95} {
+        foreach temperature {-40 27 125} {
+            set name [format "%s_%sC_%s" $process [string map {- m} [format %03d $temperature]] \
+                          [string map {. v} [format %.2f $vdd]]]
+            dict set conditions $name [list $process $temperature $vdd]
+            lappend sweep_conditions $name
+        }
+    }
+    unset process vdd temperature name
+    variable typical tt_027C_1v80
+    variable slow ss_m40C_1v60
+    variable write_conditions {sf_m40C_1v60 sf_125C_1v60 fs_m40C_1v60 fs_125C_1v60}
+    variable study_conditions [concat $typical $slow $write_conditions]
+    variable pex_conditions [list $typical $slow]
 }
 
 # Write a file whole, making its folder first
 proc study::write_text {path text} {
     file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    flow::write_file $path $text
 }
 
 # Read --key value options over their defaults into a dict; -h and --help give the error "help"
