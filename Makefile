@@ -19,9 +19,14 @@ REFERENCE_PEX := build/pex/$(REFERENCE).spice
 REFERENCE_EXTRACTED := build/extracted/$(REFERENCE).spice
 STUDY_DECK := build/study/study.sp
 STUDY_SOURCES := bench/study.tcl bench/studylib.tcl
+CORNERS := tt_027C_1v80 ss_m40C_1v60
+LIBS := $(CORNERS:%=build/lib/bacelle__%.lib)
+CHAR_SOURCES := char/characterise.tcl char/charlib.tcl bench/studylib.tcl flow/lib.tcl
+TYPICAL_LIB := lib/bacelle__tt_027C_1v80.lib
+VERILOGS := $(CELLS:%=build/verilog/%.v)
 JOBS ?= 2
 
-.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck test test-own signoff update-lef fight drive study sweep clean
+.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck lib verilog lib-cross datasheets test test-own signoff update-lef update-lib update-verilog fight drive study sweep clean
 .SECONDEXPANSION:
 
 all: views
@@ -68,6 +73,27 @@ $(REFERENCE_EXTRACTED): signoff/celements.toml
 $(STUDY_DECK): $(REFERENCE_PEX) $(STUDY_SOURCES)
 	tclsh bench/study.tcl deck
 
+# Liberty at the typical and the slow corner, from the sign-off RC netlists
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES)
+	tclsh char/characterise.tcl --jobs $(JOBS)
+
+# models with specify delays from the committed typical Liberty
+verilog: $(VERILOGS)
+
+$(VERILOGS) &: $(TYPICAL_LIB) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) char/verilog.tcl char/liberty.tcl
+	tclsh char/verilog.tcl --out build/verilog
+
+# the committed typical Liberty's energy against a second simulation, and its pin
+# capacitance against the drawn gates
+lib-cross: $(EXTRACTED) $(LVS_NETLISTS)
+	tclsh char/cross.tcl
+
+# datasheet timing tables and delay plots from the committed typical Liberty
+datasheets:
+	tclsh char/datasheet.tcl
+
 # test arrays of row cells and kit cells, described under tests/cases
 build/schematic/%.spice: tests/cases/$$*/$$*.tcl $(LEFS) $(CELLS:%=build/schematic/%.spice) $(FLOW_SOURCES)
 	$(FLOW) netlist $*
@@ -109,16 +135,22 @@ sweep: views
 	tclsh bench/study.tcl run --set signoff --conditions sweep --jobs $(JOBS) --build build/sweep
 	tclsh bench/study_report.tcl sweep
 
-# copy rebuilt abstracts over the committed ones
+# copy rebuilt views over the committed ones
 update-lef: $(LEFS)
 	cp $(LEFS) lef/
 
-test: test-own signoff
+update-lib: $(LIBS)
+	cp $(LIBS) lib/
+
+update-verilog: $(VERILOGS)
+	cp $(VERILOGS) verilog/
+
+test: test-own lib-cross signoff
 
 test-own: views
 	tclsh tests/all.tcl
 
-signoff: views
+signoff: views lib verilog
 	signoff run signoff/celements.toml
 
 clean:

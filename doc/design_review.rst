@@ -56,8 +56,10 @@ named in its last column, and that part stands in ``signoff/pending``.
        ``bacelle__c2_conv_1`` at tt with 10 and 20 fF: the rising output's raw
        energy grows by 32.65 fJ against the hand figure 10 fF * (1.80 V)^2 =
        32.40 fJ, and the falling output's energy changes by 0.17 fJ (``make
-       study`` at commit ``50384c2``). The Liberty half is *open* with the
-       characteriser (``celements:arcs``).
+       study`` at commit ``50384c2``). For Liberty, ``char::point_figures``
+       in ``char/charlib.tcl`` does the same, ``tests/char.test`` checks both
+       edges against hand figures, and signoff's ``arcs`` check compares each
+       cell's rise plus fall energy with its own simulation at both corners.
    * - R4
      - ``lef write -pinonly`` shrinks pins to their labels and the router
        stops with DRT-0085.
@@ -115,8 +117,11 @@ named in its last column, and that part stands in ``signoff/pending``.
      - Generated Verilog was not held to its rebuild.
      - drift unseen
      - ``[[rebuilt]]`` for ``verilog/*.v``.
-     - *Open*. The Verilog of this release is the behaviour written in
-       ``cells/CELL/CELL.v``, and nothing is generated yet.
+     - *Closed*. ``char/verilog.tcl`` writes ``verilog/CELL.v`` from the
+       behaviour in ``cells/CELL/CELL.v`` and the typical Liberty's delays,
+       and ``signoff/celements.toml`` holds ``verilog/*.v`` to
+       ``build/verilog/*.v`` under ``[[rebuilt]]``, as it holds ``lib/*.lib``
+       to ``build/lib/*.lib``.
    * - R11
      - A current into QN cannot flip a QN-high state, and an unbracketed
        bisection would be dropped by "the least taken".

@@ -68,7 +68,7 @@ proc flow::plain_number {text} {
     return [expr {double($text)}]
 }
 
-# Devices of a netlist as dicts of name, model and parameters
+# Devices of a netlist as dicts of name, model, nodes and parameters
 proc flow::spice_devices {text} {
     set devices {}
     foreach line [spice_lines $text] {
@@ -78,14 +78,18 @@ proc flow::spice_devices {text} {
         set words [regexp -all -inline {[^\s=]+='[^']*'|\S+} $line]
         set params [dict create]
         set model ""
+        set nodes {}
         foreach word [lrange $words 1 end] {
             if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $word -> key value]} {
                 dict set params [string tolower $key] $value
             } elseif {[dict size $params] == 0} {
+                if {$model ne ""} {
+                    lappend nodes $model
+                }
                 set model $word
             }
         }
-        lappend devices [dict create name [lindex $words 0] model $model params $params]
+        lappend devices [dict create name [lindex $words 0] model $model nodes $nodes params $params]
     }
     return $devices
 }

@@ -2,8 +2,8 @@ bacelle__c2_sym_1
 =================
 
 Two-input Muller C-element of van Berkel's symmetric kind, drive 1. This is a
-draft: the cell is drawn, LVS-clean, abstracted and measured by the study
-bench, but it has no Liberty yet.
+draft. The cell is drawn, LVS-clean and abstracted, the study bench has
+measured it, and it has Liberty at two corners.
 
 Function
 --------
@@ -115,9 +115,9 @@ sizing.
      - 0.65, 0.675
      - 0.15
 
-Every inner device is at the minimum width. No bench has yet shown a need to
-grow them. The study bench, which measures delay and hold charge, comes later
-and may change that. The output pfet is one finger of 0.675 um, the widest
+Every inner device is at the minimum width. The study bench found every
+hold charge and write time within its limits at these sizes (see Study
+figures), so none was grown. The output pfet is one finger of 0.675 um, the widest
 that fits below the cell's hvtp band. The pfets are standard threshold. The
 kit's drive-1 cells use ``pfet_01v8_hvt``, so delay and leakage do not compare
 like for like with them.
@@ -235,6 +235,30 @@ In the same run signoff passed drc and lvs on all eight test arrays, which
 hold this cell in ``tap_row``, ``open_edge_row``, ``checker_c2_sym`` and
 every stack. No routed block has been run.
 
+Timing
+------
+
+The tables below are read from the typical Liberty,
+``lib/bacelle__tt_027C_1v80.lib``, at the corner tt_027C_1v80. The project's
+characteriser (``make lib``, then ``make update-lib`` to copy it to ``lib/``)
+builds that file from ngspice runs on the RC netlist that ``signoff extract``
+writes. The slow corner, ss_m40C_1v60, is in ``lib/bacelle__ss_m40C_1v60.lib``.
+You can regenerate the tables and the figure with ``tclsh char/datasheet.tcl``.
+
+Every arc to Q holds a ``when`` condition on the other input, because a
+C-element switches only when its inputs agree. Q rises through A only while B
+is high and falls through A only while B is low, and B works the same way with
+A. An input edge that makes the inputs differ leaves Q as it is, so it has no
+arc to Q. In the leakage states, Q names the value that the cell holds while
+the inputs differ.
+
+.. include:: bacelle__c2_sym_1.timing.rst
+
+.. figure:: bacelle__c2_sym_1.delay.svg
+
+   Delay from A and B to Q against load, at the input transition of the
+   tables.
+
 Study figures
 -------------
 
@@ -276,9 +300,3 @@ so it is not the study's winner.
 
 The figures come from ``make study`` on a fresh clone at commit ``50384c2``
 (``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``).
-
-Not yet available
------------------
-
-Liberty, with its delay and power tables, comes with the characteriser.
-``signoff/pending`` lists it.

@@ -2,8 +2,8 @@ bacelle__c2_weak_1
 ==================
 
 Two-input Muller C-element with a weak-feedback keeper, drive 1. This is a
-draft: the cell is drawn, LVS-clean, abstracted and measured by the study
-bench, but it has no Liberty yet.
+draft. The cell is drawn, LVS-clean and abstracted, the study bench has
+measured it, and it has Liberty at two corners.
 
 Function
 --------
@@ -321,6 +321,30 @@ the fight bench's B-last, full-swing writes. At commit ``a69f796`` both gave
 1.194 ns for Q falling and 0.880 ns for Q rising; the test allows 10 %, and
 checks that the two edges differ by more than that.
 
+Timing
+------
+
+The tables below are read from the typical Liberty,
+``lib/bacelle__tt_027C_1v80.lib``, at the corner tt_027C_1v80. The project's
+characteriser (``make lib``, then ``make update-lib`` to copy it to ``lib/``)
+builds that file from ngspice runs on the RC netlist that ``signoff extract``
+writes. The slow corner, ss_m40C_1v60, is in ``lib/bacelle__ss_m40C_1v60.lib``.
+You can regenerate the tables and the figure with ``tclsh char/datasheet.tcl``.
+
+Every arc to Q holds a ``when`` condition on the other input, because a
+C-element switches only when its inputs agree. Q rises through A only while B
+is high and falls through A only while B is low, and B works the same way with
+A. An input edge that makes the inputs differ leaves Q as it is, so it has no
+arc to Q. In the leakage states, Q names the value that the cell holds while
+the inputs differ.
+
+.. include:: bacelle__c2_weak_1.timing.rst
+
+.. figure:: bacelle__c2_weak_1.delay.svg
+
+   Delay from A and B to Q against load, at the input transition of the
+   tables.
+
 Study figures
 -------------
 
@@ -361,9 +385,3 @@ is the largest of the three, so it is not the study's winner.
 
 The figures come from ``make study`` on a fresh clone at commit ``50384c2``
 (``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``).
-
-Not yet available
------------------
-
-Liberty, with its delay and power tables, comes with the characteriser.
-``signoff/pending`` lists it.

@@ -1,0 +1,681 @@
+# C2 characterisation decks and tables
+
+source [file join [file dirname [file normalize [info script]]] .. bench studylib.tcl]
+
+namespace eval char {
+    variable cells {bacelle__c2_weak_1 bacelle__c2_conv_1 bacelle__c2_sym_1}
+    variable sites {bacelle__c2_weak_1 10 bacelle__c2_conv_1 7 bacelle__c2_sym_1 8}
+    variable site_width 0.46
+    variable row_height 2.72
+    variable corners [list $study::typical $study::slow]
+
+    # Grid per corner: input transition (ns, 20 to 80 %) and output load (pF), the index
+    # values of the kit's drive-1 maj3_1 at the nearest kit corner
+    variable grids {
+        tt_027C_1v80 {
+            kit sky130_fd_sc_hd__tt_025C_1v80
+            slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+            loads {0.0005 0.001301666 0.003388671 0.008821836 0.02296618 0.05978859 0.1556496}
+        }
+        ss_m40C_1v60 {
+            kit sky130_fd_sc_hd__ss_n40C_1v60
+            slews {0.01 0.0281727 0.0793701 0.223607 0.629961 1.77477 5.0}
+            loads {0.0005 0.001406717 0.003957707 0.01113475 0.03132689 0.08813616 0.2479653}
+        }
+    }
+
+    # Thresholds as fractions of the supply, and the ramp's share between the slew points
+    variable delay_level 0.5
+    variable slew_low 0.2
+    variable slew_high 0.8
+    variable ramp_share 0.6
+
+    # Edge timing in ns: the first edge, the settling time before each next edge
+    # (a base and a part per fF of load), and how long before the next edge the
+    # supply current is taken as leakage
+    variable first 1.0
+    variable settle_base 1.5
+    variable settle_per_fF 0.06
+    variable leak_margin 0.05
+
+    # Steps: the maximum step is this share of the input ramp, within the bounds (ns).
+    # A tight truncation tolerance (trtol) keeps the output edges accurate at these
+    # steps, which with trtol left at its default put output slews 5 % off.
+    variable step_share 0.5
+    variable step_min 0.02
+    variable step_max 10.0
+    variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09"
+
+    # Sequences of input edges. Both inputs start low with Q low, and each entry is the
+    # input that moves, its new level, and the arc when Q switches. The plain sequence
+    # times each arc once. The histories sequence times each arc after each of the two
+    # ways that Q can have reached its old level, and the slower is kept.
+    variable sequences {
+        plain {
+            b 1 {}    a 1 a_rise
+            b 0 {}    a 0 a_fall
+            a 1 {}    b 1 b_rise
+            a 0 {}    b 0 b_fall
+        }
+        histories {
+            b 1 {}    a 1 a_rise
+            b 0 {}    a 0 a_fall
+            a 1 {}    b 1 b_rise
+            a 0 {}    b 0 b_fall
+            b 1 {}    a 1 a_rise
+            a 0 {}    b 0 b_fall
+            a 1 {}    b 1 b_rise
+            b 0 {}    a 0 a_fall
+            b 1 {}    a 1 a_rise
+        }
+    }
+    variable sequence plain
+
+    # Leakage states: inputs and held Q
+    variable states {
+        a0b0 {0 0 0}
+        a1b1 {1 1 1}
+        a1b0_q0 {1 0 0}
+        a1b0_q1 {1 0 1}
+        a0b1_q0 {0 1 0}
+        a0b1_q1 {0 1 1}
+    }
+}
+
+# Grid of one corner as a dict of slews and loads
+proc char::grid {corner} {
+    variable grids
+    if {![dict exists $grids $corner]} {
+        error "no grid for corner '$corner' (known: [join [dict keys $grids] {, }])"
+    }
+    return [dict get $grids $corner]
+}
+
+# Process, temperature and supply of a corner
+proc char::condition {corner} {
+    if {![dict exists $study::conditions $corner]} {
+        error "unknown corner '$corner'"
+    }
+    return [dict get $study::conditions $corner]
+}
+
+# Full input ramp in ns for a slew between the slew thresholds
+proc char::ramp {slew} {
+    variable ramp_share
+    return [expr {$slew / $ramp_share}]
+}
+
+# Time from one edge's start to the next, in ns
+proc char::period {slew load} {
+    variable settle_base
+    variable settle_per_fF
+    return [expr {[ramp $slew] + $settle_base + $settle_per_fF * $load * 1e3}]
+}
+
+proc char::max_step {slew} {
+    variable step_share
+    variable step_min
+    variable step_max
+    return [expr {min($step_max, max($step_min, $step_share * [ramp $slew]))}]
+}
+
+# Edges of the sequence as dicts: index, pin, level, arc, Q before and after, start time (ns)
+proc char::edges {slew load} {
+    variable sequences
+    variable sequence
+    if {![dict exists $sequences $sequence]} {
+        error "unknown sequence '$sequence'"
+    }
+    variable first
+    set levels {a 0 b 0}
+    set q 0
+    set time $first
+    set period [period $slew $load]
+    set edges {}
+    set index 0
+    foreach {pin level arc} [dict get $sequences $sequence] {
+        if {$pin ni {a b} || $level ni {0 1}} {
+            error "bad sequence entry '$pin $level'"
+        }
+        if {[dict get $levels $pin] == $level} {
+            error "sequence entry $index does not move $pin"
+        }
+        dict set levels $pin $level
+        set before $q
+        if {[dict get $levels a] == [dict get $levels b]} {
+            set q [dict get $levels a]
+        }
+        set switches [expr {$q != $before}]
+        set expected [expr {$switches ? "${pin}_[expr {$q ? "rise" : "fall"}]" : ""}]
+        if {$arc ne $expected} {
+            error "sequence entry $index: arc '$arc' where the cell gives '$expected'"
+        }
+        lappend edges [dict create index $index pin $pin level $level arc $arc \
+                           before $before after $q start $time]
+        set time [expr {$time + $period}]
+        incr index
+    }
+    return $edges
+}
+
+# PWL points of one input over the sequence, as a list for alter
+proc char::pwl_points {edges pin slew vdd stop} {
+    set ramp [ramp $slew]
+    set level 0
+    set points [list 0 0]
+    foreach edge $edges {
+        if {[dict get $edge pin] ne $pin} {
+            continue
+        }
+        set start [dict get $edge start]
+        lappend points [format %.6g [expr {$start * 1e-9}]] [format %.6g [expr {$level * $vdd}]]
+        set level [dict get $edge level]
+        lappend points [format %.6g [expr {($start + $ramp) * 1e-9}]] [format %.6g [expr {$level * $vdd}]]
+    }
+    lappend points [format %.6g [expr {$stop * 1e-9}]] [format %.6g [expr {$level * $vdd}]]
+    return $points
+}
+
+# Control lines that measure one edge at one grid point
+proc char::measures {edge point slew load vdd} {
+    variable delay_level
+    variable slew_low
+    variable slew_high
+    variable leak_margin
+    set index [dict get $edge index]
+    set pin [dict get $edge pin]
+    set start [dict get $edge start]
+    set end [expr {$start + [period $slew $load]}]
+    set tag ${point}_$index
+    set from [format %.6gn $start]
+    set to [format %.6gn $end]
+    set lines {}
+    lappend lines "meas tran e_$tag integ i(vpwr) from=$from to=$to"
+    lappend lines "meas tran l_$tag find i(vpwr) at=[format %.6gn [expr {$end - $leak_margin}]]"
+    lappend lines "meas tran v_$tag find v(q) at=$to"
+    set names {e l v}
+    if {[dict get $edge arc] ne ""} {
+        set edge_word [expr {[dict get $edge after] ? "rise" : "fall"}]
+        set in_edge [expr {[dict get $edge level] ? "rise" : "fall"}]
+        set middle [format %.6g [expr {$delay_level * $vdd}]]
+        set low [format %.6g [expr {$slew_low * $vdd}]]
+        set high [format %.6g [expr {$slew_high * $vdd}]]
+        lappend lines "meas tran d_$tag trig v($pin) val=$middle $in_edge=1 td=$from targ v(q) val=$middle $edge_word=1 td=$from"
+        if {$edge_word eq "rise"} {
+            lappend lines "meas tran s_$tag trig v(q) val=$low rise=1 td=$from targ v(q) val=$high rise=1 td=$from"
+        } else {
+            lappend lines "meas tran s_$tag trig v(q) val=$high fall=1 td=$from targ v(q) val=$low fall=1 td=$from"
+        }
+        lappend names d s
+    } else {
+        lappend lines "meas tran c_$tag integ i(v$pin) from=$from to=$to"
+        lappend names c
+    }
+    foreach name $names {
+        lappend lines "echo \"char: $point $index $name \$&${name}_$tag\""
+    }
+    return $lines
+}
+
+# One deck for a cell at a corner: every grid point in one session
+proc char::timing_deck {cell corner netlist models} {
+    lassign [condition $corner] process temperature vdd
+    set grid [grid $corner]
+    set lines {}
+    lappend lines "bacelle characterisation: $cell at $corner"
+    lappend lines "* Written by char/characterise.tcl"
+    variable options
+    lappend lines ".lib \"$models\" $process" ".temp $temperature" ".option $options"
+    lappend lines ".include \"$netlist\""
+    lappend lines "" "Xdut a b q vpwr 0 vpwr 0 $cell" "Vpwr vpwr 0 $vdd" \
+        "Va a 0 pwl(0 0 1 0)" "Vb b 0 pwl(0 0 1 0)" "Cload q 0 1f"
+    lappend lines "" ".control" "set noaskquit"
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    foreach slew $slews slew_index [range [llength $slews]] {
+        foreach load $loads load_index [range [llength $loads]] {
+            set point p${slew_index}_$load_index
+            set edges [edges $slew $load]
+            set stop [expr {[dict get [lindex $edges end] start] + [period $slew $load]}]
+            lappend lines "" "* slew $slew ns, load $load pF"
+            foreach pin {a b} {
+                lappend lines "alter @v$pin\[pwl\] = \[ [pwl_points $edges $pin $slew $vdd [expr {$stop + 1}]] \]"
+            }
+            lappend lines "alter cload = [format %.6g [expr {$load * 1e-12}]]"
+            set step [max_step $slew]
+            lappend lines "tran [format %.6gn $step] [format %.6gn [expr {$stop + 0.1}]] 0 [format %.6gn $step]"
+            lappend lines "echo \"char: $point point $slew $load [format %.6g $stop]\""
+            foreach edge $edges {
+                lappend lines {*}[measures $edge $point $slew $load $vdd]
+            }
+            lappend lines "destroy all"
+        }
+    }
+    lappend lines "echo \"char: done\"" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Leakage deck for a corner: every cell in every stable state, one operating point
+proc char::leakage_deck {cells corner netlists models} {
+    variable states
+    lassign [condition $corner] process temperature vdd
+    set lines {}
+    lappend lines "bacelle leakage: $corner"
+    lappend lines "* Written by char/characterise.tcl"
+    lappend lines ".lib \"$models\" $process" ".temp $temperature" ".option klu gmin=1e-15"
+    foreach netlist $netlists {
+        lappend lines ".include \"$netlist\""
+    }
+    set names {}
+    foreach cell $cells {
+        dict for {state levels} $states {
+            lassign $levels a b q
+            set tag ${cell}_$state
+            lappend lines "" "Xl_$tag a_$tag b_$tag q_$tag vpwr_$tag 0 vpwr_$tag 0 $cell" \
+                "Vpwr_$tag vpwr_$tag 0 $vdd" "Va_$tag a_$tag 0 [expr {$a * $vdd}]" \
+                "Vb_$tag b_$tag 0 [expr {$b * $vdd}]" \
+                ".nodeset v(q_$tag)=[expr {$q * $vdd}] v(xl_$tag.qn)=[expr {(1 - $q) * $vdd}]"
+            lappend names $tag
+        }
+    }
+    lappend lines "" ".control" "op"
+    foreach tag $names {
+        lappend lines "let lq = v(q_$tag)" "let lp = i(vpwr_$tag)" "let la = i(va_$tag)" "let lb = i(vb_$tag)" \
+            "echo \"char: leak $tag \$&lq \$&lp \$&la \$&lb\""
+    }
+    lappend lines "echo \"char: done\"" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+proc char::range {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values $index
+    }
+    return $values
+}
+
+# Read the char lines of a log into a dict; errors, a garbled line or a missing end fail
+proc char::read_log {text} {
+    set log [dict create points {} leak {} done 0]
+    foreach line [split [string map {\r \n} $text] \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^error\y|\yerror:|too small|aborted|fatal|no such vector|failed} $line]} {
+            error "ngspice: $line"
+        }
+        if {![string match "char:*" $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} [string range $line 5 end]]
+        if {$fields eq "done"} {
+            if {[dict get $log done]} {
+                error "log ends twice"
+            }
+            dict set log done 1
+            continue
+        }
+        if {[dict get $log done]} {
+            error "line after the end: '$line'"
+        }
+        switch -regexp -matchvar match -- [lindex $fields 0] {
+            {^p(\d+)_(\d+)$} {
+                set point [lindex $fields 0]
+                if {[lindex $fields 1] eq "point"} {
+                    if {[llength $fields] != 5} {
+                        error "garbled point line '$line'"
+                    }
+                    lassign [lrange $fields 2 end] slew load stop
+                    dict set log points $point setup [list \
+                        [study::number $slew "$point slew"] [study::number $load "$point load"] \
+                        [study::number $stop "$point stop"]]
+                    continue
+                }
+                if {[llength $fields] != 4 || ![string is digit -strict [lindex $fields 1]]
+                        || [lindex $fields 2] ni {e l v d s c}} {
+                    error "garbled measure line '$line'"
+                }
+                lassign $fields point index name value
+                if {[dict exists $log points $point edges $index $name]} {
+                    error "$point edge $index $name is reported twice"
+                }
+                dict set log points $point edges $index $name \
+                    [study::number $value "$point edge $index $name"]
+            }
+            {^leak$} {
+                if {[llength $fields] != 6} {
+                    error "garbled leakage line '$line'"
+                }
+                set values {}
+                foreach value [lrange $fields 2 end] {
+                    lappend values [study::number $value "leakage of [lindex $fields 1]"]
+                }
+                dict set log leak [lindex $fields 1] $values
+            }
+            default {
+                error "garbled line '$line'"
+            }
+        }
+    }
+    if {![dict get $log done]} {
+        error "the log stops before its end"
+    }
+    return $log
+}
+
+# Take one edge measure, failing when it is missing
+proc char::measure {log point index name} {
+    if {![dict exists $log points $point edges $index $name]} {
+        error "$point: no measure $name for edge $index"
+    }
+    return [dict get $log points $point edges $index $name]
+}
+
+# Slowest of several side-state candidates, as a dict of value and the candidate's name
+proc char::slowest {candidates} {
+    if {![dict size $candidates]} {
+        error "no side state to pick from"
+    }
+    set best ""
+    dict for {name value} $candidates {
+        if {$best eq "" || $value > [dict get $best value]} {
+            set best [dict create name $name value $value]
+        }
+    }
+    return $best
+}
+
+# Figures of one grid point from its edges: per arc the slowest candidate's delay and
+# slew (ns), the energy of each arc (pJ), the input pin charges and energies
+proc char::point_figures {log point vdd} {
+    if {![dict exists $log points $point setup]} {
+        error "$point: not in the log"
+    }
+    lassign [dict get $log points $point setup] slew load stop
+    set period [period $slew $load]
+    set edges [edges $slew $load]
+    set candidates [dict create]
+    set figures [dict create]
+    foreach edge $edges {
+        set index [dict get $edge index]
+        set arc [dict get $edge arc]
+        set settled [measure $log $point $index v]
+        set target [expr {[dict get $edge after] * $vdd}]
+        if {abs($settled - $target) > 0.1 * $vdd} {
+            error "$point edge $index: Q at [format %.3f $settled] V at the edge's end, not settled at $target V"
+        }
+        set charge [measure $log $point $index e]
+        set leak [measure $log $point $index l]
+        set energy [expr {-$vdd * ($charge - $leak * $period * 1e-9)}]
+        if {$arc ne ""} {
+            set delay [measure $log $point $index d]
+            set transition [measure $log $point $index s]
+            if {$delay <= 0 || $transition <= 0} {
+                error "$point edge $index: delay or transition not positive"
+            }
+            if {[string match *_rise $arc]} {
+                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            }
+            dict set candidates $arc delay "edge$index" [expr {$delay * 1e9}]
+            dict set candidates $arc transition "edge$index" [expr {$transition * 1e9}]
+            dict lappend figures energy_$arc [expr {$energy * 1e12}]
+        } else {
+            set pin [dict get $edge pin]
+            set word [expr {[dict get $edge level] ? "rise" : "fall"}]
+            set input [measure $log $point $index c]
+            dict lappend figures cap_${pin}_$word [expr {abs($input) / $vdd * 1e12}]
+            dict lappend figures input_${pin}_$word [expr {$energy * 1e12}]
+        }
+    }
+    foreach arc {a_rise a_fall b_rise b_fall} {
+        if {![dict exists $candidates $arc]} {
+            error "$point: the sequence has no $arc"
+        }
+        dict set figures delay_$arc [dict get [slowest [dict get $candidates $arc delay]] value]
+        dict set figures transition_$arc [dict get [slowest [dict get $candidates $arc transition]] value]
+    }
+
+    # Energies and pin figures: mean over the sequence's repeats
+    foreach key [dict keys $figures] {
+        if {[regexp {^(energy|cap|input)_} $key]} {
+            set values [dict get $figures $key]
+            dict set figures $key [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        }
+    }
+    return $figures
+}
+
+# Tables of one cell at one corner from its timing log: a dict of table name and its
+# rows (one per slew), plus pin capacitances and input energies
+proc char::cell_tables {log corner} {
+    set vdd [lindex [condition $corner] 2]
+    set grid [grid $corner]
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set middle [expr {[llength $slews] / 2}]
+    set tables [dict create]
+    set pins [dict create]
+    foreach slew $slews slew_index [range [llength $slews]] {
+        foreach load $loads load_index [range [llength $loads]] {
+            set point p${slew_index}_$load_index
+            set figures [point_figures $log $point $vdd]
+            lassign [dict get $log points $point setup] logged_slew logged_load
+            if {abs($logged_slew - $slew) > 1e-9 * $slew || abs($logged_load - $load) > 1e-9 * $load} {
+                error "$point: the log's slew $logged_slew and load $logged_load are not the grid's"
+            }
+            foreach arc {a_rise a_fall b_rise b_fall} {
+                foreach kind {delay transition energy} {
+                    dict lappend tables ${kind}_$arc [dict get $figures ${kind}_$arc]
+                }
+            }
+
+            # Input pins: energies at the lightest load, capacitance at the middle slew too
+            if {$load_index == 0} {
+                foreach pin {a b} {
+                    foreach word {rise fall} {
+                        dict lappend pins input_${pin}_$word [dict get $figures input_${pin}_$word]
+                        if {$slew_index == $middle} {
+                            dict set pins cap_${pin}_$word [dict get $figures cap_${pin}_$word]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [dict create tables $tables pins $pins]
+}
+
+# Rows of a table from its flat list in slew-major order
+proc char::rows {values count} {
+    if {[llength $values] != $count * $count} {
+        error "a table holds [llength $values] values, not [expr {$count * $count}]"
+    }
+    set rows {}
+    for {set index 0} {$index < [llength $values]} {incr index $count} {
+        lappend rows [lrange $values $index [expr {$index + $count - 1}]]
+    }
+    return $rows
+}
+
+# Format a number for Liberty; a hole or a non-number fails
+proc char::value {number what} {
+    if {![string is double -strict $number] || [string match -nocase *nan* $number]
+            || [string match -nocase *inf* $number]} {
+        error "$what: '$number' is not a number"
+    }
+    return [format %.7g $number]
+}
+
+# Liberty lines of one table group
+proc char::table_text {indent kind template rows what} {
+    set lines [list "$indent$kind ($template) \{"]
+    set texts {}
+    foreach row $rows {
+        set values {}
+        foreach number $row {
+            lappend values [value $number "$what $kind"]
+        }
+        lappend texts "\"[join $values {, }]\""
+    }
+    if {[llength $texts] == 1} {
+        lappend lines "$indent    values ([lindex $texts 0]);"
+    } else {
+        lappend lines "$indent    values ([join $texts ", \\\n$indent            "]);"
+    }
+    lappend lines "$indent\}"
+    return $lines
+}
+
+# Leakage of each state in nW from the leakage log: the power of every source
+proc char::leakage {log cell corner} {
+    variable states
+    set vdd [lindex [condition $corner] 2]
+    set result [dict create]
+    dict for {state levels} $states {
+        lassign $levels a b q
+        set tag ${cell}_$state
+        if {![dict exists $log leak $tag]} {
+            error "$tag: no leakage in the log"
+        }
+        lassign [dict get $log leak $tag] level supply input_a input_b
+        if {abs($level - $q * $vdd) > 0.1 * $vdd} {
+            error "$tag: Q settled at [format %.3f $level] V, not in its held state"
+        }
+        set watts [expr {-$vdd * ($supply + $a * $input_a + $b * $input_b)}]
+        if {$watts <= 0} {
+            error "$tag: leakage is not positive"
+        }
+        dict set result $state [expr {$watts * 1e9}]
+    }
+    return $result
+}
+
+# Liberty condition of a leakage state
+proc char::state_when {state} {
+    variable states
+    lassign [dict get $states $state] a b q
+    set when [list [expr {$a ? "A" : "!A"}] [expr {$b ? "B" : "!B"}]]
+    if {[string match *_q* $state]} {
+        lappend when [expr {$q ? "Q" : "!Q"}]
+    }
+    return [join $when &]
+}
+
+# Area of a cell in um2 from its sites
+proc char::area {cell} {
+    variable sites
+    variable site_width
+    variable row_height
+    return [expr {[dict get $sites $cell] * $site_width * $row_height}]
+}
+
+# One cell's Liberty group
+proc char::cell_text {cell corner figures leakage} {
+    set grid [grid $corner]
+    set slews [dict get $grid slews]
+    set count [llength $slews]
+    set tables [dict get $figures tables]
+    set pins [dict get $figures pins]
+    regsub {_\d+$} $cell {} footprint
+
+    set lines [list "  cell ($cell) \{"]
+    lappend lines "    area : [format %.4f [area $cell]];" "    cell_footprint : \"$footprint\";"
+    set total 0.0
+    dict for {state power} $leakage {
+        set total [expr {$total + $power}]
+    }
+    lappend lines "    cell_leakage_power : [value [expr {$total / [dict size $leakage]}] "$cell leakage"];"
+    dict for {state power} $leakage {
+        lappend lines "    leakage_power () \{" "      when : \"[state_when $state]\";" \
+            "      value : [value $power "$cell leakage $state"];" "    \}"
+    }
+    lappend lines "    pg_pin (VPWR) \{" "      pg_type : primary_power;" "      voltage_name : VPWR;" "    \}"
+    lappend lines "    pg_pin (VGND) \{" "      pg_type : primary_ground;" "      voltage_name : VGND;" "    \}"
+    lappend lines "    pg_pin (VPB) \{" "      pg_type : nwell;" "      physical_connection : device_layer;" \
+        "      voltage_name : VPB;" "    \}"
+    lappend lines "    pg_pin (VNB) \{" "      pg_type : pwell;" "      physical_connection : device_layer;" \
+        "      voltage_name : VNB;" "    \}"
+
+    # Q follows A and B when they agree and holds while they differ
+    lappend lines "    statetable (\"A B\", \"IQ\") \{" \
+        "      table : \"L L : - : L, H H : - : H, L H : - : N, H L : - : N\";" "    \}"
+
+    foreach pin {A B} other {B A} {
+        set low [string tolower $pin]
+        set rise [dict get $pins cap_${low}_rise]
+        set fall [dict get $pins cap_${low}_fall]
+        lappend lines "    pin ($pin) \{" "      direction : input;" \
+            "      capacitance : [value [expr {($rise + $fall) / 2}] "$cell $pin capacitance"];" \
+            "      rise_capacitance : [value $rise "$cell $pin rise capacitance"];" \
+            "      fall_capacitance : [value $fall "$cell $pin fall capacitance"];" \
+            "      max_transition : [value [lindex $slews end] "$cell max transition"];" \
+            "      related_power_pin : VPWR;" "      related_ground_pin : VGND;"
+
+        # Input energy while Q holds: a rise with the other input low, a fall with it high
+        lappend lines "      internal_power () \{" "        when : \"!$other\";" \
+            {*}[table_text "        " rise_power input_energy_7 [list [dict get $pins input_${low}_rise]] "$cell $pin"] \
+            "      \}"
+        lappend lines "      internal_power () \{" "        when : \"$other\";" \
+            {*}[table_text "        " fall_power input_energy_7 [list [dict get $pins input_${low}_fall]] "$cell $pin"] \
+            "      \}"
+        lappend lines "    \}"
+    }
+
+    lappend lines "    pin (Q) \{" "      direction : output;" "      internal_node : \"IQ\";" \
+        "      max_capacitance : [value [lindex [dict get $grid loads] end] "$cell max capacitance"];" \
+        "      related_power_pin : VPWR;" "      related_ground_pin : VGND;"
+    foreach pin {A B} other {B A} {
+        set low [string tolower $pin]
+        foreach edge {rise fall} when [list $other !$other] {
+            lappend lines "      timing () \{" "        related_pin : \"$pin\";" \
+                "        timing_sense : positive_unate;" "        when : \"$when\";" \
+                {*}[table_text "        " cell_$edge delay_7x7 [rows [dict get $tables delay_${low}_$edge] $count] "$cell $pin"] \
+                {*}[table_text "        " ${edge}_transition delay_7x7 [rows [dict get $tables transition_${low}_$edge] $count] "$cell $pin"] \
+                "      \}"
+        }
+        foreach edge {rise fall} when [list $other !$other] {
+            lappend lines "      internal_power () \{" "        related_pin : \"$pin\";" "        when : \"$when\";" \
+                {*}[table_text "        " ${edge}_power energy_7x7 [rows [dict get $tables energy_${low}_$edge] $count] "$cell $pin"] \
+                "      \}"
+        }
+    }
+    lappend lines "    \}" "  \}"
+    return $lines
+}
+
+# A whole library for one corner; cells is a dict of cell and {figures leakage}
+proc char::library_text {corner cells} {
+    lassign [condition $corner] process temperature vdd
+    set grid [grid $corner]
+    set slews [join [lmap number [dict get $grid slews] {value $number slew}] {, }]
+    set loads [join [lmap number [dict get $grid loads] {value $number load}] {, }]
+    set lines {}
+    lappend lines "/* bacelle__$corner: generated by char/characterise.tcl from ngspice runs on the"
+    lappend lines "   RC netlists of signoff extract (build/extracted); do not edit. */"
+    lappend lines "library (bacelle__$corner) \{"
+    lappend lines "  technology (cmos);" "  delay_model : table_lookup;" \
+        "  time_unit : \"1ns\";" "  voltage_unit : \"1V\";" "  current_unit : \"1mA\";" \
+        "  leakage_power_unit : \"1nW\";" "  pulling_resistance_unit : \"1kohm\";" \
+        "  capacitive_load_unit (1, pf);"
+    foreach edge {rise fall} {
+        lappend lines "  input_threshold_pct_$edge : 50;" "  output_threshold_pct_$edge : 50;" \
+            "  slew_lower_threshold_pct_$edge : 20;" "  slew_upper_threshold_pct_$edge : 80;"
+    }
+    lappend lines "  slew_derate_from_library : 1;" "  default_max_transition : [lindex [dict get $grid slews] end];"
+    lappend lines "  nom_process : 1;" "  nom_temperature : $temperature;" "  nom_voltage : $vdd;"
+    lappend lines "  voltage_map (VPWR, $vdd);" "  voltage_map (VGND, 0);" "  voltage_map (VPB, $vdd);" \
+        "  voltage_map (VNB, 0);"
+    lappend lines "  operating_conditions ($corner) \{" "    process : 1;" "    temperature : $temperature;" \
+        "    voltage : $vdd;" "  \}" "  default_operating_conditions : $corner;"
+    lappend lines "  lu_table_template (delay_7x7) \{" "    variable_1 : input_net_transition;" \
+        "    variable_2 : total_output_net_capacitance;" "    index_1 (\"$slews\");" "    index_2 (\"$loads\");" "  \}"
+    lappend lines "  power_lut_template (energy_7x7) \{" "    variable_1 : input_transition_time;" \
+        "    variable_2 : total_output_net_capacitance;" "    index_1 (\"$slews\");" "    index_2 (\"$loads\");" "  \}"
+    lappend lines "  power_lut_template (input_energy_7) \{" "    variable_1 : input_transition_time;" \
+        "    index_1 (\"$slews\");" "  \}"
+    dict for {cell parts} $cells {
+        lassign $parts figures leakage
+        lappend lines {*}[cell_text $cell $corner $figures $leakage]
+    }
+    lappend lines "\}" ""
+    return [join $lines \n]
+}

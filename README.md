@@ -6,9 +6,9 @@ xschem schematic, abstracted to LEF, and judged by `signoff`.
 
 | cell | function | datasheet | views |
 |---|---|---|---|
-| `bacelle__c2_weak_1` | two-input Muller C-element, weak-feedback keeper, drive 1 | `doc/cells/bacelle__c2_weak_1.rst` | schematic, layout, LEF, behavioural Verilog |
-| `bacelle__c2_conv_1` | two-input Muller C-element, conventional with staticizer, drive 1 | `doc/cells/bacelle__c2_conv_1.rst` | schematic, layout, LEF, behavioural Verilog |
-| `bacelle__c2_sym_1` | two-input Muller C-element, van Berkel's symmetric form, drive 1 | `doc/cells/bacelle__c2_sym_1.rst` | schematic, layout, LEF, behavioural Verilog |
+| `bacelle__c2_weak_1` | two-input Muller C-element, weak-feedback keeper, drive 1 | `doc/cells/bacelle__c2_weak_1.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
+| `bacelle__c2_conv_1` | two-input Muller C-element, conventional with staticizer, drive 1 | `doc/cells/bacelle__c2_conv_1.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
+| `bacelle__c2_sym_1` | two-input Muller C-element, van Berkel's symmetric form, drive 1 | `doc/cells/bacelle__c2_sym_1.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
 
 Every cell carries hvtp from y = 2.34 um to its top edge, across its full
 width, so that it abuts the kit's cells in any placement, and our pfets end
@@ -16,7 +16,7 @@ width, so that it abuts the kit's cells in any placement, and our pfets end
 with the kit's `sky130_fd_sc_hd__maj3_1` fed back, and `doc/sweep.rst` holds
 the same figures at fifteen conditions. All three meet the hold and overwrite
 limits, and `bacelle__c2_conv_1` is the smallest at 7 sites, against 8 for
-`sky130_fd_sc_hd__maj3_1` (`make study` at commit `50384c2`). The rest of the plan (Liberty, the
+`sky130_fd_sc_hd__maj3_1` (`make study` at commit `50384c2`). The rest of the plan (the
 routed block and the release 2 cells) is listed in `signoff/pending`.
 
 ## Commands
@@ -24,9 +24,33 @@ routed block and the release 2 cells) is listed in `signoff/pending`.
     make          # build every view of every cell
     make test     # run the tests of the project's own code, then signoff
 
-`make test` is the test command that CI runs. Its last line is signoff's
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in `signoff/pending` with its reason.
+`make test` is the test command that CI runs. It builds every view,
+characterises both corners, runs the tests of own code and the Liberty
+cross-checks, then signoff. Its last line is signoff's verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+stands in `signoff/pending` with its reason.
+
+## Liberty and Verilog
+
+`lib/bacelle__tt_027C_1v80.lib` and `lib/bacelle__ss_m40C_1v60.lib` hold the
+three C2 cells at the typical corner and at the slow one (ss, 1.60 V, -40 C,
+which the sweep found slower than ss at 125 C). Each cell has NLDM delay,
+transition and internal energy tables on the kit's 7 by 7 grid for its
+drive-1 `maj3_1` at that corner, pin capacitance, leakage in six states, a
+statetable with the internal node IQ and no combinational function on Q. Each
+arc to Q has a `when` on the other input. `make lib` builds them under
+`build/lib/` with `char/characterise.tcl`, one ngspice session per cell and
+corner on the RC netlist that `signoff extract` writes, and `make update-lib`
+copies them to `lib/`. signoff holds the committed files to the rebuilt ones.
+
+`verilog/CELL.v` is each cell's behaviour from `cells/CELL/CELL.v` with a
+`specify` block whose delays are the typical Liberty's `cell_rise` and
+`cell_fall` at an input transition of 0.122474 ns and a load of 8.82 fF.
+`make verilog` writes them from the committed Liberty under `build/verilog/`,
+and `make update-verilog` copies them to `verilog/`. `make datasheets`
+rewrites the timing tables and delay plots of the datasheets from the same
+Liberty, and `make lib-cross` compares one internal energy of each cell with
+a second simulation and the pin capacitance of A with its drawn gate area.
 
 Other targets: `make lef` (and `make update-lef` to copy the rebuilt LEF over
 the committed one), `make schematic`, `make layout`, `make gds`, `make lvs`,
@@ -60,8 +84,9 @@ You need these on PATH, with the sky130A kit under `$PDK_ROOT`:
 
 | tool | used for |
 |---|---|
-| `signoff` | sign-off: DRC, abutment, LVS, parasitic extraction, LEF, originality, faults |
+| `signoff` | sign-off: DRC, abutment, LVS, parasitic extraction, LEF, originality, Liberty and arcs against ngspice, faults |
 | `xschem` | schematic netlists |
+| `iverilog` | tests of the generated Verilog |
 | `magic` | layout, GDS, LEF and extraction |
 | `netgen` | LVS (called by signoff) |
 | `ngspice` | benches |
@@ -81,6 +106,8 @@ xschem and Magic crash when HOME is unset or empty. The flow driver and
 | `flow/bacelle.tcl` | `tclsh flow/bacelle.tcl STEP CELL` for the steps netlist, layout, gds, lef, lvs, pex, extract |
 | `flow/array.tcl` | test arrays: the layout and schematic of each array described in `tests/cases/ARRAY/ARRAY.tcl` |
 | `lef/` | committed LEF, held equal to the rebuilt one by signoff |
+| `lib/`, `verilog/` | committed Liberty and Verilog, generated, held to the rebuilt ones by signoff |
+| `char/` | characteriser, Liberty reader, Verilog and datasheet writers, Liberty cross-checks |
 | `bench/` | ngspice benches |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | tests of own code (`tclsh tests/all.tcl`), cases, fixtures and fault patches |
