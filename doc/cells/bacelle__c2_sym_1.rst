@@ -244,6 +244,9 @@ characteriser (``make lib``, then ``make update-lib`` to copy it to ``lib/``)
 builds that file from ngspice runs on the RC netlist that ``signoff extract``
 writes. The slow corner, ss_m40C_1v60, is in ``lib/bacelle__ss_m40C_1v60.lib``.
 You can regenerate the tables and the figure with ``tclsh char/datasheet.tcl``.
+The Liberty behind them was written by ``make lib`` at commit ``2bc9ace``, and
+``bash .ci/run`` on a fresh clone at that commit rebuilt both corners' files
+byte for byte.
 
 Every arc to Q holds a ``when`` condition on the other input, because a
 C-element switches only when its inputs agree. Q rises through A only while B

@@ -42,6 +42,12 @@ arc to Q has a `when` on the other input. `make lib` builds them under
 `build/lib/` with `char/characterise.tcl`, one ngspice session per cell and
 corner on the RC netlist that `signoff extract` writes, and `make update-lib`
 copies them to `lib/`. signoff holds the committed files to the rebuilt ones.
+On two cores (`taskset -c 0,1`) the characterisation of both corners takes
+106 s, in a CI run of 14.6 min (`bash .ci/run` on a fresh clone at commit
+`2bc9ace`). Each arc is timed once, with the other input moved to its `when` value
+first. Timing each arc after both ways into its old level
+(`tclsh char/characterise.tcl --sequence histories`, commit `2bc9ace`)
+moved no delay by more than 0.07 % and no transition by more than 0.27 %.
 
 `verilog/CELL.v` is each cell's behaviour from `cells/CELL/CELL.v` with a
 `specify` block whose delays are the typical Liberty's `cell_rise` and
