@@ -17,6 +17,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 ARRAY_VIEWS := $(ARRAYS:%=build/schematic/%.spice) $(ARRAYS:%=build/mag/%.mag)
 REFERENCE_PEX := build/pex/$(REFERENCE).spice
 REFERENCE_EXTRACTED := build/extracted/$(REFERENCE).spice
+ACKNOWLEDGE := sky130_fd_sc_hd__nor2_1
+ACKNOWLEDGE_EXTRACTED := build/extracted/$(ACKNOWLEDGE).spice
 STUDY_DECK := build/study/study.sp
 STUDY_SOURCES := bench/study.tcl bench/studylib.tcl
 CORNERS := tt_027C_1v80 ss_m40C_1v60
@@ -24,9 +26,12 @@ LIBS := $(CORNERS:%=build/lib/bacelle__%.lib)
 CHAR_SOURCES := char/characterise.tcl char/charlib.tcl bench/studylib.tcl flow/lib.tcl
 TYPICAL_LIB := lib/bacelle__tt_027C_1v80.lib
 VERILOGS := $(CELLS:%=build/verilog/%.v)
+BLOCK_WORK := build/block/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/bacelle_pipeline/base
+BLOCK := $(foreach view,odb gds v sdc,build/block/6_final.$(view))
 JOBS ?= 2
 
-.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck lib verilog lib-cross datasheets test test-own signoff update-lef update-lib update-verilog fight drive study sweep clean
+.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck lib verilog lib-cross datasheets block test test-own signoff update-lef update-lib update-verilog fight drive study sweep clean
 .SECONDEXPANSION:
 
 all: views
@@ -39,7 +44,7 @@ gds: $(GDS)
 lef: $(LEFS)
 lvs: $(LVS_NETLISTS)
 pex: $(PEX_NETLISTS) $(REFERENCE_PEX)
-extracted: $(EXTRACTED) $(REFERENCE_EXTRACTED)
+extracted: $(EXTRACTED) $(REFERENCE_EXTRACTED) $(ACKNOWLEDGE_EXTRACTED)
 arrays: $(ARRAY_VIEWS)
 study-deck: $(STUDY_DECK)
 
@@ -69,6 +74,10 @@ $(REFERENCE_PEX): $(FLOW_SOURCES)
 $(REFERENCE_EXTRACTED): signoff/celements.toml
 	$(FLOW) extract $(REFERENCE)
 
+# the pipeline's acknowledge gate as signoff extracts it, for the pipeline bench
+$(ACKNOWLEDGE_EXTRACTED): signoff/celements.toml
+	$(FLOW) extract $(ACKNOWLEDGE)
+
 # the study deck that signoff runs at every corner, with the reference's RC netlist inside
 $(STUDY_DECK): $(REFERENCE_PEX) $(STUDY_SOURCES)
 	tclsh bench/study.tcl deck
@@ -93,6 +102,15 @@ lib-cross: $(EXTRACTED) $(LVS_NETLISTS)
 # datasheet timing tables and delay plots from the committed typical Liberty
 datasheets:
 	tclsh char/datasheet.tcl
+
+# the release 1 block, placed and routed by OpenROAD-flow-scripts, then its loop check
+block: $(BLOCK)
+
+$(BLOCK) &: block/bacelle_pipeline.v block/config.mk block/constraint.sdc block/loops.tcl $(LEFS) $(GDS) $(LIBS)
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) BACELLE_ROOT=$(CURDIR)
+	cp $(foreach view,odb gds v sdc,$(BLOCK_RESULTS)/6_final.$(view)) build/block/
+	tclsh block/loops.tcl
 
 # test arrays of row cells and kit cells, described under tests/cases
 build/schematic/%.spice: tests/cases/$$*/$$*.tcl $(LEFS) $(CELLS:%=build/schematic/%.spice) $(FLOW_SOURCES)
@@ -147,7 +165,7 @@ update-verilog: $(VERILOGS)
 
 test: test-own lib-cross signoff
 
-test-own: views
+test-own: views block
 	tclsh tests/all.tcl
 
 signoff: views lib verilog

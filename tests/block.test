@@ -1,0 +1,225 @@
+# Pipeline block tests
+
+source [file join [file dirname [info script]] testlib.tcl]
+set argv0 ""
+source [file join $::project_root bench pipeline.tcl]
+
+set ::work [makeDirectory block]
+set ::testbench [case_path block pipeline_tb.v]
+set ::pre_route [file join $::project_root block bacelle_pipeline.v]
+set ::cells [lmap cell {bacelle__c2_weak_1 bacelle__c2_conv_1 bacelle__c2_sym_1} {
+    file join $::project_root verilog $cell.v
+}]
+set ::tokens 8
+
+# A script that sources this file may set final_netlist to try a stand-in for the routed block
+if {![info exists ::final_netlist]} {
+    set ::final_netlist [file join $::project_root build block 6_final.v]
+}
+
+# Find the kit's models, the timing view with unit delay on its sequential primitives
+proc kit_models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    set files [list [file join $folder primitives.v] [file join $folder sky130_fd_sc_hd.v]]
+    foreach path $files {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    return $files
+}
+
+# Compile the testbench against one netlist and run it with parameter overrides. Returns
+# the verdict: the passed line, the failure line, or what came instead of either.
+proc run_testbench {name netlist args} {
+    if {![file readable $netlist]} {
+        error "cannot read $netlist"
+    }
+    set folder [file join $::work $name]
+    file mkdir $folder
+    set program [file join $folder pipeline.vvp]
+
+    # Define USE_POWER_PINS when the netlist wires supplies to its cells
+    set defines {}
+    if {[regexp {\.VPWR\s*\(} [read_text $netlist]]} {
+        lappend defines -DUSE_POWER_PINS
+    }
+    set parameters [list -Ppipeline_tb.tokens=$::tokens]
+    foreach {key value} $args {
+        lappend parameters -Ppipeline_tb.$key=$value
+    }
+
+    puts "block: $name: compiling against [file tail $netlist] [join $args]"
+    if {[catch {exec iverilog -g2012 -gspecify -DUNIT_DELAY=#1 {*}$defines {*}$parameters \
+                    -s pipeline_tb -o $program {*}[kit_models] {*}$::cells $netlist $::testbench \
+                    < /dev/null 2>@1} output]} {
+        error "iverilog failed on $netlist: $output"
+    }
+    if {[catch {exec vvp -n $program < /dev/null 2>@1} output]} {
+        error "vvp failed: $output"
+    }
+    set out [open [file join $folder vvp.log] w]
+    puts $out $output
+    close $out
+    set lines [regexp -all -inline -line {^pipeline: .*$} $output]
+    foreach line $lines {
+        puts "block: $name: $line"
+    }
+    set failed [lsearch -inline -glob $lines "pipeline: failed*"]
+    if {$failed ne ""} {
+        return $failed
+    }
+    set passed [lsearch -all -inline -exact $lines "pipeline: $::tokens tokens passed"]
+    if {[llength $passed] == 1 && [regexp -line {\$finish called} $output]} {
+        return [lindex $passed 0]
+    }
+    return "no verdict: [lrange [split [string trim $output] \n] end-2 end]"
+}
+
+# Longest bounded wait that a passing run reported, in ns
+proc longest_wait {name netlist} {
+    set verdict [run_testbench $name $netlist]
+    if {$verdict ne "pipeline: $::tokens tokens passed"} {
+        error "$name: $verdict"
+    }
+    set output [read_text [file join $::work $name vvp.log]]
+    if {![regexp -line {^pipeline: longest wait (\S+) ns$} $output -> longest]} {
+        error "$name: no longest wait in the output"
+    }
+    return $longest
+}
+
+# Write the pre-route netlist with one change into scratch
+proc broken_netlist {name from to} {
+    set text [read_text $::pre_route]
+    set changed [string map [list $from $to] $text]
+    if {$changed eq $text} {
+        error "the edit '$from' left the netlist unchanged"
+    }
+    set path [file join $::work $name.v]
+    set out [open $path w]
+    puts -nonewline $out $changed
+    close $out
+    return $path
+}
+
+proc case_log {name} {
+    return [read_text [case_path block $name]]
+}
+
+# Judge a log and give its problems only
+proc log_problems {text} {
+    return [lindex [pipeline::judge [pipeline::read_log $text]] 1]
+}
+
+# Verilog, before and after routing
+
+test pre-route {tokens pass the pre-route netlist under both four-phase ends} -body {
+    run_testbench pre_route $::pre_route
+} -result "pipeline: $::tokens tokens passed"
+
+test post-route {tokens pass the routed netlist} -body {
+    if {![file exists $::final_netlist]} {
+        error "$::final_netlist is missing; make block writes it"
+    }
+    run_testbench post_route $::final_netlist
+} -result "pipeline: $::tokens tokens passed"
+
+# Verilog runs that must fail
+
+# Stage 2 then follows its input without waiting for stage 3, because the cell models switch
+# on a zero-width agreement of A and B and the kit's nor2 has no delay. Tokens are lost, and
+# the run fails when fewer come out than went in.
+test broken-acknowledge {stage 2 acknowledged by stage 1 instead of stage 3 loses tokens} -body {
+    set path [broken_netlist wrong_ack {.A(req_out), .B(reset), .Y(ack_2)} {.A(ack_out), .B(reset), .Y(ack_2)}]
+    run_testbench wrong_ack $path
+} -match glob -result "pipeline: failed at * ns: * of $::tokens tokens out, then none within 50.000 ns"
+
+test broken-reset {stage 3 without reset on its acknowledge is left unknown} -body {
+    set path [broken_netlist no_reset {.A(ack_in), .B(reset), .Y(ack_3)} {.A(ack_in), .B(1'b0), .Y(ack_3)}]
+    run_testbench no_reset $path
+} -result "pipeline: failed at 10.000 ns: reset left ack_out 0 and req_out x"
+
+test limit-just-past {a limit 1 ps under the longest wait fails, 1 ps over it passes} -body {
+    set longest [longest_wait limit $::pre_route]
+    list [run_testbench limit_under $::pre_route limit [format %.3f [expr {$longest - 0.001}]]] \
+        [run_testbench limit_over $::pre_route limit [format %.3f [expr {$longest + 0.001}]]]
+} -match glob -result [list "pipeline: failed at * ns: * within * ns*" "pipeline: $::tokens tokens passed"]
+
+# ngspice bench
+
+test deck-copies {the deck holds eight copies, each with its start state set on Q and QN} -body {
+    set deck [pipeline::deck /x/models.lib {/x/a.spice /x/b.spice}]
+    list [regexp -all -line {^X} $deck] [regexp -all -line {^\.ic } $deck] \
+        [regexp -line {^\.ic v\(ack_out_s101\)=1\.8 v\(xs1_s101\.qn\)=0\.0 v\(stage_2_s101\)=0\.0 v\(xs2_s101\.qn\)=1\.8 v\(req_out_s101\)=1\.8 v\(xs3_s101\.qn\)=0\.0$} $deck] \
+        [regexp -line {^\.lib "/x/models.lib" tt$} $deck] [regexp -line {^\.temp 27$} $deck] \
+        [regexp -all {echo "pipeline: done"} $deck]
+} -result {48 8 1 1 1 1}
+
+test ngspice-run {every start state clears under reset and one token passes} -body {
+    puts "block: running bench/pipeline.tcl, about 40 s"
+    set status [catch {exec [info nameofexecutable] [file join $::project_root bench pipeline.tcl] \
+                           --build [file join $::work spice] < /dev/null 2>@1} output]
+    puts $output
+    list $status [llength [regexp -all -line -inline {^pipeline: [01]{3} } $output]] \
+        [regexp -line {^pipeline: every start state clears under reset and passes one token} $output]
+} -result {0 8 1}
+
+test bad-option {an unknown option fails with the usage} -body {
+    set status [catch {exec [info nameofexecutable] [file join $::project_root bench pipeline.tcl] \
+                           --corner ss < /dev/null 2>@1} output]
+    list $status [string match "pipeline: bad option '--corner'\nusage: tclsh bench/pipeline.tcl*" $output]
+} -result {1 1}
+
+# Log reading
+
+test log-passed {a whole log reads into eight states and no problems} -body {
+    set log [pipeline::read_log [case_log passed.txt]]
+    lassign [pipeline::judge $log] figures problems
+    list [dict size $figures] $problems [dict get $log setup vdd] \
+        [format %.4f [lindex [dict get $figures s101 delays] 1]]
+} -result {8 {} 1.8 0.5772}
+
+test log-missing {a state without its settle line fails} -body {
+    pipeline::judge [pipeline::read_log [case_log missing.txt]]
+} -returnCodes error -result {s011: no settle figures in the log}
+
+test log-garbled {a level that is not a number fails} -body {
+    pipeline::read_log [case_log garbled.txt]
+} -returnCodes error -match glob -result {*cannot read '3.09075E-07x' as a number}
+
+test log-ngspice-error {an ngspice error line fails} -body {
+    pipeline::read_log [case_log error.txt]
+} -returnCodes error -match glob -result {ngspice: Error: measure  c2_s010*}
+
+test log-no-end {a log that stops early fails} -body {
+    pipeline::read_log [case_log no_end.txt]
+} -returnCodes error -result {the log stops before its end}
+
+test log-empty-field {a measure that ngspice left empty fails} -body {
+    pipeline::read_log [string map {"s100 reach 1.8 1.79999" "s100 reach 1.8 "} [case_log passed.txt]]
+} -returnCodes error -result {garbled line 'pipeline: s100 reach 1.8'}
+
+# Judging at the limits
+
+test settle-just-past {a stage at 0.181 V under reset fails, at 0.179 V it passes} -body {
+    set text [case_log passed.txt]
+    set line "s011 settle 2.95057E-07 3.28066E-06 2.29253E-06"
+    list [log_problems [string map [list $line "s011 settle 2.95057E-07 0.181 2.29253E-06"] $text]] \
+        [log_problems [string map [list $line "s011 settle 2.95057E-07 0.179 2.29253E-06"] $text]]
+} -result {{{start 011: stage_2 at 0.181 V under reset, not below 0.180 V}} {}}
+
+test reach-just-past {req_out at 1.619 V at the bound fails, at 1.621 V it passes} -body {
+    set text [case_log passed.txt]
+    list [log_problems [string map {"s110 reach 1.8 1.79999" "s110 reach 1.8 1.619"} $text]] \
+        [log_problems [string map {"s110 reach 1.8 1.79999" "s110 reach 1.8 1.621"} $text]]
+} -result {{{start 110: 10 ns after req_in, ack_out is at 1.800 V and req_out at 1.619 V, not both above 1.620 V}} {}}
+
+test start-not-set {a start state that did not take fails, since the case would test nothing} -body {
+    log_problems [string map {"s101 start 1.8 0 1.8" "s101 start 1.8 0 0"} [case_log passed.txt]]
+} -result {{start 101: req_out starts at 0.000 V, not at 1.800 V}}
+
+finish
