@@ -168,6 +168,38 @@ test ngspice-run {every start state clears under reset and one token passes} -bo
         [regexp -line {^pipeline: every start state clears under reset and passes one token} $output]
 } -result {0 8 1}
 
+# Arrival time of a rising req_in at one output from OpenSTA and the typical Liberty, in ns.
+# The bench's 0.1 ns ramp is 0.06 ns between 20 and 80 %.
+proc sta_arrival {output} {
+    set script [makeFile [join [list \
+        "read_liberty [file join $::env(FLOW_HOME) platforms sky130hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]" \
+        "read_liberty [file join $::project_root lib bacelle__tt_027C_1v80.lib]" \
+        "read_verilog $::pre_route" "link_design bacelle_pipeline" \
+        "read_sdc [file join $::project_root block constraint.sdc]" \
+        "set_input_transition 0.06 \[get_ports req_in\]" \
+        "set_case_analysis 0 \[get_ports reset\]" "set_case_analysis 0 \[get_ports ack_in\]" \
+        "report_checks -rise_from \[get_ports req_in\] -to \[get_ports $output\] -unconstrained -digits 4"] \n] arrival.sta]
+    set text [exec sta -no_init -no_splash -exit $script < /dev/null 2>@1]
+    if {![regexp -line {^\s*([0-9.]+)\s+data arrival time} $text -> arrival]} {
+        error "no arrival time from OpenSTA: $text"
+    }
+    return $arrival
+}
+
+test sta-delays {the ngspice token's delays agree with OpenSTA on the Liberty within 5 %} -body {
+    set log [pipeline::read_log [read_text [file join $::work spice pipeline.log]]]
+    lassign [pipeline::entry $log s000 delay] to_ack to_req
+    set result {}
+    foreach output {ack_out req_out} seconds [list $to_ack $to_req] {
+        set sta [sta_arrival $output]
+        set ratio [expr {$seconds * 1e9 / $sta}]
+        puts [format "block: req_in to %s: ngspice %.4f ns, OpenSTA %.4f ns, ratio %.4f" \
+                  $output [expr {$seconds * 1e9}] $sta $ratio]
+        lappend result [expr {$ratio > 0.95 && $ratio < 1.05}]
+    }
+    set result
+} -result {1 1}
+
 test bad-option {an unknown option fails with the usage} -body {
     set status [catch {exec [info nameofexecutable] [file join $::project_root bench pipeline.tcl] \
                            --corner ss < /dev/null 2>@1} output]
