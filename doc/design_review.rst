@@ -65,9 +65,11 @@ named in its last column, and that part stands in ``signoff/pending``.
        stops with DRT-0085.
      - blocks release
      - Plain ``lef write``.
-     - **Covered now** for the abstract: the flow's ``lef`` step writes plain
-       LEF, and signoff ``lef`` passes. The routed block that proves access
-       is *open* (``celements:routed``).
+     - **Covered now.** The flow's ``lef`` step writes plain LEF, and
+       signoff ``lef`` passes. The release 1 block (``doc/block.rst``) routes
+       all three C2 cells from these abstracts with no detailed-route
+       violation left, and signoff ``routed`` passes it (``bash .ci/run`` at
+       commit ``a6e05c4``).
    * - R5
      - As a row cell the tapless array passes LVS, so the tap-removal fault
        is not caught.
@@ -97,7 +99,9 @@ named in its last column, and that part stands in ``signoff/pending``.
        all-1 start.
      - blocks release
      - A linear pipeline with ports at both ends.
-     - *Open*, waits for the routed block (see S1).
+     - **Covered now.** ``block/bacelle_pipeline.v`` has ``req_in`` and
+       ``ack_out`` at one end and ``req_out`` and ``ack_in`` at the other,
+       and ORFS places its pins and routes it (``make block``).
    * - R8
      - VNB is a port, but no shape carried its label.
      - blocks release
@@ -162,9 +166,13 @@ named in its last column, and that part stands in ``signoff/pending``.
      - Each stage's acknowledge inverter becomes a kit nor2 with a shared
        active-high reset, so every C-element sees (0, 0) and clears in
        order while the input request is low.
-     - *Open*. The case was worked through from the C-element's truth
-       table, not simulated, because the pipeline is not built. The rule is
-       in the description of ``plan:block:release1_pipeline``.
+     - **Covered now.** ``bench/pipeline.tcl``, run by ``tests/block.test``,
+       starts eight copies of the pipeline from every state of the three
+       stage outputs, (0, 0, 1) and (1, 0, 1) among them, on the cells' RC
+       netlists at tt. With ``reset`` high and ``req_in`` low every output
+       falls below 10 % of the supply within 10 ns, and one token then
+       passes. The Verilog testbench checks the same clearing before and
+       after routing.
    * - S2
      - The overwrite limit accepts a keeper just past its critical length.
        QN then settles barely past the output inverter's threshold, nominal
@@ -245,6 +253,8 @@ named in its last column, and that part stands in ``signoff/pending``.
        corner from two of our cells, which carried no hvtp.
      - blocks release
      - As R15.
-     - **Covered now** at cell level by the arrays above. The routed block
-       is *open* (``celements:routed``).
+     - **Covered now** at cell level by the arrays above, and in the release
+       1 block, where the kit's fill and tap cells fill the rows around our
+       cells and the GDS passes the kit's KLayout deck and Magic's rules in signoff
+       ``routed`` (``bash .ci/run`` at commit ``a6e05c4``).
 

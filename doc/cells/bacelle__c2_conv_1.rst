@@ -193,7 +193,8 @@ transistor count from the devices in ``build/lvs/bacelle__c2_conv_1.spice``
 
 In the same run signoff passed drc and lvs on all eight test arrays, which
 hold this cell in ``tap_row``, ``open_edge_row``, ``checker_c2_conv`` and
-every stack. No routed block has been run.
+every stack. The cell is also placed and routed in the release 1 block
+(``doc/block.rst``), whose GDS passes signoff ``routed``.
 
 Timing
 ------

@@ -140,7 +140,9 @@ and a 2.0 um keeper, and carried no hvtp. Placed in the test arrays of this
 release, that drawing failed the kit's KLayout deck with hvtp.1 and hvtp.2 at
 the corners on its VPWR line, in the checkerboard at (4.14, 2.72) and
 (8.28, 2.72) and in the stack at (4.6, 51.68), where the upper cell starts at
-the lower cell's right edge.
+the lower cell's right edge. The cell as now drawn is also placed and routed
+in the release 1 block (``doc/block.rst``), whose GDS passes signoff
+``routed``.
 
 Keeper sizing
 -------------

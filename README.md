@@ -16,8 +16,10 @@ width, so that it abuts the kit's cells in any placement, and our pfets end
 with the kit's `sky130_fd_sc_hd__maj3_1` fed back, and `doc/sweep.rst` holds
 the same figures at fifteen conditions. All three meet the hold and overwrite
 limits, and `bacelle__c2_conv_1` is the smallest at 7 sites, against 8 for
-`sky130_fd_sc_hd__maj3_1` (`make study` at commit `50384c2`). The rest of the plan (the
-routed block and the release 2 cells) is listed in `signoff/pending`.
+`sky130_fd_sc_hd__maj3_1` (`make study` at commit `50384c2`). The release 1 block in
+`doc/block.rst`, a three-stage Muller pipeline with one C2 cell in each stage,
+routes with every cell as drawn and passes signoff's DRC and LVS. The rest of
+the plan (the release 2 cells and their block) is listed in `signoff/pending`.
 
 ## Commands
 
@@ -25,8 +27,8 @@ routed block and the release 2 cells) is listed in `signoff/pending`.
     make test     # run the tests of the project's own code, then signoff
 
 `make test` is the test command that CI runs. It builds every view,
-characterises both corners, runs the tests of own code and the Liberty
-cross-checks, then signoff. Its last line is signoff's verdict, and only
+characterises both corners, routes the block, runs the tests of own code and
+the Liberty cross-checks, then signoff. Its last line is signoff's verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending` with its reason.
 
@@ -57,6 +59,16 @@ and `make update-verilog` copies them to `verilog/`. `make datasheets`
 rewrites the timing tables and delay plots of the datasheets from the same
 Liberty, and `make lib-cross` compares one internal energy of each cell with
 a second simulation and the pin capacitance of A with its drawn gate area.
+
+## Routed block
+
+`make block` places and routes `block/bacelle_pipeline.v` with
+OpenROAD-flow-scripts (`$FLOW_HOME`) on sky130hd into `build/block/`, then
+checks with OpenSTA that `block/constraint.sdc` cuts every handshake loop.
+signoff's `routed` check judges its odb and GDS. `tests/block.test` simulates
+the pipeline in Verilog before and after routing, and in ngspice on the
+cells' RC netlists (`tclsh bench/pipeline.tcl`). `doc/block.rst` describes
+the block and its results.
 
 Other targets: `make lef` (and `make update-lef` to copy the rebuilt LEF over
 the committed one), `make schematic`, `make layout`, `make gds`, `make lvs`,
@@ -92,7 +104,8 @@ You need these on PATH, with the sky130A kit under `$PDK_ROOT`:
 |---|---|
 | `signoff` | sign-off: DRC, abutment, LVS, parasitic extraction, LEF, originality, Liberty and arcs against ngspice, faults |
 | `xschem` | schematic netlists |
-| `iverilog` | tests of the generated Verilog |
+| `iverilog` | tests of the generated Verilog and the pipeline |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), `openroad`, `sta` | the routed block and its loop check |
 | `magic` | layout, GDS, LEF and extraction |
 | `netgen` | LVS (called by signoff) |
 | `ngspice` | benches |
@@ -114,8 +127,9 @@ xschem and Magic crash when HOME is unset or empty. The flow driver and
 | `lef/` | committed LEF, held equal to the rebuilt one by signoff |
 | `lib/`, `verilog/` | committed Liberty and Verilog, generated, held to the rebuilt ones by signoff |
 | `char/` | characteriser, Liberty reader, Verilog and datasheet writers, Liberty cross-checks |
+| `block/` | the release 1 pipeline: netlist, OpenROAD-flow-scripts configuration, SDC, loop check |
 | `bench/` | ngspice benches |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | tests of own code (`tclsh tests/all.tcl`), cases, fixtures and fault patches |
 | `tests/cases/tap_row`, `checker_*`, `stack_*`, `open_edge_row` | test arrays that signoff judges as `row = false` cells: one tap with every row cell, each cell in a checkerboard with kit cells, each cell under every row cell at every site offset, and a row with nothing beyond its n-well edge |
-| `doc/` | datasheets and the design review table |
+| `doc/` | datasheets, the study, the block and the design review table |
