@@ -157,27 +157,10 @@ proc pipeline::deck {models netlists} {
 
 # Read the pipeline lines of a log. An ngspice error, a garbled line or a missing end fails.
 proc pipeline::read_log {text} {
-    set log [dict create setup {} states {} done 0]
+    set log [dict create setup {} states {}]
     set counts {start 3 settle 3 reach 2 delay 3}
-    foreach line [split [string map {\r \n} $text] \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^error\y|\yerror:|too small|aborted|fatal|no such vector|failed} $line]} {
-            error "ngspice: $line"
-        }
-        if {![string match "pipeline:*" $line]} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} [string range $line 9 end]]
-        if {$fields eq "done"} {
-            if {[dict get $log done]} {
-                error "log ends twice"
-            }
-            dict set log done 1
-            continue
-        }
-        if {[dict get $log done]} {
-            error "line after the end: '$line'"
-        }
+    foreach entry [flow::tagged_lines $text pipeline] {
+        lassign $entry line fields
         if {[lindex $fields 0] eq "setup"} {
             if {[llength $fields] != 4} {
                 error "garbled setup line '$line'"
@@ -202,9 +185,6 @@ proc pipeline::read_log {text} {
             lappend values [study::number $value "$tag $kind"]
         }
         dict set log states $tag $kind $values
-    }
-    if {![dict get $log done]} {
-        error "the log stops before its end"
     }
     if {![dict size [dict get $log setup]]} {
         error "the log has no setup line"
@@ -288,12 +268,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     # Find the models and netlists
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $models]} {
-        fail "cannot read $models"
+    if {[catch {flow::models} models]} {
+        fail $models
     }
     set netlists {}
     foreach {stage cell output} $pipeline::stages {

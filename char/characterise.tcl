@@ -45,12 +45,8 @@ foreach cell $cells {
         fail "unknown cell '$cell' (known: [join $char::cells {, }])"
     }
 }
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $models]} {
-    fail "cannot read $models"
+if {[catch {flow::models} models]} {
+    fail $models
 }
 set netlists {}
 foreach cell $cells {

@@ -297,26 +297,9 @@ proc char::range {count} {
 
 # Read the char lines of a log into a dict; errors, a garbled line or a missing end fail
 proc char::read_log {text} {
-    set log [dict create points {} leak {} done 0]
-    foreach line [split [string map {\r \n} $text] \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^error\y|\yerror:|too small|aborted|fatal|no such vector|failed} $line]} {
-            error "ngspice: $line"
-        }
-        if {![string match "char:*" $line]} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} [string range $line 5 end]]
-        if {$fields eq "done"} {
-            if {[dict get $log done]} {
-                error "log ends twice"
-            }
-            dict set log done 1
-            continue
-        }
-        if {[dict get $log done]} {
-            error "line after the end: '$line'"
-        }
+    set log [dict create points {} leak {}]
+    foreach entry [flow::tagged_lines $text char] {
+        lassign $entry line fields
         switch -regexp -matchvar match -- [lindex $fields 0] {
             {^p(\d+)_(\d+)$} {
                 set point [lindex $fields 0]
@@ -355,9 +338,6 @@ proc char::read_log {text} {
                 error "garbled line '$line'"
             }
         }
-    }
-    if {![dict get $log done]} {
-        error "the log stops before its end"
     }
     return $log
 }

@@ -196,10 +196,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             layouts [file join $top build lvs] cells $char::cells]} option]} {
         fail "$option\nusage: tclsh char/cross.tcl \[--liberty FILE\] \[--build DIR\] \[--netlists DIR\] \[--layouts DIR\] \[--cells LIST\]"
     }
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
+    if {[catch {flow::models} models]} {
+        fail $models
     }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {[catch {liberty::read_library [flow::read_file [dict get $option liberty]]} library]} {
         fail "[dict get $option liberty]: $library"
     }

@@ -218,3 +218,45 @@ proc flow::count_resistors {text} {
     }
     return $count
 }
+
+# The kit's combined ngspice models
+proc flow::models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    return $path
+}
+
+# Fields of the lines of an ngspice log that start with "TAG:", up to the line "TAG: done".
+# An ngspice error, a line after the end or a log without its end fails.
+proc flow::tagged_lines {text tag} {
+    set found {}
+    set done 0
+    set prefix "$tag:"
+    foreach line [split [string map {\r \n} $text] \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^error\y|\yerror:|too small|aborted|fatal|no such vector|failed} $line]} {
+            error "ngspice: $line"
+        }
+        if {![string match "$prefix*" $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} [string range $line [string length $prefix] end]]
+        if {$done} {
+            error "line after the end: '$line'"
+        }
+        if {$fields eq "done"} {
+            set done 1
+            continue
+        }
+        lappend found [list $line $fields]
+    }
+    if {!$done} {
+        error "the log stops before its end"
+    }
+    return $found
+}

@@ -107,8 +107,8 @@ test deck-lines {the timing deck times every grid point and ends its log} -body 
 
 test log-reads {a whole log reads into its points} -body {
     set log [char::read_log [fake_log 0.1 0.01 {}]]
-    list [dict get $log done] [dict get $log points p0_0 setup] [char::measure $log p0_0 1 d]
-} -result {1 {0.1 0.01 19.13333333333333} 1e-10}
+    list [dict get $log points p0_0 setup] [char::measure $log p0_0 1 d]
+} -result {{0.1 0.01 19.13333333333333} 1e-10}
 
 test log-missing-measure {a measure that ngspice left empty fails} -body {
     char::read_log [fake_log 0.1 0.01 [dict create 1 {d {}}]]
@@ -129,6 +129,10 @@ test log-failed-measure {a failed measure fails} -body {
 test log-no-end {a log that stops early fails} -body {
     char::read_log [string map {"char: done" ""} [fake_log 0.1 0.01 {}]]
 } -returnCodes error -result {the log stops before its end}
+
+test log-after-end {a line after the end fails} -body {
+    char::read_log "[fake_log 0.1 0.01 {}]\nchar: p0_0 1 d 2e-10"
+} -returnCodes error -result {line after the end: 'char: p0_0 1 d 2e-10'}
 
 test log-twice {a measure reported twice fails} -body {
     set text [fake_log 0.1 0.01 {}]

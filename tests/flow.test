@@ -73,4 +73,26 @@ test home-read-only {a folder that root cannot write falls back} {
     flow::pick_home /proc/1 /fallback
 } /fallback
 
+test models-found {the kit's combined models are found under PDK_ROOT} -body {
+    file tail [flow::models]
+} -result sky130.lib.spice
+
+test models-no-root {a PDK_ROOT without the kit fails} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join [temporaryDirectory] nokit]
+} -body {
+    flow::models
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {cannot read *nokit/sky130A/libs.tech/combined/sky130.lib.spice}
+
+test models-unset {an unset PDK_ROOT fails} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    flow::models
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set}
+
 finish
