@@ -332,14 +332,15 @@ foreach condition $chosen {
         puts -nonewline $handle $deck
         close $handle
         set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set ngbehavior=hsa\nset rndseed=1"
+        puts $handle "set ngbehavior=hsa\nset rndseed=1\nset num_threads=1"
         close $handle
         file delete [file join $folder ngspice.log]
         lappend runs [list $condition $folder $part]
     }
 }
 
-# Run ngspice in parallel
+# Run ngspice in parallel, one thread each: .spiceinit sets num_threads, because
+# ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
 set env(OMP_NUM_THREADS) 1
 set queue $runs
 set running 0

@@ -199,8 +199,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {flow::models} models]} {
         fail $models
     }
-    if {[catch {liberty::read_library [flow::read_file [dict get $option liberty]]} library]} {
-        fail "[dict get $option liberty]: $library"
+    if {[catch {liberty::load [file normalize [dict get $option liberty]]} library]} {
+        fail $library
     }
     set vdd [lindex [char::condition $cross::corner] 2]
     set results {}

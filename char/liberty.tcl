@@ -242,3 +242,27 @@ proc liberty::check_units {library} {
         error "capacitive_load_unit is ([join $load_unit {, }]), not (1, pf)"
     }
 }
+
+# Read a Liberty file whole and check its units; errors name the file
+proc liberty::load {path} {
+    set text [flow::read_file $path]
+    if {[catch {
+        set library [read_library $text]
+        check_units $library
+    } message]} {
+        error "[flow::shown $path]: $message"
+    }
+    return $library
+}
+
+# Fail on an empty cell list or a name that is not a plain word
+proc liberty::check_cells {cells} {
+    if {![llength $cells]} {
+        error "no cells given"
+    }
+    foreach cell $cells {
+        if {![regexp {^\w+$} $cell]} {
+            error "bad cell name '$cell'"
+        }
+    }
+}

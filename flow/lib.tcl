@@ -260,3 +260,12 @@ proc flow::tagged_lines {text tag} {
     }
     return $found
 }
+
+# Path as it is shown in messages and headers: from the project root when it is inside
+proc flow::shown {path} {
+    variable root
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
