@@ -63,7 +63,7 @@ build/lef/%.lef: build/mag/%.mag
 build/lvs/%.spice: build/mag/%.mag
 	$(FLOW) lvs $*
 
-build/pex/%.spice: build/mag/%.mag build/schematic/%.spice
+build/pex/%.spice: build/mag/%.mag
 	$(FLOW) pex $*
 
 # the study's reference, extracted from the kit's own layout
@@ -128,16 +128,8 @@ fight: $(EXTRACTED)
 	tclsh bench/fight.tcl --netlist build/extracted/bacelle__c2_weak_1.spice
 
 # one 0.675 um pfet finger against the kit's hvt 1.00 um pfet, 10 fF, 0.1 ns ramp
-DRIVE_CORNERS := tt:27:1.8 ss:125:1.6 sf:-40:1.6 fs:-40:1.6
 drive:
-	mkdir -p build/drive
-	for entry in $(DRIVE_CORNERS); do \
-	  set -- $$(echo $$entry | tr : ' '); \
-	  sed -e "s|@MODELS@|$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|@PROCESS@|$$1|" \
-	      -e "s|@TEMP@|$$2|" -e "s|@VDD@|$$3|" bench/output_drive.sp > build/drive/$$1.sp; \
-	  echo "== $$1, $$2 C, $$3 V"; \
-	  OMP_NUM_THREADS=1 ngspice -b build/drive/$$1.sp 2>&1 | grep -E '^(rise_|ratio)' || exit 1; \
-	done
+	tclsh bench/drive.tcl
 
 # study at the configuration's conditions on the sign-off netlists, and at the typical and
 # slow corner on Magic's own RC extraction of all four cells, its cross-checks, then

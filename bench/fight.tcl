@@ -3,6 +3,7 @@
 
 set bench [file dirname [file normalize [info script]]]
 set top [file dirname $bench]
+source [file join $top flow lib.tcl]
 source [file join $bench fightlib.tcl]
 source [file join $top template hd_row.tcl]
 
@@ -278,14 +279,8 @@ set template_handle [open [file join $bench fight_deck.sp]]
 set template [read $template_handle]
 close $template_handle
 
-if {[info exists env(PDK_ROOT)]} {
-    set pdk_root $env(PDK_ROOT)
-} else {
-    set pdk_root /opt/pdk
-}
-set models [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $models]} {
-    puts stderr "fight: cannot read models $models"
+if {[catch {flow::models} models]} {
+    puts stderr "fight: $models"
     exit 1
 }
 
@@ -320,7 +315,7 @@ foreach condition $chosen {
         if {$header ne ""} {
             set setup ".include \"$header\""
         } else {
-            set setup ".lib $models $process\n.temp $temperature\n.option seed=1"
+            set setup ".lib $models $process\n.temp $temperature"
         }
         set deck [string map [list \
             @CONDITION@ $condition @SETUP@ $setup @CELL@ $cell_file \
@@ -331,16 +326,13 @@ foreach condition $chosen {
         set handle [open [file join $folder deck.sp] w]
         puts -nonewline $handle $deck
         close $handle
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set ngbehavior=hsa\nset rndseed=1\nset num_threads=1"
-        close $handle
+        flow::spice_init $folder
         file delete [file join $folder ngspice.log]
         lappend runs [list $condition $folder $part]
     }
 }
 
-# Run ngspice in parallel, one thread each: .spiceinit sets num_threads, because
-# ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
+# Run ngspice in parallel, one thread each
 set env(OMP_NUM_THREADS) 1
 set queue $runs
 set running 0

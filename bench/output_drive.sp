@@ -2,7 +2,6 @@
 .lib @MODELS@ @PROCESS@
 .temp @TEMP@
 .param vdd=@VDD@
-.option seed=1
 
 Vdd vdd 0 {vdd}
 Vin in 0 pulse({vdd} 0 0.2n 0.125n 0.125n 2n 4n)

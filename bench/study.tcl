@@ -138,6 +138,9 @@ switch -- $command {
             fail $columns
         }
         set load [load_value $option(load)]
+        if {[catch {flow::models} models]} {
+            fail $models
+        }
 
         # Netlists of the set
         set includes {}
@@ -155,18 +158,13 @@ switch -- $command {
         }
         set reference_rc [reference_text [file join $top build pex $reference.spice]]
 
-        set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-        set models [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
-        if {![file readable $models]} {
-            fail "cannot read models $models"
-        }
 
         # Write one run folder per condition
         set build [file join $top $option(build) $option(set)]
         set runs {}
         foreach condition $chosen {
             lassign [dict get $conditions $condition] process temperature vdd
-            set setup [list ".lib \"$models\" $process" ".temp $temperature" ".param vdd=$vdd" ".option seed=1"]
+            set setup [list ".lib \"$models\" $process" ".temp $temperature" ".param vdd=$vdd"]
             foreach path $includes {
                 lappend setup ".include \"$path\""
             }
@@ -174,7 +172,6 @@ switch -- $command {
             file delete -force $folder
             study::write_text [file join $folder deck.sp] \
                 [study::deck $columns [join $setup \n] $reference_rc $load]
-            study::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset rndseed=1\n"
             lappend runs $condition $folder
         }
 

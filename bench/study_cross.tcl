@@ -5,9 +5,10 @@ set bench [file dirname [file normalize [info script]]]
 set top [file dirname $bench]
 source [file join $bench studylib.tcl]
 source [file join $bench fightlib.tcl]
+source [file join $top char liberty.tcl]
 
 namespace eval cross {
-    variable checks {energy write delay charge}
+    variable checks {energy write delay extraction charge}
     variable ports {A B Q VPWR VGND VPB VNB}
     variable arcs {a_rise a_fall b_rise b_fall}
 
@@ -16,13 +17,34 @@ namespace eval cross {
         energy {tt 27 1.80}
         write {sf -40 1.60}
         delay {tt 27 1.80}
+        extraction {tt 27 1.80}
         charge {tt 27 1.80}
     }
+
+    # Liberty arcs of Q from each study arc: related pin, when, table. These are written
+    # here, not taken from the study bench, so that an edge swapped in the bench fails.
+    variable liberty_arcs {
+        a_rise {A B cell_rise}
+        a_fall {A !B cell_fall}
+        b_rise {B A cell_rise}
+        b_fall {B !A cell_fall}
+    }
+    variable liberty_cell bacelle__c2_conv_1
+    variable liberty_default lib/bacelle__tt_027C_1v80.lib
+
+    # The study's 0.1 ns ramp (10 to 90 %) spans 0.075 ns between the Liberty's 20 and
+    # 80 % thresholds
+    variable liberty_slew_ns 0.075
+    variable liberty_thresholds {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80
+        input_threshold_pct_rise 50 output_threshold_pct_rise 50
+        input_threshold_pct_fall 50 output_threshold_pct_fall 50}
 
     # Limits
     variable energy_tolerance 0.10
     variable write_tolerance 0.05
-    variable delay_tolerance 0.25
+    variable delay_tolerance 0.05
+    variable extraction_tolerance 0.25
     variable charge_limit 1.0
 }
 
@@ -138,23 +160,72 @@ proc cross::write_check {study fight tolerance} {
         verdict [verdict $passed] header {case study_ns fight_ns diff_% verdict} rows $rows]
 }
 
-# Delays: the sign-off netlist's arcs against Magic's parasitic netlist, in ps
-proc cross::delay_check {extracted pex tolerance} {
+# Delays of each arc in ps against a reference's, which is named by the second label
+proc cross::delay_check {ours theirs tolerance labels} {
     variable arcs
+    lassign $labels our_label their_label
     set rows {}
     set figures [dict create]
     set passed 1
     foreach arc $arcs {
-        set ours [study::number [figure $extracted ${arc}_ps "extracted"] "extracted $arc"]
-        set theirs [study::number [figure $pex ${arc}_ps "pex"] "pex $arc"]
-        set ok [agrees $ours $theirs $tolerance "delay $arc"]
+        set value [study::number [figure $ours ${arc}_ps $our_label] "$our_label $arc"]
+        set reference [study::number [figure $theirs ${arc}_ps $their_label] "$their_label $arc"]
+        set ok [agrees $value $reference $tolerance "delay $arc"]
         set passed [expr {$passed && $ok}]
-        set change [difference $ours $theirs]
-        dict set figures $arc [dict create extracted_ps $ours pex_ps $theirs difference_pct $change]
-        lappend rows [list $arc [format %.1f $ours] [format %.1f $theirs] [format %+.2f $change] [verdict $ok]]
+        set change [difference $value $reference]
+        dict set figures $arc [dict create ${our_label}_ps $value ${their_label}_ps $reference \
+                                   difference_pct $change]
+        lappend rows [list $arc [format %.1f $value] [format %.1f $reference] [format %+.2f $change] [verdict $ok]]
     }
-    return [dict create figures $figures limit [dict create tolerance_pct [expr {$tolerance * 100}]] \
-        verdict [verdict $passed] header {arc extracted_ps pex_ps diff_% verdict} rows $rows]
+    return [dict create figures [dict create arcs $figures] \
+        limit [dict create tolerance_pct [expr {$tolerance * 100}]] \
+        verdict [verdict $passed] header [list arc ${our_label}_ps ${their_label}_ps diff_% verdict] rows $rows]
+}
+
+# How far a swap in the bench would move the reference's arcs, in %. An input's edges
+# swapped move its two arcs, and the check sees the larger move, so edge_swap_pct is the
+# smaller of the two inputs' larger moves. Inputs A and B swapped move all four arcs, and
+# pin_swap_pct is the largest of those moves.
+proc cross::swap_margins {reference} {
+    foreach arc {a_rise a_fall b_rise b_fall} {
+        set value($arc) [study::number [figure $reference ${arc}_ps reference] "reference $arc"]
+        if {$value($arc) <= 0} {
+            error "reference $arc: delay is not positive"
+        }
+    }
+    set edges {}
+    foreach pin {a b} {
+        set rise $value(${pin}_rise)
+        set fall $value(${pin}_fall)
+        lappend edges [study::greatest [list [expr {abs([difference $fall $rise])}] \
+                                            [expr {abs([difference $rise $fall])}]]]
+    }
+    set pins {}
+    foreach {one other} {a_rise b_rise b_rise a_rise a_fall b_fall b_fall a_fall} {
+        lappend pins [expr {abs([difference $value($other) $value($one)])}]
+    }
+    return [dict create edge_swap_pct [study::least $edges] pin_swap_pct [study::greatest $pins]]
+}
+
+# Delays of the study's arcs from one cell's Liberty tables at a slew (ns) and load (pF), in ps
+proc cross::liberty_delays {library cell slew load} {
+    variable liberty_arcs
+    variable liberty_thresholds
+    set body [lindex $library 3]
+    dict for {name wanted} $liberty_thresholds {
+        set found [liberty::attribute $body $name]
+        if {$found eq "" || ![string is double -strict $found] || $found != $wanted} {
+            error "$name is '$found', not $wanted"
+        }
+    }
+    set delays [dict create]
+    dict for {arc entry} $liberty_arcs {
+        lassign $entry pin when kind
+        set timing [liberty::arc $library $cell Q $pin $when]
+        set table [liberty::table $library $timing $kind "$cell $arc"]
+        dict set delays ${arc}_ps [expr {1000.0 * [liberty::interpolate $table $slew $load "$cell $arc $kind"]}]
+    }
+    return $delays
 }
 
 # Injected charge: the figures' worst error, with each case's set and integrated charge in fC
@@ -233,7 +304,8 @@ proc fail {message} {
 }
 
 proc usage {{status 1}} {
-    puts stderr "usage: tclsh bench/study_cross.tcl \[--build DIR\] \[--jobs 1|2\] \[--checks energy,write,delay,charge\]
+    puts stderr "usage: tclsh bench/study_cross.tcl \[--build DIR\] \[--jobs 1|2\]
+                                     \[--checks energy,write,delay,extraction,charge\] \[--liberty FILE\]
 The record goes next to the run folder, in DIR.tcl."
     exit $status
 }
@@ -249,14 +321,13 @@ proc read_text {path} {
 proc study_run {name columns condition includes load} {
     global build models
     lassign $condition process temperature vdd
-    set setup [list ".lib \"$models\" $process" ".temp $temperature" ".param vdd=$vdd" ".option seed=1"]
+    set setup [list ".lib \"$models\" $process" ".temp $temperature" ".param vdd=$vdd"]
     foreach path $includes {
         lappend setup ".include \"$path\""
     }
     set folder [file join $build $name]
     file delete -force $folder
     study::write_text [file join $folder deck.sp] [study::deck $columns [join $setup \n] "" $load]
-    study::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset rndseed=1\n"
     return [dict create name $name folder $folder log ngspice.log command {ngspice -b deck.sp} statuses 0]
 }
 
@@ -274,7 +345,8 @@ proc study_figures {name column} {
 }
 
 # Read options
-if {[catch {study::options $argv {build build/study/cross jobs 2 checks energy,write,delay,charge}} parsed]} {
+if {[catch {study::options $argv [list build build/study/cross jobs 2 checks [join $cross::checks ,] \
+                                       liberty $cross::liberty_default]} parsed]} {
     if {$parsed eq "help"} {
         usage 0
     }
@@ -304,18 +376,23 @@ if {$build eq [file normalize $top]} {
 set record_path $build.tcl
 file delete $record_path
 
-# Find models and netlists
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set models [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $models]} {
-    fail "cannot read models $models"
+# Find models, netlists and the Liberty
+if {[catch {flow::models} models]} {
+    fail $models
+}
+if {"delay" in $chosen} {
+    set liberty_path [file normalize [file join $top $option(liberty)]]
+    if {[catch {liberty::load $liberty_path} library]} {
+        fail $library
+    }
 }
 set needed {}
 foreach check $chosen {
     switch -- $check {
         energy {lappend needed extracted/bacelle__c2_conv_1}
         write {lappend needed extracted/bacelle__c2_weak_1}
-        delay {lappend needed extracted/bacelle__c2_conv_1 pex/bacelle__c2_conv_1}
+        delay {lappend needed extracted/bacelle__c2_conv_1}
+        extraction {lappend needed extracted/bacelle__c2_conv_1 pex/bacelle__c2_conv_1}
         charge {lappend needed extracted/bacelle__c2_sym_1}
     }
 }
@@ -358,7 +435,12 @@ foreach check $chosen {
                              --build $folder --jobs 1]]
         }
         delay {
-            set folder [file join $build delay]
+            set column [study::column c2_conv bacelle__c2_conv_1 qn delay]
+            lappend runs [study_run delay [list $column] $condition \
+                              [list $netlist(extracted/bacelle__c2_conv_1)] 1e-14]
+        }
+        extraction {
+            set folder [file join $build extraction]
             set pex_copy [file join $folder bacelle__c2_conv_1_pex.spice]
             if {[catch {cross::renamed [read_text $netlist(pex/bacelle__c2_conv_1)] \
                             bacelle__c2_conv_1 bacelle__c2_conv_1_pex} text]} {
@@ -366,7 +448,7 @@ foreach check $chosen {
             }
             set columns [list [study::column extracted bacelle__c2_conv_1 qn delay] \
                              [study::column pex bacelle__c2_conv_1_pex qn delay]]
-            set run [study_run delay $columns $condition \
+            set run [study_run extraction $columns $condition \
                          [list $netlist(extracted/bacelle__c2_conv_1) $pex_copy] 1e-14]
             study::write_text $pex_copy "* build/pex/bacelle__c2_conv_1.spice, renamed by bench/study_cross.tcl\n$text"
             lappend runs $run
@@ -431,12 +513,26 @@ foreach check $chosen {
             set title "write: c2_weak (build/extracted), sf -40 C 1.60 V, study against bench/fight.tcl"
         }
         delay {
-            lassign [study_figures delay extracted] log extracted
-            lassign [study_figures delay pex] log pex
-            if {[catch {cross::delay_check $extracted $pex $cross::delay_tolerance} result]} {
-                fail "delay: $result"
+            lassign [study_figures delay c2_conv] log figures
+            set load [expr {[dict get $log setup load] * 1e12}]
+            if {[catch {
+                set liberty [cross::liberty_delays $library $cross::liberty_cell $cross::liberty_slew_ns $load]
+                set result [cross::delay_check $figures $liberty $cross::delay_tolerance {study liberty}]
+                dict set result figures [dict merge [dict get $result figures] [cross::swap_margins $liberty] \
+                                             [dict create liberty [flow::shown $liberty_path]]]
+            } message]} {
+                fail "delay: $message"
             }
-            set title "delay: c2_conv, build/extracted against build/pex, tt 27 C 1.80 V, 10 fF"
+            set title [format "delay: c2_conv (build/extracted), tt 27 C 1.80 V, study against %s at %g ns, %g pF" \
+                           [flow::shown $liberty_path] $cross::liberty_slew_ns $load]
+        }
+        extraction {
+            lassign [study_figures extraction extracted] log extracted
+            lassign [study_figures extraction pex] log pex
+            if {[catch {cross::delay_check $extracted $pex $cross::extraction_tolerance {extracted pex}} result]} {
+                fail "extraction: $result"
+            }
+            set title "extraction: c2_conv, build/extracted against build/pex, tt 27 C 1.80 V, 10 fF"
         }
         charge {
             lassign [study_figures charge c2_sym] log figures
@@ -452,6 +548,10 @@ foreach check $chosen {
         }
     }
     cross::report $check $title $result
+    if {$check eq "delay"} {
+        puts [format "delay: swapped edges of one input would move an arc at least %.1f %%, swapped inputs at most %.1f %%" \
+                  [dict get $result figures edge_swap_pct] [dict get $result figures pin_swap_pct]]
+    }
     dict set results $check $result
 }
 

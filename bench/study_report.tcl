@@ -40,9 +40,10 @@ namespace eval report {
     # Limits from the plan's Study benches section
     variable hold_limit 2.0
     variable write_limit 5.0
+    variable delay_bound 1.0
     variable citation "architecture plan, Study benches"
 
-    variable cross_checks {energy write delay charge}
+    variable cross_checks {energy write delay extraction charge}
 }
 
 source [file join $report::top template hd_row.tcl]
@@ -413,6 +414,55 @@ proc report::generated_header {target} {
         "   study's figures files. Change the generator or the runs, not this page."] \n]
 }
 
+# Greatest ratio of a column's arc to the same arc of the reference, as {ratio key}
+proc report::delay_ratio {figures reference} {
+    variable delay_keys
+    set greatest {}
+    foreach key $delay_keys {
+        set ratio [expr {[dict get $figures $key] / double([dict get $reference $key])}]
+        if {![llength $greatest] || $ratio > [lindex $greatest 0]} {
+            set greatest [list $ratio $key]
+        }
+    }
+    return $greatest
+}
+
+# Table and text of each rival's delay against the reference, the stretch rows of signoff
+proc report::ratio_text {results columns conditions} {
+    variable arc_names
+    variable delay_bound
+    variable citation
+    set rows {}
+    set missed {}
+    foreach column $columns {
+        set row [list [label $column]]
+        set places {}
+        foreach condition $conditions {
+            set reference [dict get $results $condition maj3]
+            set figures [dict get $results $condition $column]
+            lassign [delay_ratio $figures $reference] ratio key
+            lappend row [format "%.4f (%s)" $ratio [dict get $arc_names $key]]
+            if {$ratio > $delay_bound} {
+                lappend places [format "at %s (%s, %.1f ps against %.1f ps)" $condition \
+                                    [dict get $arc_names $key] [dict get $figures $key] [dict get $reference $key]]
+            }
+        }
+        if {[llength $places]} {
+            lappend missed "[label $column] misses it [join $places { and }]."
+        }
+        lappend rows $row
+    }
+    set intro "The table gives the greatest ratio of each cell's delay arc to the same arc of\
+        maj3, with that arc. signoff prints it as the stretch row ``CELL_delay_ratio``, at most\
+        [format %.1f $delay_bound], which gates nothing ($citation):"
+    if {[llength $missed]} {
+        set verdict [join $missed " "]
+    } else {
+        set verdict "Every cell meets it."
+    }
+    return [list [wrap $intro] "" [table [concat cell $conditions] $rows] "" [wrap $verdict] ""]
+}
+
 # Delay table of every column of a set at two conditions
 proc report::delay_table {results columns conditions names} {
     variable delay_keys
@@ -487,6 +537,26 @@ proc report::percent {a b} {
     return [format %.1f [expr {($a - $b) / $b * 100}]]
 }
 
+# The arc with the largest difference, as {arc difference ours theirs}
+proc report::largest_difference {arcs ours theirs} {
+    set largest {}
+    dict for {arc values} $arcs {
+        foreach key [list difference_pct ${ours}_ps ${theirs}_ps] {
+            if {![dict exists $values $key]} {
+                error "cross-check arc $arc has no $key"
+            }
+        }
+        set difference [dict get $values difference_pct]
+        if {$largest eq "" || abs($difference) > abs([lindex $largest 1])} {
+            set largest [list $arc $difference [dict get $values ${ours}_ps] [dict get $values ${theirs}_ps]]
+        }
+    }
+    if {$largest eq ""} {
+        error "cross-check has no arcs"
+    }
+    return $largest
+}
+
 # What one cross-check compared, what it measured and its limit, as text
 proc report::cross_summary {check entry} {
     set figures [dict get $entry figures]
@@ -494,7 +564,8 @@ proc report::cross_summary {check entry} {
     set needed {
         energy {rise_change_fJ hand_fJ fall_change_fJ rise_tolerance_pct fall_limit_fJ}
         write {worst tolerance_pct}
-        delay {tolerance_pct}
+        delay {arcs tolerance_pct edge_swap_pct pin_swap_pct liberty}
+        extraction {arcs tolerance_pct}
         charge {charge_error_pct}
     }
     if {[dict exists $needed $check]} {
@@ -529,18 +600,20 @@ proc report::cross_summary {check entry} {
                 [format "within %g %%" [dict get $limit tolerance_pct]]]
         }
         delay {
-            set largest {}
-            dict for {arc values} $figures {
-                set difference [dict get $values difference_pct]
-                if {$largest eq "" || abs($difference) > abs([lindex $largest 1])} {
-                    set largest [list $arc $difference [dict get $values extracted_ps] [dict get $values pex_ps]]
-                }
-            }
-            lassign $largest arc difference extracted pex
+            lassign [largest_difference [dict get $figures arcs] study liberty] arc difference ours theirs
+            return [list \
+                "each delay arc of bacelle__c2_conv_1 at tt against the characteriser's\
+                 [dict get $figures liberty] at the study's ramp and load" \
+                [format "largest difference %+.2f %% (%s: %.1f ps against %.1f ps)" \
+                     $difference $arc $ours $theirs] \
+                [format "within %g %%" [dict get $limit tolerance_pct]]]
+        }
+        extraction {
+            lassign [largest_difference [dict get $figures arcs] extracted pex] arc difference ours theirs
             return [list \
                 "delays of bacelle__c2_conv_1 at tt, sign-off netlist against Magic's RC netlist" \
                 [format "largest difference %+.2f %% (%s: %.1f ps against %.1f ps)" \
-                     $difference $arc $extracted $pex] \
+                     $difference $arc $ours $theirs] \
                 [format "within %g %%" [dict get $limit tolerance_pct]]]
         }
         charge {
@@ -552,6 +625,33 @@ proc report::cross_summary {check entry} {
         }
     }
     return [list $check [pairs $figures] [pairs $limit]]
+}
+
+# What the delay cross-check can tell, from its own figures
+proc report::swap_text {entry} {
+    set figures [dict get $entry figures]
+    set tolerance [dict get $entry limit tolerance_pct]
+    set edge [dict get $figures edge_swap_pct]
+    set pin [dict get $figures pin_swap_pct]
+    if {$edge > $tolerance} {
+        set text "In the Liberty of bacelle__c2_conv_1 an input's rise and fall differ by at least\
+            [format %.1f $edge] %, so an edge swapped in the study bench would fail the delay check's\
+            [format %g $tolerance] % limit."
+    } else {
+        set text "In the Liberty of bacelle__c2_conv_1 an input's rise and fall differ by only\
+            [format %.1f $edge] %, within the delay check's [format %g $tolerance] % limit, so the\
+            check cannot tell an edge swapped in the study bench."
+    }
+    if {$pin > $tolerance} {
+        append text " Its A and B arcs of the same edge differ by up to [format %.1f $pin] %, so\
+            a swap of the inputs would fail it too."
+    } else {
+        append text " Its A and B arcs of the same edge differ by at most [format %.1f $pin] %, so\
+            the check cannot tell input A from input B. ``tests/study.test`` covers that with a\
+            behavioural cell whose B input is 1 ns slower than A, and checks that the B arcs and\
+            the write with B last carry that delay."
+    }
+    return $text
 }
 
 # Least critical charge and slowest write of one column over the judged sets
@@ -713,6 +813,7 @@ proc report::study_page {inputs} {
     set signoff_columns [concat $cell_columns maj3_conly]
     lappend page [wrap "Delay per arc in ps at $typical (tt) and $slow (ss):"] ""
     lappend page [delay_table $results $signoff_columns [list $typical $slow] {tt ss}] ""
+    lappend page {*}[ratio_text $results $rival_columns [list $typical $slow]]
     lappend page [wrap "Energy per output transition in fJ:"] ""
     set rows {}
     foreach column $signoff_columns {
@@ -810,11 +911,9 @@ proc report::study_page {inputs} {
             }
         }
         lappend page [table {check compared measured limit verdict} $rows] ""
-        lappend page [wrap "The write and delay checks tell the rising edge from the falling one,\
-            which differ by about a third in these cells, but not input A from input B, whose arcs\
-            differ by under 2 %. ``tests/study.test`` covers that with a behavioural cell whose B\
-            input is 1 ns slower than A, and checks that the B arcs and the write with B last\
-            carry that delay."] ""
+        if {[dict exists $cross delay]} {
+            lappend page [wrap [swap_text [dict get $cross delay]]] ""
+        }
         if {[llength $failed]} {
             lappend page [wrap "Not every check passes, so the figures that a failed check covers\
                 must not be relied on."] ""
@@ -985,14 +1084,16 @@ proc report::main {arguments} {
 
     set command [concat tclsh bench/study_report.tcl $arguments]
     set arguments [lassign $arguments mode]
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     switch -- $mode {
         study {
             set option [options $arguments [list \
                 signoff build/study/signoff/figures.tcl pex build/study/pex/figures.tcl \
                 sweep "" cross "" out doc/study.rst lef lef lvs build/lvs \
-                reference build/pex/$reference.spice \
-                kit-lef [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]]
+                reference build/pex/$reference.spice kit-lef ""]]
+            if {[dict get $option kit-lef] eq ""} {
+                dict set option kit-lef [file join [flow::pdk_root] sky130A libs.ref sky130_fd_sc_hd lef \
+                                             sky130_fd_sc_hd.lef]
+            }
             set path [dict map {key value} $option {
                 expr {$value eq "" ? "" : [file join $top $value]}
             }]

@@ -125,9 +125,7 @@ proc study::start_run {run label} {
     variable problems
     set name [dict get $run name]
 
-    # Keep ngspice to one thread: it starts two OpenMP threads whatever OMP_NUM_THREADS
-    # says, and runs ten times slower when sessions outnumber the cores
-    write_text [file join [dict get $run folder] .spiceinit] "set num_threads=1\n"
+    flow::spice_init [dict get $run folder]
     set here [pwd]
     cd [dict get $run folder]
     set status [catch {open [list | {*}[dict get $run command] 2>@1] r} pipe]

@@ -97,6 +97,9 @@ proc loops::read_output {text} {
     if {$counted >= 0 && $counted != [llength $loops]} {
         error "OpenSTA counts $counted loops but lists [llength $loops]"
     }
+    if {![llength $loops]} {
+        error "OpenSTA lists no loops, but every handshake of the pipeline closes one"
+    }
     return [dict create loops $loops disabled $disabled]
 }
 

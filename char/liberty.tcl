@@ -266,3 +266,50 @@ proc liberty::check_cells {cells} {
         }
     }
 }
+
+# The timing group of an output pin from one related pin under one when condition
+proc liberty::arc {library cell output pin when} {
+    set group [single [find [lindex $library 3] group cell $cell] $cell "cell group"]
+    set place "$cell pin ($output)"
+    set found {}
+    set outputs [find [lindex $group 3] group pin $output]
+    foreach timing [find [lindex [single $outputs $cell "pin ($output)"] 3] group timing] {
+        set body [lindex $timing 3]
+        if {[attribute $body related_pin] eq $pin && [attribute $body when] eq $when} {
+            lappend found $timing
+        }
+    }
+    return [single $found $place "timing group from $pin when $when"]
+}
+
+# Bilinear value of a table {grid first second} at one point of its two indexes.
+# A point outside the indexes fails rather than being extrapolated.
+proc liberty::interpolate {table first_value second_value what} {
+    lassign $table grid first second
+    set row [bracket $first $first_value "$what index_1"]
+    set column [bracket $second $second_value "$what index_2"]
+    lassign $row low high row_share
+    lassign $column left right column_share
+    set top [expr {[lindex $grid $low $left] * (1 - $column_share) + [lindex $grid $low $right] * $column_share}]
+    set bottom [expr {[lindex $grid $high $left] * (1 - $column_share) + [lindex $grid $high $right] * $column_share}]
+    return [expr {$top * (1 - $row_share) + $bottom * $row_share}]
+}
+
+# Entries on both sides of a value in a rising index, and the value's share of the way between
+proc liberty::bracket {index value what} {
+    if {[llength $index] < 2} {
+        error "$what has fewer than two entries"
+    }
+    for {set entry 1} {$entry < [llength $index]} {incr entry} {
+        if {[lindex $index $entry] <= [lindex $index $entry-1]} {
+            error "$what does not rise at entry [expr {$entry + 1}]"
+        }
+    }
+    if {$value < [lindex $index 0] || $value > [lindex $index end]} {
+        error "$what: $value lies outside [lindex $index 0] to [lindex $index end]"
+    }
+    for {set entry 1} {$entry < [llength $index] - 1 && $value > [lindex $index $entry]} {incr entry} {}
+    set low [lindex $index $entry-1]
+    set high [lindex $index $entry]
+    return [list [expr {$entry - 1}] $entry [expr {double($value - $low) / ($high - $low)}]]
+}

@@ -96,7 +96,9 @@ with ``set_disable_timing`` at the acknowledge gate that closes it: stage 1 to
 stage 2 through ``stage_1_ack``, and stage 2 to stage 3 through
 ``stage_2_ack``. OpenSTA's levelization lists the loops whatever the SDC says,
 so ``block/loops.tcl`` reads its loop list and its disabled arcs and fails
-when a loop has no arc that a constraint disables. ``make block`` runs it on
+when a loop has no arc that a constraint disables. It also fails when OpenSTA
+lists no loop at all, because every handshake of the pipeline closes one, so
+an empty list means that OpenSTA did not see the netlist as drawn. ``make block`` runs it on
 the final netlist and SDC, and it prints every file it reads and every loop
 with its verdict.
 

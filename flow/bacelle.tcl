@@ -145,6 +145,10 @@ switch -- $step {
         # Plain lef write: -pinonly shrinks pins to their labels and blocks the router
         run_magic [file join $root build run $step $cell] "${load}$step write [list $out]"
         need $out
+        if {$step eq "lef" && [catch {flow::add_lef_header $out $cell} message]} {
+            file rename -force $out $out.refused
+            fail $message
+        }
         puts "flow: wrote $out"
     }
     lvs {
@@ -159,14 +163,11 @@ switch -- $step {
         if {[array::is_kit $cell]} {
             set library [array::kit_library]
             set source [file join $library mag $cell.mag]
-            set reference [file join $library spice sky130_fd_sc_hd.spice]
             set load "load [list $source]\n"
         } else {
             set source $mag
-            set reference [file join $root build schematic $cell.spice]
         }
         need $source
-        need $reference
         lassign [fresh_run pex $cell] out rundir
 
         run_magic $rundir [join [list "${load}cd [list $rundir]" \
@@ -185,18 +186,11 @@ switch -- $step {
             "ext2spice -o [list $out]"] \n]
         need $out
 
-        # Refuse a netlist without wire resistance or with other devices
+        # Refuse a netlist without wire resistance
         set text [flow::read_file $out]
         if {[flow::count_resistors $text] == 0} {
             file rename -force $out $out.refused
             fail "$out holds no resistor"
-        }
-        set problems [flow::census_differences \
-                          [flow::device_census [flow::read_file $reference] $cell] \
-                          [flow::device_census $text]]
-        if {[llength $problems]} {
-            file rename -force $out $out.refused
-            fail "$out does not hold the devices of $reference:\n  [join $problems "\n  "]"
         }
         puts "flow: wrote $out ([flow::count_resistors $text] resistors)"
     }

@@ -46,6 +46,15 @@ test sites-missing {a cell without a LEF is refused} -body {
     array::sites bacelle__test_none
 } -returnCodes error -match glob -result {cannot read*}
 
+test sites-committed {the committed LEFs are read below their header line} -setup {
+    set saved $array::lef_dir
+    set array::lef_dir [file join $::project_root lef]
+} -body {
+    list [array::sites bacelle__c2_weak_1] [array::sites bacelle__c2_conv_1] [array::sites bacelle__c2_sym_1]
+} -cleanup {
+    set array::lef_dir $saved
+} -result {10 7 8}
+
 # fillers and kit columns
 test fill-widest-first {a gap takes the widest fillers first} {
     array::fill 15

@@ -110,6 +110,10 @@ proc case_log {name} {
     return [read_text [case_path block $name]]
 }
 
+proc fixture_log {name} {
+    return [read_text [fixture_path block $name]]
+}
+
 # Judge a log and give its problems only
 proc log_problems {text} {
     return [lindex [pipeline::judge [pipeline::read_log $text]] 1]
@@ -209,7 +213,7 @@ test bad-option {an unknown option fails with the usage} -body {
 # Log reading
 
 test log-passed {a whole log reads into eight states and no problems} -body {
-    set log [pipeline::read_log [case_log passed.txt]]
+    set log [pipeline::read_log [fixture_log passed.txt]]
     lassign [pipeline::judge $log] figures problems
     list [dict size $figures] $problems [dict get $log setup vdd] \
         [format %.4f [lindex [dict get $figures s101 delays] 1]]
@@ -232,26 +236,26 @@ test log-no-end {a log that stops early fails} -body {
 } -returnCodes error -result {the log stops before its end}
 
 test log-empty-field {a measure that ngspice left empty fails} -body {
-    pipeline::read_log [string map {"s100 reach 1.8 1.79999" "s100 reach 1.8 "} [case_log passed.txt]]
+    pipeline::read_log [string map {"s100 reach 1.8 1.79999" "s100 reach 1.8 "} [fixture_log passed.txt]]
 } -returnCodes error -result {garbled line 'pipeline: s100 reach 1.8'}
 
 # Judging at the limits
 
 test settle-just-past {a stage at 0.181 V under reset fails, at 0.179 V it passes} -body {
-    set text [case_log passed.txt]
+    set text [fixture_log passed.txt]
     set line "s011 settle 2.95057E-07 3.28066E-06 2.29253E-06"
     list [log_problems [string map [list $line "s011 settle 2.95057E-07 0.181 2.29253E-06"] $text]] \
         [log_problems [string map [list $line "s011 settle 2.95057E-07 0.179 2.29253E-06"] $text]]
 } -result {{{start 011: stage_2 at 0.181 V under reset, not below 0.180 V}} {}}
 
 test reach-just-past {req_out at 1.619 V at the bound fails, at 1.621 V it passes} -body {
-    set text [case_log passed.txt]
+    set text [fixture_log passed.txt]
     list [log_problems [string map {"s110 reach 1.8 1.79999" "s110 reach 1.8 1.619"} $text]] \
         [log_problems [string map {"s110 reach 1.8 1.79999" "s110 reach 1.8 1.621"} $text]]
 } -result {{{start 110: 10 ns after req_in, ack_out is at 1.800 V and req_out at 1.619 V, not both above 1.620 V}} {}}
 
 test start-not-set {a start state that did not take fails, since the case would test nothing} -body {
-    log_problems [string map {"s101 start 1.8 0 1.8" "s101 start 1.8 0 0"} [case_log passed.txt]]
+    log_problems [string map {"s101 start 1.8 0 1.8" "s101 start 1.8 0 0"} [fixture_log passed.txt]]
 } -result {{start 101: req_out starts at 0.000 V, not at 1.800 V}}
 
 finish

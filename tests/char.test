@@ -297,7 +297,7 @@ test leakage-when {each state's condition names the inputs, and Q where the inpu
 # One grid point in ngspice on the sign-off netlist
 
 set netlist [file join $::project_root build extracted bacelle__c2_conv_1.spice]
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set models [flow::models]
 
 test ngspice-one-point {one grid point of the conventional cell runs and reads} -constraints {} -setup {
     dict set char::grids test_corner {slews {0.1} loads {0.01}}
@@ -309,8 +309,7 @@ test ngspice-one-point {one grid point of the conventional cell runs and reads} 
     set folder [makeDirectory ngspice]
     set deck [file join $folder timing.sp]
     flow::write_file $deck [char::timing_deck bacelle__c2_conv_1 test_corner $netlist $models]
-    set ::env(OMP_NUM_THREADS) 1
-    set status [catch {exec ngspice -b $deck 2>@1} text]
+    set text [run_ngspice $folder timing.sp]
     set figures [char::point_figures [char::read_log $text] p0_0 1.80]
     set delay [dict get $figures delay_a_rise]
     set energy [dict get $figures energy_a_rise]

@@ -6,7 +6,7 @@ source [file join $::project_root char cross.tcl]
 
 set gates [read_text [case_path char_cross gates.spice]]
 set energy_log [read_text [case_path char_cross energy.txt]]
-set typical [liberty::read_library [read_text [case_path verilog typical.lib]]]
+set typical [liberty::read_library [read_text [fixture_path verilog typical.lib]]]
 
 # Judging
 

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] testlib.tcl]
 
 set ::work [makeDirectory datasheet]
 set ::program [file join $::project_root char datasheet.tcl]
-set ::fixture_path [case_path datasheet typical.lib]
-set ::fixture [read_text $::fixture_path]
+set ::liberty_path [case_path datasheet typical.lib]
+set ::fixture [read_text $::liberty_path]
 set ::cell bacelle__c2_weak_1
 set ::arcs {A rise B A fall !B B rise A B fall !A}
 
@@ -131,7 +131,7 @@ set ::loads [template_index $::fixture index_2]
 # Generator on the fixture
 
 set ::out [file join $::work out]
-lassign [run_generator --liberty $::fixture_path --out $::out --cells $::cell] ::status ::output
+lassign [run_generator --liberty $::liberty_path --out $::out --cells $::cell] ::status ::output
 set ::timing_path [file join $::out $::cell.timing.rst]
 set ::svg_path [file join $::out $::cell.delay.svg]
 set ::timing [expr {[file exists $::timing_path] ? [read_text $::timing_path] : ""}]
@@ -315,7 +315,7 @@ test missing-cell {a cell missing from the Liberty fails, names the cell and wri
 } {1 1 {}}
 
 test incomplete-cell {a cell without input pins fails before any file is written} {
-    lassign [run_generator --liberty [case_path verilog typical.lib] --out [file join $::work partial]] status output
+    lassign [run_generator --liberty [fixture_path verilog typical.lib] --out [file join $::work partial]] status output
     list $status [string match "*bacelle__c2_conv_1: no pin (A)*" $output] \
         [glob -nocomplain -directory [file join $::work partial] *]
 } {1 1 {}}
@@ -370,7 +370,7 @@ test units {a time or load unit other than 1ns and 1pF fails} {
 } {1 1 1 1}
 
 test bad-option {an unknown option fails with the usage} {
-    lassign [run_generator --library $::fixture_path] status output
+    lassign [run_generator --library $::liberty_path] status output
     list $status [string match "*bad option '--library'*usage:*" $output]
 } {1 1}
 

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] testlib.tcl]
 source [file join $::project_root bench fightlib.tcl]
 
-set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set models [flow::models]
 set cell [file join $::project_root bench fight_cell.sp]
 
 # Run the fight bench at sf -40 C on the sizing model
@@ -25,8 +25,7 @@ proc cross_log {} {
     puts $out $deck
     close $out
     puts "running the cross-check deck"
-    set ::env(OMP_NUM_THREADS) 1
-    catch {exec sh -c "cd '$dir' && exec ngspice -b deck.sp" < /dev/null 2>@1} output
+    set output [run_ngspice $dir deck.sp]
     return [fight::read_log $output]
 }
 

@@ -78,4 +78,75 @@ test errors {broken text fails with its line} {
 } [list {line 3: group library (small) is not closed} "line 36: '\}' without a group" \
        {line 15: unreadable text '/; /* um2 */'} {line 18: attribute function has no value ended by ';'}]
 
+
+# Bilinear lookup on a hand-worked table: 10 + 100 x + 1000 y at x 0.1, 0.3 and y 0.01, 0.03
+
+set ::plane [list {{30 50} {50 70}} {0.1 0.3} {0.01 0.03}]
+
+test interpolate-corner {a grid point gives its entry} {
+    liberty::interpolate $::plane 0.3 0.03 plane
+} 70.0
+
+test interpolate-middle {the middle gives 10 + 100 * 0.2 + 1000 * 0.02 = 50} {
+    format %.6f [liberty::interpolate $::plane 0.2 0.02 plane]
+} 50.000000
+
+test interpolate-unequal {a point off the middle weighs each side: 10 + 15 + 25 = 50} {
+    format %.6f [liberty::interpolate $::plane 0.15 0.025 plane]
+} 50.000000
+
+test interpolate-axes {the first index is the row, the second the column} {
+    set table [list {{0 1} {100 101}} {0 1} {0 1}]
+    list [liberty::interpolate $table 0.5 0 t] [liberty::interpolate $table 0 0.5 t]
+} {50.0 0.5}
+
+test interpolate-below {a point just under the first index fails} {
+    list [catch {liberty::interpolate $::plane 0.0999 0.02 plane} message] $message
+} {1 {plane index_1: 0.0999 lies outside 0.1 to 0.3}}
+
+test interpolate-above {a point just over the last index fails} {
+    list [catch {liberty::interpolate $::plane 0.2 0.0301 plane} message] $message
+} {1 {plane index_2: 0.0301 lies outside 0.01 to 0.03}}
+
+test interpolate-falling-index {an index that does not rise fails} {
+    set table [list {{1 2} {3 4}} {0.3 0.1} {0.01 0.03}]
+    list [catch {liberty::interpolate $table 0.2 0.02 t} message] $message
+} {1 {t index_1 does not rise at entry 2}}
+
+test interpolate-short-index {an index of one entry fails} {
+    set table [list {{1}} {0.1} {0.01}]
+    list [catch {liberty::interpolate $table 0.1 0.01 t} message] $message
+} {1 {t index_1 has fewer than two entries}}
+
+# Timing groups by related pin and when
+
+set ::arcs_text {library (arcs) {
+  cell (c2) {
+    pin (Q) {
+      direction : output;
+      timing () { related_pin : "A"; when : "B"; }
+      timing () { related_pin : "A"; when : "!B"; }
+      timing () { related_pin : "B"; when : "A"; }
+      timing () { related_pin : "B"; when : "A"; }
+    }
+  }
+}}
+set ::arcs [liberty::read_library $::arcs_text]
+
+test arc-found {the group with both the related pin and the when is found} {
+    liberty::attribute [lindex [liberty::arc $::arcs c2 Q A !B] 3] when
+} !B
+
+test arc-missing {an arc that is not there fails} {
+    list [catch {liberty::arc $::arcs c2 Q B !A} message] $message
+} {1 {c2 pin (Q): no timing group from B when !A}}
+
+test arc-twice {an arc written twice fails} {
+    list [catch {liberty::arc $::arcs c2 Q B A} message] $message
+} {1 {c2 pin (Q): more than one timing group from B when A}}
+
+test arc-no-cell {a cell that is not there fails} {
+    list [catch {liberty::arc $::arcs nokit Q A B} message] $message
+} {1 {nokit: no cell group}}
+
 finish

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] testlib.tcl]
 set argv0 ""
 source [file join $::project_root block loops.tcl]
 
-set cut [read_text [case_path loops cut.txt]]
+set cut [read_text [fixture_path loops cut.txt]]
 set open [read_text [case_path loops open.txt]]
 set liberty [file join $::project_root lib bacelle__tt_027C_1v80.lib]
 set netlist [file join $::project_root block bacelle_pipeline.v]
@@ -62,6 +62,18 @@ test read-empty {empty output fails} -body {
     loops::read_output ""
 } -returnCodes error -result {OpenSTA's output stops before its end}
 
+test read-one-loop {a single loop is read} -body {
+    set lines [split [string map {"There are 3 combinational loops" "There is 1 combinational loop"} $cut] \n]
+    set first [lsearch -regexp $lines {^\s*-+$}]
+    set disabled [lsearch -exact $lines "loops: disabled"]
+    set result [loops::read_output [join [concat [lrange $lines 0 $first] [lrange $lines $disabled end]] \n]]
+    llength [dict get $result loops]
+} -result 1
+
+test read-no-loops {an empty loop list fails} -body {
+    loops::read_output [read_text [case_path loops none.txt]]
+} -returnCodes error -result {OpenSTA lists no loops, but every handshake of the pipeline closes one}
+
 # OpenSTA on the pipeline netlist
 
 test sta-cut {the committed SDC cuts every loop of the netlist} -body {
@@ -72,6 +84,12 @@ test sta-one-missing {an SDC without the second disable fails} -body {
     set copy [makeFile [regsub -all -line {^set_disable_timing.*stage_2_ack.*$} [read_text $sdc] {}] one.sdc]
     run_check --liberty $liberty --netlist $netlist --sdc $copy --build [makeDirectory one]
 } -result {1 {loops: 2 loops are not cut by the SDC}}
+
+test sta-no-loops {a netlist without its acknowledge feedback fails} -body {
+    set copy [makeFile [string map {".A(stage_2), .B(reset)" ".A(reset), .B(reset)" ".A(req_out), .B(reset)" ".A(reset), .B(reset)"} \
+                           [read_text $netlist]] no_feedback.v]
+    run_check --liberty $liberty --netlist $copy --sdc $sdc --build [makeDirectory none]
+} -result {1 {loops: OpenSTA lists no loops, but every handshake of the pipeline closes one}}
 
 test sta-missing-sdc {a missing SDC fails} -body {
     run_check --liberty $liberty --netlist $netlist --sdc [file join [temporaryDirectory] nosuch.sdc]

@@ -141,7 +141,7 @@ proc post {path} {
 }
 
 test post-figures {post prints every column's figures and each rival's delay ratio} {
-    lassign [post [case_path study signoff_tt.txt]] status output
+    lassign [post [fixture_path study signoff_tt.txt]] status output
     list $status [regexp -line {^c2_conv_hold_qcrit_fC = 7\.68396$} $output] \
         [regexp -line {^c2_sym_write_ns = 0\.476161$} $output] \
         [regexp -line {^c2_weak_delay_ratio = 1\.1282$} $output] \
@@ -149,7 +149,7 @@ test post-figures {post prints every column's figures and each rival's delay rat
 } {0 1 1 1 45}
 
 test post-ratio-hand {the weak cell's ratio is its B rise over maj3's: 304.365 / 269.789 ps} {
-    lassign [post [case_path study signoff_tt.txt]] status output
+    lassign [post [fixture_path study signoff_tt.txt]] status output
     regexp -line {^c2_weak_delay_ratio = (\S+)$} $output -> ratio
     near $ratio [expr {304.365 / 269.789}] 1e-4
 } 1
@@ -157,7 +157,7 @@ test post-ratio-hand {the weak cell's ratio is its B rise over maj3's: 304.365 /
 test post-missing-column {post fails on a log without the reference column} {
     set path [file join [temporaryDirectory] no_maj3.txt]
     set out [open $path w]
-    foreach line [split [read_text [case_path study signoff_tt.txt]] \n] {
+    foreach line [split [read_text [fixture_path study signoff_tt.txt]] \n] {
         if {![string match "study: maj3 *" $line]} {
             puts $out $line
         }
@@ -248,8 +248,7 @@ proc toy_run {names} {
     puts $out [study::deck $columns $setup "" 1e-14]
     close $out
     puts "running the charge search on [join $names {, }]"
-    set ::env(OMP_NUM_THREADS) 1
-    catch {exec sh -c "cd '$dir' && exec ngspice -b deck.sp" < /dev/null 2>@1} output
+    set output [run_ngspice $dir deck.sp]
     file delete -force $dir
     return [study::read_log $output]
 }
@@ -291,8 +290,7 @@ proc slow_b_figures {} {
     puts $out [study::deck $columns $setup "" 1e-14]
     close $out
     puts "running the arcs and writes on toy_slow_b"
-    set ::env(OMP_NUM_THREADS) 1
-    catch {exec sh -c "cd '$dir' && exec ngspice -b deck.sp" < /dev/null 2>@1} output
+    set output [run_ngspice $dir deck.sp]
     file delete -force $dir
     return [study::figures [study::read_log $output] toy_slow_b]
 }

@@ -147,27 +147,117 @@ test write-missing {a fight case missing fails} {
     fails {cross::write_check $study $fight 0.05} "*no figure fall_b*"
 } {1 1}
 
-# Delays: every arc within 25 % of the parasitic netlist
+# Delays against the Liberty: every arc within 5 %
 
-test delay-inside {an arc 24.9 % fast passes} {
-    dict get [cross::delay_check [delays 230 310 235 234.312] $::pex 0.25] verdict
+set ::liberty [delays 225.9 309.1 229.7 311.9]
+
+test delay-inside {an arc 4.9 % slow passes} {
+    dict get [cross::delay_check [delays 236.969 309.1 229.7 311.9] $::liberty 0.05 {study liberty}] verdict
 } pass
 
-test delay-past {an arc 25.1 % slow fails} {
-    dict get [cross::delay_check [delays 287.73 310 235 312] $::pex 0.25] verdict
+test delay-past {an arc 5.1 % fast fails} {
+    dict get [cross::delay_check [delays 225.9 293.336 229.7 311.9] $::liberty 0.05 {study liberty}] verdict
 } fail
 
-test delay-both-orders {swapped netlists judge a factor of 2 the same way} {
-    set fast [delays 100 310 235 312]
-    set slow [delays 200 310 235 312]
-    list [dict get [cross::delay_check $fast $slow 0.25] verdict] \
-         [dict get [cross::delay_check $slow $fast 0.25] verdict]
+test delay-edges-swapped {A's rise and fall swapped fail} {
+    dict get [cross::delay_check [delays 309.1 225.9 229.7 311.9] $::liberty 0.05 {study liberty}] verdict
+} fail
+
+test delay-both-orders {a factor of 2 fails whichever side is the reference} {
+    set fast [delays 150 309.1 229.7 311.9]
+    set slow [delays 300 309.1 229.7 311.9]
+    list [dict get [cross::delay_check $fast $slow 0.05 {study liberty}] verdict] \
+         [dict get [cross::delay_check $slow $fast 0.05 {study liberty}] verdict]
 } {fail fail}
 
-test delay-missing {an arc missing from the extracted figures fails} {
-    fails {cross::delay_check [dict remove [delays 230 310 235 312] b_fall_ps] $::pex 0.25} \
+test delay-labels {the figures carry both labels} {
+    dict keys [dict get [cross::delay_check $::liberty $::liberty 0.05 {study liberty}] figures arcs a_rise]
+} {study_ps liberty_ps difference_pct}
+
+test delay-missing {an arc missing from the study's figures fails} {
+    fails {cross::delay_check [dict remove $::liberty b_fall_ps] $::liberty 0.05 {study liberty}} \
         "*no figure b_fall_ps*"
 } {1 1}
+
+# What a swap would move
+
+test swap-margins {swapped edges move an arc at least 35.8 % and swapped inputs at most 1.7 %} {
+    set margins [cross::swap_margins $::liberty]
+    list [format %.1f [dict get $margins edge_swap_pct]] [format %.1f [dict get $margins pin_swap_pct]]
+} {35.8 1.7}
+
+test swap-edges-least {the input whose edges differ least sets the edge margin, in both orders} {
+    set a_close [cross::swap_margins [delays 100 110 100 200]]
+    set b_close [cross::swap_margins [delays 100 200 100 110]]
+    list [dict get $a_close edge_swap_pct] [dict get $b_close edge_swap_pct]
+} {10.0 10.0}
+
+test swap-edges-larger-move {each input counts the larger of its two moves} {
+    dict get [cross::swap_margins [delays 100 125 100 125]] edge_swap_pct
+} 25.0
+
+test swap-pins-greatest {the arcs whose inputs differ most set the input margin, in both orders} {
+    set rise_apart [cross::swap_margins [delays 100 200 150 200]]
+    set fall_apart [cross::swap_margins [delays 100 200 100 300]]
+    list [dict get $rise_apart pin_swap_pct] [dict get $fall_apart pin_swap_pct]
+} {50.0 50.0}
+
+test swap-zero {a delay that is not positive fails} {
+    fails {cross::swap_margins [delays 0 200 100 110]} "*not positive*"
+} {1 1}
+
+test swap-missing {a missing arc fails} {
+    fails {cross::swap_margins [dict remove $::liberty a_fall_ps]} "*no figure a_fall_ps*"
+} {1 1}
+
+# Liberty delays at the study's point
+
+set ::typical [liberty::load [fixture_path verilog typical.lib]]
+
+test liberty-delays-arcs {every arc is read from the conventional cell's tables} {
+    lsort [dict keys [cross::liberty_delays $::typical bacelle__c2_conv_1 0.075 0.01]]
+} {a_fall_ps a_rise_ps b_fall_ps b_rise_ps}
+
+test liberty-delays-grid-point {at a grid point the delay is the table's entry} {
+    set timing [liberty::arc $::typical bacelle__c2_conv_1 Q A B]
+    lassign [liberty::table $::typical $timing cell_rise check] grid first second
+    set value [dict get [cross::liberty_delays $::typical bacelle__c2_conv_1 [lindex $first 3] \
+                             [lindex $second 3]] a_rise_ps]
+    expr {abs($value - 1000.0 * [lindex $grid 3 3]) < 1e-9}
+} 1
+
+test liberty-delays-edges {rise comes from cell_rise when B and fall from cell_fall when !B} {
+    set timing [liberty::arc $::typical bacelle__c2_conv_1 Q A !B]
+    lassign [liberty::table $::typical $timing cell_fall check] grid first second
+    set value [dict get [cross::liberty_delays $::typical bacelle__c2_conv_1 [lindex $first 2] \
+                             [lindex $second 4]] a_fall_ps]
+    expr {abs($value - 1000.0 * [lindex $grid 2 4]) < 1e-9}
+} 1
+
+test liberty-delays-thresholds {a Liberty with 10 to 90 % slews fails} {
+    set text [read_text [fixture_path verilog typical.lib]]
+    set text [string map {"slew_lower_threshold_pct_rise : 20" "slew_lower_threshold_pct_rise : 10"} $text]
+    fails {cross::liberty_delays [liberty::read_library $text] bacelle__c2_conv_1 0.075 0.01} \
+        "*slew_lower_threshold_pct_rise is '10', not 20*"
+} {1 1}
+
+test liberty-delays-outside {a load beyond the table fails} {
+    fails {cross::liberty_delays $::typical bacelle__c2_conv_1 0.075 0.2} "*outside*"
+} {1 1}
+
+test liberty-delays-no-cell {a cell that the Liberty lacks fails} {
+    fails {cross::liberty_delays $::typical bacelle__nokit 0.075 0.01} "*no cell group*"
+} {1 1}
+
+# Extraction: every arc within 25 % of Magic's parasitic netlist
+
+test extraction-inside {an arc 24.9 % fast passes} {
+    dict get [cross::delay_check [delays 230 310 235 234.312] $::pex 0.25 {extracted pex}] verdict
+} pass
+
+test extraction-past {an arc 25.1 % slow fails} {
+    dict get [cross::delay_check [delays 287.73 310 235 312] $::pex 0.25 {extracted pex}] verdict
+} fail
 
 # Injected charge: at most 1 %
 
@@ -221,6 +311,47 @@ test program-unknown-check {an unknown check fails before any run} {
          [string match "*unknown check 'nokit'*" $message]
 } {1 1}
 
+test program-missing-liberty {a missing Liberty fails before any run} {
+    list [catch {exec [info nameofexecutable] $::program --checks delay --liberty nokit.lib \
+                     --build [file join [temporaryDirectory] missing] 2>@1} message] \
+         [string match "*cannot read*nokit.lib*" $message]
+} {1 1}
+
+test program-garbled-liberty {a Liberty that cannot be read fails before any run} {
+    set path [file join [temporaryDirectory] garbled.lib]
+    flow::write_file $path "library (garbled) \{\n  cell (bacelle__c2_conv_1) \{\n"
+    list [catch {exec [info nameofexecutable] $::program --checks delay --liberty $path \
+                     --build [file join [temporaryDirectory] garbled] 2>@1} message] \
+         [string match "*garbled.lib*" $message]
+} {1 1}
+
+# Apply a test bug to a copy of the bench and run the delay check there
+proc faulted_run {patch} {
+    set copy [file join [temporaryDirectory] faulted]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {bench char flow lib} {
+        file copy [file join $::project_root $folder] $copy
+    }
+    file link -symbolic [file join $copy build] [file join $::project_root build]
+    exec patch -p1 -s -d $copy < [file join $::project_root tests faults $patch]
+    set build [file join [temporaryDirectory] faulted_cross]
+    puts "running the delay check on a copy with $patch"
+    set status [catch {exec [info nameofexecutable] [file join $copy bench study_cross.tcl] \
+                           --checks delay --build $build 2>@1} output]
+    puts $output
+    set record [read_text $build.tcl]
+    file delete -force $copy $build $build.tcl
+    return [list $status $output [join [lrange [split $record \n] 1 end] \n]]
+}
+
+test program-edges-swapped {the delay check fails a bench that swaps A's edges} {
+    lassign [faulted_run study_edges_swapped.patch] status output record
+    set arc [dict get $record delay figures arcs a_rise]
+    list $status [string match "*study_cross: FAIL delay*" $output] [dict get $record delay verdict] \
+        [expr {[dict get $arc difference_pct] > 30}]
+} {1 1 fail 1}
+
 test program-all-pass {every check runs and passes} {
     set build [file join [temporaryDirectory] cross]
     puts "running bench/study_cross.tcl, about 90 s on one core"
@@ -236,6 +367,6 @@ test program-all-pass {every check runs and passes} {
     }
     file delete -force $build $build.tcl
     list $status [string match "# Written by bench/study_cross.tcl*" $record] $verdicts
-} {0 1 {energy pass write pass delay pass charge pass}}
+} {0 1 {energy pass write pass delay pass extraction pass charge pass}}
 
 finish

@@ -230,14 +230,14 @@ test figures-missing-file {a missing file fails} -body {
     report::read_figures [case_path study_report nothing.tcl] signoff $report::study_conditions
 } -returnCodes error -match glob -result {cannot read *nothing.tcl}
 
-test cross-missing-check {a cross-check file without one of the four checks fails} -body {
+test cross-missing-check {a cross-check file without one of the five checks fails} -body {
     report::read_cross [changed_copy cross.tcl "\ncharge " "\nother "]
 } -returnCodes error -match glob -result {*: no charge check}
 
 test cross-verdict {a verdict other than pass or fail fails} -body {
     report::read_cross [changed_copy cross.tcl "limit {tolerance_pct 25.0} verdict pass" \
                             "limit {tolerance_pct 25.0} verdict maybe"]
-} -returnCodes error -match glob -result {*: check delay: verdict is 'maybe', not pass or fail}
+} -returnCodes error -match glob -result {*: check extraction: verdict is 'maybe', not pass or fail}
 
 # Tables
 
@@ -275,6 +275,68 @@ test cross-summary-missing {a write cross-check without its worst case fails} -b
                                      limit {tolerance_pct 5.0}]
 } -returnCodes error -result {cross-check write has no worst}
 
+test cross-summary-delay {the delay cross-check names its Liberty and its largest difference} {
+    set entry [dict get [report::read_cross [case_path study_report cross.tcl]] delay]
+    lrange [report::cross_summary delay $entry] 1 2
+} {{largest difference +0.32 % (a_fall: 310.1 ps against 309.1 ps)} {within 5 %}}
+
+test cross-summary-delay-missing {a delay cross-check without its swap margins fails} -body {
+    set entry [dict get [report::read_cross [case_path study_report cross.tcl]] delay]
+    dict unset entry figures pin_swap_pct
+    report::cross_summary delay $entry
+} -returnCodes error -result {cross-check delay has no pin_swap_pct}
+
+test largest-both-orders {the largest difference is found whichever arc comes first} {
+    set one {a_rise {s_ps 1 l_ps 1 difference_pct -3.0} a_fall {s_ps 1 l_ps 1 difference_pct 2.0}}
+    set two {a_rise {s_ps 1 l_ps 1 difference_pct 2.0} a_fall {s_ps 1 l_ps 1 difference_pct -3.0}}
+    list [lrange [report::largest_difference $one s l] 0 1] [lrange [report::largest_difference $two s l] 0 1]
+} {{a_rise -3.0} {a_fall -3.0}}
+
+# Claims of the delay cross-check, from its figures
+proc swap_claim {edge pin} {
+    flat [report::swap_text [dict create figures [dict create edge_swap_pct $edge pin_swap_pct $pin] \
+                                         limit {tolerance_pct 5.0}]]
+}
+
+test swap-edges-caught {edges that differ by just over the limit are told apart} {
+    string match "*differ by at least 5.1 %, so an edge swapped in the study bench would fail*" [swap_claim 5.1 1.7]
+} 1
+
+test swap-edges-missed {edges that differ by just under the limit are not} {
+    string match "*differ by only 4.9 %, within the delay check's 5 % limit, so the check cannot tell*" \
+        [swap_claim 4.9 1.7]
+} 1
+
+test swap-pins-missed {inputs within the limit send the reader to tests/study.test} {
+    string match "*differ by at most 4.9 %, so the check cannot tell input A from input B*tests/study.test*" \
+        [swap_claim 35.8 4.9]
+} 1
+
+test swap-pins-caught {inputs just past the limit are told apart too} {
+    string match "*differ by up to 5.1 %, so a swap of the inputs would fail it too." [swap_claim 35.8 5.1]
+} 1
+
+# Delay against the reference
+proc arcs {a_rise a_fall b_rise b_fall} {
+    return [dict create a_rise_ps $a_rise a_fall_ps $a_fall b_rise_ps $b_rise b_fall_ps $b_fall]
+}
+
+test ratio-greatest-both-orders {the greatest ratio is found wherever it lies} {
+    set reference [arcs 100 200 100 200]
+    list [report::delay_ratio [arcs 110 100 100 100] $reference] \
+        [report::delay_ratio [arcs 100 100 100 220] $reference]
+} {{1.1 a_rise_ps} {1.1 b_fall_ps}}
+
+test ratio-missed {a ratio just over 1 is named with its arc and delays} {
+    set results [dict create tt [dict create maj3 [arcs 100 200 100 200] c2_weak [arcs 100.1 100 100 100]]]
+    flat [lindex [report::ratio_text $results c2_weak tt] end-1]
+} {``bacelle__c2_weak_1`` misses it at tt (A rise, 100.1 ps against 100.0 ps).}
+
+test ratio-met {a ratio of exactly 1 meets the bound} {
+    set results [dict create tt [dict create maj3 [arcs 100 200 100 200] c2_weak [arcs 100 200 100 200]]]
+    flat [lindex [report::ratio_text $results c2_weak tt] end-1]
+} {Every cell meets it.}
+
 # Pages from the fixtures
 
 test page-study {the study page names the winner, the dirty run and the cross-checks} {
@@ -286,8 +348,10 @@ test page-study {the study page names the winner, the dirty run and the cross-ch
         [string match "*The winner is ``bacelle__c2_weak_1`` at 10 sites (12.51 um^2)*" [flat $text]] \
         [string match "*\n   * - ``bacelle__c2_conv_1``\n     - 7\n     - 8.76\n     - 12\n*" $text] \
         [string match "*\n     - ``2222222222222222222222222222222222222222`` (the run had uncommitted changes)\n*" $text] \
-        [string match "*\n     - largest difference 0.045 %\n     - at most 1 %\n     - pass\n*" $text]
-} {0 1 1 1 1 1}
+        [string match "*\n     - largest difference 0.045 %\n     - at most 1 %\n     - pass\n*" $text] \
+        [string match "*``bacelle__c2_weak_1`` misses it at tt_027C_1v80 (B rise, 304.4 ps against 269.8 ps) and at ss_m40C_1v60*" [flat $text]] \
+        [string match "*differ by at least 35.8 %, so an edge swapped in the study bench would fail*" [flat $text]]
+} {0 1 1 1 1 1 1 1}
 
 test page-study-without-sweep {without the sweep, hold is judged on the signoff set alone} {
     set out [file join $::work pages study_alone.rst]

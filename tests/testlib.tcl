@@ -5,9 +5,21 @@ namespace import ::tcltest::*
 
 set ::tests_dir [file normalize [file dirname [info script]]]
 set ::project_root [file dirname $::tests_dir]
+source [file join $::project_root flow lib.tcl]
 
 proc case_path {args} {
     return [file join $::tests_dir cases {*}$args]
+}
+
+proc fixture_path {args} {
+    return [file join $::tests_dir fixtures {*}$args]
+}
+
+# Run ngspice on a deck in its folder, with the flow's start-up file there
+proc run_ngspice {folder deck} {
+    flow::spice_init $folder
+    catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck'" < /dev/null 2>@1} output
+    return $output
 }
 
 proc read_text {path} {

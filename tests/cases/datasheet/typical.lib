@@ -1,5 +1,5 @@
-/* Fixture for tests/datasheet.test: the bacelle__c2_weak_1 group of
-   tests/cases/verilog/typical.lib, with rule-made values (a base, a step per row, a
+/* Case for tests/datasheet.test: the bacelle__c2_weak_1 group of
+   tests/fixtures/verilog/typical.lib, with rule-made values (a base, a step per row, a
    step per column and a step per arc) in the delay, transition and energy tables of Q,
    so that every entry differs from its neighbours, its other edge and its other
    input. */

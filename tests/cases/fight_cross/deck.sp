@@ -2,7 +2,6 @@ bacelle__c2_weak_1 write cross-check, sf -40 C, 1.60 V
 .lib @MODELS@ sf
 .include @CELL@
 .temp -40
-.option seed=1
 
 * supply
 Vdd vdd 0 1.6

@@ -1,4 +1,4 @@
-* census extraction: keeper L 1.4 instead of 1.6, and no resistor
+* pex extraction without wire resistance
 .subckt cell A Q VPWR VGND VPB VNB
 X0 QN.t1 A.t0 VPWR.t0 VPB.t0 sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.675 l=0.15
 X1 VPWR.t1 A.t1 QN.t2 VPB.t1 sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.675 l=0.15

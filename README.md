@@ -74,9 +74,9 @@ Other targets: `make lef` (and `make update-lef` to copy the rebuilt LEF over
 the committed one), `make schematic`, `make layout`, `make gds`, `make lvs`,
 `make pex`, `make extracted`, `make arrays`, `make fight`, which runs the
 keeper fight bench on the sign-off netlist and prints every write, and
-`make drive`, which compares one 0.675 um output pfet with the kit's hvt
-1.00 um one. signoff runs the fight bench for its `write_ns` and
-`write_short_ns` rows.
+`make drive` (`bench/drive.tcl`), which compares one 0.675 um output pfet
+with the kit's hvt 1.00 um one. signoff runs the fight bench for its
+`write_ns` and `write_short_ns` rows.
 
 `make study` runs the study bench (`bench/study.tcl`) at the six conditions of
 the sign-off configuration on the sign-off netlists, and at the typical and
@@ -86,7 +86,18 @@ first, which runs the bench at five process corners and -40, 27 and 125 C and
 writes `doc/sweep.rst`. Each condition is one ngspice session with every cell
 and the reference in it, so `JOBS=N` (default 2) sets how many run at once.
 signoff runs the same deck, `build/study/study.sp`, at every corner of
-`signoff/celements.toml` as the `study` bench.
+`signoff/celements.toml` as the `study` bench. The cross-checks compare each
+delay arc of `bacelle__c2_conv_1` at tt with the typical Liberty's table at
+the study's ramp and load, which the characteriser's own deck writer made,
+and fail a bench that swaps an input's rising and falling edges
+(`tests/faults/study_edges_swapped.patch`, applied to a copy by
+`tests/study_cross.test`).
+
+Every ngspice run starts in a folder of its own, whose `.spiceinit` is
+written by `flow::spice_init` in `flow/lib.tcl`: one thread, the kit's `hsa`
+compatibility mode and a fixed seed, as in the start-up file that signoff
+writes for its own runs. Every program that finds the kit reads `PDK_ROOT`
+and stops when it is unset.
 
 Every bench runs on netlists with wire resistance. `make extracted` runs
 `signoff extract` with `parasitics = "rc"`, and `make pex` runs Magic's
@@ -124,12 +135,12 @@ xschem and Magic crash when HOME is unset or empty. The flow driver and
 | `cells/CELL/` | schematic, symbol, Magic Tcl drawing script, behavioural Verilog |
 | `flow/bacelle.tcl` | `tclsh flow/bacelle.tcl STEP CELL` for the steps netlist, layout, gds, lef, lvs, pex, extract |
 | `flow/array.tcl` | test arrays: the layout and schematic of each array described in `tests/cases/ARRAY/ARRAY.tcl` |
-| `lef/` | committed LEF, held equal to the rebuilt one by signoff |
+| `lef/` | committed LEF, written by the flow's `lef` step (its first line says so) and held equal to the rebuilt one by signoff |
 | `lib/`, `verilog/` | committed Liberty and Verilog, generated, held to the rebuilt ones by signoff |
 | `char/` | characteriser, Liberty reader, Verilog and datasheet writers, Liberty cross-checks |
 | `block/` | the release 1 pipeline: netlist, OpenROAD-flow-scripts configuration, SDC, loop check |
 | `bench/` | ngspice benches |
 | `signoff/` | sign-off configuration and the pending list |
-| `tests/` | tests of own code (`tclsh tests/all.tcl`), cases, fixtures and fault patches |
+| `tests/` | tests of own code (`tclsh tests/all.tcl`), inputs written here (`tests/cases/`), files captured from tools (`tests/fixtures/`, each with a first line that names its source) and fault patches (`tests/faults/`) |
 | `tests/cases/tap_row`, `checker_*`, `stack_*`, `open_edge_row` | test arrays that signoff judges as `row = false` cells: one tap with every row cell, each cell in a checkerboard with kit cells, each cell under every row cell at every site offset, and a row with nothing beyond its n-well edge |
 | `doc/` | datasheets, the study, the block and the design review table |
