@@ -1,10 +1,10 @@
 Design review table
 ===================
 
-This table tracks each finding of the plan's design reviews (R1 to R17), the
-two cases of the second review of the plan (S1 and S2) and the routed trial
-that failed on hvtp (B1), with the test or run that covers it in this
-repository. A row marked *open* waits for the part
+This table tracks each finding of the plan's design reviews (R1 to R21), the
+two cases of the second review of the plan (S1 and S2), the routed trial
+that failed on hvtp (B1) and the faults found in release 1's own figures and
+checks (F1 to F8), with the test or run that covers it in this repository. A row marked *open* waits for the part
 named in its last column, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -204,9 +204,9 @@ named in its last column, and that part stands in ``signoff/pending``.
        each column of the study.
      - **Covered now** for the netlist. ``make pex`` writes
        ``build/pex/sky130_fd_sc_hd__maj3_1.spice`` with wire resistors, and
-       the step refuses a netlist without a resistor or with devices other
-       than the kit's. ``tests/pex.test`` extracts it and fails when it holds
-       no resistor, not the kit's 14 devices, or no node ``a_27_47``. The
+       the step refuses a netlist without a resistor. ``tests/pex.test``
+       extracts it and fails when it holds no resistor or no node
+       ``a_27_47``. The study counts its devices (14) in ``doc/study.rst``. The
        study deck takes the reference from that netlist, and
        ``tests/study.test`` fails a reference netlist with no resistor.
        ``doc/study.rst`` names the netlist behind each column, shows the
@@ -258,3 +258,131 @@ named in its last column, and that part stands in ``signoff/pending``.
        cells and the GDS passes the kit's KLayout deck and Magic's rules in signoff
        ``routed`` (``bash .ci/run`` at commit ``a6e05c4``).
 
+   * - R18
+     - A NAND2 latch without the filter never double-grants, because its
+       metastable nodes sit above a plain inverter's switching point, so the
+       mutex bench cannot be shown to fail.
+     - blocks release
+     - Two negative netlists in the bench's own test: one without
+       arbitration, and one with skewed grant inverters whose switching point
+       a DC run shows above the metastable voltage.
+     - *Open*, release 2 (``plan:bench:mutex_offset`` in
+       ``signoff/pending``).
+   * - R19
+     - A merge that ORs the bare grants hands the grant over before the
+       shared channel returns to zero, and loses a token or breaks the
+       four-phase protocol.
+     - wrong result
+     - Hold each grant until the shared channel returns to zero.
+     - *Open*, release 2 (``plan:block:release2_pipeline``).
+   * - R20
+     - signoff's LVS passes a schematic written with the total W and
+       ``m=1``, so the finger convention of the ``_2`` cell goes unchecked.
+     - drift unseen
+     - An own check of W and ``m`` against Magic's fingers, and two faults.
+     - *Open*, release 2 (``plan:fault:finger_convention``).
+   * - R21
+     - One ngspice process per mutex offset overruns the CI budget.
+     - requirement missed
+     - One session per corner for the offset sweep.
+     - *Open*, release 2 (``plan:bench:mutex_offset``).
+   * - F1
+     - The study's delay cross-check ran the same deck on the sign-off and
+       Magic's RC netlists, so an edge swapped in the deck was swapped on
+       both sides. With A's rise and fall exchanged in ``study::arcs`` it
+       printed ``a_rise 310.1 / 311.5 pass``, and the study page claimed
+       that the check tells the edges apart.
+     - wrong result
+     - The delay check compares each arc of ``bacelle__c2_conv_1`` at tt
+       with the typical Liberty's table at the study's ramp and load
+       (0.075 ns between 20 and 80 %, 10 fF), within 5 %. The Liberty's
+       arcs are chosen by related pin and ``when`` in the check itself, and
+       its decks come from the characteriser's own writer. The comparison
+       with Magic's netlist stays as the ``extraction`` check. The page
+       writes what the check can tell from the record's figures.
+     - **Covered now.** ``tests/study_cross.test`` applies
+       ``tests/faults/study_edges_swapped.patch`` to a copy of the bench
+       and expects the check to fail, with A rise 310.1 ps against 225.9 ps
+       (+37.3 %) and A fall 226.6 ps against 309.1 ps (-26.7 %). On the
+       bench as drawn the largest difference is +0.33 % (A fall, 310.1 ps
+       against 309.1 ps). In that Liberty an input's edges differ by at least
+       35.8 % and its inputs by at most 1.7 %, so the page says that the
+       check cannot tell A from B, which ``tests/study.test`` covers (``make
+       study`` and ``tclsh tests/study_cross.test`` at commit ``a8f23f6``).
+   * - F2
+     - The study, the sweep and the cross-checks wrote a ``.spiceinit``
+       with ``ngbehavior=hsa`` and ``rndseed=1``, which the runner then
+       overwrote with ``num_threads=1``. Five other ngspice runs set only
+       ``OMP_NUM_THREADS``, which does not stop ngspice's second thread.
+     - wrong result
+     - ``flow::spice_init`` writes every run folder's start-up file (one
+       thread, ``hsa``, ``ng_nomodcheck``, seed 1, as signoff's own start-up
+       file for sky130 has), and every ngspice run goes through it, the
+       tests and ``make drive`` (now ``bench/drive.tcl``) included.
+     - **Covered now.** ``tests/flow.test`` checks the settings, that
+       ngspice reads them from its run folder, and that no other file writes
+       a ``.spiceinit`` or starts ngspice without the procedure. With them,
+       ``make lib`` rebuilt both Liberty files byte for byte, no figure of
+       the three study cells moved (``make study`` at commit ``a8f23f6``
+       against the same run at commit ``be2a71b``), and every figure of the
+       study page is again the one of commit ``50384c2``, whose runs had
+       ``hsa``. The kit's ``maj3_1`` moved on its rising arcs, whose
+       ``pfet_01v8_hvt`` the mode changes: by 0.19 % at ss, -40 C (A rise
+       455.2 to 456.1 ps) and by up to 1.35 % at ff, -40 C in the sweep. In
+       ``make drive`` the kit's pfet at ss, 125 C moved from 147.7 to
+       148.1 ps.
+   * - F3
+     - ``bench/fight.tcl``, ``bench/study.tcl``, ``bench/study_cross.tcl``
+       and ``bench/study_report.tcl`` used a fixed kit path when
+       ``PDK_ROOT`` was unset.
+     - drift unseen
+     - Every program takes the kit from ``flow::models`` or
+       ``flow::pdk_root``, which fail when ``PDK_ROOT`` is unset or empty.
+     - **Covered now.** ``tests/flow.test`` runs those four programs and
+       ``bench/drive.tcl`` under ``env -u PDK_ROOT`` and expects each to stop
+       with "PDK_ROOT is not set".
+   * - F4
+     - The loop check passed an OpenSTA log with an empty loop list ("0
+       found, 0 left open"), although a handshake pipeline always has loops.
+     - wrong result
+     - ``loops::read_output`` fails when OpenSTA lists no loop.
+     - **Covered now.** ``tests/loops.test`` reads an empty loop list and
+       runs OpenSTA on the pipeline with its acknowledge feedback removed,
+       and both fail.
+   * - F5
+     - The parasitic step compared the devices of ``build/pex/CELL.spice``
+       with the schematic, which is LVS and belongs to signoff ``lvs``.
+     - work done twice
+     - The census and its tests are removed. The step keeps refusing a
+       netlist without a resistor, which signoff does not judge.
+     - **Closed.** ``tests/pex.test`` keeps the resistor cases.
+   * - F6
+     - signoff printed the stretch row ``c2_weak_delay_ratio`` as missed
+       (1.1282 at tt), and no document said so.
+     - drift unseen
+     - The study page lists each cell's greatest delay ratio against the
+       kit's cell at tt and ss and names every miss, and the weak cell's
+       datasheet states it.
+     - **Covered now.** ``bacelle__c2_weak_1`` misses the row at tt (B rise
+       304.4 ps against 269.8 ps) and at ss, -40 C (468.1 ps against
+       450.8 ps) (``make study`` at commit ``a8f23f6``).
+       ``tests/study_report.test`` checks a ratio just over 1.0 and one of
+       exactly 1.0.
+   * - F7
+     - Captured tool output (signoff's, ngspice's and OpenSTA's, and a
+       Liberty from the characteriser) sat in ``tests/cases`` with the
+       inputs written here.
+     - drift unseen
+     - The four captured files move to ``tests/fixtures``, each with a
+       first line that names the command and commit behind it. Variants
+       edited here from a captured log stay in ``tests/cases``.
+     - *Closed*.
+   * - F8
+     - The committed LEF did not say that it is generated.
+     - drift unseen
+     - The ``lef`` step puts a first comment line naming itself above
+       Magic's output, in the built and the committed file alike.
+     - **Covered now.** ``tests/flow.test`` checks the line on every
+       committed LEF and refuses a LEF without Magic's ``VERSION`` line or
+       with the line twice, and signoff's ``rebuilt`` holds the committed
+       LEF to the rebuilt one.

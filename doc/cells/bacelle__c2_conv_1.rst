@@ -262,5 +262,14 @@ sf_m40C_1v60), and the limit is at most 5.0 ns at sf and fs, -40 and 125 C
 fewest of the three and one fewer than the kit's ``sky130_fd_sc_hd__maj3_1``,
 so it is the study's winner.
 
-The figures come from ``make study`` on a fresh clone at commit ``50384c2``
-(``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``).
+The figures come from ``make study`` at commit ``a8f23f6``
+(``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``),
+which gave every figure of this cell as ``make study`` on a fresh clone at
+commit ``50384c2`` did.
+
+The study's delay cross-check compares these four arcs at tt_027C_1v80 with
+the tables of ``lib/bacelle__tt_027C_1v80.lib`` at the same ramp (0.075 ns
+between 20 and 80 %) and load (10 fF). The characteriser writes its own
+decks, and the two agree within 0.33 % on every arc (A fall, 310.1 ps against
+309.1 ps), so you can take the Liberty's figures at this point as the study
+bench's.

@@ -302,5 +302,7 @@ sf_m40C_1v60), and the limit is at most 5.0 ns at sf and fs, -40 and 125 C
 the three, but at 8 sites it is one site larger than ``bacelle__c2_conv_1``,
 so it is not the study's winner.
 
-The figures come from ``make study`` on a fresh clone at commit ``50384c2``
-(``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``).
+The figures come from ``make study`` at commit ``a8f23f6``
+(``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``),
+which gave every figure of this cell as ``make study`` on a fresh clone at
+commit ``50384c2`` did.

@@ -284,8 +284,8 @@ Output stage
 
 A single 0.675 um standard-threshold pfet and the kit's 1.00 um
 ``pfet_01v8_hvt`` give the same output rise into 10 fF. From ``make drive``
-(``bench/output_drive.sp``, 0.65 um nfet, 0.1 ns input ramp) at commit
-``a69f796``:
+(``bench/drive.tcl`` on ``bench/output_drive.sp``, 0.65 um nfet, 0.1 ns input
+ramp) at commit ``a8f23f6``:
 
 .. list-table::
    :header-rows: 1
@@ -299,9 +299,9 @@ A single 0.675 um standard-threshold pfet and the kit's 1.00 um
      - 118.7
      - 1.003
    * - ss, 125 C, 1.60 V
-     - 147.7
+     - 148.1
      - 144.7
-     - 0.979
+     - 0.977
    * - sf, -40 C, 1.60 V
      - 208.5
      - 199.7
@@ -312,7 +312,10 @@ A single 0.675 um standard-threshold pfet and the kit's 1.00 um
      - 0.993
 
 The single finger is within 0.3 % of the kit's pfet at the typical corner and
-faster at the others, so the cell keeps one output finger.
+faster at the others, so the cell keeps one output finger. Until commit
+``a8f23f6`` this bench ran ngspice without the kit's ``hsa`` compatibility
+mode, which put the kit's pfet at ss, 125 C 0.4 ps faster (147.7 ps) and
+moved no other figure of the table.
 
 Cross-check
 -----------
@@ -381,6 +384,14 @@ is the supply energy of one output transition less leakage, with the load's
 C V^2 taken off the rising output only. The slow corner is ss at -40 C,
 because the sweep found every cell slower there than at 125 C.
 
+The cell is slower than the kit's ``sky130_fd_sc_hd__maj3_1`` fed back on its
+rising output. Its B rise is 304.4 ps against 269.8 ps for the kit's cell at
+tt_027C_1v80 (ratio 1.128), and 468.1 ps against 450.8 ps at ss_m40C_1v60
+(ratio 1.038), so it misses signoff's stretch row ``c2_weak_delay_ratio``
+(at most 1.0) at both corners. The row gates nothing, because the study picks
+its winner by area among the cells that meet the hold and overwrite limits.
+The other two cells meet it.
+
 The least critical charge into QN that flips Q is 7.18 fC (at fs_m40C_1v60,
 over the six sign-off conditions and the fifteen of the sweep, Q unloaded),
 and the limit is at least 2.0 fC. The slowest write is 1.335 ns (at
@@ -388,5 +399,7 @@ sf_m40C_1v60), and the limit is at most 5.0 ns at sf and fs, -40 and 125 C
 (architecture plan, Study benches). It meets both limits, but at 10 sites it
 is the largest of the three, so it is not the study's winner.
 
-The figures come from ``make study`` on a fresh clone at commit ``50384c2``
-(``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``).
+The figures come from ``make study`` at commit ``a8f23f6``
+(``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``),
+which gave every figure of this cell as ``make study`` on a fresh clone at
+commit ``50384c2`` did.
