@@ -120,14 +120,7 @@ proc cross::energies {text vdd load} {
 proc cross::power_entry {library cell pin when kind slew_entry load_entry} {
     set cell_group [liberty::single [liberty::find [lindex $library 3] group cell $cell] library "cell $cell"]
     set output [liberty::single [liberty::find [lindex $cell_group 3] group pin Q] $cell "pin Q"]
-    set found {}
-    foreach group [liberty::find [lindex $output 3] group internal_power] {
-        if {[liberty::attribute [lindex $group 3] related_pin] eq $pin
-                && [liberty::attribute [lindex $group 3] when] eq $when} {
-            lappend found $group
-        }
-    }
-    set group [liberty::single $found "$cell pin Q" "internal_power from $pin when $when"]
+    set group [liberty::related [lindex $output 3] internal_power Q $pin $when $cell]
     lassign [liberty::table $library $group $kind "$cell $pin $kind"] rows slews loads
     return [list [lindex $rows $slew_entry $load_entry] [lindex $slews $slew_entry] [lindex $loads $load_entry]]
 }

@@ -94,18 +94,6 @@ proc datasheet::conditions {library} {
     return $result
 }
 
-# The one group of kind under body whose related_pin and when match
-proc datasheet::arc_group {body kind pin when cell} {
-    set found {}
-    foreach group [liberty::find $body group $kind] {
-        set inner [lindex $group 3]
-        if {[liberty::attribute $inner related_pin] eq $pin && [liberty::attribute $inner when] eq $when} {
-            lappend found $group
-        }
-    }
-    return [liberty::single $found $cell "$kind group of Q from $pin when $when"]
-}
-
 # Figures of one cell, every one an entry of the Liberty as it stands
 proc datasheet::figures {library cell} {
     variable arcs
@@ -155,8 +143,8 @@ proc datasheet::figures {library cell} {
     set loads {}
     foreach {pin edge when colour dashes} $arcs {
         set what "$cell: Q from $pin when $when"
-        set timing [arc_group $output timing $pin $when $cell]
-        set power [arc_group $output internal_power $pin $when $cell]
+        set timing [liberty::related $output timing Q $pin $when $cell]
+        set power [liberty::related $output internal_power Q $pin $when $cell]
         set rows {}
         foreach {source kind} [list $timing cell_$edge $timing ${edge}_transition $power ${edge}_power] {
             lassign [liberty::table $library $source $kind $what] grid first second

@@ -267,19 +267,23 @@ proc liberty::check_cells {cells} {
     }
 }
 
-# The timing group of an output pin from one related pin under one when condition
-proc liberty::arc {library cell output pin when} {
-    set group [single [find [lindex $library 3] group cell $cell] $cell "cell group"]
-    set place "$cell pin ($output)"
+# The one group of kind in an output pin's body with this related pin and when condition
+proc liberty::related {body kind output pin when cell} {
     set found {}
-    set outputs [find [lindex $group 3] group pin $output]
-    foreach timing [find [lindex [single $outputs $cell "pin ($output)"] 3] group timing] {
-        set body [lindex $timing 3]
-        if {[attribute $body related_pin] eq $pin && [attribute $body when] eq $when} {
-            lappend found $timing
+    foreach group [find $body group $kind] {
+        set inner [lindex $group 3]
+        if {[attribute $inner related_pin] eq $pin && [attribute $inner when] eq $when} {
+            lappend found $group
         }
     }
-    return [single $found $place "timing group from $pin when $when"]
+    return [single $found $cell "$kind group of $output from $pin when $when"]
+}
+
+# The timing group of an output pin from one related pin under one when condition
+proc liberty::arc {library cell output pin when} {
+    set group [single [find [lindex $library 3] group cell $cell] $cell "cell group in the Liberty"]
+    set outputs [find [lindex $group 3] group pin $output]
+    return [related [lindex [single $outputs $cell "pin ($output)"] 3] timing $output $pin $when $cell]
 }
 
 # Bilinear value of a table {grid first second} at one point of its two indexes.

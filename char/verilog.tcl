@@ -35,25 +35,13 @@ proc verilog::entry {library group kind what} {
 
 # Delays of one cell: {PIN {RISE FALL} ...} and the grid point {TRANSITION LOAD}
 proc verilog::delays {library cell} {
-    set group [liberty::single [liberty::find [lindex $library 3] group cell $cell] $cell \
-                   "cell group in the Liberty"]
-    set output [liberty::single [liberty::find [lindex $group 3] group pin Q] $cell "pin (Q)"]
-    set timings [liberty::find [lindex $output 3] group timing]
-
     set delays {}
     set point {}
     foreach pin {A B} other {B A} {
         set pair {}
         foreach edge {rise fall} when [list $other !$other] {
             set what "$cell: timing of Q from $pin when $when"
-            set groups {}
-            foreach timing $timings {
-                set body [lindex $timing 3]
-                if {[liberty::attribute $body related_pin] eq $pin && [liberty::attribute $body when] eq $when} {
-                    lappend groups $timing
-                }
-            }
-            set timing [liberty::single $groups $cell "timing group of Q from $pin when $when"]
+            set timing [liberty::arc $library $cell Q $pin $when]
             lassign [entry $library $timing cell_$edge $what] value transition load
             lappend pair $value
 

@@ -110,7 +110,7 @@ test power-entry-sense {rise and fall power of one arc are read from different g
 
 test power-entry-missing {a when with no group fails} -body {
     cross::power_entry $typical bacelle__c2_weak_1 A A rise_power 5 4
-} -returnCodes error -match glob -result {*no internal_power from A when A}
+} -returnCodes error -result {bacelle__c2_weak_1: no internal_power group of Q from A when A}
 
 test power-entry-wrong-kind {a group without the table kind fails} -body {
     cross::power_entry $typical bacelle__c2_weak_1 A B fall_power 5 4

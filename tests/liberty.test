@@ -139,14 +139,14 @@ test arc-found {the group with both the related pin and the when is found} {
 
 test arc-missing {an arc that is not there fails} {
     list [catch {liberty::arc $::arcs c2 Q B !A} message] $message
-} {1 {c2 pin (Q): no timing group from B when !A}}
+} {1 {c2: no timing group of Q from B when !A}}
 
 test arc-twice {an arc written twice fails} {
     list [catch {liberty::arc $::arcs c2 Q B A} message] $message
-} {1 {c2 pin (Q): more than one timing group from B when A}}
+} {1 {c2: more than one timing group of Q from B when A}}
 
 test arc-no-cell {a cell that is not there fails} {
     list [catch {liberty::arc $::arcs nokit Q A B} message] $message
-} {1 {nokit: no cell group}}
+} {1 {nokit: no cell group in the Liberty}}
 
 finish
