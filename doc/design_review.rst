@@ -338,9 +338,11 @@ named in its last column, and that part stands in ``signoff/pending``.
      - drift unseen
      - Every program takes the kit from ``flow::models`` or
        ``flow::pdk_root``, which fail when ``PDK_ROOT`` is unset or empty.
-     - **Covered now.** ``tests/flow.test`` runs those four programs and
-       ``bench/drive.tcl`` under ``env -u PDK_ROOT`` and expects each to stop
-       with "PDK_ROOT is not set".
+     - **Covered now.** ``tests/flow.test`` runs those four programs,
+       ``bench/drive.tcl`` and ``flow/bacelle.tcl`` under ``env -u PDK_ROOT``
+       and expects each to stop with "PDK_ROOT is not set". The flow driver,
+       the array builder and the block test take the kit's folder from
+       ``flow::pdk_root`` too.
    * - F4
      - The loop check passed an OpenSTA log with an empty loop list ("0
        found, 0 left open"), although a handshake pipeline always has loops.

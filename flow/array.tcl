@@ -12,7 +12,7 @@ namespace eval array {
 }
 
 proc array::kit_library {} {
-    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+    return [file join [flow::pdk_root] sky130A libs.ref sky130_fd_sc_hd]
 }
 
 proc array::is_kit {cell} {

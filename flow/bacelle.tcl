@@ -13,12 +13,12 @@ lassign $argv step cell
 set root $flow::root
 cd $root
 
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    puts stderr "PDK_ROOT is not set"
+if {[catch {flow::pdk_root} pdk_root]} {
+    puts stderr $pdk_root
     exit 1
 }
-set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-set xschemrc [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+set magicrc [file join $pdk_root sky130A libs.tech magic sky130A.magicrc]
+set xschemrc [file join $pdk_root sky130A libs.tech xschem xschemrc]
 set env(HOME) [flow::setup_home]
 
 proc fail {message} {

@@ -19,10 +19,7 @@ if {![info exists ::final_netlist]} {
 
 # Find the kit's models, the timing view with unit delay on its sequential primitives
 proc kit_models {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    set folder [file join [flow::pdk_root] sky130A libs.ref sky130_fd_sc_hd verilog]
     set files [list [file join $folder primitives.v] [file join $folder sky130_fd_sc_hd.v]]
     foreach path $files {
         if {![file readable $path]} {

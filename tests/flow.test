@@ -105,19 +105,16 @@ test models-empty {an empty PDK_ROOT fails} -setup {
 } -returnCodes error -result {PDK_ROOT is not set}
 
 # Every program that finds the kit stops with a clear error when PDK_ROOT is unset
-foreach {program arguments} {
-    bench/fight.tcl {--conditions sf_m40}
-    bench/study.tcl {run --conditions tt_027C_1v80}
-    bench/study_cross.tcl {--checks charge}
-    bench/study_report.tcl {study}
-    bench/drive.tcl {}
-} {
+set ::nokit [file join [temporaryDirectory] nokit]
+foreach {program arguments} [list \
+    flow/bacelle.tcl {netlist bacelle__c2_conv_1} \
+    bench/fight.tcl [list --conditions sf_m40 --build $::nokit] \
+    bench/study.tcl [list run --conditions tt_027C_1v80 --build $::nokit] \
+    bench/study_cross.tcl [list --checks charge --build $::nokit] \
+    bench/study_report.tcl {study} \
+    bench/drive.tcl {}] {
     test kit-unset-[file rootname [file tail $program]] "$program fails without PDK_ROOT" -body {
-        set command [list env -u PDK_ROOT [info nameofexecutable] [file join $::project_root $program] \
-                         {*}$arguments --build [file join [temporaryDirectory] nokit]]
-        if {$program in {bench/study_report.tcl bench/drive.tcl}} {
-            set command [lrange $command 0 end-2]
-        }
+        set command [list env -u PDK_ROOT [info nameofexecutable] [file join $::project_root $program] {*}$arguments]
         list [catch {exec {*}$command < /dev/null 2>@1} output] [string match "*PDK_ROOT is not set*" $output]
     } -result {1 1}
 }
