@@ -369,7 +369,10 @@ named in its last column, and that part stands in ``signoff/pending``.
        304.4 ps against 269.8 ps) and at ss, -40 C (468.1 ps against
        450.8 ps) (``make study`` at commit ``a8f23f6``).
        ``tests/study_report.test`` checks a ratio just over 1.0 and one of
-       exactly 1.0.
+       exactly 1.0. The weak cell also misses the stretch row
+       ``c2_weak_area`` (15.936 um^2 against 12.992 um^2, ``bash .ci/run``
+       at commit ``e81fca9``), which its datasheet states. Both misses stand
+       in ``signoff/pending`` under ``plan:stretch:`` keys.
    * - F7
      - Captured tool output (signoff's, ngspice's and OpenSTA's, and a
        Liberty from the characteriser) sat in ``tests/cases`` with the

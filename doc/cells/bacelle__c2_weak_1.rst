@@ -390,7 +390,10 @@ tt_027C_1v80 (ratio 1.128), and 468.1 ps against 450.8 ps at ss_m40C_1v60
 (ratio 1.038), so it misses signoff's stretch row ``c2_weak_delay_ratio``
 (at most 1.0) at both corners. The row gates nothing, because the study picks
 its winner by area among the cells that meet the hold and overwrite limits.
-The other two cells meet it.
+The other two cells meet it. At 10 sites the cell is also two sites wider
+than the kit's cell, and signoff's stretch row ``c2_weak_area``, which holds
+the drawn bounding box to the kit's 12.992 um^2, is missed at 15.936 um^2
+(``bash .ci/run`` at commit ``e81fca9``).
 
 The least critical charge into QN that flips Q is 7.18 fC (at fs_m40C_1v60,
 over the six sign-off conditions and the fifteen of the sweep, Q unloaded),
