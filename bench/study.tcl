@@ -107,13 +107,10 @@ switch -- $command {
             }
         }
 
-        # Each rival's slowest arc against the reference's same arc
+        # Each rival's greatest ratio to the reference's same arc
         foreach name {c2_weak c2_conv c2_sym} {
-            set ratios {}
-            foreach {arc pin edge start} $study::arcs {
-                lappend ratios [expr {[dict get $all $name ${arc}_ps] / [dict get $all maj3 ${arc}_ps]}]
-            }
-            puts [format "%s_delay_ratio = %.4f" $name [study::greatest $ratios]]
+            set ratio [lindex [study::delay_ratio [dict get $all $name] [dict get $all maj3]] 0]
+            puts [format "%s_delay_ratio = %.4f" $name $ratio]
         }
     }
     run {

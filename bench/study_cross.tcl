@@ -12,14 +12,10 @@ namespace eval cross {
     variable ports {A B Q VPWR VGND VPB VNB}
     variable arcs {a_rise a_fall b_rise b_fall}
 
-    # Condition per check: process, temperature, supply
-    variable conditions {
-        energy {tt 27 1.80}
-        write {sf -40 1.60}
-        delay {tt 27 1.80}
-        extraction {tt 27 1.80}
-        charge {tt 27 1.80}
-    }
+    # Conditions: process, temperature, supply. Writes are checked where they are
+    # slowest, every other figure at the typical corner.
+    variable typical {tt 27 1.80}
+    variable weakest {sf -40 1.60}
 
     # Liberty arcs of Q from each study arc: related pin, when, table. These are written
     # here, not taken from the study bench, so that an edge swapped in the bench fails.
@@ -407,21 +403,37 @@ foreach entry [lsort -unique $needed] {
     set netlist($entry) $path
 }
 
-# Write the runs
+# Write the runs. The energy, delay and extraction checks share one run of the
+# conventional cell at 10 fF, which carries Magic's netlist too when extraction is chosen.
 set runs {}
+if {[llength [lsearch -all -inline -regexp $chosen {^(energy|delay|extraction)$}]]} {
+    set folder [file join $build conv_10f]
+    set columns [list [study::column c2_conv bacelle__c2_conv_1 qn delay]]
+    set includes [list $netlist(extracted/bacelle__c2_conv_1)]
+    if {"extraction" in $chosen} {
+        set pex_copy [file join $folder bacelle__c2_conv_1_pex.spice]
+        if {[catch {cross::renamed [read_text $netlist(pex/bacelle__c2_conv_1)] \
+                        bacelle__c2_conv_1 bacelle__c2_conv_1_pex} text]} {
+            fail "build/pex/bacelle__c2_conv_1.spice: $text"
+        }
+        lappend columns [study::column pex bacelle__c2_conv_1_pex qn delay]
+        lappend includes $pex_copy
+    }
+    lappend runs [study_run conv_10f $columns $cross::typical $includes 1e-14]
+    if {"extraction" in $chosen} {
+        study::write_text $pex_copy "* build/pex/bacelle__c2_conv_1.spice, renamed by bench/study_cross.tcl\n$text"
+    }
+}
 foreach check $chosen {
-    set condition [dict get $cross::conditions $check]
     switch -- $check {
         energy {
             set column [study::column c2_conv bacelle__c2_conv_1 qn delay]
-            foreach load {10 20} {
-                lappend runs [study_run energy_${load}f [list $column] $condition \
-                                  [list $netlist(extracted/bacelle__c2_conv_1)] ${load}e-15]
-            }
+            lappend runs [study_run energy_20f [list $column] $cross::typical \
+                              [list $netlist(extracted/bacelle__c2_conv_1)] 2e-14]
         }
         write {
             set column [study::column c2_weak bacelle__c2_weak_1 qn write]
-            lappend runs [study_run write [list $column] $condition \
+            lappend runs [study_run write [list $column] $cross::weakest \
                               [list $netlist(extracted/bacelle__c2_weak_1)] 1e-14]
 
             # The fight bench exits 2 when a write misses its own limit, which still leaves
@@ -434,28 +446,9 @@ foreach check $chosen {
                              --netlist $netlist(extracted/bacelle__c2_weak_1) --conditions sf_m40 \
                              --build $folder --jobs 1]]
         }
-        delay {
-            set column [study::column c2_conv bacelle__c2_conv_1 qn delay]
-            lappend runs [study_run delay [list $column] $condition \
-                              [list $netlist(extracted/bacelle__c2_conv_1)] 1e-14]
-        }
-        extraction {
-            set folder [file join $build extraction]
-            set pex_copy [file join $folder bacelle__c2_conv_1_pex.spice]
-            if {[catch {cross::renamed [read_text $netlist(pex/bacelle__c2_conv_1)] \
-                            bacelle__c2_conv_1 bacelle__c2_conv_1_pex} text]} {
-                fail "build/pex/bacelle__c2_conv_1.spice: $text"
-            }
-            set columns [list [study::column extracted bacelle__c2_conv_1 qn delay] \
-                             [study::column pex bacelle__c2_conv_1_pex qn delay]]
-            set run [study_run extraction $columns $condition \
-                         [list $netlist(extracted/bacelle__c2_conv_1) $pex_copy] 1e-14]
-            study::write_text $pex_copy "* build/pex/bacelle__c2_conv_1.spice, renamed by bench/study_cross.tcl\n$text"
-            lappend runs $run
-        }
         charge {
             set column [study::column c2_sym bacelle__c2_sym_1 qn hold]
-            lappend runs [study_run charge [list $column] $condition \
+            lappend runs [study_run charge [list $column] $cross::typical \
                               [list $netlist(extracted/bacelle__c2_sym_1)] 1e-14]
         }
     }
@@ -474,14 +467,14 @@ foreach check $chosen {
     switch -- $check {
         energy {
             set sides {}
-            foreach load {10 20} {
-                lassign [study_figures energy_${load}f c2_conv] log figures
+            foreach run {conv_10f energy_20f} {
+                lassign [study_figures $run c2_conv] log figures
                 set setup [dict get $log setup]
                 lappend sides [dict create load [dict get $setup load] vdd [dict get $setup vdd] \
                     energy_rise_fJ [dict get $figures energy_rise_fJ] \
                     energy_fall_fJ [dict get $figures energy_fall_fJ]]
             }
-            set nominal [lindex [dict get $cross::conditions energy] 2]
+            set nominal [lindex $cross::typical 2]
             if {[catch {cross::energy_check {*}$sides $nominal $cross::energy_tolerance} result]} {
                 fail "energy: $result"
             }
@@ -513,7 +506,7 @@ foreach check $chosen {
             set title "write: c2_weak (build/extracted), sf -40 C 1.60 V, study against bench/fight.tcl"
         }
         delay {
-            lassign [study_figures delay c2_conv] log figures
+            lassign [study_figures conv_10f c2_conv] log figures
             set load [expr {[dict get $log setup load] * 1e12}]
             if {[catch {
                 set liberty [cross::liberty_delays $library $cross::liberty_cell $cross::liberty_slew_ns $load]
@@ -527,8 +520,8 @@ foreach check $chosen {
                            [flow::shown $liberty_path] $cross::liberty_slew_ns $load]
         }
         extraction {
-            lassign [study_figures extraction extracted] log extracted
-            lassign [study_figures extraction pex] log pex
+            lassign [study_figures conv_10f c2_conv] log extracted
+            lassign [study_figures conv_10f pex] log pex
             if {[catch {cross::delay_check $extracted $pex $cross::extraction_tolerance {extracted pex}} result]} {
                 fail "extraction: $result"
             }

@@ -414,19 +414,6 @@ proc report::generated_header {target} {
         "   study's figures files. Change the generator or the runs, not this page."] \n]
 }
 
-# Greatest ratio of a column's arc to the same arc of the reference, as {ratio key}
-proc report::delay_ratio {figures reference} {
-    variable delay_keys
-    set greatest {}
-    foreach key $delay_keys {
-        set ratio [expr {[dict get $figures $key] / double([dict get $reference $key])}]
-        if {![llength $greatest] || $ratio > [lindex $greatest 0]} {
-            set greatest [list $ratio $key]
-        }
-    }
-    return $greatest
-}
-
 # Table and text of each rival's delay against the reference, the stretch rows of signoff
 proc report::ratio_text {results columns conditions} {
     variable arc_names
@@ -440,7 +427,7 @@ proc report::ratio_text {results columns conditions} {
         foreach condition $conditions {
             set reference [dict get $results $condition maj3]
             set figures [dict get $results $condition $column]
-            lassign [delay_ratio $figures $reference] ratio key
+            lassign [study::delay_ratio $figures $reference] ratio key
             lappend row [format "%.4f (%s)" $ratio [dict get $arc_names $key]]
             if {$ratio > $delay_bound} {
                 lappend places [format "at %s (%s, %.1f ps against %.1f ps)" $condition \

@@ -715,6 +715,20 @@ proc study::greatest {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
+# Greatest ratio of a column's delay arc to the same arc of a reference, as {ratio key}
+proc study::delay_ratio {figures reference} {
+    variable arcs
+    set greatest {}
+    foreach {arc pin edge start} $arcs {
+        set key ${arc}_ps
+        set ratio [expr {[dict get $figures $key] / double([dict get $reference $key])}]
+        if {![llength $greatest] || $ratio > [lindex $greatest 0]} {
+            set greatest [list $ratio $key]
+        }
+    }
+    return $greatest
+}
+
 # Energy of one arc in fJ: supply charge less leakage, and the load's C V^2 off a rising output
 proc study::energy {log name arc} {
     set setup [dict get $log setup]

@@ -323,8 +323,8 @@ proc arcs {a_rise a_fall b_rise b_fall} {
 
 test ratio-greatest-both-orders {the greatest ratio is found wherever it lies} {
     set reference [arcs 100 200 100 200]
-    list [report::delay_ratio [arcs 110 100 100 100] $reference] \
-        [report::delay_ratio [arcs 100 100 100 220] $reference]
+    list [study::delay_ratio [arcs 110 100 100 100] $reference] \
+        [study::delay_ratio [arcs 100 100 100 220] $reference]
 } {{1.1 a_rise_ps} {1.1 b_fall_ps}}
 
 test ratio-missed {a ratio just over 1 is named with its arc and delays} {
