@@ -271,5 +271,5 @@ The study's delay cross-check compares these four arcs at tt_027C_1v80 with
 the tables of ``lib/bacelle__tt_027C_1v80.lib`` at the same ramp (0.075 ns
 between 20 and 80 %) and load (10 fF). The characteriser writes its own
 decks, and the two agree within 0.33 % on every arc (A fall, 310.1 ps against
-309.1 ps), so you can take the Liberty's figures at this point as the study
-bench's.
+309.1 ps, ``make study`` at commit ``a8f23f6``), so you can take the
+Liberty's figures at this point as the study bench's.
