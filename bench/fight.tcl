@@ -27,12 +27,18 @@ set load 10f
 # The pull-up stack is drawn as two fingers, so --wp is their total
 set pfet_fingers 2
 
-# Read options
+# Read options; sizes default to the sizing model's
+set model_template [flow::read_file [file join $bench fight_cell.sp]]
+if {[catch {fight::model_defaults $model_template} model_sizes]} {
+    puts stderr "fight: bench/fight_cell.sp: $model_sizes"
+    exit 1
+}
 array set option {
     jobs 2 chunk 8 netlist {} build build/fight conditions {} limit 5.0 margin 1.0
     signoff 0 short 0.1
-    wn 0.65 wp 1.35 wkn 0.42 wkp 0.42 lkn 1.6 lkp 1.6 lk 1.6
 }
+array set option $model_sizes
+set option(lk) [dict get $model_sizes lkn]
 set sized {}
 
 proc usage {{status 1}} {
@@ -148,10 +154,15 @@ if {$option(netlist) eq ""} {
                 puts stderr "fight: --$key value '$value' is not a positive number"
                 exit 1
             }
-            # Stop below 0.42 um: pfets go no narrower, and narrower nfets need the
-            # special_nfet model, which the sizing model does not switch to.
-            if {$value < 0.42 && [string match w* $key]} {
-                puts stderr "fight: --$key $value is under the 0.42 um this model supports"
+            # Only the stacks go under 0.42 um: pfets go no narrower, and the
+            # long-L keeper nfet has no model under 0.42 um.
+            if {$key eq "wn"} {
+                if {[catch {fight::stack_model $cell $value} message]} {
+                    puts stderr "fight: --wn $message"
+                    exit 1
+                }
+            } elseif {$value < 0.42 && [string match w* $key]} {
+                puts stderr "fight: --$key $value is under 0.42 um"
                 exit 1
             }
         }
@@ -177,7 +188,9 @@ if {$option(netlist) eq ""} {
         lappend sizes s$index $combo
         incr index
     }
-    set cell_file [file join $bench fight_cell.sp]
+    set cell_file [file join $top $option(build) sizing_model.sp]
+    file mkdir [file dirname $cell_file]
+    flow::write_text $cell_file [fight::sizing_model $model_template $cell]
     set ports {A B Q VPWR VGND VPB VNB}
 } else {
     set cell_file [file normalize $option(netlist)]
@@ -247,7 +260,11 @@ proc size_block {tag params vdd} {
         foreach port $ports {
             lappend pins [dict get $nets [string toupper $port]]
         }
-        set line "X$node [join $pins] $cell"
+        set model $cell
+        if {[dict exists $params wn]} {
+            set model [lindex [fight::stack_model $cell [dict get $params wn]] 0]
+        }
+        set line "X$node [join $pins] $model"
         dict for {key value} $params {
             append line " $key=$value"
         }

@@ -193,3 +193,59 @@ proc fight::subckt_ports {text cell} {
     }
     return $ports
 }
+
+# Subcircuit name and stack device of the sizing model for a stack width.
+# The kit models special_nfet_01v8 only from 0.36 to 0.42 um, and
+# nfet_01v8 only from 0.42 um up.
+proc fight::stack_model {cell wn} {
+    if {![string is double -strict $wn]} {
+        error "stack width '$wn' is not a number"
+    }
+    if {$wn < 0.36 - 1e-9} {
+        error "stack width $wn um is under 0.36 um (difftap.2b)"
+    }
+    if {$wn < 0.42 - 1e-9} {
+        return [list ${cell}__narrow sky130_fd_pr__special_nfet_01v8]
+    }
+    return [list $cell sky130_fd_pr__nfet_01v8]
+}
+
+# Write the sizing model once for each stack device
+proc fight::sizing_model {template cell} {
+    set text ""
+    foreach wn {0.36 0.42} {
+        lassign [stack_model $cell $wn] name device
+        append text [string map [list @CELL@ $name @STACK_NFET@ $device] $template] \n
+    }
+    return $text
+}
+
+# Read the default sizes from the sizing model's .subckt line
+proc fight::model_defaults {template} {
+    regsub -all {\r} $template {} text
+    regsub -all {\n[ \t]*\+} $text { } text
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+\S+\s+(.*)$} $line -> rest]} {
+            lappend found $rest
+        }
+    }
+    if {[llength $found] != 1} {
+        error "expected one .subckt in the sizing model, found [llength $found]"
+    }
+    set defaults [dict create]
+    foreach token [regexp -all -inline {\S+} [lindex $found 0]] {
+        if {[regexp {^([A-Za-z]\w*)=(.*)$} $token -> key value]} {
+            if {![string is double -strict $value]} {
+                error "sizing model default $key '$value' is not a number"
+            }
+            dict set defaults [string tolower $key] $value
+        }
+    }
+    foreach key {wn wp wkn wkp lkn lkp} {
+        if {![dict exists $defaults $key]} {
+            error "sizing model has no default for $key"
+        }
+    }
+    return $defaults
+}

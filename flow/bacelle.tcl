@@ -53,6 +53,15 @@ proc run_magic {rundir body} {
     return $text
 }
 
+# Refuse an extracted netlist with an nfet that the kit does not model
+proc refuse_models {out} {
+    set problems [flow::check_nfet_models [flow::read_file $out]]
+    if {[llength $problems] > 0} {
+        file rename -force $out $out.refused
+        fail "refused $out:\n  [join $problems "\n  "]"
+    }
+}
+
 # Fresh output and run folder for an extraction step. Extraction files stay
 # in the run folder, because next to a kit cell they would land in the PDK.
 proc fresh_run {step cell} {
@@ -111,7 +120,7 @@ switch -- $step {
             file rename -force $netlist $netlist.refused
             fail "the netlist of $cell is not a .subckt $cell"
         }
-        set problems [flow::check_special_nfets $text]
+        set problems [flow::check_nfet_models $text]
         if {[llength $problems] > 0} {
             file rename -force $netlist $netlist.refused
             fail "refused $cell netlist:\n  [join $problems "\n  "]"
@@ -156,6 +165,7 @@ switch -- $step {
         lassign [fresh_run lvs $cell] out rundir
         run_magic $rundir "${load}cd [list $rundir]\nextract path [list $rundir]\nextract all\next2spice lvs\next2spice -o [list $out]"
         need $out
+        refuse_models $out
         puts "flow: wrote $out"
     }
     pex {
@@ -187,6 +197,7 @@ switch -- $step {
         need $out
 
         # Refuse a netlist without wire resistance
+        refuse_models $out
         set text [flow::read_file $out]
         if {[flow::count_resistors $text] == 0} {
             file rename -force $out $out.refused

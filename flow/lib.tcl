@@ -111,24 +111,51 @@ proc flow::spice_devices {text} {
     return $devices
 }
 
-# The kit models special_nfet_01v8 only from L 0.15 to 0.18 um, so a
-# longer one would fail every simulation while LVS still passes.
-proc flow::check_special_nfets {text} {
+# The kit models special_nfet_01v8 only from W 0.36 to 0.42 um and L 0.15
+# to 0.18 um, and nfet_01v8 only from W 0.42 um, so a device outside those
+# ranges fails every simulation while LVS still passes.
+proc flow::check_nfet_models {text} {
     set problems {}
-    set count 0
     foreach device [spice_devices $text] {
-        if {![string match -nocase {*special_nfet_01v8} [dict get $device model]]} {
+        set model [string tolower [dict get $device model]]
+        if {[string match *special_nfet_01v8 $model]} {
+            set kind special_nfet_01v8
+        } elseif {[string match *__nfet_01v8 $model]} {
+            set kind nfet_01v8
+        } else {
             continue
         }
-        incr count
         set name [dict get $device name]
-        if {![dict exists $device params l]} {
-            lappend problems "$name: special_nfet_01v8 without L"
+        set size {}
+        foreach key {w l} {
+            if {![dict exists $device params $key]} {
+                lappend problems "$name: $kind without [string toupper $key]"
+            } elseif {[catch {plain_number [dict get $device params $key]} value]} {
+                lappend problems "$name: $kind with unreadable [string toupper $key] '[dict get $device params $key]'"
+            } else {
+                dict set size $key $value
+            }
+        }
+        if {[dict size $size] < 2} {
             continue
         }
-        if {[catch {plain_number [dict get $device params l]} length]} {
-            lappend problems "$name: special_nfet_01v8 with unreadable L '[dict get $device params l]'"
+        set fingers 1
+        if {[dict exists $device params nf]} {
+            if {[catch {plain_number [dict get $device params nf]} fingers] || $fingers < 1} {
+                lappend problems "$name: $kind with unreadable nf '[dict get $device params nf]'"
+                continue
+            }
+        }
+        set width [expr {[dict get $size w] / $fingers}]
+        set length [dict get $size l]
+        if {$kind eq "nfet_01v8"} {
+            if {$width < 0.42 - 1e-9} {
+                lappend problems "$name: nfet_01v8 with W = $width um, under 0.42 um"
+            }
             continue
+        }
+        if {$width < 0.36 - 1e-9 || $width > 0.42 + 1e-9} {
+            lappend problems "$name: special_nfet_01v8 with W = $width um, outside 0.36 to 0.42 um"
         }
         if {$length > 0.18 + 1e-9} {
             lappend problems "$name: special_nfet_01v8 with L = $length um, above 0.18 um"

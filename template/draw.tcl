@@ -349,6 +349,12 @@ proc draw::frame {cell sites} {
 
     cellname rename (UNNAMED) $cell
 
+    # Unlock the kit's standard-cell device types, which Magic otherwise
+    # paints as plain nfet and pfet. Magic's own extraction would then name
+    # a 0.36 um nfet nfet_01v8, which the kit does not model at that width.
+    tech unlock scnfet
+    tech unlock scpfet
+
     # supply rails
     set half [expr {$row::met1_rail / 2.0}]
     rect metal1 0 [expr {-$half}] $width $half

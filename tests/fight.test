@@ -190,4 +190,54 @@ test short-inside {0.49 V passes the check and reaches the netlist} -body {
     run_short 0.49
 } -match glob -result {1 {fight: /dev/null: expected one .subckt*}}
 
+# Stack device of the sizing model
+test stack-narrow {a 0.36 um stack takes special_nfet_01v8} -body {
+    fight::stack_model cell 0.36
+} -result {cell__narrow sky130_fd_pr__special_nfet_01v8}
+
+test stack-under {a stack just under 0.36 um is refused} -body {
+    fight::stack_model cell 0.359
+} -returnCodes error -result {stack width 0.359 um is under 0.36 um (difftap.2b)}
+
+test stack-below-plain {a stack just under 0.42 um still takes special_nfet_01v8} -body {
+    lindex [fight::stack_model cell 0.419] 1
+} -result sky130_fd_pr__special_nfet_01v8
+
+test stack-plain {a 0.42 um stack takes nfet_01v8} -body {
+    fight::stack_model cell 0.42
+} -result {cell sky130_fd_pr__nfet_01v8}
+
+test stack-garbled {a stack width that is no number is refused} -body {
+    fight::stack_model cell 0.36u
+} -returnCodes error -result {stack width '0.36u' is not a number}
+
+test stack-option-under {fight.tcl refuses --wn 0.35} -body {
+    set status [catch {exec [info nameofexecutable] [file join $::project_root bench fight.tcl] \
+                           --wn 0.35 < /dev/null 2>@1} output]
+    list $status [lindex [split [string trim $output] \n] 0]
+} -result {1 {fight: --wn stack width 0.35 um is under 0.36 um (difftap.2b)}}
+
+test model-both {the sizing model holds one subcircuit for each stack device} -body {
+    set text [fight::sizing_model [read_text [file join $::project_root bench fight_cell.sp]] cell]
+    list [regexp -all -line {^\.subckt cell } $text] [regexp -all -line {^\.subckt cell__narrow } $text] \
+        [regexp -all {XN[AB] \S+ \S+ \S+ VNB sky130_fd_pr__special_nfet_01v8} $text] \
+        [regexp -all {XN[AB] \S+ \S+ \S+ VNB sky130_fd_pr__nfet_01v8} $text] [string first @ $text]
+} -result {1 1 2 2 -1}
+
+test defaults-read {the default sizes are read from the .subckt line} -body {
+    fight::model_defaults ".subckt c A B\n+ wn=0.36 wp=1.35 wkn=0.42 wkp=0.5\n+ lkn=1.7 lkp=1.8\nM1\n.ends"
+} -result {wn 0.36 wp 1.35 wkn 0.42 wkp 0.5 lkn 1.7 lkp 1.8}
+
+test defaults-missing {a sizing model without a keeper length is refused} -body {
+    fight::model_defaults ".subckt c A B wn=0.36 wp=1.35 wkn=0.42 wkp=0.42 lkn=1.7\n.ends"
+} -returnCodes error -result {sizing model has no default for lkp}
+
+test defaults-garbled {a default that is no number is refused} -body {
+    fight::model_defaults ".subckt c A B wn=0.36u wp=1.35 wkn=0.42 wkp=0.42 lkn=1.7 lkp=1.7\n.ends"
+} -returnCodes error -result {sizing model default wn '0.36u' is not a number}
+
+test defaults-none {a text without a .subckt is refused} -body {
+    fight::model_defaults "* nothing here"
+} -returnCodes error -result {expected one .subckt in the sizing model, found 0}
+
 finish

@@ -4,7 +4,14 @@ source [file join [file dirname [info script]] testlib.tcl]
 source [file join $::project_root bench fightlib.tcl]
 
 set models [flow::models]
-set cell [file join $::project_root bench fight_cell.sp]
+
+# Write the sizing model and pick its subcircuit at the default stack width
+set template [read_text [file join $::project_root bench fight_cell.sp]]
+set cell [file join [temporaryDirectory] sizing_model.sp]
+set out [open $cell w]
+puts $out [fight::sizing_model $template bacelle__c2_weak_1]
+close $out
+set model [lindex [fight::stack_model bacelle__c2_weak_1 [dict get [fight::model_defaults $template] wn]] 0]
 
 # Run the fight bench at sf -40 C on the sizing model
 proc bench_log {} {
@@ -19,7 +26,7 @@ proc bench_log {} {
 proc cross_log {} {
     set dir [file join [temporaryDirectory] cross]
     file mkdir $dir
-    set deck [string map [list @MODELS@ $::models @CELL@ $::cell] \
+    set deck [string map [list @MODELS@ $::models @CELL@ $::cell @MODEL@ $::model] \
                   [read_text [case_path fight_cross deck.sp]]]
     set out [open [file join $dir deck.sp] w]
     puts $out $deck

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] testlib.tcl]
 source [file join $::project_root flow lib.tcl]
 
 proc problems_of {name} {
-    return [flow::check_special_nfets [read_text [case_path netlist $name.spice]]]
+    return [flow::check_nfet_models [read_text [case_path netlist $name.spice]]]
 }
 
 # netlist guard
@@ -31,6 +31,22 @@ test guard-no-l {a special_nfet_01v8 without L is refused} {
 test guard-continuation {L on a continuation line is read, nfet_01v8 is not limited} {
     problems_of ok_nfet_keeper
 } {}
+
+test guard-nfet-0419 {nfet_01v8 just under 0.42 um is refused} {
+    problems_of bad_nfet_0419
+} {{XM1: nfet_01v8 with W = 0.419 um, under 0.42 um}}
+
+test guard-nfet-fingers {two 0.36 um fingers of nfet_01v8 are refused} {
+    problems_of bad_nfet_fingers
+} {{XM1: nfet_01v8 with W = 0.36 um, under 0.42 um}}
+
+test guard-nfet-ok {0.42 um fingers and Magic's 0.36 um special_nfet_01v8 pass} {
+    problems_of ok_nfet_fingers
+} {}
+
+test guard-special-w {special_nfet_01v8 past either width limit or without W is refused} {
+    problems_of bad_special_w
+} {{XM1: special_nfet_01v8 with W = 0.359 um, outside 0.36 to 0.42 um} {XM2: special_nfet_01v8 with W = 0.421 um, outside 0.36 to 0.42 um} {XM3: special_nfet_01v8 without W}}
 
 test guard-missing-file {a missing netlist is an error} -body {
     problems_of no_such_netlist

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. .. template draw.tcl]
 
 # device sizes, um
 set gate 0.15
-set wn 0.42
+set wn 0.36
 set wp 0.42
 set on 0.65
 set op 0.675

@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 420 -210 0 1 {name=l18 lab=PM2}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l19 lab=Q}
 C {devices/lab_pin.sym} 420 -240 0 1 {name=l20 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNA
-W=0.42
+W=0.36
 L=0.15
 nf=1
 mult=1
@@ -113,7 +113,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 30 0 1 {name=l21 lab=QN}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 20 90 0 1 {name=l22 lab=NM1}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l23 lab=A}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l24 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=MNB
-W=0.42
+W=0.36
 L=0.15
 nf=1
 mult=1
@@ -131,7 +131,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 150 0 1 {name=l25 lab=NM1}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 20 210 0 1 {name=l26 lab=VGND}
 C {devices/lab_pin.sym} -20 180 0 0 {name=l27 lab=B}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l28 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MNB2
-W=0.42
+W=0.36
 L=0.15
 nf=1
 mult=1
@@ -149,7 +149,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 30 0 1 {name=l29 lab=QN}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 220 90 0 1 {name=l30 lab=NM2}
 C {devices/lab_pin.sym} 180 60 0 0 {name=l31 lab=B}
 C {devices/lab_pin.sym} 220 60 0 1 {name=l32 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MNA2
-W=0.42
+W=0.36
 L=0.15
 nf=1
 mult=1
@@ -167,7 +167,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 150 0 1 {name=l33 lab=NM2}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 220 210 0 1 {name=l34 lab=VGND}
 C {devices/lab_pin.sym} 180 180 0 0 {name=l35 lab=A}
 C {devices/lab_pin.sym} 220 180 0 1 {name=l36 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MNQ
-W=0.42
+W=0.36
 L=0.15
 nf=1
 mult=1
@@ -185,7 +185,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=special_nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 90 0 1 {name=l37 lab=NM1}

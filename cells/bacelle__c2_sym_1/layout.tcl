@@ -3,7 +3,8 @@
 source [file join [file dirname [info script]] .. .. template draw.tcl]
 
 # device sizes, um
-set wi 0.42
+set wn 0.36
+set wp 0.42
 set on 0.65
 set op 0.675
 set gate 0.15
@@ -51,11 +52,11 @@ set h $row::height
 # The inner n strip sits against the top of the n band, and the inner p
 # strip low enough for the B runner to pass over its gates.
 set n1 $row::ndiff_y1
-set n0 [expr {$n1 - $wi}]
+set n0 [expr {$n1 - $wn}]
 set runner1 [expr {$h - $row::keepout(poly)}]
 set runner0 [expr {$runner1 - $gate}]
 set p1 [expr {$runner0 - $rule::poly_space - $rule::gate_past_diff}]
-set p0 [expr {$p1 - $wi}]
+set p0 [expr {$p1 - $wp}]
 set pc0 [expr {$row::npc_y0 + $rule::npc_polycont}]
 set pc1 [expr {$pc0 + $rule::licon_size}]
 set r0_0 [expr {$row::li1_rail / 2.0 + $rule::li_space}]
@@ -109,9 +110,12 @@ foreach {k yn yp} [list 0 $n_low $p_high 1 $n_high $p_low 2 $n_high $p_low \
 set t0 [expr {$p_low + $rule::licon_size + $rule::li_licon + $rule::li_space}]
 set t1 [expr {$t0 + $rule::li_width}]
 
-# NM1 under the n strip, PM1 over the p strip
+# NM1 under the n strip, PM1 over the p strip. The first NM1 landing ends
+# at its cut's top, to leave room for the A via above it, and the last NM2
+# landing below does the same under the A pad on g5.
+draw::licon ndiffc $ncut(0) h -in $ninner -bottom $r0_0
+draw::licon ndiffc $ncut(3) v -in $ninner -bottom $r0_0
 foreach k {0 3} {
-    draw::licon ndiffc $ncut($k) v -in $ninner -bottom $r0_0
     draw::licon pdiffc $pcut($k) v -in $pinner -top $t1
 }
 draw::rect locali $c(0) $r0_0 [expr {$c(3) + $rule::licon_size}] $r0_1
@@ -131,7 +135,7 @@ draw::licon ndiffc $ncut(1) $qn_column -in $ninner
 draw::licon pdiffc $pcut(1) $qn_column -in $pinner
 draw::licon ndiffc $ncut(2) h -in $ninner
 draw::licon pdiffc $pcut(2) v -in $pinner
-draw::licon ndiffc $ncut(5) v -in $ninner
+draw::licon ndiffc $ncut(5) h -in $ninner
 draw::licon pdiffc $pcut(5) h -in $pinner
 
 # Q column of the output strip
@@ -160,7 +164,7 @@ set qn_via1 [expr {$supply_pcut - $rule::li_licon - $rule::li_space}]
 set qn_via0 [expr {$qn_via1 - $rule::mcon_size}]
 
 # The A via on g1 sits below the pin point, so that the pin label lies on li1.
-set a_via1_y [expr {$yn_cut(0) + $rule::licon_size + $rule::li_licon + $rule::li_space}]
+set a_via1_y [expr {$yn_cut(0) + $rule::licon_size + $rule::li_space}]
 draw::licon polycont [shape::cut $a_pad1 $pc0] v -pad v \
     -left $row::keepout(li1) -bottom $a_via1_y
 draw::licon polycont [shape::cut $a_pad5 $pc0] v -pad v

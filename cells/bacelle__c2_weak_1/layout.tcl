@@ -5,12 +5,14 @@ source [file join [file dirname [info script]] .. .. template draw.tcl]
 # device sizes, um: gate and keeper gate lengths, stack and output nfets, keeper pair
 set gate 0.15
 set kl 1.70
-set wn 0.65
+set wn 0.36
+set on 0.65
 set wk 0.42
 
 # diffusion bands; the keepers sit against the rails
 set nb $row::ndiff_y0
-set nt [expr {$nb + $wn}]
+set nt [expr {$nb + $on}]
+set ns [expr {$nb + $wn}]
 set nk [expr {$nb + $wk}]
 set pb $row::pdiff_y0
 set pt $row::pdiff_y1
@@ -42,27 +44,34 @@ foreach g {gO gB gA gA2 gB2} {
 }
 set sites [row::sites_for [expr {$xr + $row::keepout(diff)}]]
 
+# The keeper-height n diffusion runs the whole poly.7 extension past the
+# keeper, which ends it poly.4 short of the B gate, then steps down to the
+# stack height.
+set nstep [expr {$gK1 + $rule::diff_past_gate}]
+
 draw::frame bacelle__c2_weak_1 $sites
 set h $row::height
 
 # paint diffusion
 draw::rect ndiff $xl $nb $tall1 $nt
-draw::rect ndiff $xl $nb $tall2 $nk
-draw::rect ndiff $tall2 $nb $xn $nt
+draw::rect ndiff $xl $nb $nstep $nk
+draw::rect ndiff $nstep $nb $xn $ns
 draw::rect pdiff $xl $pb $tall1 $pt
 draw::rect pdiff $xl $pk $tall2 $pt
 draw::rect pdiff $tall2 $pb $xr $pt
 
 # Contacts sit in the left full-height pfet, in the right one, or in the
-# keeper-height diffusion that runs the cell's width along each rail.
+# diffusion that runs the cell's width along each rail, as high as the
+# stack nfets and the keeper pfet.
 set pleft [list $xl $pb $tall1 $pt]
 set pright [list $tall2 $pb $xr $pt]
-set nrail [list $xl $nb $xn $nk]
+set nrail [list $xl $nb $xn $ns]
 set prail [list $xl $pk $xr $pt]
 
 # paint gates; A2 and B2 are pfet only, the keeper's poly is split
-foreach x0 [list $gO0 $gB0 $gA0] {
-    draw::gate $x0 $gate -nfet [list $nb $nt] -pfet [list $pb $pt]
+draw::gate $gO0 $gate -nfet [list $nb $nt] -pfet [list $pb $pt]
+foreach x0 [list $gB0 $gA0] {
+    draw::gate $x0 $gate -nfet [list $nb $ns] -pfet [list $pb $pt]
 }
 foreach x0 [list $gA20 $gB20] {
     draw::gate $x0 $gate -pfet [list $pb $pt]

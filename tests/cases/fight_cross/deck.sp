@@ -9,13 +9,13 @@ Vdd vdd 0 1.6
 * Q falling: both inputs start high, A falls at 2 ns, B last at 12 ns
 Vafall af 0 pwl(0 1.6 2n 1.6 3.875n 0)
 Vbfall bf 0 pwl(0 1.6 12n 1.6 13.875n 0)
-Xfall af bf qf vdd 0 vdd 0 bacelle__c2_weak_1
+Xfall af bf qf vdd 0 vdd 0 @MODEL@
 Cfall qf 0 10f
 
 * Q rising: both inputs start low, A rises at 2 ns, B last at 12 ns
 Varise ar 0 pwl(0 0 2n 0 3.875n 1.6)
 Vbrise br 0 pwl(0 0 12n 0 13.875n 1.6)
-Xrise ar br qr vdd 0 vdd 0 bacelle__c2_weak_1
+Xrise ar br qr vdd 0 vdd 0 @MODEL@
 Crise qr 0 10f
 
 .tran 5p 40n 0 20p
