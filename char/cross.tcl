@@ -24,7 +24,11 @@ namespace eval cross {
     variable cap_high 1.6
     variable epsilon0 8.854e-12
     variable oxide_k 3.9
-    variable toxe {sky130_fd_pr__nfet_01v8 4.148e-9 sky130_fd_pr__pfet_01v8 4.23e-9}
+    variable toxe {
+        sky130_fd_pr__nfet_01v8 4.148e-9
+        sky130_fd_pr__special_nfet_01v8 4.148e-9
+        sky130_fd_pr__pfet_01v8 4.23e-9
+    }
 }
 
 # Second simulation of the A arcs of one cell: rise from both low with B first, fall

@@ -84,6 +84,12 @@ test gates-other-pin {only the pin's own gates count} -body {
     list [format %.4f [expr {$farads * 1e3}]] $count
 } -result {0.5245 1}
 
+test gates-special {a 0.36 um special_nfet_01v8 takes the nfet oxide} -body {
+    # 0.054 um2 x 3.9 x 8.854e-12 / 4.148e-9 = 0.44953 fF
+    lassign [cross::gate_capacitance $gates narrow A] farads count
+    list [format %.4f [expr {$farads * 1e3}]] $count
+} -result {0.4495 1}
+
 test gates-none {a pin with no gate fails} -body {
     cross::gate_capacitance $gates gates Q
 } -returnCodes error -result {gates: no gate on Q}
