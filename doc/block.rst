@@ -107,7 +107,9 @@ Results
 
 The figures below come from ``make block`` and ``signoff run
 signoff/celements.toml`` in ``bash .ci/run`` on a fresh clone at commit
-``a6e05c4``, run on two cores (``taskset -c 0,1``).
+``a6e05c4``, run on two cores (``taskset -c 0,1``). ``make block`` at commit
+``faeaf2f``, with the cells' inner nfets at 0.36 um, gave the same instances,
+route violations, wire length, vias and loops.
 
 .. list-table::
    :header-rows: 1
@@ -158,13 +160,13 @@ both pass 90 % of the supply within 10 ns.
    * - figure (every start state)
      - value
    * - stage outputs under reset
-     - 0.28 uV to 3.4 uV
+     - 0.28 uV to 3.1 uV
    * - ``req_in`` to ``ack_out``, 50 % to 50 %
-     - 0.2169 ns
+     - 0.2356 ns
    * - ``req_in`` to ``req_out``, 50 % to 50 %
-     - 0.5772 ns
+     - 0.5755 ns
 
-These figures come from ``tclsh bench/pipeline.tcl`` at commit ``a6e05c4``.
+These figures come from ``tclsh bench/pipeline.tcl`` at commit ``faeaf2f``.
 The delays are the same from every start state, because every stage has
 cleared before the token starts. The kit nor2's netlist carries capacitance
 only, because ``signoff extract`` adds wire resistance only for the listed
@@ -172,6 +174,6 @@ cells.
 
 ``tests/block.test`` compares the two delays with OpenSTA on the typical
 Liberty and the pre-route netlist, with the same 0.06 ns input transition.
-OpenSTA gives 0.2164 ns to ``ack_out`` and 0.5620 ns to ``req_out``, within
-0.3 % and 2.7 % of ngspice, and the test allows 5 % (``tclsh
-tests/block.test`` at commit ``b6d7373``).
+OpenSTA gives 0.2351 ns to ``ack_out`` and 0.5616 ns to ``req_out``, within
+0.3 % and 2.5 % of ngspice, and the test allows 5 % (``tclsh
+tests/all.tcl block`` at commit ``faeaf2f``).

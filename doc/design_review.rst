@@ -4,7 +4,7 @@ Design review table
 This table tracks each finding of the plan's design reviews (R1 to R21), the
 two cases of the second review of the plan (S1 and S2), the routed trial
 that failed on hvtp (B1) and the faults found in release 1's own figures and
-checks (F1 to F10), with the test or run that covers it in this repository. A row marked *open* waits for the part
+checks (F1 to F12), with the test or run that covers it in this repository. A row marked *open* waits for the part
 named in its last column, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -23,11 +23,15 @@ named in its last column, and that part stands in ``signoff/pending``.
        passes.
      - blocks release
      - Narrow nfets only at L up to 0.18 um with ``model=special_nfet_01v8``.
-       Long keepers are ``nfet_01v8`` at 0.42 um or wider. The netlist step
-       refuses a ``special_nfet_01v8`` with L above 0.18 um.
+       Long keepers are ``nfet_01v8`` at 0.42 um or wider. The netlist step,
+       and the lvs and pex steps on Magic's netlists, refuse a
+       ``special_nfet_01v8`` with L above 0.18 um or W outside 0.36 to
+       0.42 um, and an ``nfet_01v8`` under 0.42 um.
      - **Covered now.** ``tests/flow.test`` (guard cases at 0.18 and 0.181 um,
-       a 0.36/1.0 keeper, a garbled and a missing L), and signoff ``logic``
-       simulating the extracted cell at every corner of the configuration.
+       a 0.36/1.0 keeper, a garbled and a missing L, W at 0.359 and 0.421 um,
+       a missing W, ``nfet_01v8`` at 0.419 um and as two 0.36 um fingers),
+       and signoff ``logic`` simulating the extracted cell at every corner of
+       the configuration.
    * - R2
      - At minimum stacks a 0.42 um keeper with L below 4 um is never
        overwritten at sf, -40 C.
@@ -39,11 +43,11 @@ named in its last column, and that part stands in ``signoff/pending``.
        ``fight`` bench for the spec row ``write_ns`` (at most 5.0 ns) at
        sf and fs, 1.60 V, -40 and 125 C (the corners ``sf_n40C_1v60``,
        ``sf_125C_1v60``, ``fs_n40C_1v60`` and ``fs_125C_1v60``), on the RC
-       netlist (``parasitics = "rc"``). The worst write there is 1.335 ns with
-       full-swing inputs (``make fight`` at commit ``a69f796``). The study
+       netlist (``parasitics = "rc"``). The worst write there is 1.327 ns with
+       full-swing inputs (``make fight`` at commit ``7a79aab``). The study
        bench holds all three cells to the same limit at the same corners. The
-       worst writes are 1.335, 1.174 and 0.908 ns for the weak, conventional
-       and symmetric cells (``make study`` at commit ``50384c2``).
+       worst writes are 1.327, 1.169 and 0.906 ns for the weak, conventional
+       and symmetric cells (``make study`` at commit ``faeaf2f``).
    * - R3
      - The falling-output energy comes out negative when C V^2 is taken off
        both edges.
@@ -366,8 +370,8 @@ named in its last column, and that part stands in ``signoff/pending``.
        kit's cell at tt and ss and names every miss, and the weak cell's
        datasheet states it.
      - **Covered now.** ``bacelle__c2_weak_1`` misses the row at tt (B rise
-       304.4 ps against 269.8 ps) and at ss, -40 C (468.1 ps against
-       450.8 ps) (``make study`` at commit ``a8f23f6``).
+       329.9 ps against 269.8 ps) and at ss, -40 C (548.6 ps against
+       450.8 ps) (``make study`` at commit ``faeaf2f``).
        ``tests/study_report.test`` checks a ratio just over 1.0 and one of
        exactly 1.0. The weak cell also misses the stretch row
        ``c2_weak_area`` (15.936 um^2 against 12.992 um^2, ``bash .ci/run``
@@ -416,3 +420,34 @@ named in its last column, and that part stands in ``signoff/pending``.
        ``flow/corners.tcl`` (cases for a missing, an extra and a swapped
        cell, a wrong temperature or supply, and the slow corner under its
        old name).
+   * - F11
+     - The template painted ``scnfet`` and ``scpfet``, which the kit's Magic
+       technology locks, so the .mag held plain nfet and pfet. signoff reads
+       the GDS, where areaid.sc makes them standard-cell devices again, but
+       Magic's own LVS and RC netlists named a 0.36 um nfet ``nfet_01v8``,
+       which the kit does not model, and Magic's check of the .mag applied
+       licon.11 instead of licon.11a.
+     - wrong result
+     - ``draw::frame`` unlocks both device types before anything is painted.
+       The lvs and pex steps refuse a netlist with an nfet outside the kit's
+       model ranges (see R1).
+     - **Covered now.** The lvs and pex steps run on every cell in ``make
+       views``, and every cell holds 0.36 um nfets, so a locked type stops the
+       build. ``tests/flow.test`` holds the guard's cases.
+   * - F12
+     - Every nfet of the three C2 cells was 0.42 or 0.65 um, and two
+       datasheets said that every inner device was at the minimum width. The
+       fight bench refused stacks under 0.42 um, because its sizing model
+       knew only ``nfet_01v8``.
+     - spec not met
+     - The minimum nfets are 0.36 um ``special_nfet_01v8`` in schematic and
+       layout. The fight bench's sizing model takes ``special_nfet_01v8``
+       from 0.36 to 0.42 um, and the weak cell's stacks are 0.36 um, because
+       they win the keeper fight with 1.0 ns of margin at every passing
+       keeper length. Each datasheet's device table gives every width with
+       its reason.
+     - **Covered now.** signoff ``lvs`` matches the 0.36 um devices of every
+       cell, and ``tests/fight.test`` checks the sizing model's device at
+       0.359, 0.36, 0.419 and 0.42 um. The weak cell's B to Q rise grew from
+       304.4 to 329.9 ps at tt_027C_1v80, so its miss of the stretch row
+       ``c2_weak_delay_ratio`` grew (see F6).

@@ -47,9 +47,7 @@ Ports
    * - A, B
      - input
      - li1
-     - data inputs, 0.252 um^2 of gate each (``ANTENNAGATEAREA`` in the LEF
-       from ``tclsh flow/bacelle.tcl lef bacelle__c2_conv_1`` at commit
-       ``a69f796``)
+     - data inputs, 0.234 um^2 of gate each (``ANTENNAGATEAREA`` in the LEF)
    * - Q
      - output
      - li1
@@ -73,8 +71,7 @@ schematic and labelled QN in the layout, so that you can probe it in an
 extracted netlist.
 
 The gate areas and pin positions are read from ``lef/bacelle__c2_conv_1.lef``,
-which ``tclsh flow/bacelle.tcl lef bacelle__c2_conv_1`` rebuilt byte for byte in
-``bash .ci/run`` at commit ``f8f8ea4`` (signoff ``rebuilt``).
+as ``make update-lef`` wrote it at commit ``7a79aab``.
 
 Circuit
 -------
@@ -96,33 +93,80 @@ the old state, so the cell has no ratioed fight and needs no keeper sizing.
      - type
      - W (um)
      - L (um)
+     - reason for the width
    * - MNA, MNB (stack)
-     - ``sky130_fd_pr__nfet_01v8``
-     - 0.42
+     - ``sky130_fd_pr__special_nfet_01v8``
+     - 0.36
      - 0.15
+     - minimum nfet inside areaid.sc (difftap.2b)
    * - MNQ, MNA2, MNB2 (staticizer branch)
-     - ``sky130_fd_pr__nfet_01v8``
-     - 0.42
+     - ``sky130_fd_pr__special_nfet_01v8``
+     - 0.36
      - 0.15
+     - minimum nfet inside areaid.sc
    * - MPA, MPB (stack)
      - ``sky130_fd_pr__pfet_01v8``
      - 0.42
      - 0.15
+     - minimum pfet
    * - MPQ, MPA2, MPB2 (staticizer branch)
      - ``sky130_fd_pr__pfet_01v8``
      - 0.42
      - 0.15
-   * - MNOUT, MPOUT (output)
-     - nfet_01v8, pfet_01v8
-     - 0.65, 0.675
+     - minimum pfet
+   * - MNOUT (output)
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.65
      - 0.15
+     - drive 1, the output nfet of the kit's ``_1`` cells
+   * - MPOUT (output)
+     - ``sky130_fd_pr__pfet_01v8``
+     - 0.675
+     - 0.15
+     - drive 1, one finger as fast as the kit's 1.00 um hvt pfet
 
-Every inner device is at the minimum width. The study bench found every
-hold charge and write time within its limits at these sizes (see Study
-figures), so none was grown. The output pfet is one finger of 0.675 um, the widest
-that fits below the cell's hvtp band. The pfets are standard threshold. The
-kit's drive-1 cells use ``pfet_01v8_hvt``, so delay and leakage do not compare
-like for like with them.
+The inner devices are at the minimum widths, 0.36 um for the nfets and
+0.42 um for the pfets. The kit allows a 0.36 um nfet only inside the
+standard-cell area (areaid.sc), and models it as ``special_nfet_01v8`` at L
+from 0.15 to 0.18 um, as its own flip-flops draw their storage nfets. The
+study bench found every hold charge and write time within its limits at these
+sizes (see Study figures), so none was grown. The output pfet is one finger
+of 0.675 um, the widest that fits below the cell's hvtp band. The pfets are
+standard threshold. The kit's drive-1 cells use ``pfet_01v8_hvt``, so delay
+and leakage do not compare like for like with them.
+
+Effect of the 0.36 um nfets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the cell as drawn with the same circuit and layout plan
+at 0.42 um inner nfets, the narrowest ``nfet_01v8``. Input capacitance and
+internal energy are read from the typical Liberty, the energy for A to Q at
+an input transition of 122.5 ps and a load of 8.82 fF. The least critical
+charge is the smallest over the six sign-off conditions and the fifteen of
+the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 0.42 um nfets
+     - 0.36 um nfets (drawn)
+   * - input capacitance, A and B (fF)
+     - 2.530, 2.665
+     - 2.399, 2.555
+   * - internal energy, A to Q rise and fall (fJ)
+     - 9.77, 18.97
+     - 9.54, 18.45
+   * - least critical charge (fC)
+     - 6.12 (sf_n40C_1v60)
+     - 6.12 (sf_n40C_1v60)
+
+The 0.42 um column comes from ``make lib`` at commit ``2bc9ace`` and ``make
+study`` at commit ``9561d34``, and the 0.36 um column from ``make lib`` at
+commit ``7a79aab`` and ``make study`` at commit ``faeaf2f``.
+
+The narrower nfets take 4 to 5 % off the input capacitance and 2 to 3 % off
+the internal energy. The least critical charge is the same to two decimals.
 
 Layout
 ------
@@ -137,7 +181,7 @@ Layout
    * - transistors in the layout's own extraction
      - 12
    * - wiring capacitance (signoff ``pex``)
-     - 4.73 fF
+     - 4.76 fF
    * - taps
      - none (the row's ``sky130_fd_sc_hd__tapvpwrvgnd_1`` ties the wells)
 
@@ -167,14 +211,14 @@ beside the B and Q columns are widened to 0.35 and 0.33 um to hold their poly
 contacts, and the gap before the output column to 0.325 um so that the output
 stage's taller diffusion keeps clear of the B2 gate.
 
-The figures come from the flow steps ``tclsh flow/bacelle.tcl layout``,
-``lef``, ``lvs`` and ``netlist`` for ``bacelle__c2_conv_1`` at commit
-``a69f796``: the size from ``build/lef/bacelle__c2_conv_1.lef``, the
-transistor count from the devices in ``build/lvs/bacelle__c2_conv_1.spice``
-(Magic ``ext2spice lvs``), and the area and wiring capacitance from signoff's
-``lvs`` and ``pex`` figures (``bacelle__c2_conv_1.area_um2`` and
-``bacelle__c2_conv_1.wiring_fF``) in ``make test`` as CI runs it (``bash
-.ci/run`` on a fresh clone with an empty HOME).
+The figures come from ``make views`` at commit ``7a79aab``: the size from
+``build/lef/bacelle__c2_conv_1.lef``, the transistor count from the devices
+in ``build/lvs/bacelle__c2_conv_1.spice`` (Magic ``ext2spice lvs``), and the
+area and wiring capacitance from signoff's ``lvs`` and ``pex`` figures
+(``bacelle__c2_conv_1.area_um2`` and ``bacelle__c2_conv_1.wiring_fF``) in
+``signoff run signoff/celements.toml --only
+drc,abutment,lvs,pex,lef,original`` at the same commit. The checks below come
+from that run and from ``--only logic`` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +228,7 @@ transistor count from the devices in ``build/lvs/bacelle__c2_conv_1.spice``
    * - drc
      - no violation in the kit's KLayout deck and Magic's full rules
    * - abutment
-     - no violation on 57 side-by-side junctions in 11 rows, with the
+     - no violation on 57 side-by-side junctions in 12 rows, with the
        other two C2 cells and the kit's cells
    * - lvs
      - 12 devices and 7 ports match
@@ -196,12 +240,13 @@ transistor count from the devices in ``build/lvs/bacelle__c2_conv_1.spice``
      - differs from all 1170 kit cells
    * - logic
      - 48 steps agree with ``bacelle__c2_conv_1.v`` at each of the four
-       corners
+       fight corners, and 19 steps with it and with the Liberty at tt and ss
 
-In the same run signoff passed drc and lvs on all eight test arrays, which
-hold this cell in ``tap_row``, ``open_edge_row``, ``checker_c2_conv`` and
-every stack. The cell is also placed and routed in the release 1 block
-(``doc/block.rst``), whose GDS passes signoff ``routed``.
+In the same run signoff passed drc and lvs on the four test arrays
+``tap_row``, ``open_edge_row``, ``checker`` and ``stack``, which hold this
+cell beside the other two C2 cells and the kit's cells. The cell is also
+placed and routed in the release 1 block (``doc/block.rst``), whose GDS passes
+signoff ``routed``.
 
 Timing
 ------
@@ -212,9 +257,9 @@ characteriser (``make lib``, then ``make update-lib`` to copy it to ``lib/``)
 builds that file from ngspice runs on the RC netlist that ``signoff extract``
 writes. The slow corner, ss_n40C_1v60, is in ``lib/bacelle__ss_n40C_1v60.lib``.
 You can regenerate the tables and the figure with ``tclsh char/datasheet.tcl``.
-The Liberty behind them was written by ``make lib`` at commit ``2bc9ace``, and
-``bash .ci/run`` on a fresh clone at that commit rebuilt both corners' files
-byte for byte.
+The Liberty behind them was written by ``make lib`` at commit ``7a79aab``.
+Every CI run builds both corners' files again, and signoff's ``rebuilt``
+check holds the committed ones to them.
 
 Every arc to Q holds a ``when`` condition on the other input, because a
 C-element switches only when its inputs agree. Q rises through A only while B
@@ -247,14 +292,14 @@ fifteen conditions. signoff runs the same deck as its ``study`` bench.
      - tt_027C_1v80
      - ss_n40C_1v60
    * - A rise, A fall (ps)
-     - 226.6, 310.1
-     - 363.0, 526.7
+     - 217.6, 301.1
+     - 372.5, 501.1
    * - B rise, B fall (ps)
-     - 229.9, 311.7
-     - 363.6, 533.5
+     - 221.0, 300.4
+     - 374.8, 504.3
    * - energy per rising, falling output (fJ)
-     - 10.3, 20.0
-     - 7.8, 15.2
+     - 10.1, 19.3
+     - 7.5, 14.4
 
 Delays run from 50 % of the input, with a 0.1 ns ramp, to 50 % of Q. Energy
 is the supply energy of one output transition less leakage, with the load's
@@ -263,22 +308,20 @@ because the sweep found every cell slower there than at 125 C.
 
 The least critical charge into QN that flips Q is 6.12 fC (at sf_n40C_1v60,
 over the six sign-off conditions and the fifteen of the sweep, Q unloaded),
-and the limit is at least 2.0 fC. The slowest write is 1.174 ns (at
+and the limit is at least 2.0 fC. The slowest write is 1.169 ns (at
 sf_n40C_1v60), and the limit is at most 5.0 ns at sf and fs, -40 and 125 C
 (architecture plan, Study benches). It meets both limits at 7 sites, the
 fewest of the three and one fewer than the kit's ``sky130_fd_sc_hd__maj3_1``,
 so it is the study's winner.
 
-The figures come from ``make study`` at commit ``a8f23f6``
+The figures come from ``make study`` at commit ``faeaf2f``
 (``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``).
-``make study`` on a fresh clone at commit ``50384c2`` gave the same figures for
-this cell.
 
 The study's delay cross-check compares these four arcs at tt_027C_1v80 with
 the tables of ``lib/bacelle__tt_027C_1v80.lib`` at the same ramp (0.075 ns
 between 20 and 80 %) and load (10 fF). The characteriser writes its own
-decks, and the two agree within 0.33 % on every arc (A fall, 310.1 ps against
-309.1 ps, ``make study`` at commit ``a8f23f6``), so you can take the
+decks, and the two agree within 0.33 % on every arc (A rise, 217.6 ps against
+216.9 ps, ``make study`` at commit ``faeaf2f``), so you can take the
 Liberty's figures at this point as the study bench's.
 
 Status

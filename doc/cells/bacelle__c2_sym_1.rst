@@ -47,12 +47,12 @@ Ports
    * - A
      - input
      - li1, met1
-     - data input, 0.252 um^2 of gate (``ANTENNAGATEAREA`` in the LEF). The
+     - data input, 0.234 um^2 of gate (``ANTENNAGATEAREA`` in the LEF). The
        met1 strap that joins its two gate pads belongs to the pin.
    * - B
      - input
      - li1
-     - data input, 0.252 um^2 of gate
+     - data input, 0.234 um^2 of gate
    * - Q
      - output
      - li1
@@ -76,8 +76,7 @@ schematic and labelled QN in the layout, so that you can probe it in an
 extracted netlist.
 
 The gate areas and pin positions are read from ``lef/bacelle__c2_sym_1.lef``,
-which ``tclsh flow/bacelle.tcl lef bacelle__c2_sym_1`` rebuilt byte for byte in
-``bash .ci/run`` at commit ``f8f8ea4`` (signoff ``rebuilt``).
+as ``make update-lef`` wrote it at commit ``7a79aab``.
 
 Circuit
 -------
@@ -101,33 +100,81 @@ sizing.
      - type
      - W (um)
      - L (um)
+     - reason for the width
    * - MNA, MNB, MNB2, MNA2 (branches)
-     - ``sky130_fd_pr__nfet_01v8``
-     - 0.42
+     - ``sky130_fd_pr__special_nfet_01v8``
+     - 0.36
      - 0.15
+     - minimum nfet inside areaid.sc (difftap.2b)
    * - MNQ (bridge)
-     - ``sky130_fd_pr__nfet_01v8``
-     - 0.42
+     - ``sky130_fd_pr__special_nfet_01v8``
+     - 0.36
      - 0.15
+     - minimum nfet inside areaid.sc
    * - MPA, MPB, MPB2, MPA2 (branches)
      - ``sky130_fd_pr__pfet_01v8``
      - 0.42
      - 0.15
+     - minimum pfet
    * - MPQ (bridge)
      - ``sky130_fd_pr__pfet_01v8``
      - 0.42
      - 0.15
-   * - MNOUT, MPOUT (output)
-     - nfet_01v8, pfet_01v8
-     - 0.65, 0.675
+     - minimum pfet
+   * - MNOUT (output)
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.65
      - 0.15
+     - drive 1, the output nfet of the kit's ``_1`` cells
+   * - MPOUT (output)
+     - ``sky130_fd_pr__pfet_01v8``
+     - 0.675
+     - 0.15
+     - drive 1, one finger as fast as the kit's 1.00 um hvt pfet
 
-Every inner device is at the minimum width. The study bench found every
-hold charge and write time within its limits at these sizes (see Study
-figures), so none was grown. The output pfet is one finger of 0.675 um, the widest
-that fits below the cell's hvtp band. The pfets are standard threshold. The
-kit's drive-1 cells use ``pfet_01v8_hvt``, so delay and leakage do not compare
-like for like with them.
+The inner devices are at the minimum widths, 0.36 um for the nfets and
+0.42 um for the pfets. The kit allows a 0.36 um nfet only inside the
+standard-cell area (areaid.sc), and models it as ``special_nfet_01v8`` at L
+from 0.15 to 0.18 um, as its own flip-flops draw their storage nfets. The
+study bench found every hold charge and write time within its limits at these
+sizes (see Study figures), so none was grown. The output pfet is one finger
+of 0.675 um, the widest that fits below the cell's hvtp band. The pfets are
+standard threshold. The kit's drive-1 cells use ``pfet_01v8_hvt``, so delay
+and leakage do not compare like for like with them.
+
+Effect of the 0.36 um nfets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the cell as drawn with the same circuit and layout plan
+at 0.42 um inner nfets, the narrowest ``nfet_01v8``. Input capacitance and
+internal energy are read from the typical Liberty, the energy for A to Q at
+an input transition of 122.5 ps and a load of 8.82 fF. The least critical
+charge is the smallest over the six sign-off conditions and the fifteen of
+the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 0.42 um nfets
+     - 0.36 um nfets (drawn)
+   * - input capacitance, A and B (fF)
+     - 2.786, 2.975
+     - 2.672, 2.846
+   * - internal energy, A to Q rise and fall (fJ)
+     - 9.33, 18.27
+     - 9.07, 17.90
+   * - least critical charge (fC)
+     - 6.23 (sf_n40C_1v60)
+     - 6.12 (ss_n40C_1v60)
+
+The 0.42 um column comes from ``make lib`` at commit ``2bc9ace`` and ``make
+study`` at commit ``9561d34``, and the 0.36 um column from ``make lib`` at
+commit ``7a79aab`` and ``make study`` at commit ``faeaf2f``.
+
+The narrower nfets take about 4 % off the input capacitance and 2 to 3 % off
+the internal energy. The least critical charge drops by 2 % and stays well
+above the 2.0 fC limit.
 
 Layout
 ------
@@ -142,7 +189,7 @@ Layout
    * - transistors in the layout's own extraction
      - 12
    * - wiring capacitance (signoff ``pex``)
-     - 6.339 fF
+     - 6.348 fF
    * - taps
      - none (the row's ``sky130_fd_sc_hd__tapvpwrvgnd_1`` ties the wells)
 
@@ -171,8 +218,8 @@ and reaches the output gate on met1 because the Q run lies between them.
 
 Diffusion contacts sit 0.05 um from the gates, the kit's spacing for
 standard cells inside areaid.sc, which the frame draws over the cell box.
-Magic's check of the .mag alone sees no areaid.sc and reports licon.11 at
-those contacts. Signoff judges the GDS, where the spacing holds.
+The .mag holds the kit's standard-cell device types, so Magic's own check of
+the .mag applies the same spacing.
 
 The pull-down network with the output nfet has four nodes of odd degree
 (NM1, NM2, VGND and Q), so no single strip can hold all six nfets, and every
@@ -207,14 +254,14 @@ join only one of the pairs A and B, and a poly contact beside the QN column
 costs 0.13 um, above the 0.12 um left in 8 sites. That plan also needs NM1 and
 PM1 on met1. The third plan pays for a second break.
 
-The figures come from the flow steps ``tclsh flow/bacelle.tcl netlist``,
-``layout``, ``gds``, ``lef`` and ``lvs`` for ``bacelle__c2_sym_1`` at commit
-``a69f796``: the size from ``build/lef/bacelle__c2_sym_1.lef``, the
-transistor count from the devices in ``build/lvs/bacelle__c2_sym_1.spice``
-(Magic ``ext2spice lvs``), and the area and wiring capacitance from signoff's
-``lvs`` and ``pex`` figures (``bacelle__c2_sym_1.area_um2`` and
-``bacelle__c2_sym_1.wiring_fF``) in ``make test`` as CI runs it (``bash
-.ci/run`` on a fresh clone with an empty HOME).
+The figures come from ``make views`` at commit ``7a79aab``: the size from
+``build/lef/bacelle__c2_sym_1.lef``, the transistor count from the devices
+in ``build/lvs/bacelle__c2_sym_1.spice`` (Magic ``ext2spice lvs``), and the
+area and wiring capacitance from signoff's ``lvs`` and ``pex`` figures
+(``bacelle__c2_sym_1.area_um2`` and ``bacelle__c2_sym_1.wiring_fF``) in
+``signoff run signoff/celements.toml --only
+drc,abutment,lvs,pex,lef,original`` at the same commit. The checks below come
+from that run and from ``--only logic`` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +271,7 @@ transistor count from the devices in ``build/lvs/bacelle__c2_sym_1.spice``
    * - drc
      - no violation in the kit's KLayout deck and Magic's full rules
    * - abutment
-     - no violation on 57 side-by-side junctions in 11 rows, with the
+     - no violation on 57 side-by-side junctions in 12 rows, with the
        other two C2 cells and the kit's cells
    * - lvs
      - 12 devices and 7 ports match
@@ -236,12 +283,13 @@ transistor count from the devices in ``build/lvs/bacelle__c2_sym_1.spice``
      - differs from all 1170 kit cells
    * - logic
      - 48 steps agree with ``bacelle__c2_sym_1.v`` at each of the four
-       corners
+       fight corners, and 19 steps with it and with the Liberty at tt and ss
 
-In the same run signoff passed drc and lvs on all eight test arrays, which
-hold this cell in ``tap_row``, ``open_edge_row``, ``checker_c2_sym`` and
-every stack. The cell is also placed and routed in the release 1 block
-(``doc/block.rst``), whose GDS passes signoff ``routed``.
+In the same run signoff passed drc and lvs on the four test arrays
+``tap_row``, ``open_edge_row``, ``checker`` and ``stack``, which hold this
+cell beside the other two C2 cells and the kit's cells. The cell is also
+placed and routed in the release 1 block (``doc/block.rst``), whose GDS passes
+signoff ``routed``.
 
 Timing
 ------
@@ -252,9 +300,9 @@ characteriser (``make lib``, then ``make update-lib`` to copy it to ``lib/``)
 builds that file from ngspice runs on the RC netlist that ``signoff extract``
 writes. The slow corner, ss_n40C_1v60, is in ``lib/bacelle__ss_n40C_1v60.lib``.
 You can regenerate the tables and the figure with ``tclsh char/datasheet.tcl``.
-The Liberty behind them was written by ``make lib`` at commit ``2bc9ace``, and
-``bash .ci/run`` on a fresh clone at that commit rebuilt both corners' files
-byte for byte.
+The Liberty behind them was written by ``make lib`` at commit ``7a79aab``.
+Every CI run builds both corners' files again, and signoff's ``rebuilt``
+check holds the committed ones to them.
 
 Every arc to Q holds a ``when`` condition on the other input, because a
 C-element switches only when its inputs agree. Q rises through A only while B
@@ -287,32 +335,30 @@ fifteen conditions. signoff runs the same deck as its ``study`` bench.
      - tt_027C_1v80
      - ss_n40C_1v60
    * - A rise, A fall (ps)
-     - 201.7, 201.7
-     - 327.5, 318.6
+     - 194.9, 198.8
+     - 331.9, 312.3
    * - B rise, B fall (ps)
-     - 200.6, 202.2
-     - 324.9, 315.8
+     - 193.9, 199.2
+     - 329.1, 308.9
    * - energy per rising, falling output (fJ)
-     - 9.6, 19.4
-     - 7.6, 14.4
+     - 9.3, 19.0
+     - 7.3, 14.0
 
 Delays run from 50 % of the input, with a 0.1 ns ramp, to 50 % of Q. Energy
 is the supply energy of one output transition less leakage, with the load's
 C V^2 taken off the rising output only. The slow corner is ss at -40 C,
 because the sweep found every cell slower there than at 125 C.
 
-The least critical charge into QN that flips Q is 6.23 fC (at sf_n40C_1v60,
+The least critical charge into QN that flips Q is 6.12 fC (at ss_n40C_1v60,
 over the six sign-off conditions and the fifteen of the sweep, Q unloaded),
-and the limit is at least 2.0 fC. The slowest write is 0.908 ns (at
+and the limit is at least 2.0 fC. The slowest write is 0.906 ns (at
 sf_n40C_1v60), and the limit is at most 5.0 ns at sf and fs, -40 and 125 C
 (architecture plan, Study benches). It meets both limits and is the fastest of
 the three, but at 8 sites it is one site larger than ``bacelle__c2_conv_1``,
 so it is not the study's winner.
 
-The figures come from ``make study`` at commit ``a8f23f6``
+The figures come from ``make study`` at commit ``faeaf2f``
 (``build/study/signoff/figures.tcl`` and ``build/sweep/signoff/figures.tcl``).
-``make study`` on a fresh clone at commit ``50384c2`` gave the same figures for
-this cell.
 
 Status
 ------

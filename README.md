@@ -12,11 +12,14 @@ xschem schematic, abstracted to LEF, and judged by `signoff`.
 
 Every cell carries hvtp from y = 2.34 um to its top edge, across its full
 width, so that it abuts the kit's cells in any placement, and our pfets end
-0.18 um below that band. The study in `doc/study.rst` compares the three cells
+0.18 um below that band. Minimum nfets are 0.36 um `special_nfet_01v8`,
+which the kit allows only inside the standard-cell area, as in its own
+flip-flops. Each datasheet's device table gives every wider device with its
+reason. The study in `doc/study.rst` compares the three cells
 with the kit's `sky130_fd_sc_hd__maj3_1` fed back, and `doc/sweep.rst` holds
 the same figures at fifteen conditions. All three meet the hold and overwrite
 limits, and `bacelle__c2_conv_1` is the smallest at 7 sites, against 8 for
-`sky130_fd_sc_hd__maj3_1` (`make study` at commit `50384c2`). The release 1 block in
+`sky130_fd_sc_hd__maj3_1` (`make study` at commit `faeaf2f`). The release 1 block in
 `doc/block.rst`, a three-stage Muller pipeline with one C2 cell in each stage,
 routes with every cell as drawn and passes signoff's DRC and LVS. The rest of
 the plan (the release 2 cells and their block) is listed in `signoff/pending`.
