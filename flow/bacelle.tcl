@@ -53,7 +53,7 @@ proc run_magic {rundir body} {
     return $text
 }
 
-# Refuse an extracted netlist with an nfet that the kit does not model
+# Refuse a netlist with an nfet that the kit does not model
 proc refuse_models {out} {
     set problems [flow::check_nfet_models [flow::read_file $out]]
     if {[llength $problems] > 0} {
@@ -120,11 +120,7 @@ switch -- $step {
             file rename -force $netlist $netlist.refused
             fail "the netlist of $cell is not a .subckt $cell"
         }
-        set problems [flow::check_nfet_models $text]
-        if {[llength $problems] > 0} {
-            file rename -force $netlist $netlist.refused
-            fail "refused $cell netlist:\n  [join $problems "\n  "]"
-        }
+        refuse_models $netlist
         puts "flow: wrote $netlist"
     }
     layout {
@@ -195,9 +191,9 @@ switch -- $step {
             "ext2spice extresist on" \
             "ext2spice -o [list $out]"] \n]
         need $out
+        refuse_models $out
 
         # Refuse a netlist without wire resistance
-        refuse_models $out
         set text [flow::read_file $out]
         if {[flow::count_resistors $text] == 0} {
             file rename -force $out $out.refused
