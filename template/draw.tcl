@@ -45,6 +45,18 @@ proc shape::cut {x y {size ""}} {
     return [box $x $y [expr {$x + $size}] [expr {$y + $size}]]
 }
 
+# Column of licon cuts upward from x y at the licon.2 spacing
+proc shape::cut_column {x y count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "cut count \"$count\" is not a positive whole number"
+    }
+    set cuts {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend cuts [cut $x [expr {$y + $k * ($rule::licon_size + $rule::licon_space)}]]
+    }
+    return $cuts
+}
+
 # Square mcon cut with its lower left corner at x y
 proc shape::via {x y} {
     return [cut $x $y $rule::mcon_size]

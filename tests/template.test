@@ -260,4 +260,17 @@ test draw-refused {a refused contact paints nothing} -body {
     set ::painted
 } -result {}
 
+# Cut columns
+test column-pitch {two cuts stand at the licon.2 spacing} -body {
+    lmap box [shape::cut_column 1 1 2] {format "%.3f %.3f %.3f %.3f" {*}$box}
+} -result {{1.000 1.000 1.170 1.170} {1.000 1.340 1.170 1.510}}
+
+test column-none {a column of no cut is refused} -body {
+    shape::cut_column 1 1 0
+} -returnCodes error -result {cut count "0" is not a positive whole number}
+
+test column-garbled {a count that is no whole number is refused} -body {
+    shape::cut_column 1 1 2.5
+} -returnCodes error -result {cut count "2.5" is not a positive whole number}
+
 finish

@@ -168,9 +168,7 @@ draw::rect locali $qv $qhigh0 $q_right $qhigh1
 # Q drains: one cut near the top of the output nfet, two over the output pfet
 set q_ncut [expr {$ntout - 0.08 - $rule::licon_size}]
 draw::licon ndiffc [shape::cut $c6 $q_ncut] h -in $nout -top $qlow1
-set q_pcut0 [expr {$qhigh0 + 0.085}]
-set q_pcut1 [expr {$q_pcut0 + $rule::licon_size + $rule::licon_space}]
-set q_cuts [list [shape::cut $c6 $q_pcut0] [shape::cut $c6 $q_pcut1]]
+set q_cuts [shape::cut_column $c6 [expr {$qhigh0 + 0.085}] 2]
 set q_column [shape::stretch [shape::li_span v {*}$q_cuts] \
                   -bottom $qhigh0 -right $q_right]
 foreach cut $q_cuts {

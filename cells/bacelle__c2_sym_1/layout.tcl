@@ -139,11 +139,9 @@ draw::licon ndiffc $ncut(5) h -in $ninner
 draw::licon pdiffc $pcut(5) h -in $pinner
 
 # Q column of the output strip
-set q_ncut0 [expr {$r0_0 + $rule::li_licon}]
-set q_ncut1 [expr {$q_ncut0 + $rule::licon_size + $rule::licon_space}]
 set q_pcut0 [expr {$out_p0 + $rule::diff_licon_end}]
 set q_pcut1 [expr {$out_p1 - 0.105 - $rule::licon_size}]
-set q_ncuts [list [shape::cut $out_q $q_ncut0] [shape::cut $out_q $q_ncut1]]
+set q_ncuts [shape::cut_column $out_q [expr {$r0_0 + $rule::li_licon}] 2]
 set q_pcuts [list [shape::cut $out_q $q_pcut0] [shape::cut $out_q $q_pcut1]]
 set q_column [shape::li_span v {*}$q_ncuts {*}$q_pcuts]
 foreach cut $q_ncuts {

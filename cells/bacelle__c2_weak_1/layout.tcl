@@ -101,9 +101,7 @@ set lp1 [expr {$lp0 + $rule::li_width}]
 # Q: output drains, up the left edge, along the p lane to the keeper pad
 set qwall [expr {$c0 - $rule::li_licon}]
 draw::licon ndiffc [shape::cut $c0 $nlow] h -in $nrail
-set q_pcut0 [expr {$pb + $rule::li_licon}]
-set q_pcut1 [expr {$q_pcut0 + $rule::licon_size + $rule::licon_space}]
-set q_cuts [list [shape::cut $c0 $q_pcut0] [shape::cut $c0 $q_pcut1]]
+set q_cuts [shape::cut_column $c0 [expr {$pb + $rule::li_licon}] 2]
 set q_column [shape::li_span v {*}$q_cuts]
 foreach cut $q_cuts {
     draw::licon pdiffc $cut $q_column -in $pleft
@@ -128,9 +126,7 @@ draw::rect locali $qnx $nlow [expr {$qnx + $rule::li_width}] [expr {$phigh + $ru
 draw::licon ndiffc [shape::cut $c2 $nlow] h -in $nrail -left $qnx
 draw::licon pdiffc [shape::cut $c2 $phigh] h -in $prail -left $qnx
 draw::rect locali $qnx $lp0 [expr {$c4 + $rule::li_width}] $lp1
-set qn_pcut0 [expr {$pb + $rule::diff_licon_end}]
-set qn_pcut1 [expr {$qn_pcut0 + $rule::licon_size + $rule::licon_space}]
-set qn_cuts [list [shape::cut $c4 $qn_pcut0] [shape::cut $c4 $qn_pcut1]]
+set qn_cuts [shape::cut_column $c4 [expr {$pb + $rule::diff_licon_end}] 2]
 set qn_column [shape::li_span v {*}$qn_cuts]
 foreach cut $qn_cuts {
     draw::licon pdiffc $cut $qn_column -in $pright
