@@ -6,6 +6,7 @@ REFERENCE := $(shell echo 'source bench/studylib.tcl; puts $$study::reference' |
 FLOW := tclsh flow/bacelle.tcl
 TEMPLATE := template/hd_row.tcl template/rules.tcl template/draw.tcl
 FLOW_SOURCES := flow/bacelle.tcl flow/lib.tcl flow/array.tcl
+SIGNOFF_CONFIG := signoff/celements.toml signoff/celements.limits.toml
 
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
@@ -71,11 +72,11 @@ $(REFERENCE_PEX): $(FLOW_SOURCES)
 	$(FLOW) pex $(REFERENCE)
 
 # the reference as signoff extracts it (C only), for the study's second reference column
-$(REFERENCE_EXTRACTED): signoff/celements.toml
+$(REFERENCE_EXTRACTED): $(SIGNOFF_CONFIG)
 	$(FLOW) extract $(REFERENCE)
 
 # the pipeline's acknowledge gate as signoff extracts it, for the pipeline bench
-$(ACKNOWLEDGE_EXTRACTED): signoff/celements.toml
+$(ACKNOWLEDGE_EXTRACTED): $(SIGNOFF_CONFIG)
 	$(FLOW) extract $(ACKNOWLEDGE)
 
 # the study deck that signoff runs at every corner, with the reference's RC netlist inside
@@ -120,7 +121,7 @@ build/schematic/%.spice: tests/cases/$$*/$$*.tcl $(LEFS) $(SCHEMATICS) $(FLOW_SO
 build/mag/%.mag: tests/cases/$$*/$$*.tcl $(LEFS) $(LAYOUTS) $(FLOW_SOURCES)
 	$(FLOW) layout $*
 
-build/extracted/%.spice: build/mag/%.mag build/schematic/%.spice signoff/celements.toml
+build/extracted/%.spice: build/mag/%.mag build/schematic/%.spice $(SIGNOFF_CONFIG)
 	$(FLOW) extract $*
 
 # keeper fight at sf and fs, 1.60 V, -40 and 125 C, on the sign-off netlist

@@ -24,6 +24,10 @@ proc config::lines {text} {
     set table ""
     set found {}
     foreach line [split $text \n] {
+        if {$line eq "\f"} {
+            set table ""
+            continue
+        }
         set line [string trim [uncommented $line]]
         if {$line eq ""} {
             continue
@@ -125,6 +129,52 @@ proc config::corners {text} {
         dict set current $key $value
     }
     return $corners
+}
+
+# Files named by the top-level include key, as paths from the project root
+proc config::includes {text} {
+    set found {}
+    foreach pair [lines $text] {
+        lassign $pair table line
+        if {$table ne "" || ![regexp {^include\s*=\s*(.*)$} $line -> value]} {
+            continue
+        }
+        if {[regexp {^"([^"]*)"$} $value -> path]} {
+            lappend found $path
+        } else {
+            lappend found {*}[string_array $value "include"]
+        }
+    }
+    return $found
+}
+
+# Text of a configuration with every file it includes, read from the project root.
+# signoff adds included files up, so their tables are read as if written here. A
+# form feed line, which no TOML file holds, starts each file at the top level.
+proc config::load {path {root ""}} {
+    if {$root eq ""} {
+        set root $flow::root
+    }
+    set text [flow::read_file $path]
+    set loaded [list [file normalize $path]]
+    set pending [includes $text]
+    while {[llength $pending]} {
+        set pending [lassign $pending name]
+        set included [file normalize [file join $root $name]]
+        if {$included in $loaded} {
+            error "$name is included twice"
+        }
+        lappend loaded $included
+        if {[catch {flow::read_file $included} part]} {
+            error "included $name: $part"
+        }
+        if {[catch {corners $part} message]} {
+            error "included $name: $message"
+        }
+        lappend pending {*}[includes $part]
+        append text "\n\f\n" $part
+    }
+    return $text
 }
 
 # Problems of the configuration against the cell folders and the conditions; empty when it agrees

@@ -16,10 +16,16 @@ proc changed {from to} {
 
 # The project's own configuration
 
-test project-agrees {signoff/celements.toml names every cell folder and the flow's corners} {
-    puts "reading signoff/celements.toml"
-    config::problems [read_text [file join $::project_root signoff celements.toml]] [flow::cells]
+test project-agrees {signoff/celements.toml names every cell folder, and its included file the flow's corners} {
+    puts "reading signoff/celements.toml and the files it includes"
+    config::problems [config::load [file join $::project_root signoff celements.toml]] [flow::cells]
 } {}
+
+test project-corners-locked {the corners stand in the locked file only} {
+    set own [read_text [file join $::project_root signoff celements.toml]]
+    set locked [read_text [file join $::project_root signoff celements.limits.toml]]
+    list [config::includes $own] [dict size [config::corners $own]] [dict keys [config::corners $locked]]
+} [list signoff/celements.limits.toml 0 $flow::signoff_conditions]
 
 # Cell lists
 
@@ -97,6 +103,45 @@ test corners-no-temperature {a corner without its temperature fails} -body {
 test corners-garbled {a temperature that is no number fails} -body {
     config::corners [changed "temp = 27" "temp = warm"]
 } -returnCodes error -result {corner temp 'warm' is not a number}
+
+# Included files
+
+proc loaded {name} {
+    set folder [case_path config include]
+    return [config::load [file join $folder $name] $folder]
+}
+
+test include-corners {the corners of an included file are read} {
+    list [config::problems [loaded main.toml] $::two] [dict keys [config::corners [loaded main.toml]]]
+} [list {} $flow::signoff_conditions]
+
+test include-top-level {the included file's keys are read at the top level, not in the last table} {
+    expr {[list {} {kind = "cells"}] in [config::lines [loaded main.toml]]}
+} 1
+
+test include-none {without its included file the configuration lacks every corner} {
+    llength [config::problems [read_text [case_path config include main.toml]] $::two]
+} 6
+
+test include-missing {a missing included file fails} -body {
+    loaded missing.toml
+} -returnCodes error -match glob -result {included nosuch.limits.toml: cannot read *nosuch.limits.toml}
+
+test include-garbled {an included file with a garbled corner fails} -body {
+    loaded uses_garbled.toml
+} -returnCodes error -result {included garbled.toml: corner temp 'warm' is not a number}
+
+test include-unquoted {an include that is no quoted string fails} -body {
+    loaded unquoted.toml
+} -returnCodes error -result {include is not an array}
+
+test include-self {a file that includes itself fails} -body {
+    loaded self.toml
+} -returnCodes error -result {self.toml is included twice}
+
+test include-in-table {an include key inside a table is not an include} {
+    config::includes "\[library\]\ninclude = \"limits.toml\"\n"
+} {}
 
 # Conditions
 
