@@ -615,13 +615,15 @@ proc report::swap_text {entry} {
     } else {
         append text " Its A and B arcs of the same edge differ by at most [format %.1f $pin] %, so\
             the check cannot tell input A from input B. ``tests/study.test`` covers that with a\
-            behavioural cell whose B input is 1 ns slower than A, and checks that the B arcs and\
-            the write with B last carry that delay."
+            behavioural cell whose B input is 1 ns slower than A. It checks that the B arcs and\
+            only the writes labelled with B last carry that delay, and that a bench with the\
+            write labels swapped (``tests/faults/study_writes_swapped.patch``) fails."
     }
     return $text
 }
 
-# Least critical charge and slowest write of one column over the judged sets
+# Least critical charge and slowest write of one column over the judged sets. The first
+# write that never lands, in the order judged, is the slowest.
 proc report::margins {column judged} {
     set least {}
     set slowest {}
@@ -634,12 +636,11 @@ proc report::margins {column judged} {
             }
         }
         foreach condition [dict get $set write] {
-            set value [dict get $results $condition $column write_ns]
-            if {$value eq "never"} {
-                set slowest [list never $condition]
+            if {[lindex $slowest 0] eq "never"} {
                 break
             }
-            if {$slowest eq "" || $value > [lindex $slowest 0]} {
+            set value [dict get $results $condition $column write_ns]
+            if {$value eq "never" || $slowest eq "" || $value > [lindex $slowest 0]} {
                 set slowest [list $value $condition]
             }
         }

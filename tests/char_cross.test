@@ -50,6 +50,23 @@ test energies-unsettled {a Q short of its rail at the end fails} -body {
     cross::energies [string map {"-1e-7 1.8" "-1e-7 1.5"} $energy_log] 1.8 0.01
 } -returnCodes error -result {rise: Q at 1.500 V at the end, not settled}
 
+test energies-rise-overshoot {a rise that ends 19 mV above the rail fails} -body {
+    cross::energies [string map {"-1e-7 1.8" "-1e-7 1.819"} $energy_log] 1.8 0.01
+} -returnCodes error -result {rise: Q at 1.819 V at the end, not settled}
+
+test energies-fall-stuck {a fall stuck at mid-rail fails} -body {
+    cross::energies [string map {"-2e-7 0.0" "-2e-7 0.9"} $energy_log] 1.8 0.01
+} -returnCodes error -result {fall: Q at 0.900 V at the end, not settled}
+
+test energies-fall-short {a fall that ends 19 mV above ground fails} -body {
+    cross::energies [string map {"-2e-7 0.0" "-2e-7 0.019"} $energy_log] 1.8 0.01
+} -returnCodes error -result {fall: Q at 0.019 V at the end, not settled}
+
+test energies-settled-inside {a rise and a fall that end 17 mV off their rails count as settled} -body {
+    set log [string map {"-1e-7 1.8" "-1e-7 1.817" "-2e-7 0.0" "-2e-7 0.017"} $energy_log]
+    lmap value [cross::energies $log 1.8 0.01] {format %.4f [expr {$value * 1e3}]}
+} -result {9.0000 14.4000}
+
 test energies-missing {a case missing from the log fails} -body {
     cross::energies [regsub -line {^cross: fall.*$} $energy_log {}] 1.8 0.01
 } -returnCodes error -result {no fall figures in the log}

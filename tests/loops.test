@@ -54,6 +54,10 @@ test read-count {a count that differs from the loops listed fails} -body {
     loops::read_output [string map {"There are 3 combinational" "There are 4 combinational"} $cut]
 } -returnCodes error -result {OpenSTA counts 4 loops but lists 3}
 
+test read-no-count {loops listed without OpenSTA's count line fail} -body {
+    loops::read_output [string map {"Warning: There are 3 combinational loops in the design.\n" ""} $cut]
+} -returnCodes error -result {loops listed without their count}
+
 test read-error {an OpenSTA error fails} -body {
     loops::read_output [string map {"loops: disabled" "Error: cannot read sdc\nloops: disabled"} $cut]
 } -returnCodes error -result {OpenSTA: Error: cannot read sdc}

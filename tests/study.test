@@ -132,6 +132,16 @@ test log-negative-delay {a delay that is not positive fails} {
     list [catch {figures_of $text} message] [string match "*not positive*" $message]
 } {1 1}
 
+test log-zero-delay {a zero delay fails} {
+    set text [string map {"a_rise 2.0e-10" "a_rise 0"} $::one_column]
+    list [catch {figures_of $text} message] [string match "*not positive*" $message]
+} {1 1}
+
+test log-small-delay {a delay of 0.5 ps is kept} {
+    set text [string map {"a_rise 2.0e-10" "a_rise 5.0e-13"} $::one_column]
+    dict get [figures_of $text] a_rise_ps
+} 0.5
+
 # The post step that signoff runs after the deck
 
 proc post {path} {
@@ -281,21 +291,49 @@ test search-charge-integral {each source gives its set charge within 1 %} {
 
 # Arcs and writes in ngspice, on a cell whose B input is 1 ns slower than A
 
-proc slow_b_figures {} {
+# Write the deck with the bench in this interpreter, or with a copy loaded in a child
+proc slow_b_log {{bench ""}} {
     set columns [list [study::column toy_slow_b study_toy_slow_b qn {delay write}]]
     set setup ".param vdd=1.8\n.include \"[case_path study toys.sp]\""
+    set command [list study::deck $columns $setup "" 1e-14]
+    if {$bench eq ""} {
+        set deck [{*}$command]
+    } else {
+        set child [interp create]
+        $child eval [list source [file join $bench bench studylib.tcl]]
+        set deck [$child eval $command]
+        interp delete $child
+    }
     set dir [file join [temporaryDirectory] toy_slow_b]
     file mkdir $dir
-    set out [open [file join $dir deck.sp] w]
-    puts $out [study::deck $columns $setup "" 1e-14]
-    close $out
+    flow::write_file [file join $dir deck.sp] $deck
     puts "running the arcs and writes on toy_slow_b"
     set output [run_ngspice $dir deck.sp]
     file delete -force $dir
-    return [study::figures [study::read_log $output] toy_slow_b]
+    return [study::read_log $output]
 }
 
-set ::slow_b [slow_b_figures]
+# Which write cases take longer than 0.5 ns, in the order rise_a rise_b fall_a fall_b
+proc slow_writes {log} {
+    lmap case {rise_a rise_b fall_a fall_b} {
+        expr {[lindex [study::entry $log toy_slow_b write $case] 0] > 0.5e-9}
+    }
+}
+
+# A copy of the bench with a test bug applied
+proc faulted_bench {patch} {
+    set copy [file join [temporaryDirectory] faulted_[file rootname $patch]]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {bench flow template} {
+        file copy [file join $::project_root $folder] $copy
+    }
+    exec patch -p1 -s -d $copy < [file join $::project_root tests faults $patch]
+    return $copy
+}
+
+set ::slow_b_log [slow_b_log]
+set ::slow_b [study::figures $::slow_b_log toy_slow_b]
 
 test arcs-a-fast {the A arcs are the fast ones, under 0.2 ns} {
     expr {[dict get $::slow_b a_rise_ps] < 200 && [dict get $::slow_b a_fall_ps] < 200}
@@ -308,5 +346,17 @@ test arcs-b-slow {the B arcs carry the 1 ns RC: ln 2 * 1 ns = 0.69 ns, within 0.
 test writes-b-last {the slowest write has B moving last, so it carries B's delay} {
     expr {[dict get $::slow_b write_ns] > 0.5}
 } 1
+
+test writes-labels {only the writes labelled with B last carry B's 1 ns RC} {
+    slow_writes $::slow_b_log
+} {0 1 0 1}
+
+test writes-labels-swapped {a bench that swaps the write labels fails the label test} -body {
+    set copy [faulted_bench study_writes_swapped.patch]
+    puts "running toy_slow_b on a copy with study_writes_swapped.patch"
+    set log [slow_b_log $copy]
+    file delete -force $copy
+    list [slow_writes $log] [expr {[dict get [study::figures $log toy_slow_b] write_ns] == [dict get $::slow_b write_ns]}]
+} -result {{1 0 1 0} 1}
 
 finish

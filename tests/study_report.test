@@ -147,6 +147,63 @@ test winner-nobody {no winner when every cell misses a limit, and each names its
     list [dict get $choice winner] [dict get $choice misses first] [dict get $choice misses second]
 } {{} {{hold_qcrit_fC 1.00 fC at tt_027C_1v80 (signoff)} {hold_qcrit_fC 1.00 fC at sf_n40C_1v60 (signoff)}} {{write_ns never at sf_n40C_1v60 (signoff)}}}
 
+# Headline margins
+
+# Find the margins of one column over judged sets, each given as its hold figures and
+# its write figures by condition
+proc margins {args} {
+    set judged {}
+    foreach {hold write} $args {
+        set results [dict create]
+        dict for {condition value} $hold {
+            dict set results $condition cell hold_qcrit_fC $value
+        }
+        dict for {condition value} $write {
+            dict set results $condition cell write_ns $value
+        }
+        lappend judged [dict create label "" results $results hold [dict keys $hold] write [dict keys $write]]
+    }
+    return [report::margins cell $judged]
+}
+
+test margins-least-conditions {the least charge and its condition are found in both orders} {
+    list [lindex [margins {tt_027C_1v80 3.1 ss_n40C_1v60 4.2} {sf_n40C_1v60 1.0}] 0] \
+        [lindex [margins {tt_027C_1v80 4.2 ss_n40C_1v60 3.1} {sf_n40C_1v60 1.0}] 0]
+} {{3.1 tt_027C_1v80} {3.1 ss_n40C_1v60}}
+
+test margins-least-sets {the least charge is found in either judged set, in both orders} {
+    list [lindex [margins {tt_027C_1v80 3.1} {sf_n40C_1v60 1.0} {ff_125C_1v95 4.2} {}] 0] \
+        [lindex [margins {tt_027C_1v80 4.2} {sf_n40C_1v60 1.0} {ff_125C_1v95 3.1} {}] 0]
+} {{3.1 tt_027C_1v80} {3.1 ff_125C_1v95}}
+
+test margins-slowest-conditions {the slowest write and its condition are found in both orders} {
+    list [lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 2.5 fs_n40C_1v60 3.75}] 1] \
+        [lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 3.75 fs_n40C_1v60 2.5}] 1]
+} {{3.75 fs_n40C_1v60} {3.75 sf_n40C_1v60}}
+
+test margins-slowest-sets {the slowest write is found in either judged set, in both orders} {
+    list [lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 3.75} {ff_125C_1v95 5.0} {fs_125C_1v60 2.5}] 1] \
+        [lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 2.5} {ff_125C_1v95 5.0} {fs_125C_1v60 3.75}] 1]
+} {{3.75 sf_n40C_1v60} {3.75 fs_125C_1v60}}
+
+test margins-never-conditions {a never write outranks a number before or after it} {
+    list [lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 3.75 fs_n40C_1v60 never}] 1] \
+        [lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 never fs_n40C_1v60 3.75}] 1]
+} {{never fs_n40C_1v60} {never sf_n40C_1v60}}
+
+test margins-never-sets {a never write outranks a number in the other judged set, in both orders} {
+    list [lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 never} {ff_125C_1v95 5.0} {fs_125C_1v60 3.75}] 1] \
+        [lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 3.75} {ff_125C_1v95 5.0} {fs_125C_1v60 never}] 1]
+} {{never sf_n40C_1v60} {never fs_125C_1v60}}
+
+test margins-never-first {of two never writes in one set, the first is named} {
+    lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 never fs_n40C_1v60 never sf_125C_1v60 3.75}] 1
+} {never sf_n40C_1v60}
+
+test margins-never-first-set {of never writes in two judged sets, the first set's is named} {
+    lindex [margins {tt_027C_1v80 5.0} {sf_n40C_1v60 3.75 fs_n40C_1v60 never} {ff_125C_1v95 5.0} {sf_125C_1v60 never}] 1
+} {never fs_n40C_1v60}
+
 # Bench settings in the prose
 
 test swing-fast {a full ramp of 0.125 ns is 0.1 ns from 10 to 90 %} {
