@@ -29,12 +29,8 @@ namespace eval cross {
     variable liberty_cell bacelle__c2_conv_1
     variable liberty_default lib/bacelle__$flow::typical.lib
 
-    # The study's 0.1 ns ramp (10 to 90 %) spans 0.075 ns between the Liberty's 20 and
-    # 80 % thresholds
-    variable liberty_slew_ns 0.075
-    variable liberty_thresholds {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
-        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80
-        input_threshold_pct_rise 50 output_threshold_pct_rise 50
+    # The study times its arcs between 50 % points
+    variable liberty_thresholds {input_threshold_pct_rise 50 output_threshold_pct_rise 50
         input_threshold_pct_fall 50 output_threshold_pct_fall 50}
 
     # Limits
@@ -202,6 +198,30 @@ proc cross::swap_margins {reference} {
         lappend pins [expr {abs([difference $value($other) $value($one)])}]
     }
     return [dict create edge_swap_pct [study::least $edges] pin_swap_pct [study::greatest $pins]]
+}
+
+# Slew in ns that a Liberty gives a linear ramp of full length RAMP (ns), between its
+# slew thresholds, which must be the same for both edges
+proc cross::liberty_slew {library ramp} {
+    set body [lindex $library 3]
+    foreach edge {rise fall} {
+        foreach side {lower upper} {
+            set name slew_${side}_threshold_pct_$edge
+            set found [liberty::attribute $body $name]
+            if {![string is double -strict $found] || $found <= 0 || $found >= 100} {
+                error "$name is '$found', not a percentage"
+            }
+            set $side $found
+        }
+        if {$upper <= $lower} {
+            error "the $edge slew thresholds $lower and $upper % are not in order"
+        }
+        lappend spans [expr {($upper - $lower) / 100.0}]
+    }
+    if {[lindex $spans 0] != [lindex $spans 1]} {
+        error "rise and fall slew thresholds differ"
+    }
+    return [expr {$ramp * [lindex $spans 0]}]
 }
 
 # Delays of the study's arcs from one cell's Liberty tables at a slew (ns) and load (pF), in ps
@@ -510,16 +530,17 @@ foreach check $chosen {
             lassign [study_figures conv_10f c2_conv] log figures
             set load [expr {[dict get $log setup load] * 1e12}]
             if {[catch {
-                set liberty [cross::liberty_delays $library $cross::liberty_cell $cross::liberty_slew_ns $load]
+                set slew [cross::liberty_slew $library $study::fast_ramp]
+                set liberty [cross::liberty_delays $library $cross::liberty_cell $slew $load]
                 set result [cross::delay_check $figures $liberty $cross::delay_tolerance {study liberty}]
                 dict set result figures [dict merge [dict get $result figures] [cross::swap_margins $liberty] \
-                                             [dict create liberty [flow::shown $liberty_path]]]
+                                             [dict create liberty [flow::shown $liberty_path] slew_ns $slew]]
             } message]} {
                 fail "delay: $message"
             }
             set title [format "delay: c2_conv (build/extracted), %s, study against %s at %g ns, %g pF" \
                            [flow::condition_text $flow::typical] [flow::shown $liberty_path] \
-                           $cross::liberty_slew_ns $load]
+                           $slew $load]
         }
         extraction {
             lassign [study_figures conv_10f c2_conv] log extracted

@@ -101,6 +101,11 @@ test energy-loads-swapped {runs in the wrong order fail} {
     fails {cross::energy_check $heavy $light 1.80 0.10} "*load must be the greater*"
 } {1 1}
 
+test energy-loads-equal {runs at equal loads fail for their order} {
+    lassign [energy_sides 0 0] light
+    fails {cross::energy_check $light $light 1.80 0.10} "*load must be the greater*"
+} {1 1}
+
 test energy-missing {a run without its fall energy fails} {
     lassign [energy_sides 0 0] light heavy
     dict unset heavy energy_fall_fJ
@@ -234,11 +239,62 @@ test liberty-delays-edges {rise comes from cell_rise when B and fall from cell_f
     expr {abs($value - 1000.0 * [lindex $grid 2 4]) < 1e-9}
 } 1
 
-test liberty-delays-thresholds {a Liberty with 10 to 90 % slews fails} {
+test liberty-delays-thresholds {a Liberty that times delays at 40 % fails} {
     set text [read_text [fixture_path verilog typical.lib]]
-    set text [string map {"slew_lower_threshold_pct_rise : 20" "slew_lower_threshold_pct_rise : 10"} $text]
+    set text [string map {"input_threshold_pct_rise : 50" "input_threshold_pct_rise : 40"} $text]
     fails {cross::liberty_delays [liberty::read_library $text] bacelle__c2_conv_1 0.075 0.01} \
-        "*slew_lower_threshold_pct_rise is '10', not 20*"
+        "*input_threshold_pct_rise is '40', not 50*"
+} {1 1}
+
+# Liberty slew of the study's ramp
+
+proc thresholds_changed {map} {
+    set text [read_text [fixture_path verilog typical.lib]]
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "the fixture holds none of '$map'"
+    }
+    return [liberty::read_library $changed]
+}
+
+test liberty-slew-study {the study's 0.125 ns ramp spans 0.6 * 0.125 = 0.075 ns between 20 and 80 %} {
+    format %.6f [cross::liberty_slew $::typical $study::fast_ramp]
+} 0.075000
+
+test liberty-slew-ramp {a longer ramp moves the slew with it: 0.6 * 0.25 = 0.15 ns} {
+    format %.6f [cross::liberty_slew $::typical 0.25]
+} 0.150000
+
+test liberty-slew-10-90 {a Liberty with 10 to 90 % slews gives 0.8 * 0.125 = 0.1 ns} {
+    set library [thresholds_changed {"threshold_pct_rise : 20" "threshold_pct_rise : 10"
+        "threshold_pct_fall : 20" "threshold_pct_fall : 10" "threshold_pct_rise : 80" "threshold_pct_rise : 90"
+        "threshold_pct_fall : 80" "threshold_pct_fall : 90"}]
+    format %.6f [cross::liberty_slew $library $study::fast_ramp]
+} 0.100000
+
+test liberty-slew-differ {rise and fall thresholds that differ fail} {
+    fails {cross::liberty_slew [thresholds_changed {"slew_upper_threshold_pct_fall : 80" "slew_upper_threshold_pct_fall : 90"}] 0.125} \
+        "*rise and fall slew thresholds differ*"
+} {1 1}
+
+test liberty-slew-reversed {a lower threshold above the upper one fails} {
+    fails {cross::liberty_slew [thresholds_changed {"slew_lower_threshold_pct_rise : 20" "slew_lower_threshold_pct_rise : 85"}] 0.125} \
+        "*rise slew thresholds 85 and 80 % are not in order*"
+} {1 1}
+
+test liberty-slew-missing {a Liberty without a slew threshold fails} {
+    fails {cross::liberty_slew [thresholds_changed {"slew_upper_threshold_pct_fall : 80;" ""}] 0.125} \
+        "*slew_upper_threshold_pct_fall is '', not a percentage*"
+} {1 1}
+
+test liberty-slew-garbled {a threshold that is no number fails} {
+    fails {cross::liberty_slew [thresholds_changed {"slew_lower_threshold_pct_rise : 20" "slew_lower_threshold_pct_rise : twenty"}] 0.125} \
+        "*slew_lower_threshold_pct_rise is 'twenty', not a percentage*"
+} {1 1}
+
+test liberty-slew-out-of-range {a threshold of 100 % fails} {
+    fails {cross::liberty_slew [thresholds_changed {"slew_upper_threshold_pct_rise : 80" "slew_upper_threshold_pct_rise : 100"}] 0.125} \
+        "*slew_upper_threshold_pct_rise is '100', not a percentage*"
 } {1 1}
 
 test liberty-delays-outside {a load beyond the table fails} {
