@@ -500,7 +500,7 @@ proc report::cross_summary {check entry} {
     set needed {
         energy {rise_change_fJ hand_fJ fall_change_fJ rise_tolerance_pct fall_limit_fJ}
         write {worst tolerance_pct}
-        delay {arcs tolerance_pct edge_swap_pct pin_swap_pct liberty}
+        delay {arcs tolerance_pct edge_swap_pct pin_swap_pct liberty slew_ns}
         extraction {arcs tolerance_pct}
         charge {charge_error_pct}
     }
@@ -541,8 +541,9 @@ proc report::cross_summary {check entry} {
         delay {
             lassign [largest_difference [dict get $figures arcs] study liberty] arc difference ours theirs
             return [list \
-                "each delay arc of bacelle__c2_conv_1 at tt against the characteriser's\
-                 [dict get $figures liberty] at the study's ramp and load" \
+                [format "each delay arc of bacelle__c2_conv_1 at tt against the characteriser's\
+                 %s at the study's load and ramp, which is %.3f ns between the Liberty's slew\
+                 thresholds" [dict get $figures liberty] [dict get $figures slew_ns]] \
                 [format "largest difference %+.2f %% (%s: %.1f ps against %.1f ps)" \
                      $difference $arc $ours $theirs] \
                 [format "within %g %%" [dict get $limit tolerance_pct]]]

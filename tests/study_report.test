@@ -359,6 +359,18 @@ test cross-summary-delay {the delay cross-check names its Liberty and its larges
     lrange [report::cross_summary delay $entry] 1 2
 } {{largest difference +0.32 % (a_fall: 310.1 ps against 309.1 ps)} {within 5 %}}
 
+test cross-summary-delay-slew {the delay cross-check names the Liberty slew that it compared at} {
+    set entry [dict get [report::read_cross [case_path study_report cross.tcl]] delay]
+    string match "*lib/bacelle__tt_027C_1v80.lib at the study's load and ramp, which is 0.075 ns between*" \
+        [flat [lindex [report::cross_summary delay $entry] 0]]
+} 1
+
+test cross-summary-delay-no-slew {a delay cross-check without its slew fails} -body {
+    set entry [dict get [report::read_cross [case_path study_report cross.tcl]] delay]
+    dict unset entry figures slew_ns
+    report::cross_summary delay $entry
+} -returnCodes error -result {cross-check delay has no slew_ns}
+
 test cross-summary-delay-missing {a delay cross-check without its swap margins fails} -body {
     set entry [dict get [report::read_cross [case_path study_report cross.tcl]] delay]
     dict unset entry figures pin_swap_pct
