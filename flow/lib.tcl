@@ -85,11 +85,12 @@ proc flow::plain_number {text} {
     return [expr {double($text)}]
 }
 
-# Devices of a netlist as dicts of name, model, nodes and parameters
-proc flow::spice_devices {text} {
+# Devices of a netlist as dicts of name, model, nodes and parameters, from the
+# lines whose first letter is one of the prefixes
+proc flow::spice_devices {text {prefixes x}} {
     set devices {}
     foreach line [spice_lines $text] {
-        if {![string match -nocase {x*} $line]} {
+        if {[string tolower [string index $line 0]] ni $prefixes} {
             continue
         }
         set words [regexp -all -inline {[^\s=]+='[^']*'|\S+} $line]
@@ -112,11 +113,16 @@ proc flow::spice_devices {text} {
 }
 
 # The kit models special_nfet_01v8 only from W 0.36 to 0.42 um and L 0.15
-# to 0.18 um, and nfet_01v8 only from W 0.42 um, so a device outside those
-# ranges fails every simulation while LVS still passes.
+# to 0.18 um, and nfet_01v8 only from W 0.42 um and L 0.15 um, so a device
+# outside those ranges fails every simulation while LVS still passes. Every
+# netlist checked here holds nfets, so one without any is refused too.
 proc flow::check_nfet_models {text} {
+    if {![llength [spice_lines $text]]} {
+        return [list "empty netlist"]
+    }
     set problems {}
-    foreach device [spice_devices $text] {
+    set count 0
+    foreach device [spice_devices $text {x m}] {
         set model [string tolower [dict get $device model]]
         if {[string match *special_nfet_01v8 $model]} {
             set kind special_nfet_01v8
@@ -125,6 +131,7 @@ proc flow::check_nfet_models {text} {
         } else {
             continue
         }
+        incr count
         set name [dict get $device name]
         set size {}
         foreach key {w l} {
@@ -152,14 +159,20 @@ proc flow::check_nfet_models {text} {
             if {$width < 0.42 - 1e-9} {
                 lappend problems "$name: nfet_01v8 with W = $width um, under 0.42 um"
             }
+            if {$length < 0.15 - 1e-9} {
+                lappend problems "$name: nfet_01v8 with L = $length um, under 0.15 um"
+            }
             continue
         }
         if {$width < 0.36 - 1e-9 || $width > 0.42 + 1e-9} {
             lappend problems "$name: special_nfet_01v8 with W = $width um, outside 0.36 to 0.42 um"
         }
-        if {$length > 0.18 + 1e-9} {
-            lappend problems "$name: special_nfet_01v8 with L = $length um, above 0.18 um"
+        if {$length < 0.15 - 1e-9 || $length > 0.18 + 1e-9} {
+            lappend problems "$name: special_nfet_01v8 with L = $length um, outside 0.15 to 0.18 um"
         }
+    }
+    if {!$count} {
+        lappend problems "no nfet_01v8 or special_nfet_01v8 device"
     }
     return $problems
 }

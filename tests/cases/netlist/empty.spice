@@ -1,0 +1,3 @@
+** an empty netlist: comment lines only
+** the next line is blank
+
