@@ -5,7 +5,9 @@ source [file join [file dirname [info script]] testlib.tcl]
 set ::work [makeDirectory verilog]
 set ::program [file join $::project_root char verilog.tcl]
 set ::cut_path [fixture_path verilog typical.lib]
-set ::cells [flow::cells]
+
+# Give the writer the fixture's own cells in every run, whatever cells/ holds
+set ::cells [lsort [lmap {-> cell} [regexp -all -inline {\n  cell \((\w+)\) \{} [read_text $::cut_path]] {set cell}]]
 
 # Read the fixture line by line into a dict of cell, related pin, when and table kind
 proc liberty_tables {text} {
@@ -275,12 +277,16 @@ set ::conv_text [read_text [file join $::project_root cells bacelle__c2_conv_1 b
 # Writer on the fixture
 
 set ::out [file join $::work out]
-lassign [run_writer --liberty $::liberty_path --out $::out] ::status ::output
+lassign [run_writer --liberty $::liberty_path --out $::out --cells $::cells] ::status ::output
+
+test fixture-cells {the fixture holds three cells, each a cell of the project} {
+    list $::cells [lmap cell $::cells {expr {$cell in [flow::cells]}}]
+} {{bacelle__c2_conv_1 bacelle__c2_sym_1 bacelle__c2_weak_1} {1 1 1}}
 
 test run-status {the writer ends with status 0 and reports every file it wrote} {
     list $::status [regexp -all -line {^verilog: wrote \S+\.v$} $::output] \
         [lsort [glob -nocomplain -tails -directory $::out *]]
-} [list 0 3 [lsort [lmap cell $::cells {string cat $cell .v}]]]
+} [list 0 [llength $::cells] [lmap cell $::cells {string cat $cell .v}]]
 
 test fixture-read {the test's own reader finds four 7 by 7 tables for every arc of every cell} {
     set shapes {}
@@ -294,7 +300,7 @@ test fixture-read {the test's own reader finds four 7 by 7 tables for every arc 
         }
     }
     list [llength $shapes] [lsort -unique $shapes]
-} {48 7}
+} [list [expr {16 * [llength $::cells]}] 7]
 
 test fixture-discriminates {every chosen entry differs from its neighbours, the other edge and the other input} {
     set clashes {}
@@ -368,28 +374,28 @@ test reformatted {values on one line, tabs and comments give the same delays} {
     set text [string map {", " " ,\t" "values (" "values /* rows */ (\n"} $text]
     set folder [file join $::work reformatted]
     lassign [run_writer --liberty [write_scratch [file join $::work reformatted.lib] $text] \
-                 --out $folder] status output
+                 --out $folder --cells $::cells] status output
     list $status [lmap cell $::cells {
         expr {[specify_delays [file join $folder $cell.v]] eq [specify_delays [file join $::out $cell.v]]}
     }]
-} {0 {1 1 1}}
+} [list 0 [lrepeat [llength $::cells] 1]]
 
 # Runs that must fail
 
 test cut-fixture {the fixture as it is fails, because conv_1 has no input pins, and no view is written} {
-    lassign [run_writer --liberty $::cut_path --out [file join $::work cut]] status output
+    lassign [run_writer --liberty $::cut_path --out [file join $::work cut] --cells $::cells] status output
     list $status [string match "*bacelle__c2_conv_1: timing of Q from A when B: related pin 'A' is not an input of the cell*" $output] \
         [glob -nocomplain -directory [file join $::work cut] *]
 } {1 1 {}}
 
 test missing-liberty {a missing Liberty fails and names it} {
-    lassign [run_writer --liberty [file join $::work no_such.lib] --out $::work/none] status output
+    lassign [run_writer --liberty [file join $::work no_such.lib] --out $::work/none --cells $::cells] status output
     list $status [string match "*cannot read *no_such.lib*" $output]
 } {1 1}
 
 test missing-behaviour {a missing behaviour file fails and names the cell} {
     lassign [run_writer --liberty $::liberty_path --behaviour [file join $::work no_cells] \
-                 --out $::work/none] status output
+                 --out $::work/none --cells $::cells] status output
     set first [lindex $::cells 0]
     list $status [string match "verilog: $first: cannot read *$first.v*" $output]
 } {1 1}

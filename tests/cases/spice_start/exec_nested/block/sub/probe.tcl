@@ -1,0 +1,2 @@
+# Plain exec of ngspice two folders down
+exec ngspice -b deck.sp

@@ -1,0 +1,2 @@
+# ngspice by its full path
+exec /usr/bin/ngspice -b deck.sp

@@ -1,0 +1,3 @@
+# ngspice held in a variable and expanded into exec
+set command {ngspice -b deck.sp}
+exec {*}$command

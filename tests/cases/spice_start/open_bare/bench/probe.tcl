@@ -1,0 +1,3 @@
+# Pipe open of ngspice as a bare word
+set pipe [open |ngspice r+]
+close $pipe
