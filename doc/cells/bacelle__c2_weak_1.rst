@@ -481,7 +481,7 @@ its winner by area among the cells that meet the hold and overwrite limits.
 The other two cells meet it. At 10 sites the cell is also two sites wider
 than the kit's cell, and signoff's stretch row ``c2_weak_area``, which holds
 the drawn bounding box to the kit's 12.992 um^2, is missed at 15.936 um^2
-(``bash .ci/run`` at commit ``e81fca9``).
+(``signoff run signoff/celements.toml`` at commit ``a6fc436``).
 
 The least critical charge into QN that flips Q is 6.92 fC (at fs_n40C_1v60,
 over the six sign-off conditions and the fifteen of the sweep, Q unloaded),

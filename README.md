@@ -110,8 +110,8 @@ Every bench runs on netlists with wire resistance. `make extracted` runs
 `extresist` for a second RC netlist of each cell and of the study's reference
 `sky130_fd_sc_hd__maj3_1`, extracted from the kit's own layout. On
 `bacelle__c2_weak_1` the hardest write (Q falling at sf, -40 C, inputs 0.1 V
-short) is 2.129 ns on the RC netlist against 1.645 ns on a C-only one
-(`tclsh bench/fight.tcl --netlist`, commit `a69f796`).
+short) is 2.116 ns on the RC netlist against 1.634 ns on a C-only one
+(`tclsh bench/fight.tcl --netlist`, commit `a6fc436`).
 
 ## Adding a cell
 
