@@ -4,7 +4,7 @@ Design review table
 This table tracks each finding of the plan's design reviews (R1 to R21), the
 two cases of the second review of the plan (S1 and S2), the routed trial
 that failed on hvtp (B1) and the faults found in release 1's own figures and
-checks (F1 to F12), with the test or run that covers it in this repository. A row marked *open* waits for the part
+checks (F1 to F21), with the test or run that covers it in this repository. A row marked *open* waits for the part
 named in its last column, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -25,11 +25,13 @@ named in its last column, and that part stands in ``signoff/pending``.
      - Narrow nfets only at L up to 0.18 um with ``model=special_nfet_01v8``.
        Long keepers are ``nfet_01v8`` at 0.42 um or wider. The netlist step,
        and the lvs and pex steps on Magic's netlists, refuse a
-       ``special_nfet_01v8`` with L above 0.18 um or W outside 0.36 to
-       0.42 um, and an ``nfet_01v8`` under 0.42 um.
-     - **Covered now.** ``tests/flow.test`` (guard cases at 0.18 and 0.181 um,
-       a 0.36/1.0 keeper, a garbled and a missing L, W at 0.359 and 0.421 um,
-       a missing W, ``nfet_01v8`` at 0.419 um and as two 0.36 um fingers),
+       ``special_nfet_01v8`` with L outside 0.15 to 0.18 um or W outside 0.36
+       to 0.42 um, an ``nfet_01v8`` under 0.42 um or with L under 0.15 um,
+       and a netlist with no nfet (see F17).
+     - **Covered now.** ``tests/flow.test`` (guard cases at 0.149, 0.15, 0.18
+       and 0.181 um, a 0.36/1.0 keeper, a garbled and a missing L, W at 0.359
+       and 0.421 um, a missing W, ``nfet_01v8`` at 0.419 um and as two
+       0.36 um fingers, M lines, an empty netlist and one without an nfet),
        and signoff ``logic`` simulating the extracted cell at every corner of
        the configuration.
    * - R2
@@ -325,7 +327,8 @@ named in its last column, and that part stands in ``signoff/pending``.
        tests and ``make drive`` (now ``bench/drive.tcl``) included.
      - **Covered now.** ``tests/flow.test`` checks the settings, that
        ngspice reads them from its run folder, and that no other file writes
-       a ``.spiceinit`` or starts ngspice without the procedure. With them,
+       a ``.spiceinit`` or starts ngspice outside ``flow::run_all`` and the
+       test helper ``run_ngspice`` (the scan of F15). With them,
        ``make lib`` rebuilt both Liberty files byte for byte, no figure of
        the three study cells moved (``make study`` at commit ``a8f23f6``
        against the same run at commit ``be2a71b``), and every figure of the
@@ -451,3 +454,134 @@ named in its last column, and that part stands in ``signoff/pending``.
        0.359, 0.36, 0.419 and 0.42 um. The weak cell's B to Q rise grew from
        304.4 to 329.9 ps at tt_027C_1v80, so its miss of the stretch row
        ``c2_weak_delay_ratio`` grew (see F6).
+   * - F13
+     - The specification's part of the sign-off configuration (kind, kit,
+       the six corners, and the study's hold, overwrite, area and delay-ratio
+       rows) stood in ``signoff/celements.toml`` among the rows that follow
+       the implementation, so it could be edited with them.
+     - drift unseen
+     - ``signoff/celements.limits.toml`` is the locked copy, which
+       ``signoff/celements.toml`` includes and never repeats. signoff's
+       ``lock`` check compares it with the locked original.
+       ``config::load`` reads a configuration with its included files, and
+       the configuration check takes the corners from there.
+     - **Covered now.** signoff ``lock`` passes. ``tests/config.test`` holds
+       the project's corners to the locked file alone, and fails a missing
+       or garbled included file, an include that is no quoted string and a
+       file that includes itself, and checks that an included file's
+       top-level keys are not read into the last table.
+   * - F14
+     - The study page and F1 said that a test checks that the write with B
+       last carries the delay, but the test only checked that the greatest
+       write exceeded 0.5 ns. A bench that measured the B-last instance as
+       ``rise_a`` and the A-last one as ``rise_b`` passed every test, and
+       the two orders differ by under 1 % in the weak cell, so the write
+       cross-check cannot see it either.
+     - drift unseen
+     - ``writes-labels`` runs the behavioural cell whose B input is 1 ns
+       slower and requires that exactly the writes labelled with B last take
+       over 0.5 ns.
+     - **Covered now.** ``tests/study.test`` (``writes-labels``: 0.118 and
+       0.123 ns with A last, 0.937 and 0.942 ns with B last), and
+       ``writes-labels-swapped``, which applies
+       ``tests/faults/study_writes_swapped.patch`` to a copy of the bench and
+       sees the labels fail with the greatest write unchanged.
+   * - F15
+     - The test that every ngspice start writes its start-up file first read
+       one folder deep, needed a blank in ``| ngspice``, anchored
+       ``^\s*ngspice`` to the start of the file and let off any file that
+       named ``flow::spice_init``. ``open "|ngspice -b deck.sp" r`` in
+       ``bench/`` and ``exec ngspice -b deck.sp`` in ``block/sub/`` passed.
+     - drift unseen
+     - Every ngspice run goes through ``flow::run_all``, as the command of a
+       run dict in a file that calls it, or through ``run_ngspice`` in
+       ``tests/testlib.tcl`` after its ``flow::spice_init`` call. A scan of
+       every Tcl, test, make, shell, Python and ``#!`` file at any depth
+       reports any other start.
+     - **Covered now.** ``tests/flow.test`` (``spice-start-*``): the project
+       passes with 9 accepted starts, a clean tree passes, and 31 case trees
+       under ``tests/cases/spice_start`` must each be reported at their line
+       (pipe opens in five spellings, exec two folders down, through ``sh
+       -c``, ``env``, a full path, a pipeline and a variable, the start-up
+       file in a comment, after the start, in another proc or on one branch,
+       a start in a test body, a second helper, a stray run dict, make,
+       shell, Python and a second ``.spiceinit`` writer). A message and a
+       grep pattern that only name ngspice are reported too, a false alarm
+       on the safe side that its case keeps.
+   * - F16
+     - ``lef-committed`` in ``tests/flow.test`` expected exactly three LEFs,
+       and ``tests/verilog.test`` took ``flow::cells`` against a fixture of
+       three cells, so a fourth cell folder failed both.
+     - drift unseen
+     - Both tests take their cells from ``flow::cells`` or from their own
+       fixture. ``lef-committed`` requires a LEF with its header for every
+       cell folder and a folder for every LEF.
+     - **Covered now.** On a copy with a fourth cell folder
+       (``bacelle__probe_1``) and its LEF, ``tests/flow.test`` passed 86 of
+       86 and ``tests/verilog.test`` 40 of 40. ``tests/config.test`` failed
+       only ``project-agrees``, which wants the cell in ``[library] cells``,
+       and a run of every test file on such a copy failed
+       ``tests/block.test`` too, which wants the cell's Verilog view. Both
+       are intended. ``lef-committed-two``, ``-missing``, ``-stray`` and
+       ``-headless`` and ``fixture-cells`` hold the new forms.
+   * - F17
+     - ``flow::check_nfet_models`` passed an empty or garbled netlist, read
+       no ``M`` lines and bounded L only above 0.18 um, although the kit
+       models L from 0.15 um.
+     - drift unseen
+     - The guard reads ``X`` and ``M`` lines, bounds L from 0.15 um for both
+       devices, and refuses an empty netlist and one without an nfet.
+     - **Covered now.** ``tests/flow.test`` (see R1).
+   * - F18
+     - Planted bugs passed every test: in ``study::figures`` a delay kept
+       only above 1 ps, in ``cross::energies`` a settle test written as
+       ``abs($target) - $level``, and in ``loops::read_output`` and
+       ``cross::energy_check`` mutations that changed only the error given.
+     - drift unseen
+     - Tests for a small positive delay, a zero delay, a rise that
+       overshoots, a fall stuck at mid-rail, a fall just past the settle
+       limit, loops listed without their count and runs at equal loads.
+     - **Covered now.** ``tests/study.test`` (``log-small-delay``,
+       ``log-zero-delay``), ``tests/char_cross.test``
+       (``energies-rise-overshoot``, ``-fall-stuck``, ``-fall-short``,
+       ``-settled-inside``), ``tests/loops.test`` (``read-no-count``) and
+       ``tests/study_cross.test`` (``energy-loads-equal``). Each mutation was
+       applied to a scratch copy, and the new tests fail on it.
+   * - F19
+     - ``report::margins`` picks the least critical charge and the slowest
+       write for the study page's headline with no test in either order.
+       A write that never lands in two judged sets was named from the later
+       set.
+     - drift unseen
+     - The first write that never lands, in the order judged, is the
+       slowest.
+     - **Covered now.** ``tests/study_report.test`` (``margins-*``):
+       unequal values in both orders over conditions and over judged sets, a
+       "never" before and after a number, and two "never" writes in one set
+       and in two. Swapped comparisons, a dropped ``break`` and a reset per
+       set each fail them on a scratch copy. Ties stay untested, because
+       either condition is a true answer.
+   * - F20
+     - ``bench/study_cross.tcl`` fixed the Liberty slew of the delay check at
+       0.075 ns, so a change of the study's ramp would compare the wrong
+       table point.
+     - drift unseen
+     - ``cross::liberty_slew`` derives it from ``study::fast_ramp`` and the
+       Liberty's slew thresholds, which must agree for both edges, and the
+       study page names it.
+     - **Covered now.** ``tests/study_cross.test`` (``liberty-slew-*``: 0.075
+       ns at the study's ramp, 0.15 ns at twice the ramp, 0.1 ns with 10 to
+       90 % thresholds, and failing thresholds that differ, are reversed,
+       missing, garbled or at 100 %). ``make study`` at commit ``a6fc436``
+       compared at 0.075 ns and gave the figures of ``faeaf2f``.
+   * - F21
+     - The README gave the weak cell's hardest write as 2.129 ns (RC)
+       against 1.645 ns (C only) from ``a69f796``, and the pending list and
+       the weak datasheet cited its area from ``e81fca9``, both before the
+       0.36 um redraw.
+     - wrong result
+     - Each figure comes from a run after the redraw and names it.
+     - **Covered now.** ``tclsh bench/fight.tcl --netlist`` at commit
+       ``a6fc436`` gave 2.116 ns on the RC netlist and 1.634 ns on the
+       C-only one, and ``signoff run signoff/celements.toml`` at the same
+       commit gave 15.936 um^2.

@@ -51,8 +51,9 @@ On two cores (`taskset -c 0,1`) the characterisation of both corners takes
 106 s, in a CI run of 14.6 min (`bash .ci/run` on a fresh clone at commit
 `2bc9ace`). Each arc is timed once, with the other input moved to its `when` value
 first. Timing each arc after both ways into its old level
-(`tclsh char/characterise.tcl --sequence histories`, commit `2bc9ace`)
-moved no delay by more than 0.07 % and no transition by more than 0.27 %.
+(`tclsh char/characterise.tcl --sequence histories`, commit `a6fc436`,
+compared entry by entry with the committed Liberty) moved no delay by more
+than 0.06 % and no transition by more than 0.27 %.
 
 `verilog/CELL.v` is each cell's behaviour from `cells/CELL/CELL.v` with a
 `specify` block in the kit's form: one conditional, positive-unate path for
@@ -154,14 +155,14 @@ xschem and Magic crash when HOME is unset or empty. The flow driver and
 | `flow/lib.tcl` | the cell list (`flow::cells`), LEF sizes, the kit's paths and the ngspice start-up file |
 | `flow/corners.tcl` | every condition by the kit's corner name, the typical and slow corners, and the condition lists that the benches run |
 | `flow/jobs.tcl` | option reader and the runner that starts ngspice sessions a few at a time |
-| `flow/config.tcl` | reader that holds `signoff/celements.toml` to the cell folders and the corners (`tests/config.test`) |
+| `flow/config.tcl` | reader that holds `signoff/celements.toml` and the file it includes to the cell folders and the corners (`tests/config.test`) |
 | `flow/array.tcl` | test arrays: the layout and schematic of each array described in `tests/cases/ARRAY/ARRAY.tcl` |
 | `lef/` | committed LEF, written by the flow's `lef` step (its first line says so) and held equal to the rebuilt one by signoff |
 | `lib/`, `verilog/` | committed Liberty and Verilog, generated, held to the rebuilt ones by signoff |
 | `char/` | characteriser, Liberty reader, Verilog and datasheet writers, Liberty cross-checks |
 | `block/` | the release 1 pipeline: netlist, OpenROAD-flow-scripts configuration, SDC, loop check |
 | `bench/` | ngspice benches |
-| `signoff/` | sign-off configuration and the pending list |
+| `signoff/` | sign-off configuration, the pending list, and `celements.limits.toml`, the specification's kind, kit, corners and study limits, a locked copy that `celements.toml` includes and signoff's `lock` check compares (never edit it; new rows go in `celements.toml`) |
 | `tests/` | tests of own code (`tclsh tests/all.tcl`), inputs written here (`tests/cases/`), files captured from tools (`tests/fixtures/`, each with a first line that names its source) and fault patches (`tests/faults/`) |
 | `tests/cases/tap_row`, `checker`, `stack`, `open_edge_row` | test arrays that signoff judges as `row = false` cells: one tap with every row cell, every cell in a checkerboard with kit cells, every cell under every row cell at every site offset, and a row with nothing beyond its n-well edge |
 | `doc/` | datasheets, the study, the block and the design review table |
