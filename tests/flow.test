@@ -265,7 +265,7 @@ proc spice_start::scan {root {skip {}}} {
     foreach path [files $root $root $skip] {
         set relative [string range $path [string length $root/] end]
         set text [flow::read_file $path]
-        set tcl [string match {*.t[ce][ls]*} $relative]
+        set tcl [expr {[file extension $relative] in {.tcl .test}}]
         set runner [regexp -line {^[^#]*\mflow::run_all\M} $text]
         set procedure ""
         set initialised 0

@@ -320,18 +320,6 @@ proc slow_writes {log} {
     }
 }
 
-# A copy of the bench with a test bug applied
-proc faulted_bench {patch} {
-    set copy [file join [temporaryDirectory] faulted_[file rootname $patch]]
-    file delete -force $copy
-    file mkdir $copy
-    foreach folder {bench flow template} {
-        file copy [file join $::project_root $folder] $copy
-    }
-    exec patch -p1 -s -d $copy < [file join $::project_root tests faults $patch]
-    return $copy
-}
-
 set ::slow_b_log [slow_b_log]
 set ::slow_b [study::figures $::slow_b_log toy_slow_b]
 
@@ -352,7 +340,7 @@ test writes-labels {only the writes labelled with B last carry B's 1 ns RC} {
 } {0 1 0 1}
 
 test writes-labels-swapped {a bench that swaps the write labels fails the label test} -body {
-    set copy [faulted_bench study_writes_swapped.patch]
+    set copy [patched_copy study_writes_swapped.patch {bench flow template}]
     puts "running toy_slow_b on a copy with study_writes_swapped.patch"
     set log [slow_b_log $copy]
     file delete -force $copy

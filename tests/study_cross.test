@@ -383,14 +383,8 @@ test program-garbled-liberty {a Liberty that cannot be read fails before any run
 
 # Apply a test bug to a copy of the bench and run the delay check there
 proc faulted_run {patch} {
-    set copy [file join [temporaryDirectory] faulted]
-    file delete -force $copy
-    file mkdir $copy
-    foreach folder {bench cells char flow lib template} {
-        file copy [file join $::project_root $folder] $copy
-    }
+    set copy [patched_copy $patch {bench cells char flow lib template}]
     file link -symbolic [file join $copy build] [file join $::project_root build]
-    exec patch -p1 -s -d $copy < [file join $::project_root tests faults $patch]
     set build [file join [temporaryDirectory] faulted_cross]
     puts "running the delay check on a copy with $patch"
     set status [catch {exec [info nameofexecutable] [file join $copy bench study_cross.tcl] \

@@ -22,6 +22,18 @@ proc run_ngspice {folder deck} {
     return $output
 }
 
+# Copy the named project folders to a scratch folder and apply a test bug there
+proc patched_copy {patch folders} {
+    set copy [file join [::tcltest::temporaryDirectory] faulted_[file rootname $patch]]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder $folders {
+        file copy [file join $::project_root $folder] $copy
+    }
+    exec patch -p1 -s -d $copy < [file join $::project_root tests faults $patch]
+    return $copy
+}
+
 proc read_text {path} {
     set in [open $path]
     set text [read $in]
