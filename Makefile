@@ -32,7 +32,7 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/bacelle_pipeline/base
 BLOCK := $(foreach view,odb gds v sdc,build/block/6_final.$(view))
 JOBS ?= 2
 
-.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck lib verilog lib-cross datasheets block test test-own signoff update-lef update-lib update-verilog fight drive study sweep clean
+.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck lib verilog lib-cross fingers datasheets block test test-own signoff update-lef update-lib update-verilog fight drive study sweep clean
 .SECONDEXPANSION:
 
 all: views
@@ -100,6 +100,10 @@ $(VERILOGS) &: $(TYPICAL_LIB) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) c
 lib-cross: $(EXTRACTED) $(LVS_NETLISTS)
 	tclsh char/cross.tcl
 
+# each schematic device's W and m against the fingers in Magic's LVS netlist
+fingers: $(SCHEMATICS) $(LVS_NETLISTS)
+	tclsh flow/fingers.tcl
+
 # datasheet timing tables and delay plots from the committed typical Liberty
 datasheets:
 	tclsh char/datasheet.tcl
@@ -157,7 +161,7 @@ update-lib: $(LIBS)
 update-verilog: $(VERILOGS)
 	cp $(VERILOGS) verilog/
 
-test: test-own lib-cross signoff
+test: test-own lib-cross fingers signoff
 
 test-own: views block
 	tclsh tests/all.tcl

@@ -16,6 +16,7 @@ namespace eval rule {
     dict set ruleset licon_gate       0.055  ;# licon.11 diffusion licon to gate
     dict set ruleset licon_sc_gate    0.05   ;# licon.11a diffusion licon to gate, FETs inside areaid.sc
     dict set ruleset polycont_diff    0.19   ;# licon.14 poly licon to diffusion
+    dict set ruleset polycont_pdiff   0.235  ;# licon.9 with psdm.5a, poly licon to p diffusion
     dict set ruleset npc_polycont     0.10   ;# licon.15 npc enclosure of poly licon
 
     # li1
