@@ -3,6 +3,7 @@
 CELLS := $(patsubst cells/%/layout.tcl,%,$(sort $(wildcard cells/*/layout.tcl)))
 ARRAYS := tap_row open_edge_row checker stack
 REFERENCE := $(shell echo 'source bench/studylib.tcl; puts $$study::reference' | tclsh)
+RELEASE_REFERENCE := $(shell echo 'source bench/studylib.tcl; puts [dict get $$study::benches release reference]' | tclsh)
 FLOW := tclsh flow/bacelle.tcl
 TEMPLATE := template/hd_row.tcl template/rules.tcl template/draw.tcl
 FLOW_SOURCES := flow/bacelle.tcl flow/lib.tcl flow/array.tcl
@@ -17,10 +18,12 @@ PEX_NETLISTS := $(CELLS:%=build/pex/%.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 ARRAY_VIEWS := $(ARRAYS:%=build/schematic/%.spice) $(ARRAYS:%=build/mag/%.mag)
 REFERENCE_PEX := build/pex/$(REFERENCE).spice
+RELEASE_REFERENCE_PEX := build/pex/$(RELEASE_REFERENCE).spice
 REFERENCE_EXTRACTED := build/extracted/$(REFERENCE).spice
 ACKNOWLEDGE := sky130_fd_sc_hd__nor2_1
 ACKNOWLEDGE_EXTRACTED := build/extracted/$(ACKNOWLEDGE).spice
 STUDY_DECK := build/study/study.sp
+RELEASE_DECK := build/release/release.sp
 STUDY_SOURCES := bench/study.tcl bench/studylib.tcl flow/corners.tcl flow/jobs.tcl
 CORNERS := $(shell echo 'source flow/corners.tcl; puts $$flow::liberty_corners' | tclsh)
 LIBS := $(CORNERS:%=build/lib/bacelle__%.lib)
@@ -32,22 +35,23 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/bacelle_pipeline/base
 BLOCK := $(foreach view,odb gds v sdc,build/block/6_final.$(view))
 JOBS ?= 2
 
-.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck lib verilog lib-cross fingers datasheets block test test-own signoff update-lef update-lib update-verilog fight drive study sweep clean
+.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck release-deck lib verilog lib-cross fingers datasheets block test test-own signoff update-lef update-lib update-verilog fight drive study sweep release clean
 .SECONDEXPANSION:
 
 all: views
 
-views: schematic layout gds lef lvs pex extracted arrays study-deck
+views: schematic layout gds lef lvs pex extracted arrays study-deck release-deck
 
 schematic: $(SCHEMATICS)
 layout: $(LAYOUTS)
 gds: $(GDS)
 lef: $(LEFS)
 lvs: $(LVS_NETLISTS)
-pex: $(PEX_NETLISTS) $(REFERENCE_PEX)
+pex: $(PEX_NETLISTS) $(REFERENCE_PEX) $(RELEASE_REFERENCE_PEX)
 extracted: $(EXTRACTED) $(REFERENCE_EXTRACTED) $(ACKNOWLEDGE_EXTRACTED)
 arrays: $(ARRAY_VIEWS)
 study-deck: $(STUDY_DECK)
+release-deck: $(RELEASE_DECK)
 
 build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(FLOW_SOURCES)
 	$(FLOW) netlist $*
@@ -71,6 +75,10 @@ build/pex/%.spice: build/mag/%.mag
 $(REFERENCE_PEX): $(FLOW_SOURCES)
 	$(FLOW) pex $(REFERENCE)
 
+# the release bench's drive-2 reference, extracted the same way
+$(RELEASE_REFERENCE_PEX): $(FLOW_SOURCES)
+	$(FLOW) pex $(RELEASE_REFERENCE)
+
 # the reference as signoff extracts it (C only), for the study's second reference column
 $(REFERENCE_EXTRACTED): $(SIGNOFF_CONFIG)
 	$(FLOW) extract $(REFERENCE)
@@ -82,6 +90,10 @@ $(ACKNOWLEDGE_EXTRACTED): $(SIGNOFF_CONFIG)
 # the study deck that signoff runs at every corner, with the reference's RC netlist inside
 $(STUDY_DECK): $(REFERENCE_PEX) $(STUDY_SOURCES)
 	tclsh bench/study.tcl deck
+
+# the release deck: c2_conv_2 at twice the base load against c2_conv_1 and maj3_2
+$(RELEASE_DECK): $(RELEASE_REFERENCE_PEX) $(STUDY_SOURCES)
+	tclsh bench/study.tcl deck --bench release
 
 # Liberty at the typical and the slow corner, from the sign-off RC netlists
 lib: $(LIBS)
@@ -150,6 +162,11 @@ study: sweep
 sweep: views
 	tclsh bench/study.tcl run --set signoff --conditions sweep --jobs $(JOBS) --build build/sweep
 	tclsh bench/study_report.tcl sweep
+
+# the release bench at the configuration's conditions on the sign-off netlists, into
+# build/release/signoff/figures.tcl
+release: views
+	tclsh bench/study.tcl run --bench release --conditions study --jobs $(JOBS)
 
 # copy rebuilt views over the committed ones
 update-lef: $(LEFS)

@@ -10,7 +10,8 @@ namespace eval pipeline {
     variable stages {
         1 bacelle__c2_weak_1 ack_out
         2 bacelle__c2_conv_1 stage_2
-        3 bacelle__c2_sym_1 req_out
+        3 bacelle__c2_sym_1 stage_3
+        4 bacelle__c2_conv_2 req_out
     }
     variable nor sky130_fd_sc_hd__nor2_1
 
@@ -30,15 +31,22 @@ namespace eval pipeline {
     variable delay_level 0.5
 }
 
+# Stage outputs in pipeline order
+proc pipeline::outputs {} {
+    variable stages
+    return [lmap {stage cell output} $stages {set output}]
+}
+
 # Start states as tags, one bit per stage output
 proc pipeline::states {} {
+    set count [llength [outputs]]
     set tags {}
-    foreach first {0 1} {
-        foreach second {0 1} {
-            foreach third {0 1} {
-                lappend tags s$first$second$third
-            }
+    for {set value 0} {$value < (1 << $count)} {incr value} {
+        set bits ""
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            append bits [expr {($value >> $bit) & 1}]
         }
+        lappend tags s$bits
     }
     return $tags
 }
@@ -54,8 +62,9 @@ proc pipeline::copy {tag vdd} {
     set lines [list "" "* start [string range $tag 1 end]"]
 
     # Stage outputs and acknowledges
-    set inputs [list req_in ack_out_$tag stage_2_$tag]
-    set nexts [list stage_2_$tag req_out_$tag ack_in_$tag]
+    set tagged [lmap output [outputs] {set output ${output}_$tag}]
+    set inputs [concat req_in [lrange $tagged 0 end-1]]
+    set nexts [concat [lrange $tagged 1 end] ack_in_$tag]
     set ics {}
     foreach {stage cell output} $stages input $inputs next $nexts {
         set q ${output}_$tag
@@ -112,7 +121,7 @@ proc pipeline::measures {tag vdd} {
     return $lines
 }
 
-# Write the whole deck, eight copies in one transient
+# Write the whole deck, one copy per start state in one transient
 proc pipeline::deck {models netlists} {
     variable corner
     variable settle
@@ -125,7 +134,7 @@ proc pipeline::deck {models netlists} {
     lassign [dict get $flow::conditions $corner] process temperature vdd
     set stop [expr {$request + $ramp + $bound + 1}]
     set lines {}
-    lappend lines "bacelle pipeline: eight start states at $corner"
+    lappend lines "bacelle pipeline: [llength [states]] start states at $corner"
     lappend lines "* Written by bench/pipeline.tcl"
     lappend lines ".lib \"$models\" $process" ".temp $temperature" ".option klu method=gear"
     foreach netlist $netlists {
@@ -159,7 +168,8 @@ proc pipeline::deck {models netlists} {
 # Read the pipeline lines of a log. An ngspice error, a garbled line or a missing end fails.
 proc pipeline::read_log {text} {
     set log [dict create setup {} states {}]
-    set counts {start 3 settle 3 reach 2 delay 3}
+    set count [llength [outputs]]
+    set counts [list start $count settle $count reach 2 delay 3]
     foreach entry [flow::tagged_lines $text pipeline] {
         lassign $entry line fields
         if {[lindex $fields 0] eq "setup"} {
@@ -203,14 +213,13 @@ proc pipeline::entry {log tag kind} {
 
 # Judge every start state, giving a dict of state and figures (V, ns) and a list of problems
 proc pipeline::judge {log} {
-    variable stages
     variable clear_level
     variable reach_level
     set vdd [dict get $log setup vdd]
     set bound [dict get $log setup bound]
     set clear [expr {$clear_level * $vdd}]
     set high [expr {$reach_level * $vdd}]
-    set outputs [lmap {stage cell output} $stages {set output}]
+    set outputs [outputs]
     set figures [dict create]
     set problems {}
     foreach tag [states] {
@@ -307,15 +316,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $result figures problems
     puts "pipeline: levels under reset (V) and delays from req_in (ns)"
-    puts [format "pipeline: %-5s  %9s  %9s  %9s  %9s  %9s  %14s" start ack_out stage_2 req_out \
-              ack_out req_out "req_out 90 %"]
+    set outputs [pipeline::outputs]
+    set levels [string repeat "  %9s" [llength $outputs]]
+    puts [format "pipeline: %-5s$levels  %9s  %9s  %14s" start {*}$outputs ack_out req_out "req_out 90 %"]
     dict for {tag figure} $figures {
         set delays [dict get $figure delays]
         if {![llength $delays]} {
             set delays {- - -}
         }
-        puts [format "pipeline: %-5s  %9.2e  %9.2e  %9.2e  %9s  %9s  %14s" [string range $tag 1 end] \
-                  {*}[dict get $figure levels] \
+        puts [format "pipeline: %-5s[string repeat "  %9.2e" [llength $outputs]]  %9s  %9s  %14s" \
+                  [string range $tag 1 end] {*}[dict get $figure levels] \
                   {*}[lmap value $delays {expr {$value eq "-" ? "-" : [format %.4f $value]}}]]
     }
     if {[llength $problems]} {

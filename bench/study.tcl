@@ -5,16 +5,15 @@ set bench [file dirname [file normalize [info script]]]
 set top [file dirname $bench]
 source [file join $bench studylib.tcl]
 
-set cells [dict values $study::rivals]
-set reference $study::reference
-
 set conditions $flow::conditions
 
 proc usage {{status 1}} {
-    puts stderr "usage: tclsh bench/study.tcl deck \[--out FILE\] \[--reference NETLIST\]
-       tclsh bench/study.tcl post \[--log FILE\]
-       tclsh bench/study.tcl run \[--set signoff|pex\] \[--conditions LIST|study|pex|sweep\] \[--jobs N\]
-                                 \[--build DIR\] \[--load FARADS\]"
+    puts stderr "usage: tclsh bench/study.tcl deck \[--bench study|release\] \[--out FILE\] \[--reference NETLIST\]
+       tclsh bench/study.tcl post \[--bench study|release\] \[--log FILE\]
+       tclsh bench/study.tcl run \[--bench study|release\] \[--set signoff|pex\] \[--conditions LIST|study|pex|sweep\]
+                                 \[--jobs N\] \[--build DIR\] \[--load FARADS\] \[--netlists DIR\]
+The release bench has the signoff set only. --netlists replaces the set's own folder
+of cell netlists (build/extracted or build/pex)."
     exit $status
 }
 
@@ -50,38 +49,70 @@ proc load_value {text} {
     return $text
 }
 
+# A bench's entry, or fail
+proc bench_entry {name} {
+    if {[catch {study::bench $name} entry]} {
+        fail $entry
+    }
+    return $entry
+}
+
 # The reference's RC netlist, renamed
-proc reference_text {path} {
-    if {[catch {study::reference_text [read_file $path]} text]} {
+proc reference_text {path cell} {
+    if {[catch {study::reference_text [read_file $path] $cell} text]} {
         fail "$path: $text"
     }
     return $text
 }
 
-# Print the figures of every column of one log, or fail
-proc print_figures {text columns} {
+# The figures of every column of one log, or fail
+proc log_figures {text columns} {
     if {[catch {study::read_log $text} log]} {
         fail $log
     }
     set all [dict create]
     foreach column $columns {
-        set name [dict get $column name]
-        if {[catch {study::figures $log $name} figures]} {
+        if {[catch {study::column_figures $log $column} figures]} {
             fail $figures
         }
-        dict set all $name $figures
+        dict set all [dict get $column name] $figures
     }
     return $all
+}
+
+# Each ratio of a bench, as figure and value, from the figures of every column
+proc ratios {all bench} {
+    set values [dict create]
+    foreach {figure name divisor} [study::ratios $bench] {
+        foreach column [list $name $divisor] {
+            if {![dict exists $all $column]} {
+                fail "$figure: no column $column"
+            }
+        }
+        if {[catch {study::delay_ratio [dict get $all $name] [dict get $all $divisor]} ratio]} {
+            fail "$figure: $ratio"
+        }
+        dict set values $figure [lindex $ratio 0]
+    }
+    return $values
 }
 
 set arguments [lassign $argv command]
 switch -- $command {
     deck {
         # Deck for signoff, which supplies models, corner and the listed and kit cells
-        array set option [options $arguments [list out build/study/study.sp \
-            reference build/pex/$reference.spice load 1e-14]]
-        set text [study::deck [study::columns signoff] {} \
-                      [reference_text [file join $top $option(reference)]] [load_value $option(load)]]
+        array set option [options $arguments {bench study out "" reference "" load 1e-14}]
+        set entry [bench_entry $option(bench)]
+        set cell [dict get $entry reference]
+        if {$option(out) eq ""} {
+            set option(out) [dict get $entry deck]
+        }
+        if {$option(reference) eq ""} {
+            set option(reference) build/pex/$cell.spice
+        }
+        set text [study::deck [study::columns signoff $option(bench)] {} \
+                      [reference_text [file join $top $option(reference)] $cell] [load_value $option(load)] \
+                      $option(bench)]
         flow::write_text [file join $top $option(out)] $text
         puts "study: wrote $option(out)"
     }
@@ -91,12 +122,13 @@ switch -- $command {
         if {[info exists env(SIGNOFF_DIR)]} {
             set default_log [file join $env(SIGNOFF_DIR) run.log]
         }
-        array set option [options $arguments [list log $default_log]]
+        array set option [options $arguments [list bench study log $default_log]]
+        bench_entry $option(bench)
         if {$option(log) eq ""} {
             fail "post needs --log or SIGNOFF_DIR"
         }
-        set columns [study::columns signoff]
-        set all [print_figures [read_file $option(log)] $columns]
+        set columns [study::columns signoff $option(bench)]
+        set all [log_figures [read_file $option(log)] $columns]
         dict for {name figures} $all {
             dict for {figure value} $figures {
                 if {$value eq "never"} {
@@ -107,23 +139,27 @@ switch -- $command {
             }
         }
 
-        # Each rival's greatest ratio to the reference's same arc
-        foreach name [dict keys $study::rivals] {
-            set ratio [lindex [study::delay_ratio [dict get $all $name] [dict get $all maj3]] 0]
-            puts [format "%s_delay_ratio = %.4f" $name $ratio]
+        # Each greatest ratio of a column's arc to the same arc of another
+        dict for {figure ratio} [ratios $all $option(bench)] {
+            puts [format "%s = %.4f" $figure $ratio]
         }
     }
     run {
         array set option [options $arguments {
-            set signoff conditions study jobs 2 build build/study load 1e-14
+            bench study set signoff conditions study jobs 2 build "" load 1e-14 netlists ""
         }]
+        set entry [bench_entry $option(bench)]
+        set reference [dict get $entry reference]
+        if {$option(build) eq ""} {
+            set option(build) [dict get $entry build]
+        }
         if {![string is integer -strict $option(jobs)] || $option(jobs) < 1 || $option(jobs) > 8} {
             fail "--jobs must be 1 to 8"
         }
         if {[catch {flow::condition_list $option(conditions)} chosen]} {
             fail "$chosen (known: [dict keys $conditions])"
         }
-        if {[catch {study::columns $option(set)} columns]} {
+        if {[catch {study::columns $option(set) $option(bench)} columns]} {
             fail $columns
         }
         set load [load_value $option(load)]
@@ -131,13 +167,22 @@ switch -- $command {
             fail $models
         }
 
-        # Netlists of the set
-        set includes {}
-        set folder [expr {$option(set) eq "pex" ? "pex" : "extracted"}]
-        foreach cell $cells {
-            lappend includes [file join $top build $folder $cell.spice]
+        # Netlists of the set: every column's cell, then the reference as signoff extracts it
+        # for the C-only column
+        set folder [file join $top build [expr {$option(set) eq "pex" ? "pex" : "extracted"}]]
+        if {$option(netlists) ne ""} {
+            set folder [file join $top $option(netlists)]
         }
-        if {$option(set) eq "signoff"} {
+        set includes {}
+        set subckts {}
+        foreach column $columns {
+            set subckt [dict get $column subckt]
+            lappend subckts $subckt
+            if {[string match bacelle__* $subckt]} {
+                lappend includes [file join $folder $subckt.spice]
+            }
+        }
+        if {"study_maj3_fed" in $subckts} {
             lappend includes [file join $top build extracted $reference.spice]
         }
         foreach path $includes {
@@ -145,22 +190,18 @@ switch -- $command {
                 fail "cannot read $path (make views builds it)"
             }
         }
-        set reference_rc [reference_text [file join $top build pex $reference.spice]]
+        set reference_rc [reference_text [file join $top build pex $reference.spice] $reference]
 
 
         # Write one run folder per condition
         set build [file join $top $option(build) $option(set)]
         set runs {}
         foreach condition $chosen {
-            lassign [dict get $conditions $condition] process temperature vdd
-            set setup [list ".lib \"$models\" $process" ".temp $temperature" ".param vdd=$vdd"]
-            foreach path $includes {
-                lappend setup ".include \"$path\""
-            }
+            set setup [study::setup $models $condition $includes]
             set folder [file join $build $condition]
             file delete -force $folder
             flow::write_text [file join $folder deck.sp] \
-                [study::deck $columns [join $setup \n] $reference_rc $load]
+                [study::deck $columns $setup $reference_rc $load $option(bench)]
             lappend runs $condition $folder
         }
 
@@ -174,19 +215,25 @@ switch -- $command {
             fail "$condition: $problem"
         }
 
-        # Collect the figures of every condition
+        # Collect the figures and ratios of every condition
         set results [dict create]
+        set ratio_results [dict create]
         foreach {condition folder} $runs {
-            if {[catch {study::read_log [read_file [file join $folder ngspice.log]]} log]} {
+            set path [file join $folder ngspice.log]
+            if {[catch {study::read_log [read_file $path]} log]} {
                 fail "$condition: $log"
             }
             foreach column $columns {
-                set name [dict get $column name]
-                if {[catch {study::figures $log $name} figures]} {
-                    fail "$condition: $figures"
+                if {[catch {study::column_figures $log $column} figures]} {
+                    fail "$condition: $figures (log $path)"
                 }
-                dict set results $condition $name $figures
+                dict set results $condition [dict get $column name] $figures
             }
+            dict set ratio_results $condition [ratios [dict get $results $condition] $option(bench)]
+        }
+        set loads [dict create]
+        foreach column $columns {
+            dict set loads [dict get $column name] [study::column_load $column $load]
         }
         # Name the run: its command and the commit it ran at
         set commit unknown
@@ -199,9 +246,11 @@ switch -- $command {
         }
         set record [dict create \
             command [concat tclsh bench/study.tcl run $arguments] \
-            commit $commit dirty $dirty set $option(set) load $load results $results]
-        flow::write_text [file join $build figures.tcl] \
-            "# Written by bench/study.tcl run: the command, its commit and a dict of figures per condition and column\n$record\n"
+            commit $commit dirty $dirty bench $option(bench) set $option(set) load $load loads $loads \
+            results $results ratios $ratio_results]
+        set header "# Written by bench/study.tcl run: the command, its commit, and dicts of figures\
+            per condition and column and of ratios per condition"
+        flow::write_text [file join $build figures.tcl] "$header\n$record\n"
 
         # Print one table per condition
         foreach condition $chosen {
@@ -225,6 +274,9 @@ switch -- $command {
                     }
                 }
                 puts [format "%-11s %8s %8s %8s %8s %9s %9s %8s %8s" {*}$row]
+            }
+            dict for {figure ratio} [dict get $ratio_results $condition] {
+                puts [format "%s = %.4f" $figure $ratio]
             }
         }
         puts "\nstudy: figures in [file join $option(build) $option(set) figures.tcl]"

@@ -10,7 +10,39 @@ namespace eval study {
         c2_conv bacelle__c2_conv_1
         c2_sym bacelle__c2_sym_1
     }
-    variable reference sky130_fd_sc_hd__maj3_1
+
+    # Benches: deck title, the kit's reference, its wrapper with X fed back to C, deck and build folder
+    variable benches {
+        study {
+            title "bacelle C2 study bench"
+            reference sky130_fd_sc_hd__maj3_1
+            wrapper study_maj3_rc_fed
+            deck build/study/study.sp
+            build build/study
+        }
+        release {
+            title "bacelle C2 release bench"
+            reference sky130_fd_sc_hd__maj3_2
+            wrapper study_maj3_2_rc_fed
+            deck build/release/release.sp
+            build build/release
+        }
+    }
+    variable reference [dict get $benches study reference]
+
+    # Release columns: name, subcircuit, inner node, parts, load as a multiple of the
+    # base load. A drive-2 cell is judged at twice the load of its drive-1 cell.
+    variable release_columns {
+        c2_conv bacelle__c2_conv_1 qn delay 1
+        c2_conv2 bacelle__c2_conv_2 qn {delay write hold} 2
+        maj3_2 study_maj3_2_rc_fed x0.a_47_47# delay 2
+    }
+
+    # Release ratios: figure, column, and the column whose same arc it is divided by
+    variable release_ratios {
+        c2_conv2_size_ratio c2_conv2 c2_conv
+        c2_conv2_maj3_ratio c2_conv2 maj3_2
+    }
 
     # Hold cases: held Q and the disagreeing inputs. Each case's instance goes on after
     # the hold window to measure delays or writes, so that every run holds as few
@@ -77,8 +109,8 @@ proc study::search_steps {low high step} {
     return $steps
 }
 
-# Build a column: figure prefix, subcircuit, inner node below the instance
-proc study::column {name subckt inner {parts {delay write hold}}} {
+# Build a column: figure prefix, subcircuit, inner node below the instance, load multiple
+proc study::column {name subckt inner {parts {delay write hold}} {load_factor 1}} {
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         error "column name '$name' must be lower case letters, digits and _"
     }
@@ -87,13 +119,60 @@ proc study::column {name subckt inner {parts {delay write hold}}} {
             error "unknown part '$part' (known: delay write hold)"
         }
     }
-    return [dict create name $name subckt $subckt inner $inner parts $parts]
+    if {![string is double -strict $load_factor] || $load_factor <= 0} {
+        error "$name: load factor '$load_factor' must be a positive number"
+    }
+    return [dict create name $name subckt $subckt inner $inner parts $parts load_factor $load_factor]
 }
 
-# The study cells, and the reference fed back, for one netlist set
-proc study::columns {set} {
+# Load on a column's output. The base load's own text is kept at a factor of 1.
+proc study::column_load {column load} {
+    set factor [dict get $column load_factor]
+    if {$factor == 1} {
+        return $load
+    }
+    return [expr {$load * $factor}]
+}
+
+# A bench's entry, or an error naming the known ones
+proc study::bench {name} {
+    variable benches
+    if {![dict exists $benches $name]} {
+        error "unknown bench '$name' (known: [dict keys $benches])"
+    }
+    return [dict get $benches $name]
+}
+
+# Ratios that a bench reports: figure, column, divisor column
+proc study::ratios {bench} {
     variable rivals
+    variable release_ratios
+    bench $bench
+    if {$bench eq "release"} {
+        return $release_ratios
+    }
+    set ratios {}
+    foreach name [dict keys $rivals] {
+        lappend ratios ${name}_delay_ratio $name maj3
+    }
+    return $ratios
+}
+
+# The columns of a bench for one netlist set
+proc study::columns {set {bench study}} {
+    variable rivals
+    variable release_columns
+    bench $bench
     set columns {}
+    if {$bench eq "release"} {
+        if {$set ne "signoff"} {
+            error "unknown netlist set '$set' for the release bench (known: signoff)"
+        }
+        foreach {name subckt inner parts factor} $release_columns {
+            lappend columns [column $name $subckt $inner $parts $factor]
+        }
+        return $columns
+    }
     dict for {name cell} $rivals {
         lappend columns [column $name $cell qn]
     }
@@ -112,14 +191,28 @@ proc study::columns {set} {
     return $columns
 }
 
+# A kit cell's name without the library prefix (maj3_1)
+proc study::short_name {cell} {
+    regsub {^sky130_fd_sc_hd__} $cell {} short
+    return $short
+}
+
+# The reference's renamed subcircuit
+proc study::reference_subckt {cell} {
+    return study_[short_name $cell]_rc
+}
+
 # Rename the reference's subcircuit so that it cannot clash with a supplied cell
-proc study::reference_text {text} {
-    set subckts [regsub -all -nocase -line {^(\s*\.subckt\s+)sky130_fd_sc_hd__maj3_1\y} \
-                     $text {\1study_maj3_1_rc} text]
-    regsub -all -nocase -line {^(\s*\.ends\s+)sky130_fd_sc_hd__maj3_1\y} $text {\1study_maj3_1_rc} text
+proc study::reference_text {text {cell sky130_fd_sc_hd__maj3_1}} {
+    if {![regexp {^sky130_fd_sc_hd__[a-z0-9_]+$} $cell]} {
+        error "reference '$cell' is not a kit cell name"
+    }
+    set renamed [reference_subckt $cell]
+    set subckts [regsub -all -nocase -line "^(\\s*\\.subckt\\s+)$cell\\y" $text "\\1$renamed" text]
+    regsub -all -nocase -line "^(\\s*\\.ends\\s+)$cell\\y" $text "\\1$renamed" text
     set ends [regexp -all -nocase -line {^\s*\.ends\y} $text]
     if {$subckts != 1 || $ends != 1} {
-        error "reference netlist must hold one sky130_fd_sc_hd__maj3_1 and one .ends"
+        error "reference netlist must hold one $cell and one .ends"
     }
     set resistors [regexp -all -nocase -line {^\s*R\S*\s} $text]
     if {$resistors == 0} {
@@ -285,10 +378,11 @@ proc study::circuit {columns load} {
 
             # Load for the timed part only: a held Q is judged unloaded, its worst case
             if {$role ne ""} {
+                set capacitance [column_load $column $load]
                 if {$case eq ""} {
-                    lappend lines "C$tag q_$tag 0 $load"
+                    lappend lines "C$tag q_$tag 0 $capacitance"
                 } else {
-                    lappend lines "S$tag q_$tag l_$tag load_on 0 study_switch" "C$tag l_$tag 0 $load"
+                    lappend lines "S$tag q_$tag l_$tag load_on 0 study_switch" "C$tag l_$tag 0 $capacitance"
                     set switched 1
                 }
             }
@@ -400,6 +494,11 @@ proc study::control {columns load} {
     lappend lines "let vrun = vecmax(vpwr)" "let vmid = vrun / 2" "let vhigh = 0.9 * vrun" "let vlow = 0.1 * vrun"
     lappend lines "echo \"study: setup vdd \$&vrun load $load window [expr {$energy_window * 1e-9}]\""
     foreach column $columns {
+        if {[dict get $column load_factor] != 1} {
+            lappend lines "echo \"study: [dict get $column name] load [column_load $column $load]\""
+        }
+    }
+    foreach column $columns {
         set name [dict get $column name]
         set parts [dict get $column parts]
         if {"delay" in $parts} {
@@ -503,20 +602,35 @@ proc study::control {columns load} {
     return [join $lines \n]
 }
 
-# Write a whole deck; setup holds models, corner and netlists, empty under signoff
-proc study::deck {columns setup reference load} {
+# Deck setup outside signoff: models at a condition's process, its temperature and
+# supply, and the netlists
+proc study::setup {models condition includes} {
+    lassign [flow::condition $condition] process temperature vdd
+    set lines [list ".lib \"$models\" $process" ".temp $temperature" ".param vdd=$vdd"]
+    foreach path $includes {
+        lappend lines ".include \"$path\""
+    }
+    return [join $lines \n]
+}
+
+# Write a whole deck; setup holds models, corner and netlists, empty under signoff.
+# The reference is the bench's kit cell as reference_text renamed it, or empty.
+proc study::deck {columns setup reference load {bench study}} {
+    set entry [bench $bench]
+    set cell [dict get $entry reference]
+    set short [short_name $cell]
     set parts {}
-    lappend parts "bacelle C2 study bench"
+    lappend parts [dict get $entry title]
     lappend parts "* Written by bench/study.tcl; the reference is the flow's RC extraction of the kit's layout"
     lappend parts ".option klu"
     if {$setup ne ""} {
         lappend parts $setup
     }
     if {$reference ne ""} {
-        lappend parts "" "* kit maj3_1, RC, renamed" [string trim $reference]
-        lappend parts "" "* maj3_1 with X fed back to C"
-        lappend parts ".subckt study_maj3_rc_fed A B Q VPWR VGND VPB VNB" \
-            "X0 A B Q VGND VNB VPB VPWR Q study_maj3_1_rc" ".ends"
+        lappend parts "" "* kit $short, RC, renamed" [string trim $reference]
+        lappend parts "" "* $short with X fed back to C"
+        lappend parts ".subckt [dict get $entry wrapper] A B Q VPWR VGND VPB VNB" \
+            "X0 A B Q VGND VNB VPB VPWR Q [reference_subckt $cell]" ".ends"
     }
     set names {}
     foreach column $columns {
@@ -524,7 +638,7 @@ proc study::deck {columns setup reference load} {
     }
     if {"study_maj3_fed" in $names} {
         lappend parts ".subckt study_maj3_fed A B Q VPWR VGND VPB VNB" \
-            "X0 A B Q VGND VNB VPB VPWR Q sky130_fd_sc_hd__maj3_1" ".ends"
+            "X0 A B Q VGND VNB VPB VPWR Q $cell" ".ends"
     }
     lappend parts "" [circuit $columns $load] "" [control $columns $load] ".end" ""
     return [join $parts \n]
@@ -532,7 +646,7 @@ proc study::deck {columns setup reference load} {
 
 # Sort the study lines of an ngspice log by column and kind
 proc study::read_log {text} {
-    set log [dict create setup {} columns {} errors {} done 0]
+    set log [dict create setup {} loads {} columns {} errors {} done 0]
     foreach line [split [string map {\r \n} $text] \n] {
         set line [string trim $line]
         if {[regexp -nocase {^error\y|\yerror:|too small|aborted|fatal|no such vector} $line]} {
@@ -562,6 +676,16 @@ proc study::read_log {text} {
             continue
         }
         lassign $fields name kind case
+        if {$kind eq "load"} {
+            if {[llength $fields] != 3} {
+                error "garbled load line '$line'"
+            }
+            if {[dict exists $log loads $name]} {
+                error "$name load is reported twice"
+            }
+            dict set log loads $name [flow::number $case "$name load"]
+            continue
+        }
         set values [lrange $fields 3 end]
         set counts {delay 1 supply 2 write 1 hold 4 charge 2}
         if {![dict exists $counts $kind] || [llength $values] != [dict get $counts $kind]} {
@@ -621,6 +745,14 @@ proc study::delay_ratio {figures reference} {
     return $greatest
 }
 
+# Load of one column in a read log: its own load line, or else the base load
+proc study::log_load {log name} {
+    if {[dict exists $log loads $name]} {
+        return [dict get $log loads $name]
+    }
+    return [dict get $log setup load]
+}
+
 # Energy of one arc in fJ: supply charge less leakage, and the load's C V^2 off a rising output
 proc study::energy {log name arc} {
     set setup [dict get $log setup]
@@ -628,7 +760,7 @@ proc study::energy {log name arc} {
     set vdd [dict get $setup vdd]
     set joules [expr {-$vdd * ($charge - $leak * [dict get $setup window])}]
     if {[string match *_rise $arc]} {
-        set joules [expr {$joules - [dict get $setup load] * $vdd * $vdd}]
+        set joules [expr {$joules - [log_load $log $name] * $vdd * $vdd}]
     }
     return [expr {$joules * 1e15}]
 }
@@ -655,6 +787,18 @@ proc study::qcrit {log name case} {
             error "$name $case: unknown search state '$state'"
         }
     }
+}
+
+# Every figure of one column, after checking that the log ran it at its own load
+proc study::column_figures {log column} {
+    set name [dict get $column name]
+    set figures [figures $log $name]
+    set found [log_load $log $name]
+    set wanted [column_load $column [dict get $log setup load]]
+    if {abs($found - $wanted) > 1e-6 * $wanted} {
+        error "$name: the log's load is $found F, not the column's $wanted F"
+    }
+    return $figures
 }
 
 # Every figure of one column

@@ -7,3 +7,6 @@ set_disable_timing -from A -to Y [get_cells stage_1_ack]
 
 # stage_2_c -> stage_3_c -> stage_2_ack -> stage_2_c
 set_disable_timing -from A -to Y [get_cells stage_2_ack]
+
+# stage_3_c -> stage_4_c -> stage_3_ack -> stage_3_c
+set_disable_timing -from A -to Y [get_cells stage_3_ack]

@@ -4,7 +4,7 @@ Design review table
 This table tracks each finding of the plan's design reviews (R1 to R21), the
 two cases of the second review of the plan (S1 and S2), the routed trial
 that failed on hvtp (B1) and the faults found in release 1's own figures and
-checks (F1 to F21), with the test or run that covers it in this repository. A row marked *open* waits for the part
+checks (F1 to F22), with the test or run that covers it in this repository. A row marked *open* waits for the part
 named in its last column, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -173,8 +173,8 @@ named in its last column, and that part stands in ``signoff/pending``.
        active-high reset, so every C-element sees (0, 0) and clears in
        order while the input request is low.
      - **Covered now.** ``bench/pipeline.tcl``, run by ``tests/block.test``,
-       starts eight copies of the pipeline from every state of the three
-       stage outputs, (0, 0, 1) and (1, 0, 1) among them, on the cells' RC
+       starts sixteen copies of the pipeline from every state of the four
+       stage outputs, (0, 0, 1, 0) and (1, 0, 1, 0) among them, on the cells' RC
        netlists at tt. With ``reset`` high and ``req_in`` low every output
        falls below 10 % of the supply within 10 ns, and one token then
        passes. The Verilog testbench checks the same clearing before and
@@ -286,7 +286,11 @@ named in its last column, and that part stands in ``signoff/pending``.
        ``m=1``, so the finger convention of the ``_2`` cell goes unchecked.
      - drift unseen
      - An own check of W and ``m`` against Magic's fingers, and two faults.
-     - *Open*, release 2 (``plan:fault:finger_convention``).
+     - **Covered now.** ``flow/fingers.tcl`` runs in ``make test`` on every
+       cell, with its cases in ``tests/fingers.test``. In ``signoff run
+       signoff/celements.toml --only faults`` at commit ``a4fb4ed``,
+       ``finger_convention_m2`` failed ``lvs`` and
+       ``finger_convention_total`` failed the own check.
    * - R21
      - One ngspice process per mutex offset overruns the CI budget.
      - requirement missed
@@ -585,3 +589,16 @@ named in its last column, and that part stands in ``signoff/pending``.
        ``a6fc436`` gave 2.116 ns on the RC netlist and 1.634 ns on the
        C-only one, and ``signoff run signoff/celements.toml`` at the same
        commit gave 15.936 um^2.
+   * - F22
+     - The tap row held one kit tap and then every row cell. With
+       ``bacelle__c2_conv_2`` added, the far cells' diffusion lay more than
+       15 um from the tap, and signoff's ``drc`` failed ``tap_row`` on LU.2
+       and LU.3.
+     - requirement missed
+     - ``tests/cases/tap_row`` starts a new tap before any cell that would
+       end more than 14 um (the sky130hd platform's tap distance) from the
+       last one. The fault patch turns every tap into a one-site filler.
+     - **Covered now.** At commit ``a4fb4ed``, ``signoff run
+       signoff/celements.toml --only drc,abutment,lvs,lef,logic,liberty,arcs,rebuilt``
+       passed ``tap_row``, which holds two taps, and ``--only faults``
+       caught ``tap_row_without_tap`` in ``lvs``.

@@ -135,12 +135,12 @@ test post-route {tokens pass the routed netlist} -body {
 # on a zero-width agreement of A and B and the kit's nor2 has no delay. Tokens are lost, and
 # the run fails when fewer come out than went in.
 test broken-acknowledge {stage 2 acknowledged by stage 1 instead of stage 3 loses tokens} -body {
-    set path [broken_netlist wrong_ack {.A(req_out), .B(reset), .Y(ack_2)} {.A(ack_out), .B(reset), .Y(ack_2)}]
+    set path [broken_netlist wrong_ack {.A(stage_3), .B(reset), .Y(ack_2)} {.A(ack_out), .B(reset), .Y(ack_2)}]
     run_testbench wrong_ack $path
 } -match glob -result "pipeline: failed at * ns: * of $::tokens tokens out, then none within 50.000 ns"
 
-test broken-reset {stage 3 without reset on its acknowledge is left unknown} -body {
-    set path [broken_netlist no_reset {.A(ack_in), .B(reset), .Y(ack_3)} {.A(ack_in), .B(1'b0), .Y(ack_3)}]
+test broken-reset {stage 4 without reset on its acknowledge is left unknown} -body {
+    set path [broken_netlist no_reset {.A(ack_in), .B(reset), .Y(ack_4)} {.A(ack_in), .B(1'b0), .Y(ack_4)}]
     run_testbench no_reset $path
 } -result "pipeline: failed at 10.000 ns: reset left ack_out 0 and req_out x"
 
@@ -152,22 +152,29 @@ test limit-just-past {a limit 1 ps under the longest wait fails, 1 ps over it pa
 
 # ngspice bench
 
-test deck-copies {the deck holds eight copies, each with its start state set on Q and QN} -body {
+test deck-copies {the deck holds sixteen copies, each with its start state set on Q and QN} -body {
     set deck [pipeline::deck /x/models.lib {/x/a.spice /x/b.spice}]
     list [regexp -all -line {^X} $deck] [regexp -all -line {^\.ic } $deck] \
-        [regexp -line {^\.ic v\(ack_out_s101\)=1\.8 v\(xs1_s101\.qn\)=0\.0 v\(stage_2_s101\)=0\.0 v\(xs2_s101\.qn\)=1\.8 v\(req_out_s101\)=1\.8 v\(xs3_s101\.qn\)=0\.0$} $deck] \
+        [regexp -line {^\.ic v\(ack_out_s1010\)=1\.8 v\(xs1_s1010\.qn\)=0\.0 v\(stage_2_s1010\)=0\.0 v\(xs2_s1010\.qn\)=1\.8 v\(stage_3_s1010\)=1\.8 v\(xs3_s1010\.qn\)=0\.0 v\(req_out_s1010\)=0\.0 v\(xs4_s1010\.qn\)=1\.8$} $deck] \
         [regexp -line {^\.lib "/x/models.lib" tt$} $deck] [regexp -line {^\.temp 27$} $deck] \
         [regexp -all {echo "pipeline: done"} $deck]
-} -result {48 8 1 1 1 1}
+} -result {128 16 1 1 1 1}
+
+test deck-last-stage {the drive-2 cell drives req_out and is acknowledged by ack_in} -body {
+    set deck [pipeline::deck /x/models.lib {/x/a.spice /x/b.spice}]
+    list [regexp -line {^Xs4_s0110 stage_3_s0110 ack_4_s0110 req_out_s0110 vpwr 0 vpwr 0 bacelle__c2_conv_2$} $deck] \
+        [regexp -line {^Xa4_s0110 ack_in_s0110 reset 0 0 vpwr vpwr ack_4_s0110 sky130_fd_sc_hd__nor2_1$} $deck] \
+        [regexp -line {^Xa3_s0110 req_out_s0110 reset } $deck]
+} -result {1 1 1}
 
 test ngspice-run {every start state clears under reset and one token passes} -body {
-    puts "block: running bench/pipeline.tcl, about 40 s"
+    puts "block: running bench/pipeline.tcl, about 95 s"
     set status [catch {exec [info nameofexecutable] [file join $::project_root bench pipeline.tcl] \
                            --build [file join $::work spice] < /dev/null 2>@1} output]
     puts $output
-    list $status [llength [regexp -all -line -inline {^pipeline: [01]{3} } $output]] \
+    list $status [llength [regexp -all -line -inline {^pipeline: [01]{4} } $output]] \
         [regexp -line {^pipeline: every start state clears under reset and passes one token} $output]
-} -result {0 8 1}
+} -result {0 16 1}
 
 # Arrival time of a rising req_in at one output from OpenSTA and the typical Liberty, in ns.
 # The bench's 0.1 ns ramp is 0.06 ns between 20 and 80 %.
@@ -189,7 +196,7 @@ proc sta_arrival {output} {
 
 test sta-delays {the ngspice token's delays agree with OpenSTA on the Liberty within 5 %} -body {
     set log [pipeline::read_log [read_text [file join $::work spice pipeline.log]]]
-    lassign [pipeline::entry $log s000 delay] to_ack to_req
+    lassign [pipeline::entry $log s0000 delay] to_ack to_req
     set result {}
     foreach output {ack_out req_out} seconds [list $to_ack $to_req] {
         set sta [sta_arrival $output]
@@ -209,50 +216,50 @@ test bad-option {an unknown option fails with the usage} -body {
 
 # Log reading
 
-test log-passed {a whole log reads into eight states and no problems} -body {
+test log-passed {a whole log reads into sixteen states and no problems} -body {
     set log [pipeline::read_log [fixture_log passed.txt]]
     lassign [pipeline::judge $log] figures problems
     list [dict size $figures] $problems [dict get $log setup vdd] \
-        [format %.4f [lindex [dict get $figures s101 delays] 1]]
-} -result {8 {} 1.8 0.5772}
+        [format %.4f [lindex [dict get $figures s1010 delays] 1]]
+} -result {16 {} 1.8 0.7547}
 
 test log-missing {a state without its settle line fails} -body {
     pipeline::judge [pipeline::read_log [case_log missing.txt]]
-} -returnCodes error -result {s011: no settle figures in the log}
+} -returnCodes error -result {s0011: no settle figures in the log}
 
 test log-garbled {a level that is not a number fails} -body {
     pipeline::read_log [case_log garbled.txt]
-} -returnCodes error -match glob -result {*cannot read '3.09075E-07x' as a number}
+} -returnCodes error -match glob -result {*cannot read '3.09334E-07x' as a number}
 
 test log-ngspice-error {an ngspice error line fails} -body {
     pipeline::read_log [case_log error.txt]
-} -returnCodes error -match glob -result {ngspice: Error: measure  c2_s010*}
+} -returnCodes error -match glob -result {ngspice: Error: measure  s2_s0010*}
 
 test log-no-end {a log that stops early fails} -body {
     pipeline::read_log [case_log no_end.txt]
 } -returnCodes error -result {the log stops before its end}
 
 test log-empty-field {a measure that ngspice left empty fails} -body {
-    pipeline::read_log [string map {"s100 reach 1.8 1.79999" "s100 reach 1.8 "} [fixture_log passed.txt]]
-} -returnCodes error -result {garbled line 'pipeline: s100 reach 1.8'}
+    pipeline::read_log [string map {"s1000 reach 1.8 1.8" "s1000 reach 1.8 "} [fixture_log passed.txt]]
+} -returnCodes error -result {garbled line 'pipeline: s1000 reach 1.8'}
 
 # Judging at the limits
 
 test settle-just-past {a stage at 0.181 V under reset fails, at 0.179 V it passes} -body {
     set text [fixture_log passed.txt]
-    set line "s011 settle 2.95057E-07 3.28066E-06 2.29253E-06"
-    list [log_problems [string map [list $line "s011 settle 2.95057E-07 0.181 2.29253E-06"] $text]] \
-        [log_problems [string map [list $line "s011 settle 2.95057E-07 0.179 2.29253E-06"] $text]]
-} -result {{{start 011: stage_2 at 0.181 V under reset, not below 0.180 V}} {}}
+    set line "s0011 settle 2.95566E-07 8.5817E-07 6.25847E-07 2.92621E-07"
+    list [log_problems [string map [list $line "s0011 settle 2.95566E-07 8.5817E-07 6.25847E-07 0.181"] $text]] \
+        [log_problems [string map [list $line "s0011 settle 2.95566E-07 8.5817E-07 6.25847E-07 0.179"] $text]]
+} -result {{{start 0011: req_out at 0.181 V under reset, not below 0.180 V}} {}}
 
 test reach-just-past {req_out at 1.619 V at the bound fails, at 1.621 V it passes} -body {
     set text [fixture_log passed.txt]
-    list [log_problems [string map {"s110 reach 1.8 1.79999" "s110 reach 1.8 1.619"} $text]] \
-        [log_problems [string map {"s110 reach 1.8 1.79999" "s110 reach 1.8 1.621"} $text]]
-} -result {{{start 110: 10 ns after req_in, ack_out is at 1.800 V and req_out at 1.619 V, not both above 1.620 V}} {}}
+    list [log_problems [string map {"s1100 reach 1.8 1.8" "s1100 reach 1.8 1.619"} $text]] \
+        [log_problems [string map {"s1100 reach 1.8 1.8" "s1100 reach 1.8 1.621"} $text]]
+} -result {{{start 1100: 10 ns after req_in, ack_out is at 1.800 V and req_out at 1.619 V, not both above 1.620 V}} {}}
 
 test start-not-set {a start state that did not take fails, since the case would test nothing} -body {
-    log_problems [string map {"s101 start 1.8 0 1.8" "s101 start 1.8 0 0"} [fixture_log passed.txt]]
-} -result {{start 101: req_out starts at 0.000 V, not at 1.800 V}}
+    log_problems [string map {"s1010 start 1.8 0 1.8 0" "s1010 start 1.8 0 0 0"} [fixture_log passed.txt]]
+} -result {{start 1010: stage_3 starts at 0.000 V, not at 1.800 V}}
 
 finish

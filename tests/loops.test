@@ -18,13 +18,13 @@ proc run_check {args} {
 
 # Reading OpenSTA's output
 
-test read-cut {both loops of the pipeline are read, with the disabled arcs} -body {
+test read-cut {every loop of the pipeline is read, with the disabled arcs} -body {
     set result [loops::read_output $cut]
     list [llength [dict get $result loops]] [llength [dict get $result disabled]] \
         [lindex [dict get $result loops] 0 0] [lindex [dict get $result disabled] 0]
-} -result {3 4 stage_1_ack/Y {stage_1_ack A Y {constraint, loop}}}
+} -result {5 7 stage_1_ack/Y {stage_1_ack A Y {constraint, loop}}}
 
-test open-none {with both acknowledge arcs disabled no loop is left open} -body {
+test open-none {with every acknowledge arc disabled no loop is left open} -body {
     llength [loops::open_loops [loops::read_output $cut]]
 } -result 0
 
@@ -51,11 +51,11 @@ test read-no-end {output that stops before its end fails} -body {
 } -returnCodes error -result {OpenSTA's output stops before its end}
 
 test read-count {a count that differs from the loops listed fails} -body {
-    loops::read_output [string map {"There are 3 combinational" "There are 4 combinational"} $cut]
-} -returnCodes error -result {OpenSTA counts 4 loops but lists 3}
+    loops::read_output [string map {"There are 5 combinational" "There are 6 combinational"} $cut]
+} -returnCodes error -result {OpenSTA counts 6 loops but lists 5}
 
 test read-no-count {loops listed without OpenSTA's count line fail} -body {
-    loops::read_output [string map {"Warning: There are 3 combinational loops in the design.\n" ""} $cut]
+    loops::read_output [string map {"Warning: There are 5 combinational loops in the design.\n" ""} $cut]
 } -returnCodes error -result {loops listed without their count}
 
 test read-error {an OpenSTA error fails} -body {
@@ -67,7 +67,7 @@ test read-empty {empty output fails} -body {
 } -returnCodes error -result {OpenSTA's output stops before its end}
 
 test read-one-loop {a single loop is read} -body {
-    set lines [split [string map {"There are 3 combinational loops" "There is 1 combinational loop"} $cut] \n]
+    set lines [split [string map {"There are 5 combinational loops" "There is 1 combinational loop"} $cut] \n]
     set first [lsearch -regexp $lines {^\s*-+$}]
     set disabled [lsearch -exact $lines "loops: disabled"]
     set result [loops::read_output [join [concat [lrange $lines 0 $first] [lrange $lines $disabled end]] \n]]
@@ -82,16 +82,21 @@ test read-no-loops {an empty loop list fails} -body {
 
 test sta-cut {the committed SDC cuts every loop of the netlist} -body {
     run_check --liberty $liberty --netlist $netlist --sdc $sdc --build [makeDirectory cut]
-} -result {0 {loops: 3 found, 0 left open}}
+} -result {0 {loops: 5 found, 0 left open}}
 
 test sta-one-missing {an SDC without the second disable fails} -body {
     set copy [makeFile [regsub -all -line {^set_disable_timing.*stage_2_ack.*$} [read_text $sdc] {}] one.sdc]
     run_check --liberty $liberty --netlist $netlist --sdc $copy --build [makeDirectory one]
 } -result {1 {loops: 2 loops are not cut by the SDC}}
 
+test sta-last-missing {an SDC without the disable of the drive-2 stage's loop fails} -body {
+    set copy [makeFile [regsub -all -line {^set_disable_timing.*stage_3_ack.*$} [read_text $sdc] {}] last.sdc]
+    run_check --liberty $liberty --netlist $netlist --sdc $copy --build [makeDirectory last]
+} -result {1 {loops: 2 loops are not cut by the SDC}}
+
 test sta-no-loops {a netlist without its acknowledge feedback fails} -body {
-    set copy [makeFile [string map {".A(stage_2), .B(reset)" ".A(reset), .B(reset)" ".A(req_out), .B(reset)" ".A(reset), .B(reset)"} \
-                           [read_text $netlist]] no_feedback.v]
+    set copy [makeFile [string map {".A(stage_2), .B(reset)" ".A(reset), .B(reset)" ".A(stage_3), .B(reset)" ".A(reset), .B(reset)"
+                                    ".A(req_out), .B(reset)" ".A(reset), .B(reset)"} [read_text $netlist]] no_feedback.v]
     run_check --liberty $liberty --netlist $copy --sdc $sdc --build [makeDirectory none]
 } -result {1 {loops: OpenSTA lists no loops, but every handshake of the pipeline closes one}}
 

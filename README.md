@@ -9,6 +9,7 @@ xschem schematic, abstracted to LEF, and judged by `signoff`.
 | `bacelle__c2_weak_1` | two-input Muller C-element, weak-feedback keeper, drive 1 | `doc/cells/bacelle__c2_weak_1.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
 | `bacelle__c2_conv_1` | two-input Muller C-element, conventional with staticizer, drive 1 | `doc/cells/bacelle__c2_conv_1.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
 | `bacelle__c2_sym_1` | two-input Muller C-element, van Berkel's symmetric form, drive 1 | `doc/cells/bacelle__c2_sym_1.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
+| `bacelle__c2_conv_2` | two-input Muller C-element, conventional with staticizer, drive 2 | `doc/cells/bacelle__c2_conv_2.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
 
 Every cell carries hvtp from y = 2.34 um to its top edge, across its full
 width, so that it abuts the kit's cells in any placement, and our pfets end
@@ -19,10 +20,12 @@ reason. The study in `doc/study.rst` compares the three cells
 with the kit's `sky130_fd_sc_hd__maj3_1` fed back, and `doc/sweep.rst` holds
 the same figures at fifteen conditions. All three meet the hold and overwrite
 limits, and `bacelle__c2_conv_1` is the smallest at 7 sites, against 8 for
-`sky130_fd_sc_hd__maj3_1` (`make study` at commit `faeaf2f`). The release 1 block in
-`doc/block.rst`, a three-stage Muller pipeline with one C2 cell in each stage,
-routes with every cell as drawn and passes signoff's DRC and LVS. The rest of
-the plan (the release 2 cells and their block) is listed in `signoff/pending`.
+`sky130_fd_sc_hd__maj3_1` (`make study` at commit `faeaf2f`).
+`bacelle__c2_conv_2` is the winner at drive 2, the first cell of release 2.
+The release 1 block in `doc/block.rst`, a four-stage Muller pipeline with one
+C2 cell in each stage, routes with every cell as drawn and passes signoff's
+DRC and LVS. The rest of the plan (the other release 2 cells and their block)
+is listed in `signoff/pending`.
 
 ## Commands
 
@@ -38,7 +41,7 @@ stands in `signoff/pending` with its reason.
 ## Liberty and Verilog
 
 `lib/bacelle__tt_027C_1v80.lib` and `lib/bacelle__ss_n40C_1v60.lib` hold the
-three C2 cells at the typical corner and at the slow one (ss, 1.60 V, -40 C,
+C2 cells at the typical corner and at the slow one (ss, 1.60 V, -40 C,
 which the sweep found slower than ss at 125 C). Each cell has NLDM delay,
 transition and internal energy tables on the kit's 7 by 7 grid for its
 drive-1 `maj3_1` at that corner, pin capacitance, leakage in six states, a
@@ -157,6 +160,7 @@ xschem and Magic crash when HOME is unset or empty. The flow driver and
 | `flow/jobs.tcl` | option reader and the runner that starts ngspice sessions a few at a time |
 | `flow/config.tcl` | reader that holds `signoff/celements.toml` and the file it includes to the cell folders and the corners (`tests/config.test`) |
 | `flow/array.tcl` | test arrays: the layout and schematic of each array described in `tests/cases/ARRAY/ARRAY.tcl` |
+| `flow/fingers.tcl` | the finger convention check (`make fingers`, part of `make test`): every schematic device's W and `m` against the parallel fingers of Magic's LVS netlist (`tests/fingers.test`) |
 | `lef/` | committed LEF, written by the flow's `lef` step (its first line says so) and held equal to the rebuilt one by signoff |
 | `lib/`, `verilog/` | committed Liberty and Verilog, generated, held to the rebuilt ones by signoff |
 | `char/` | characteriser, Liberty reader, Verilog and datasheet writers, Liberty cross-checks |
@@ -164,5 +168,5 @@ xschem and Magic crash when HOME is unset or empty. The flow driver and
 | `bench/` | ngspice benches |
 | `signoff/` | sign-off configuration, the pending list, and `celements.limits.toml`, the specification's kind, kit, corners and study limits, a locked copy that `celements.toml` includes and signoff's `lock` check compares (never edit it; new rows go in `celements.toml`) |
 | `tests/` | tests of own code (`tclsh tests/all.tcl`), inputs written here (`tests/cases/`), files captured from tools (`tests/fixtures/`, each with a first line that names its source) and fault patches (`tests/faults/`) |
-| `tests/cases/tap_row`, `checker`, `stack`, `open_edge_row` | test arrays that signoff judges as `row = false` cells: one tap with every row cell, every cell in a checkerboard with kit cells, every cell under every row cell at every site offset, and a row with nothing beyond its n-well edge |
+| `tests/cases/tap_row`, `checker`, `stack`, `open_edge_row` | test arrays that signoff judges as `row = false` cells: every row cell with kit taps at the platform's 14 um distance, every cell in a checkerboard with kit cells, every cell under every row cell at every site offset, and a row with nothing beyond its n-well edge |
 | `doc/` | datasheets, the study, the block and the design review table |
