@@ -103,6 +103,14 @@ and fail a bench that swaps an input's rising and falling edges
 (`tests/faults/study_edges_swapped.patch`, applied to a copy by
 `tests/study_cross.test`).
 
+`make release` runs the same bench with `--bench release` at the six
+conditions: `bacelle__c2_conv_2` with 20 fF against `bacelle__c2_conv_1` with
+10 fF, and against the kit's `sky130_fd_sc_hd__maj3_2` fed back from its own
+RC extraction, with 20 fF. It writes `build/release/signoff/figures.tcl`,
+which names its command and commit, and signoff runs its deck,
+`build/release/release.sp`, as the `release` bench, with the drive-2 cell's
+hold, write and sizing rows.
+
 Every ngspice run starts in a folder of its own, whose `.spiceinit` is
 written by `flow::spice_init` in `flow/lib.tcl`: one thread, the kit's `hsa`
 compatibility mode and a fixed seed, as in the start-up file that signoff
