@@ -125,10 +125,9 @@ SDC, and it prints every file it reads and every loop with its verdict.
 Results
 -------
 
-The figures below come from ``taskset -c 0,1,2 make block`` and ``signoff run
-signoff/celements.toml --only routed --out build/signoff/routed_block``, the
-first build with the fourth stage, on an uncommitted working tree whose cells
-equal commit ``a4fb4ed``. They must be refreshed from a committed run.
+The figures below come from ``make block`` at commit ``c67f084`` and from
+``signoff run signoff/celements.toml`` at commit ``290f40e``, which changed
+only the README.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +154,9 @@ equal commit ``a4fb4ed``. They must be refreshed from a committed run.
      - every C2 cell as now drawn, Magic and KLayout DRC clean, LVS 62
        devices match
    * - run time on three cores
-     - 96 s for ``make block``, of which the flow's own steps took 41 s
+     - 96 s for ``taskset -c 0,1,2 make block``, of which the flow's own
+       steps took 41 s, on an uncommitted working tree whose cells equal
+       commit ``a4fb4ed``
 
 Simulation
 ----------
@@ -187,8 +188,8 @@ once and the receiver answers through a 1 ns delay, and ``ack_out`` and
    * - ``req_in`` to ``req_out``, 50 % to 50 %
      - 0.7547 ns
 
-These figures come from ``tclsh bench/pipeline.tcl`` on the same uncommitted
-working tree and must be refreshed from a committed run. The delays are the
+These figures come from ``tclsh tests/all.tcl block``, which runs
+``bench/pipeline.tcl``, at commit ``290f40e``. The delays are the
 same from every start state, because every stage has cleared before the token
 starts. The kit nor2's netlist carries capacitance only, because ``signoff
 extract`` adds wire resistance only for the listed cells.
@@ -197,4 +198,4 @@ extract`` adds wire resistance only for the listed cells.
 Liberty and the pre-route netlist, with the same 0.06 ns input transition.
 OpenSTA gives 0.2351 ns to ``ack_out`` and 0.7339 ns to ``req_out``, within
 0.3 % and 2.9 % of ngspice, and the test allows 5 % (``tclsh tests/all.tcl
-block`` on the same uncommitted working tree).
+block`` at commit ``290f40e``).

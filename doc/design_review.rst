@@ -288,7 +288,7 @@ named in its last column, and that part stands in ``signoff/pending``.
      - An own check of W and ``m`` against Magic's fingers, and two faults.
      - **Covered now.** ``flow/fingers.tcl`` runs in ``make test`` on every
        cell, with its cases in ``tests/fingers.test``. In ``signoff run
-       signoff/celements.toml --only faults`` at commit ``a4fb4ed``,
+       signoff/celements.toml`` at commit ``290f40e``,
        ``finger_convention_m2`` failed ``lvs`` and
        ``finger_convention_total`` failed the own check.
    * - R21
@@ -598,7 +598,6 @@ named in its last column, and that part stands in ``signoff/pending``.
      - ``tests/cases/tap_row`` starts a new tap before any cell that would
        end more than 14 um (the sky130hd platform's tap distance) from the
        last one. The fault patch turns every tap into a one-site filler.
-     - **Covered now.** At commit ``a4fb4ed``, ``signoff run
-       signoff/celements.toml --only drc,abutment,lvs,lef,logic,liberty,arcs,rebuilt``
-       passed ``tap_row``, which holds two taps, and ``--only faults``
-       caught ``tap_row_without_tap`` in ``lvs``.
+     - **Covered now.** ``signoff run signoff/celements.toml`` at commit
+       ``290f40e`` passed ``drc`` and ``lvs`` on ``tap_row``, which holds
+       two taps, and caught ``tap_row_without_tap`` in ``lvs``.

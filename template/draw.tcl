@@ -110,6 +110,24 @@ proc shape::met1_span {direction args} {
     return [span {*}$landings]
 }
 
+# Gate columns of a diffusion strip from its left edge: the gaps alternate
+# with the named gates, whose left and right x go into the caller's arrays.
+# Returns the strip's right edge.
+proc shape::columns {left gaps names length left_array right_array} {
+    upvar $left_array x0 $right_array x1
+    if {[llength $gaps] != [llength $names] + 1} {
+        error "[llength $names] gate columns need [expr {[llength $names] + 1}] gaps, got [llength $gaps]"
+    }
+    set x $left
+    foreach gap [lrange $gaps 0 end-1] name $names {
+        set x [expr {$x + $gap}]
+        set x0($name) $x
+        set x [expr {$x + $length}]
+        set x1($name) $x
+    }
+    return [expr {$x + [lindex $gaps end]}]
+}
+
 # Move edges of a box out to -left, -bottom, -right or -top, never in
 proc shape::stretch {box args} {
     lassign [box $box] x0 y0 x1 y1

@@ -306,7 +306,7 @@ test toy-delays {each arc takes ln 2 * R * C at the column's own load, within 2 
     dict for {name wanted} $hand {
         set value [figure $::toy $name]
         if {$value eq "missing" || ![near $value $wanted 2.0]} {
-            lappend misses "$name $value, by hand [format %.1f $wanted]"
+            lappend misses "$name $value, calculated [format %.1f $wanted]"
         }
     }
     set misses
@@ -325,11 +325,11 @@ test toy-energies {supply energy less the own load's C V^2 (32.4 fJ at 10 fF, 64
     set misses
 } {}
 
-test toy-size-ratio {size ratio by hand: the fall arcs, 10 kOhm * 20 fF over 16 kOhm * 10 fF = 1.25} {
+test toy-size-ratio {size ratio against the calculation: the fall arcs, 10 kOhm * 20 fF over 16 kOhm * 10 fF = 1.25} {
     near [figure $::toy c2_conv2_size_ratio] 1.25 0.02
 } 1
 
-test toy-maj3-ratio {maj3 ratio by hand: the rise arcs, 12 kOhm over 20 kOhm = 0.6} {
+test toy-maj3-ratio {maj3 ratio against the calculation: the rise arcs, 12 kOhm over 20 kOhm = 0.6} {
     near [figure $::toy c2_conv2_maj3_ratio] 0.6 0.01
 } 1
 
@@ -385,7 +385,7 @@ test cell-energy-hand {the 20 fF rise takes 10 fF * V^2 (32.4 fJ at 1.8 V) more 
     set base [expr {[dict get $::cell base energy_rise_fJ] + 10e-15 * $vdd * $vdd * 1e15}]
     set hand [expr {10e-15 * $vdd * $vdd * 1e15}]
     if {abs(($twice - $base) - $hand) > 0.1 * $hand} {
-        return "[format %.2f [expr {$twice - $base}]] fJ, by hand [format %.2f $hand] fJ"
+        return "[format %.2f [expr {$twice - $base}]] fJ, calculated [format %.2f $hand] fJ"
     }
     return ok
 } ok

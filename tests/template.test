@@ -70,6 +70,15 @@ test stretch-in {an edge that would move into the box is refused} -body {
     shape::stretch {1 1 2 2} -top 1.9
 } -returnCodes error -match glob -result {*would move into*}
 
+test columns-place {gate columns follow their gaps, and the right edge follows the last gap} {
+    set right [shape::columns 0.1 {0.2 0.3 0.25} {A B} 0.15 x0 x1]
+    rounded [list [list $x0(A) $x1(A) $x0(B) $x1(B) $right]]
+} {{0.300 0.450 0.750 0.900 1.150}}
+
+test columns-count {a gap list that does not surround the gates is refused} -body {
+    shape::columns 0 {0.2 0.3} {A B} 0.15 x0 x1
+} -returnCodes error -match glob -result {*2 gate columns need 3 gaps, got 2*}
+
 test span-boxes {a span holds boxes given in either order} {
     list [shape::span {0 1 2 3} {1 0 3 2}] [shape::span {1 0 3 2} {0 1 2 3}]
 } {{0 0 3 3} {0 0 3 3}}

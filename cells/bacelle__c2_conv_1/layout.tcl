@@ -16,15 +16,8 @@ set op 0.675
 set gaps {0.265 0.28 0.21 0.35 0.33 0.325 0.265}
 set names {A2 A B QG B2 OUT}
 
-set x [expr {$row::keepout(diff)}]
-set xleft $x
-foreach gap [lrange $gaps 0 end-1] name $names {
-    set x [expr {$x + $gap}]
-    set g0($name) $x
-    set g1($name) [expr {$x + $gate}]
-    set x $g1($name)
-}
-set xright [expr {$x + [lindex $gaps end]}]
+set xleft [expr {$row::keepout(diff)}]
+set xright [shape::columns $xleft $gaps $names $gate g0 g1]
 set sites [row::sites_for [expr {$xright + $row::keepout(diff)}]]
 
 draw::frame bacelle__c2_conv_1 $sites

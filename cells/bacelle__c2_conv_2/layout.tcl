@@ -20,26 +20,12 @@ set out_names {OUT OUT1}
 set q_track 9
 
 set xleft [expr {$row::keepout(diff)}]
-set x $xleft
-foreach gap [lrange $core_gaps 0 end-1] name $core_names {
-    set x [expr {$x + $gap}]
-    set g0($name) $x
-    set g1($name) [expr {$x + $gate}]
-    set x $g1($name)
-}
-set core_right [expr {$x + [lindex $core_gaps end]}]
+set core_right [shape::columns $xleft $core_gaps $core_names $gate g0 g1]
 
 # Place the output strip so that the middle of its Q gap lies on the pin track
 set q_mid [row::pin_x $q_track]
-set x [expr {$q_mid - [lindex $out_gaps 1] / 2.0 - $gate - [lindex $out_gaps 0]}]
-set out_left $x
-foreach gap [lrange $out_gaps 0 end-1] name $out_names {
-    set x [expr {$x + $gap}]
-    set g0($name) $x
-    set g1($name) [expr {$x + $gate}]
-    set x $g1($name)
-}
-set out_right [expr {$x + [lindex $out_gaps end]}]
+set out_left [expr {$q_mid - [lindex $out_gaps 1] / 2.0 - $gate - [lindex $out_gaps 0]}]
+set out_right [shape::columns $out_left $out_gaps $out_names $gate g0 g1]
 if {$out_left - $core_right < $rule::diff_space - $shape::slack} {
     error "the output strip is [expr {$out_left - $core_right}] um from the core strip"
 }
