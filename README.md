@@ -51,8 +51,8 @@ arc to Q has a `when` on the other input. `make lib` builds them under
 corner on the RC netlist that `signoff extract` writes, and `make update-lib`
 copies them to `lib/`. signoff holds the committed files to the rebuilt ones.
 On two cores (`taskset -c 0,1`) the characterisation of both corners takes
-92 s, in a CI run of 11.0 min (`bash .ci/run` on a fresh clone at commit
-`f4fe8a1`). Each arc is timed once, with the other input moved to its `when` value
+163 s for ten sessions, in a CI run of 22.5 min (`bash .ci/run` on a fresh
+clone at commit `fce2a01`). Each arc is timed once, with the other input moved to its `when` value
 first. Timing each arc after both ways into its old level
 (`tclsh char/characterise.tcl --sequence histories`, commit `a6fc436`,
 compared entry by entry with the committed Liberty) moved no delay by more
