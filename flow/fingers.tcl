@@ -19,26 +19,7 @@ proc fingers::read_netlist {path cell} {
     if {![file readable $path]} {
         error "cannot read $shown"
     }
-    set text [flow::read_file $path]
-
-    # Join continuation lines, keeping each line's number
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "$shown:$number: continuation without a line"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
+    set lines [flow::spice_lines [flow::read_file $path] 1]
 
     # Read the one .subckt
     set ports {}

@@ -59,21 +59,27 @@ proc flow::add_lef_header {path cell} {
     write_file $path "[lef_header $cell]\n$text"
 }
 
-# Join SPICE continuation lines and drop comments
-proc flow::spice_lines {text} {
+# Join SPICE continuation lines and drop comments. With numbered, each line
+# comes as a pair of its first line's number and its text.
+proc flow::spice_lines {text {numbered 0}} {
     set lines {}
+    set number 0
     foreach line [split $text \n] {
+        incr number
         set line [string trimright $line]
         if {[string match {[*]*} [string trimleft $line]] || [string trim $line] eq ""} {
             continue
         }
         if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
         } else {
-            lappend lines $line
+            lappend lines [list $number $line]
         }
     }
-    return $lines
+    if {$numbered} {
+        return $lines
+    }
+    return [lmap entry $lines {lindex $entry 1}]
 }
 
 # Plain number; the kit's device sizes are in um with no unit suffix

@@ -89,6 +89,11 @@ test devices-x-lines {spice_devices reads X lines only unless told, with the fie
     list [flow::spice_devices $text] [lmap device [flow::spice_devices $text {x m}] {dict get $device name}]
 } {{{name X1 model sky130_fd_pr__nfet_01v8 nodes {Y A VGND VNB} params {ad 0.1 w 0.42 l 0.15}}} {X1 M2}}
 
+test lines-numbered {spice_lines joins continuations and drops comments, numbering each line by its first} {
+    set text "* title\nX1 Y A\n+ VGND VNB m\n\nX2 Y B VGND VNB m"
+    list [flow::spice_lines $text] [flow::spice_lines $text 1]
+} {{{X1 Y A  VGND VNB m} {X2 Y B VGND VNB m}} {{2 {X1 Y A  VGND VNB m}} {5 {X2 Y B VGND VNB m}}}}
+
 test guard-missing-file {a missing netlist is an error} -body {
     problems_of no_such_netlist
 } -returnCodes error -match glob -result {*no_such_netlist*}
