@@ -42,11 +42,7 @@ proc pipeline::states {} {
     set count [llength [outputs]]
     set tags {}
     for {set value 0} {$value < (1 << $count)} {incr value} {
-        set bits ""
-        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
-            append bits [expr {($value >> $bit) & 1}]
-        }
-        lappend tags s$bits
+        lappend tags s[format %0*b $count $value]
     }
     return $tags
 }
