@@ -71,8 +71,9 @@ The pins sit on the li1 track grid at A (1.15, 1.53), B (0.69, 1.53) and
 Q (4.37, 1.19), in um from the cell origin. The inner node is named QN in the
 schematic and labelled QN in the layout, so that you can probe it in an
 extracted netlist. The gate areas and pin positions are read from
-``lef/bacelle__c2_conv_2.lef``, as ``make update-lef`` wrote it at commit
-``a4fb4ed``.
+``lef/bacelle__c2_conv_2.lef``, the flow's ``lef`` step committed at
+``a4fb4ed``, which signoff's ``rebuilt`` check held equal to ``make lef`` in
+the run at ``290f40e``.
 
 Circuit
 -------
@@ -285,7 +286,9 @@ characteriser (``make lib``, then ``make update-lib`` to copy it to ``lib/``)
 builds that file from ngspice runs on the RC netlist that ``signoff extract``
 writes. The slow corner, ss_n40C_1v60, is in ``lib/bacelle__ss_n40C_1v60.lib``.
 You can regenerate the tables and the figure with ``tclsh char/datasheet.tcl``.
-The Liberty behind them was written by ``make lib`` at commit ``a4fb4ed``.
+The Liberty behind them was written by ``make lib`` and committed at
+``a4fb4ed``, and signoff's ``rebuilt`` check held it equal to the rebuilt
+files in the run at ``290f40e``.
 The tables use the same loads as the drive-1 cells, the kit's grid for its
 ``maj3_1``.
 
