@@ -4,6 +4,7 @@ CELLS := $(patsubst cells/%/layout.tcl,%,$(sort $(wildcard cells/*/layout.tcl)))
 ARRAYS := tap_row open_edge_row checker stack
 REFERENCE := $(shell echo 'source bench/studylib.tcl; puts $$study::reference' | tclsh)
 RELEASE_REFERENCE := $(shell echo 'source bench/studylib.tcl; puts [dict get $$study::benches release reference]' | tclsh)
+RESET_KIT := $(shell echo 'source bench/studylib.tcl; puts [study::kit reset]' | tclsh)
 FLOW := tclsh flow/bacelle.tcl
 TEMPLATE := template/hd_row.tcl template/rules.tcl template/draw.tcl
 FLOW_SOURCES := flow/bacelle.tcl flow/lib.tcl flow/array.tcl
@@ -19,12 +20,16 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 ARRAY_VIEWS := $(ARRAYS:%=build/schematic/%.spice) $(ARRAYS:%=build/mag/%.mag)
 REFERENCE_PEX := build/pex/$(REFERENCE).spice
 RELEASE_REFERENCE_PEX := build/pex/$(RELEASE_REFERENCE).spice
+RESET_KIT_PEX := $(RESET_KIT:%=build/pex/%.spice)
 REFERENCE_EXTRACTED := build/extracted/$(REFERENCE).spice
 ACKNOWLEDGE := sky130_fd_sc_hd__nor2_1
 ACKNOWLEDGE_EXTRACTED := build/extracted/$(ACKNOWLEDGE).spice
 STUDY_DECK := build/study/study.sp
 RELEASE_DECK := build/release/release.sp
+RESET_DECK := build/reset/reset.sp
+CLEAR_DECK := build/clear/clear.sp
 STUDY_SOURCES := bench/study.tcl bench/studylib.tcl flow/corners.tcl flow/jobs.tcl
+CLEAR_SOURCES := bench/clear.tcl bench/clearlib.tcl $(STUDY_SOURCES)
 CORNERS := $(shell echo 'source flow/corners.tcl; puts $$flow::liberty_corners' | tclsh)
 LIBS := $(CORNERS:%=build/lib/bacelle__%.lib)
 CHAR_SOURCES := char/characterise.tcl char/charlib.tcl flow/lib.tcl flow/corners.tcl flow/jobs.tcl
@@ -35,23 +40,25 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/bacelle_pipeline/base
 BLOCK := $(foreach view,odb gds v sdc,build/block/6_final.$(view))
 JOBS ?= 2
 
-.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck release-deck lib verilog lib-cross fingers datasheets block test test-own signoff update-lef update-lib update-verilog fight drive study sweep release clean
+.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck release-deck reset-deck clear-deck lib verilog lib-cross fingers datasheets block test test-own signoff update-lef update-lib update-verilog fight drive study sweep release reset clear clean
 .SECONDEXPANSION:
 
 all: views
 
-views: schematic layout gds lef lvs pex extracted arrays study-deck release-deck
+views: schematic layout gds lef lvs pex extracted arrays study-deck release-deck reset-deck clear-deck
 
 schematic: $(SCHEMATICS)
 layout: $(LAYOUTS)
 gds: $(GDS)
 lef: $(LEFS)
 lvs: $(LVS_NETLISTS)
-pex: $(PEX_NETLISTS) $(REFERENCE_PEX) $(RELEASE_REFERENCE_PEX)
+pex: $(PEX_NETLISTS) $(sort $(REFERENCE_PEX) $(RELEASE_REFERENCE_PEX) $(RESET_KIT_PEX))
 extracted: $(EXTRACTED) $(REFERENCE_EXTRACTED) $(ACKNOWLEDGE_EXTRACTED)
 arrays: $(ARRAY_VIEWS)
 study-deck: $(STUDY_DECK)
 release-deck: $(RELEASE_DECK)
+reset-deck: $(RESET_DECK)
+clear-deck: $(CLEAR_DECK)
 
 build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(FLOW_SOURCES)
 	$(FLOW) netlist $*
@@ -79,6 +86,10 @@ $(REFERENCE_PEX): $(FLOW_SOURCES)
 $(RELEASE_REFERENCE_PEX): $(FLOW_SOURCES)
 	$(FLOW) pex $(RELEASE_REFERENCE)
 
+# the kit cells of the reset bench's construction, extracted the same way
+$(filter-out $(REFERENCE_PEX),$(RESET_KIT_PEX)): build/pex/%.spice: $(FLOW_SOURCES)
+	$(FLOW) pex $*
+
 # the reference as signoff extracts it (C only), for the study's second reference column
 $(REFERENCE_EXTRACTED): $(SIGNOFF_CONFIG)
 	$(FLOW) extract $(REFERENCE)
@@ -94,6 +105,16 @@ $(STUDY_DECK): $(REFERENCE_PEX) $(STUDY_SOURCES)
 # the release deck: c2_conv_2 at twice the base load against c2_conv_1 and maj3_2
 $(RELEASE_DECK): $(RELEASE_REFERENCE_PEX) $(STUDY_SOURCES)
 	tclsh bench/study.tcl deck --bench release
+
+# the reset deck: c2_conv_reset_1 held out of reset against c2_conv_1 and maj3_1
+# fed back through and2_1
+$(RESET_DECK): $(RESET_KIT_PEX) $(STUDY_SOURCES)
+	tclsh bench/study.tcl deck --bench reset
+
+# the clear deck: c2_conv_reset_1 entering and leaving reset against the same
+# kit construction on RESET_B
+$(CLEAR_DECK): $(RESET_KIT_PEX) $(CLEAR_SOURCES)
+	tclsh bench/clear.tcl deck
 
 # Liberty at the typical and the slow corner, from the sign-off RC netlists
 lib: $(LIBS)
@@ -167,6 +188,16 @@ sweep: views
 # build/release/signoff/figures.tcl
 release: views
 	tclsh bench/study.tcl run --bench release --conditions study --jobs $(JOBS)
+
+# the reset bench's arcs and hold at the configuration's conditions, into
+# build/reset/signoff/figures.tcl
+reset: views
+	tclsh bench/study.tcl run --bench reset --conditions study --jobs $(JOBS)
+
+# the clear bench at the configuration's conditions on the sign-off netlists, into
+# build/clear/signoff/figures.tcl
+clear: views
+	tclsh bench/clear.tcl run --conditions study --jobs $(JOBS)
 
 # copy rebuilt views over the committed ones
 update-lef: $(LEFS)

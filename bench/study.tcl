@@ -8,12 +8,13 @@ source [file join $bench studylib.tcl]
 set conditions $flow::conditions
 
 proc usage {{status 1}} {
-    puts stderr "usage: tclsh bench/study.tcl deck \[--bench study|release\] \[--out FILE\] \[--reference NETLIST\]
-       tclsh bench/study.tcl post \[--bench study|release\] \[--log FILE\]
-       tclsh bench/study.tcl run \[--bench study|release\] \[--set signoff|pex\] \[--conditions LIST|study|pex|sweep\]
+    puts stderr "usage: tclsh bench/study.tcl deck \[--bench study|release|reset\] \[--out FILE\] \[--reference NETLISTS\]
+       tclsh bench/study.tcl post \[--bench study|release|reset\] \[--log FILE\]
+       tclsh bench/study.tcl run \[--bench study|release|reset\] \[--set signoff|pex\] \[--conditions LIST|study|pex|sweep\]
                                  \[--jobs N\] \[--build DIR\] \[--load FARADS\] \[--netlists DIR\]
-The release bench has the signoff set only. --netlists replaces the set's own folder
-of cell netlists (build/extracted or build/pex)."
+The release and reset benches have the signoff set only. --reference lists one RC
+netlist for each kit cell of the bench. --netlists replaces the set's own folder of
+cell netlists (build/extracted or build/pex)."
     exit $status
 }
 
@@ -57,12 +58,24 @@ proc bench_entry {name} {
     return $entry
 }
 
-# The reference's RC netlist, renamed
-proc reference_text {path cell} {
-    if {[catch {study::reference_text [read_file $path] $cell} text]} {
-        fail "$path: $text"
+# The RC netlists of a bench's kit cells, each renamed; paths default to build/pex
+proc reference_text {bench {paths {}}} {
+    global top
+    set kit [study::kit $bench]
+    if {![llength $paths]} {
+        set paths [lmap cell $kit {file join build pex $cell.spice}]
     }
-    return $text
+    if {[llength $paths] != [llength $kit]} {
+        fail "--reference lists [llength $paths] netlists for the [llength $kit] kit cells [join $kit {, }]"
+    }
+    set texts {}
+    foreach path $paths cell $kit {
+        if {[catch {study::reference_text [read_file [file join $top $path]] $cell} text]} {
+            fail "$path: $text"
+        }
+        lappend texts [string trim $text]
+    }
+    return [join $texts \n]
 }
 
 # The figures of every column of one log, or fail
@@ -103,15 +116,11 @@ switch -- $command {
         # Deck for signoff, which supplies models, corner and the listed and kit cells
         array set option [options $arguments {bench study out "" reference "" load 1e-14}]
         set entry [bench_entry $option(bench)]
-        set cell [dict get $entry reference]
         if {$option(out) eq ""} {
             set option(out) [dict get $entry deck]
         }
-        if {$option(reference) eq ""} {
-            set option(reference) build/pex/$cell.spice
-        }
         set text [study::deck [study::columns signoff $option(bench)] {} \
-                      [reference_text [file join $top $option(reference)] $cell] [load_value $option(load)] \
+                      [reference_text $option(bench) $option(reference)] [load_value $option(load)] \
                       $option(bench)]
         flow::write_text [file join $top $option(out)] $text
         puts "study: wrote $option(out)"
@@ -182,6 +191,9 @@ switch -- $command {
                 lappend includes [file join $folder $subckt.spice]
             }
         }
+        foreach cell [study::held_cells $option(bench)] {
+            lappend includes [file join $folder $cell.spice]
+        }
         if {"study_maj3_fed" in $subckts} {
             lappend includes [file join $top build extracted $reference.spice]
         }
@@ -190,7 +202,7 @@ switch -- $command {
                 fail "cannot read $path (make views builds it)"
             }
         }
-        set reference_rc [reference_text [file join $top build pex $reference.spice] $reference]
+        set reference_rc [reference_text $option(bench)]
 
 
         # Write one run folder per condition

@@ -11,12 +11,19 @@ namespace eval study {
         c2_sym bacelle__c2_sym_1
     }
 
-    # Benches: deck title, the kit's reference, its wrapper with X fed back to C, deck and build folder
+    # Benches: deck title, the kit's reference and the kit cells that its wrapper
+    # adds, the wrapper and its body ({CELL} stands for a kit cell's renamed RC
+    # subcircuit), deck and build folder. A bench with its own columns lists them as
+    # name, subcircuit, inner node, parts and load as a multiple of the base load,
+    # and its ratios as figure, column, and the column whose same arc it is divided
+    # by. Held wrappers tie a cell's other inputs to the supply.
     variable benches {
         study {
             title "bacelle C2 study bench"
             reference sky130_fd_sc_hd__maj3_1
             wrapper study_maj3_rc_fed
+            about "maj3_1 with X fed back to C"
+            body {"X0 A B Q VGND VNB VPB VPWR Q {sky130_fd_sc_hd__maj3_1}"}
             deck build/study/study.sp
             build build/study
         }
@@ -24,25 +31,47 @@ namespace eval study {
             title "bacelle C2 release bench"
             reference sky130_fd_sc_hd__maj3_2
             wrapper study_maj3_2_rc_fed
+            about "maj3_2 with X fed back to C"
+            body {"X0 A B Q VGND VNB VPB VPWR Q {sky130_fd_sc_hd__maj3_2}"}
             deck build/release/release.sp
             build build/release
+            columns {
+                c2_conv bacelle__c2_conv_1 qn delay 1
+                c2_conv2 bacelle__c2_conv_2 qn {delay write hold} 2
+                maj3_2 study_maj3_2_rc_fed x0.a_47_47# delay 2
+            }
+            ratios {
+                c2_conv2_size_ratio c2_conv2 c2_conv
+                c2_conv2_maj3_ratio c2_conv2 maj3_2
+            }
+        }
+        reset {
+            title "bacelle C2 reset bench"
+            reference sky130_fd_sc_hd__maj3_1
+            kit {sky130_fd_sc_hd__and2_1}
+            wrapper study_maj3_and2_rc_held
+            about "maj3_1 with X fed back to C through and2_1, RESET_B on the supply"
+            body {
+                "X0 A B Q VGND VNB VPB VPWR X {sky130_fd_sc_hd__maj3_1}"
+                "X1 X VPWR VGND VNB VPB VPWR Q {sky130_fd_sc_hd__and2_1}"
+            }
+            held {
+                study_c2_reset_held {"X0 A B VPWR Q VPWR VGND VPB VNB bacelle__c2_conv_reset_1"}
+            }
+            deck build/reset/reset.sp
+            build build/reset
+            columns {
+                c2_conv bacelle__c2_conv_1 qn delay 1
+                c2_reset study_c2_reset_held x0.qn {delay hold} 1
+                maj3_and2 study_maj3_and2_rc_held x0.a_27_47# delay 1
+            }
+            ratios {
+                c2_reset_conv_ratio c2_reset c2_conv
+                c2_reset_maj3_ratio c2_reset maj3_and2
+            }
         }
     }
     variable reference [dict get $benches study reference]
-
-    # Release columns: name, subcircuit, inner node, parts, load as a multiple of the
-    # base load. A drive-2 cell is judged at twice the load of its drive-1 cell.
-    variable release_columns {
-        c2_conv bacelle__c2_conv_1 qn delay 1
-        c2_conv2 bacelle__c2_conv_2 qn {delay write hold} 2
-        maj3_2 study_maj3_2_rc_fed x0.a_47_47# delay 2
-    }
-
-    # Release ratios: figure, column, and the column whose same arc it is divided by
-    variable release_ratios {
-        c2_conv2_size_ratio c2_conv2 c2_conv
-        c2_conv2_maj3_ratio c2_conv2 maj3_2
-    }
 
     # Hold cases: held Q and the disagreeing inputs. Each case's instance goes on after
     # the hold window to measure delays or writes, so that every run holds as few
@@ -146,10 +175,9 @@ proc study::bench {name} {
 # Ratios that a bench reports: figure, column, divisor column
 proc study::ratios {bench} {
     variable rivals
-    variable release_ratios
-    bench $bench
-    if {$bench eq "release"} {
-        return $release_ratios
+    set entry [bench $bench]
+    if {[dict exists $entry ratios]} {
+        return [dict get $entry ratios]
     }
     set ratios {}
     foreach name [dict keys $rivals] {
@@ -161,14 +189,13 @@ proc study::ratios {bench} {
 # The columns of a bench for one netlist set
 proc study::columns {set {bench study}} {
     variable rivals
-    variable release_columns
-    bench $bench
+    set entry [bench $bench]
     set columns {}
-    if {$bench eq "release"} {
+    if {[dict exists $entry columns]} {
         if {$set ne "signoff"} {
-            error "unknown netlist set '$set' for the release bench (known: signoff)"
+            error "unknown netlist set '$set' for the $bench bench (known: signoff)"
         }
-        foreach {name subckt inner parts factor} $release_columns {
+        foreach {name subckt inner parts factor} [dict get $entry columns] {
             lappend columns [column $name $subckt $inner $parts $factor]
         }
         return $columns
@@ -613,12 +640,35 @@ proc study::setup {models condition includes} {
     return [join $lines \n]
 }
 
+# Kit cells of a bench's wrapper: its reference, then any others
+proc study::kit {bench} {
+    set entry [bench $bench]
+    set cells [list [dict get $entry reference]]
+    if {[dict exists $entry kit]} {
+        lappend cells {*}[dict get $entry kit]
+    }
+    return $cells
+}
+
+# Cells that a bench's held wrappers place
+proc study::held_cells {bench} {
+    set entry [bench $bench]
+    set cells {}
+    if {[dict exists $entry held]} {
+        foreach body [dict values [dict get $entry held]] {
+            foreach line $body {
+                lappend cells [lindex $line end]
+            }
+        }
+    }
+    return $cells
+}
+
 # Write a whole deck; setup holds models, corner and netlists, empty under signoff.
-# The reference is the bench's kit cell as reference_text renamed it, or empty.
+# The reference is the bench's kit cells as reference_text renamed them, or empty.
 proc study::deck {columns setup reference load {bench study}} {
     set entry [bench $bench]
     set cell [dict get $entry reference]
-    set short [short_name $cell]
     set parts {}
     lappend parts [dict get $entry title]
     lappend parts "* Written by bench/study.tcl; the reference is the flow's RC extraction of the kit's layout"
@@ -627,10 +677,19 @@ proc study::deck {columns setup reference load {bench study}} {
         lappend parts $setup
     }
     if {$reference ne ""} {
-        lappend parts "" "* kit $short, RC, renamed" [string trim $reference]
-        lappend parts "" "* $short with X fed back to C"
+        set kit [kit $bench]
+        set names [lmap kit_cell $kit {short_name $kit_cell}]
+        set renames [concat {*}[lmap kit_cell $kit {list "{$kit_cell}" [reference_subckt $kit_cell]}]]
+        lappend parts "" "* kit [join $names {, }], RC, renamed" [string trim $reference]
+        lappend parts "" "* [dict get $entry about]"
         lappend parts ".subckt [dict get $entry wrapper] A B Q VPWR VGND VPB VNB" \
-            "X0 A B Q VGND VNB VPB VPWR Q [reference_subckt $cell]" ".ends"
+            {*}[lmap line [dict get $entry body] {string map $renames $line}] ".ends"
+    }
+    if {[dict exists $entry held]} {
+        dict for {name body} [dict get $entry held] {
+            lappend parts "" "* $name: other inputs on the supply" \
+                ".subckt $name A B Q VPWR VGND VPB VNB" {*}$body ".ends"
+        }
     }
     set names {}
     foreach column $columns {
@@ -797,6 +856,14 @@ proc study::column_figures {log column} {
     set wanted [column_load $column [dict get $log setup load]]
     if {abs($found - $wanted) > 1e-6 * $wanted} {
         error "$name: the log's load is $found F, not the column's $wanted F"
+    }
+
+    # Every part of the column must have left its figure
+    foreach part [dict get $column parts] {
+        set key [dict get {delay a_rise_ps write write_ns hold hold_qcrit_fC} $part]
+        if {![dict exists $figures $key]} {
+            error "$name: no $part figures in the log"
+        }
     }
     return $figures
 }

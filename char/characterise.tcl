@@ -28,7 +28,7 @@ set jobs [dict get $option jobs]
 if {![string is integer -strict $jobs] || $jobs < 1} {
     fail "--jobs must be a whole number of at least 1"
 }
-if {![dict exists $char::sequences [dict get $option sequence]]} {
+if {![dict exists $char::kinds c2 sequences [dict get $option sequence]]} {
     fail "unknown sequence '[dict get $option sequence]'"
 }
 set char::sequence [dict get $option sequence]
@@ -49,7 +49,12 @@ if {[catch {flow::models} models]} {
     fail $models
 }
 set netlists {}
+set kinds {}
 foreach cell $cells {
+    if {[catch {char::kind $cell} kind]} {
+        fail $kind
+    }
+    dict set kinds $cell $kind
     set path [file normalize [file join [dict get $option netlists] $cell.spice]]
     if {![file readable $path]} {
         fail "cannot read $path; make extracted writes it"
@@ -66,12 +71,12 @@ proc write_deck {folder name text} {
 set runs {}
 foreach corner $corners {
     set folder [file join $build $corner leakage]
-    write_deck $folder leakage.sp [char::leakage_deck $cells $corner [dict values $netlists] $models]
+    write_deck $folder leakage.sp [char::leakage_deck $cells $corner [dict values $netlists] $models $kinds]
     lappend runs [dict create name $corner/leakage folder $folder \
                       command {ngspice -b leakage.sp} log leakage.log statuses {}]
     foreach cell $cells {
         set folder [file join $build $corner $cell]
-        write_deck $folder timing.sp [char::timing_deck $cell $corner [dict get $netlists $cell] $models]
+        write_deck $folder timing.sp [char::timing_deck $cell $corner [dict get $netlists $cell] $models [dict get $kinds $cell]]
         lappend runs [dict create name $corner/$cell folder $folder \
                           command {ngspice -b timing.sp} log timing.log statuses {}]
     }
@@ -102,8 +107,9 @@ foreach corner $corners {
         set path [file join $build $corner $cell timing.log]
         if {[catch {
             set log [char::read_log [flow::read_file $path]]
-            dict set parts $cell [list [char::cell_tables $log $corner] \
-                                      [char::leakage $leakage_log $cell $corner]]
+            set kind [dict get $kinds $cell]
+            dict set parts $cell [list [char::cell_tables $log $corner $kind] \
+                                      [char::leakage $leakage_log $cell $corner $kind]]
         } message]} {
             fail "$path: $message"
         }

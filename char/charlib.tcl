@@ -45,40 +45,192 @@ namespace eval char {
     variable step_max 10.0
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09"
 
-    # Sequences of input edges. Both inputs start low with Q low, and each entry is the
-    # input that moves, its new level, and the arc when Q switches. The plain sequence
-    # times each arc once. The histories sequence times each arc after each of the two
-    # ways that Q can have reached its old level, and the slower is kept.
-    variable sequences {
-        plain {
-            b 1 {}    a 1 a_rise
-            b 0 {}    a 0 a_fall
-            a 1 {}    b 1 b_rise
-            a 0 {}    b 0 b_fall
+    # Cell kinds, found by the signal ports of a cell's symbol. Each kind gives its
+    # inputs and their levels at rest, its statetable, the arcs of Q as arc, related
+    # pin, timing type and when, the when of each input's energy while Q holds, its
+    # sequences of input edges, and its leakage states.
+    #
+    # A sequence entry is the input that moves, its new level, and the arc when Q
+    # switches. An edge that leaves Q as it is gives its pin's energy and charge,
+    # unless its arc is "-", which only settles the cell for the next arc. Every
+    # sequence starts from rest with Q low. The plain sequence times each arc once,
+    # and the histories sequence after each of the two ways that Q can have reached
+    # its old level. The slowest of several timings of one arc is kept.
+    #
+    # A leakage state lists the input levels in order, then Q.
+    variable kinds {
+        c2 {
+            ports {A B Q}
+            inputs {a b}
+            rest {a 0 b 0}
+            statetable {"A B" "L L : - : L, H H : - : H, L H : - : N, H L : - : N"}
+            timings {
+                a_rise A combinational B
+                a_fall A combinational !B
+                b_rise B combinational A
+                b_fall B combinational !A
+            }
+            holding {
+                a rise !B  a fall B
+                b rise !A  b fall A
+            }
+            sequences {
+                plain {
+                    b 1 {}    a 1 a_rise
+                    b 0 {}    a 0 a_fall
+                    a 1 {}    b 1 b_rise
+                    a 0 {}    b 0 b_fall
+                }
+                histories {
+                    b 1 {}    a 1 a_rise
+                    b 0 {}    a 0 a_fall
+                    a 1 {}    b 1 b_rise
+                    a 0 {}    b 0 b_fall
+                    b 1 {}    a 1 a_rise
+                    a 0 {}    b 0 b_fall
+                    a 1 {}    b 1 b_rise
+                    b 0 {}    a 0 a_fall
+                    b 1 {}    a 1 a_rise
+                }
+            }
+            states {
+                a0b0 {0 0 0}
+                a1b1 {1 1 1}
+                a1b0_q0 {1 0 0}
+                a1b0_q1 {1 0 1}
+                a0b1_q0 {0 1 0}
+                a0b1_q1 {0 1 1}
+            }
         }
-        histories {
-            b 1 {}    a 1 a_rise
-            b 0 {}    a 0 a_fall
-            a 1 {}    b 1 b_rise
-            a 0 {}    b 0 b_fall
-            b 1 {}    a 1 a_rise
-            a 0 {}    b 0 b_fall
-            a 1 {}    b 1 b_rise
-            b 0 {}    a 0 a_fall
-            b 1 {}    a 1 a_rise
+        c2_reset {
+            ports {A B RESET_B Q}
+            inputs {a b reset_b}
+            rest {a 0 b 0 reset_b 1}
+            statetable {"A B RESET_B" "- - L : - : L, L L H : - : L, H H H : - : H, L H H : - : N, H L H : - : N"}
+            timings {
+                a_rise A combinational B&RESET_B
+                a_fall A combinational !B&RESET_B
+                b_rise B combinational A&RESET_B
+                b_fall B combinational !A&RESET_B
+                reset_b_fall RESET_B clear {}
+                reset_b_rise RESET_B combinational A&B
+            }
+            holding {
+                a rise !B&RESET_B  a fall B&RESET_B
+                b rise !A&RESET_B  b fall A&RESET_B
+                reset_b rise !A&!B  reset_b fall !A&!B
+            }
+            sequences {
+                plain {
+                    b 1 {}    a 1 a_rise
+                    b 0 {}    a 0 a_fall
+                    a 1 {}    b 1 b_rise
+                    a 0 {}    b 0 b_fall
+                    reset_b 0 {}    reset_b 1 {}
+                    a 1 {}    b 1 b_rise    reset_b 0 reset_b_fall    reset_b 1 reset_b_rise
+                    b 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
+                    b 1 b_rise    a 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
+                    b 0 -
+                }
+                histories {
+                    b 1 {}    a 1 a_rise
+                    b 0 {}    a 0 a_fall
+                    a 1 {}    b 1 b_rise
+                    a 0 {}    b 0 b_fall
+                    b 1 {}    a 1 a_rise
+                    a 0 {}    b 0 b_fall
+                    a 1 {}    b 1 b_rise
+                    b 0 {}    a 0 a_fall
+                    reset_b 0 {}    reset_b 1 {}
+                    a 1 {}    b 1 b_rise    reset_b 0 reset_b_fall    reset_b 1 reset_b_rise
+                    b 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
+                    b 1 b_rise    a 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
+                    b 0 -
+                }
+            }
+            states {
+                a0b0 {0 0 1 0}
+                a1b1 {1 1 1 1}
+                a1b0_q0 {1 0 1 0}
+                a1b0_q1 {1 0 1 1}
+                a0b1_q0 {0 1 1 0}
+                a0b1_q1 {0 1 1 1}
+                a0b0_r0 {0 0 0 0}
+                a1b1_r0 {1 1 0 0}
+                a1b0_r0 {1 0 0 0}
+                a0b1_r0 {0 1 0 0}
+            }
         }
     }
     variable sequence plain
+    variable symbols [file join $flow::root cells]
+}
 
-    # Leakage states: inputs and held Q
-    variable states {
-        a0b0 {0 0 0}
-        a1b1 {1 1 1}
-        a1b0_q0 {1 0 0}
-        a1b0_q1 {1 0 1}
-        a0b1_q0 {0 1 0}
-        a0b1_q1 {0 1 1}
+# One kind's entry, or an error naming the known kinds
+proc char::kind_entry {kind} {
+    variable kinds
+    if {![dict exists $kinds $kind]} {
+        error "unknown cell kind '$kind' (known: [join [dict keys $kinds] {, }])"
     }
+    return [dict get $kinds $kind]
+}
+
+# Kind of a cell from the signal pins of its symbol, in their order
+proc char::kind {cell} {
+    variable kinds
+    variable symbols
+    set text [flow::read_file [file join $symbols $cell $cell.sym]]
+    set ports {}
+    foreach {all name} [regexp -all -inline -line {^B 5 [^\{]*\{name=(\S+) dir=} $text] {
+        if {$name ni {VPWR VGND VPB VNB}} {
+            lappend ports $name
+        }
+    }
+    dict for {kind entry} $kinds {
+        if {[dict get $entry ports] eq $ports} {
+            return $kind
+        }
+    }
+    error "$cell: no cell kind has the signal pins [join $ports {, }]"
+}
+
+# Instance line of a cell: nets maps lower-case signal ports to nets, and an input
+# left out sits at its rest level, on the supply or on ground
+proc char::instance {name cell kind nets supply} {
+    set entry [kind_entry $kind]
+    set connections {}
+    foreach port [dict get $entry ports] {
+        set port [string tolower $port]
+        if {[dict exists $nets $port]} {
+            lappend connections [dict get $nets $port]
+        } elseif {[dict exists $entry rest $port]} {
+            lappend connections [expr {[dict get $entry rest $port] ? $supply : 0}]
+        } else {
+            error "$name: no net for $port"
+        }
+    }
+    return "X$name [join $connections] $supply 0 $supply 0 $cell"
+}
+
+# The when of one arc of a kind
+proc char::arc_when {kind arc} {
+    foreach {name pin type when} [dict get [kind_entry $kind] timings] {
+        if {$name eq $arc} {
+            return $when
+        }
+    }
+    error "kind $kind has no arc $arc"
+}
+
+# Q after an input change: low under reset, else the inputs' level where they agree
+proc char::next_q {levels q} {
+    if {[dict exists $levels reset_b] && ![dict get $levels reset_b]} {
+        return 0
+    }
+    if {[dict get $levels a] == [dict get $levels b]} {
+        return [dict get $levels a]
+    }
+    return $q
 }
 
 # Grid of one corner as a dict of slews and loads
@@ -111,21 +263,23 @@ proc char::max_step {slew} {
 }
 
 # Edges of the sequence as dicts: index, pin, level, arc, Q before and after, start time (ns)
-proc char::edges {slew load} {
-    variable sequences
+proc char::edges {slew load {kind c2}} {
     variable sequence
+    variable first
+    set entry [kind_entry $kind]
+    set sequences [dict get $entry sequences]
     if {![dict exists $sequences $sequence]} {
         error "unknown sequence '$sequence'"
     }
-    variable first
-    set levels {a 0 b 0}
+    set inputs [dict get $entry inputs]
+    set levels [dict get $entry rest]
     set q 0
     set time $first
     set period [period $slew $load]
     set edges {}
     set index 0
     foreach {pin level arc} [dict get $sequences $sequence] {
-        if {$pin ni {a b} || $level ni {0 1}} {
+        if {$pin ni $inputs || $level ni {0 1}} {
             error "bad sequence entry '$pin $level'"
         }
         if {[dict get $levels $pin] == $level} {
@@ -133,12 +287,10 @@ proc char::edges {slew load} {
         }
         dict set levels $pin $level
         set before $q
-        if {[dict get $levels a] == [dict get $levels b]} {
-            set q [dict get $levels a]
-        }
+        set q [next_q $levels $q]
         set switches [expr {$q != $before}]
         set expected [expr {$switches ? "${pin}_[expr {$q ? "rise" : "fall"}]" : ""}]
-        if {$arc ne $expected} {
+        if {$arc ne $expected && !($arc eq "-" && !$switches)} {
             error "sequence entry $index: arc '$arc' where the cell gives '$expected'"
         }
         lappend edges [dict create index $index pin $pin level $level arc $arc \
@@ -149,11 +301,11 @@ proc char::edges {slew load} {
     return $edges
 }
 
-# PWL points of one input over the sequence, as a list for alter
-proc char::pwl_points {edges pin slew vdd stop} {
+# PWL points of one input over the sequence from its rest level, as a list for alter
+proc char::pwl_points {edges pin slew vdd stop {rest 0}} {
     set ramp [ramp $slew]
-    set level 0
-    set points [list 0 0]
+    set level $rest
+    set points [list 0 [format %.6g [expr {$level * $vdd}]]]
     foreach edge $edges {
         if {[dict get $edge pin] ne $pin} {
             continue
@@ -185,7 +337,7 @@ proc char::measures {edge point slew load vdd} {
     lappend lines "meas tran l_$tag find i(vpwr) at=[format %.6gn [expr {$end - $leak_margin}]]"
     lappend lines "meas tran v_$tag find v(q) at=$to"
     set names {e l v}
-    if {[dict get $edge arc] ne ""} {
+    if {[dict get $edge arc] ni {"" -}} {
         set edge_word [expr {[dict get $edge after] ? "rise" : "fall"}]
         set in_edge [expr {[dict get $edge level] ? "rise" : "fall"}]
         set middle [format %.6g [expr {$delay_level * $vdd}]]
@@ -198,7 +350,7 @@ proc char::measures {edge point slew load vdd} {
             lappend lines "meas tran s_$tag trig v(q) val=$high fall=1 td=$from targ v(q) val=$low fall=1 td=$from"
         }
         lappend names d s
-    } else {
+    } elseif {[dict get $edge arc] eq ""} {
         lappend lines "meas tran c_$tag integ i(v$pin) from=$from to=$to"
         lappend names c
     }
@@ -209,7 +361,7 @@ proc char::measures {edge point slew load vdd} {
 }
 
 # One deck for a cell at a corner: every grid point in one session
-proc char::timing_deck {cell corner netlist models} {
+proc char::timing_deck {cell corner netlist models {kind c2}} {
     lassign [flow::condition $corner] process temperature vdd
     set grid [grid $corner]
     set lines {}
@@ -218,19 +370,30 @@ proc char::timing_deck {cell corner netlist models} {
     variable options
     lappend lines ".lib \"$models\" $process" ".temp $temperature" ".option $options"
     lappend lines ".include \"$netlist\""
-    lappend lines "" "Xdut a b q vpwr 0 vpwr 0 $cell" "Vpwr vpwr 0 $vdd" \
-        "Va a 0 pwl(0 0 1 0)" "Vb b 0 pwl(0 0 1 0)" "Cload q 0 1f"
+    set entry [kind_entry $kind]
+    set inputs [dict get $entry inputs]
+    set nets [dict create q q]
+    foreach pin $inputs {
+        dict set nets $pin $pin
+    }
+    lappend lines "" [instance dut $cell $kind $nets vpwr] "Vpwr vpwr 0 $vdd"
+    foreach pin $inputs {
+        set level [expr {[dict get $entry rest $pin] * $vdd}]
+        lappend lines "V$pin $pin 0 pwl(0 $level 1 $level)"
+    }
+    lappend lines "Cload q 0 1f"
     lappend lines "" ".control" "set noaskquit"
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
     foreach slew $slews slew_index [range [llength $slews]] {
         foreach load $loads load_index [range [llength $loads]] {
             set point p${slew_index}_$load_index
-            set edges [edges $slew $load]
+            set edges [edges $slew $load $kind]
             set stop [expr {[dict get [lindex $edges end] start] + [period $slew $load]}]
             lappend lines "" "* slew $slew ns, load $load pF"
-            foreach pin {a b} {
-                lappend lines "alter @v$pin\[pwl\] = \[ [pwl_points $edges $pin $slew $vdd [expr {$stop + 1}]] \]"
+            foreach pin $inputs {
+                set points [pwl_points $edges $pin $slew $vdd [expr {$stop + 1}] [dict get $entry rest $pin]]
+                lappend lines "alter @v$pin\[pwl\] = \[ $points \]"
             }
             lappend lines "alter cload = [format %.6g [expr {$load * 1e-12}]]"
             set step [max_step $slew]
@@ -247,8 +410,7 @@ proc char::timing_deck {cell corner netlist models} {
 }
 
 # Leakage deck for a corner: every cell in every stable state, one operating point
-proc char::leakage_deck {cells corner netlists models} {
-    variable states
+proc char::leakage_deck {cells corner netlists models {kinds {}}} {
     lassign [flow::condition $corner] process temperature vdd
     set lines {}
     lappend lines "bacelle leakage: $corner"
@@ -259,20 +421,31 @@ proc char::leakage_deck {cells corner netlists models} {
     }
     set names {}
     foreach cell $cells {
-        dict for {state levels} $states {
-            lassign $levels a b q
+        set kind [expr {[dict exists $kinds $cell] ? [dict get $kinds $cell] : "c2"}]
+        set inputs [dict get [kind_entry $kind] inputs]
+        dict for {state levels} [dict get [kind_entry $kind] states] {
             set tag ${cell}_$state
-            lappend lines "" "Xl_$tag a_$tag b_$tag q_$tag vpwr_$tag 0 vpwr_$tag 0 $cell" \
-                "Vpwr_$tag vpwr_$tag 0 $vdd" "Va_$tag a_$tag 0 [expr {$a * $vdd}]" \
-                "Vb_$tag b_$tag 0 [expr {$b * $vdd}]" \
-                ".nodeset v(q_$tag)=[expr {$q * $vdd}] v(xl_$tag.qn)=[expr {(1 - $q) * $vdd}]"
-            lappend names $tag
+            set nets [dict create q q_$tag]
+            set sources {}
+            foreach pin $inputs level [lrange $levels 0 end-1] {
+                dict set nets $pin ${pin}_$tag
+                lappend sources "V${pin}_$tag ${pin}_$tag 0 [expr {$level * $vdd}]"
+            }
+            set q [lindex $levels end]
+            lappend lines "" [instance l_$tag $cell $kind $nets vpwr_$tag] "Vpwr_$tag vpwr_$tag 0 $vdd" \
+                {*}$sources ".nodeset v(q_$tag)=[expr {$q * $vdd}] v(xl_$tag.qn)=[expr {(1 - $q) * $vdd}]"
+            lappend names $tag $inputs
         }
     }
     lappend lines "" ".control" "op"
-    foreach tag $names {
-        lappend lines "let lq = v(q_$tag)" "let lp = i(vpwr_$tag)" "let la = i(va_$tag)" "let lb = i(vb_$tag)" \
-            "echo \"char: leak $tag \$&lq \$&lp \$&la \$&lb\""
+    foreach {tag inputs} $names {
+        set echo "char: leak $tag \$&lq \$&lp"
+        lappend lines "let lq = v(q_$tag)" "let lp = i(vpwr_$tag)"
+        foreach pin $inputs {
+            lappend lines "let l_$pin = i(v${pin}_$tag)"
+            append echo " \$&l_$pin"
+        }
+        lappend lines "echo \"$echo\""
     }
     lappend lines "echo \"char: done\"" ".endc" ".end" ""
     return [join $lines \n]
@@ -316,7 +489,7 @@ proc char::read_log {text} {
                     [flow::number $value "$point edge $index $name"]
             }
             {^leak$} {
-                if {[llength $fields] != 6} {
+                if {[llength $fields] < 5} {
                     error "garbled leakage line '$line'"
                 }
                 set values {}
@@ -357,13 +530,13 @@ proc char::slowest {candidates} {
 
 # Figures of one grid point from its edges: per arc the slowest candidate's delay and
 # slew (ns), the energy of each arc (pJ), the input pin charges and energies
-proc char::point_figures {log point vdd} {
+proc char::point_figures {log point vdd {kind c2}} {
     if {![dict exists $log points $point setup]} {
         error "$point: not in the log"
     }
     lassign [dict get $log points $point setup] slew load stop
     set period [period $slew $load]
-    set edges [edges $slew $load]
+    set edges [edges $slew $load $kind]
     set candidates [dict create]
     set figures [dict create]
     foreach edge $edges {
@@ -377,7 +550,7 @@ proc char::point_figures {log point vdd} {
         set charge [measure $log $point $index e]
         set leak [measure $log $point $index l]
         set energy [expr {-$vdd * ($charge - $leak * $period * 1e-9)}]
-        if {$arc ne ""} {
+        if {$arc ni {"" -}} {
             set delay [measure $log $point $index d]
             set transition [measure $log $point $index s]
             if {$delay <= 0 || $transition <= 0} {
@@ -389,7 +562,7 @@ proc char::point_figures {log point vdd} {
             dict set candidates $arc delay "edge$index" [expr {$delay * 1e9}]
             dict set candidates $arc transition "edge$index" [expr {$transition * 1e9}]
             dict lappend figures energy_$arc [expr {$energy * 1e12}]
-        } else {
+        } elseif {$arc eq ""} {
             set pin [dict get $edge pin]
             set word [expr {[dict get $edge level] ? "rise" : "fall"}]
             set input [measure $log $point $index c]
@@ -397,7 +570,7 @@ proc char::point_figures {log point vdd} {
             dict lappend figures input_${pin}_$word [expr {$energy * 1e12}]
         }
     }
-    foreach arc {a_rise a_fall b_rise b_fall} {
+    foreach {arc pin type when} [dict get [kind_entry $kind] timings] {
         if {![dict exists $candidates $arc]} {
             error "$point: the sequence has no $arc"
         }
@@ -417,7 +590,8 @@ proc char::point_figures {log point vdd} {
 
 # Tables of one cell at one corner from its timing log: a dict of table name and its
 # rows (one per slew), plus pin capacitances and input energies
-proc char::cell_tables {log corner} {
+proc char::cell_tables {log corner {kind c2}} {
+    set entry [kind_entry $kind]
     set vdd [lindex [flow::condition $corner] 2]
     set grid [grid $corner]
     set slews [dict get $grid slews]
@@ -428,20 +602,20 @@ proc char::cell_tables {log corner} {
     foreach slew $slews slew_index [range [llength $slews]] {
         foreach load $loads load_index [range [llength $loads]] {
             set point p${slew_index}_$load_index
-            set figures [point_figures $log $point $vdd]
+            set figures [point_figures $log $point $vdd $kind]
             lassign [dict get $log points $point setup] logged_slew logged_load
             if {abs($logged_slew - $slew) > 1e-9 * $slew || abs($logged_load - $load) > 1e-9 * $load} {
                 error "$point: the log's slew $logged_slew and load $logged_load are not the grid's"
             }
-            foreach arc {a_rise a_fall b_rise b_fall} {
-                foreach kind {delay transition energy} {
-                    dict lappend tables ${kind}_$arc [dict get $figures ${kind}_$arc]
+            foreach {arc pin type when} [dict get $entry timings] {
+                foreach table {delay transition energy} {
+                    dict lappend tables ${table}_$arc [dict get $figures ${table}_$arc]
                 }
             }
 
             # Input pins: energies at the lightest load, capacitance at the middle slew too
             if {$load_index == 0} {
-                foreach pin {a b} {
+                foreach pin [dict get $entry inputs] {
                     foreach word {rise fall} {
                         dict lappend pins input_${pin}_$word [dict get $figures input_${pin}_$word]
                         if {$slew_index == $middle} {
@@ -452,7 +626,7 @@ proc char::cell_tables {log corner} {
             }
         }
     }
-    return [dict create tables $tables pins $pins]
+    return [dict create kind $kind tables $tables pins $pins]
 }
 
 # Rows of a table from its flat list in slew-major order
@@ -497,21 +671,30 @@ proc char::table_text {indent kind template rows what} {
 }
 
 # Leakage of each state in nW from the leakage log: the power of every source
-proc char::leakage {log cell corner} {
-    variable states
+proc char::leakage {log cell corner {kind c2}} {
+    set entry [kind_entry $kind]
     set vdd [lindex [flow::condition $corner] 2]
     set result [dict create]
-    dict for {state levels} $states {
-        lassign $levels a b q
+    dict for {state levels} [dict get $entry states] {
+        set q [lindex $levels end]
         set tag ${cell}_$state
         if {![dict exists $log leak $tag]} {
             error "$tag: no leakage in the log"
         }
-        lassign [dict get $log leak $tag] level supply input_a input_b
+        set currents [lassign [dict get $log leak $tag] level supply]
+        if {[llength $currents] != [llength $levels] - 1} {
+            error "$tag: [llength $currents] input currents in the log, not [expr {[llength $levels] - 1}]"
+        }
         if {abs($level - $q * $vdd) > 0.1 * $vdd} {
             error "$tag: Q settled at [format %.3f $level] V, not in its held state"
         }
-        set watts [expr {-$vdd * ($supply + $a * $input_a + $b * $input_b)}]
+
+        # Add the current into each high input to the supply's
+        set current $supply
+        foreach input $currents high [lrange $levels 0 end-1] {
+            set current [expr {$current + $high * $input}]
+        }
+        set watts [expr {-$vdd * $current}]
         if {$watts <= 0} {
             error "$tag: leakage is not positive"
         }
@@ -521,12 +704,16 @@ proc char::leakage {log cell corner} {
 }
 
 # Liberty condition of a leakage state
-proc char::state_when {state} {
-    variable states
-    lassign [dict get $states $state] a b q
-    set when [list [expr {$a ? "A" : "!A"}] [expr {$b ? "B" : "!B"}]]
+proc char::state_when {state {kind c2}} {
+    set entry [kind_entry $kind]
+    set levels [dict get $entry states $state]
+    set when {}
+    foreach pin [dict get $entry inputs] level [lrange $levels 0 end-1] {
+        set name [string toupper $pin]
+        lappend when [expr {$level ? $name : "!$name"}]
+    }
     if {[string match *_q* $state]} {
-        lappend when [expr {$q ? "Q" : "!Q"}]
+        lappend when [expr {[lindex $levels end] ? "Q" : "!Q"}]
     }
     return [join $when &]
 }
@@ -544,6 +731,8 @@ proc char::cell_text {cell corner figures leakage} {
     set count [llength $slews]
     set tables [dict get $figures tables]
     set pins [dict get $figures pins]
+    set kind [expr {[dict exists $figures kind] ? [dict get $figures kind] : "c2"}]
+    set entry [kind_entry $kind]
     regsub {_\d+$} $cell {} footprint
 
     set lines [list "  cell ($cell) \{"]
@@ -554,7 +743,7 @@ proc char::cell_text {cell corner figures leakage} {
     }
     lappend lines "    cell_leakage_power : [value [expr {$total / [dict size $leakage]}] "$cell leakage"];"
     dict for {state power} $leakage {
-        lappend lines "    leakage_power () \{" "      when : \"[state_when $state]\";" \
+        lappend lines "    leakage_power () \{" "      when : \"[state_when $state $kind]\";" \
             "      value : [value $power "$cell leakage $state"];" "    \}"
     }
     lappend lines "    pg_pin (VPWR) \{" "      pg_type : primary_power;" "      voltage_name : VPWR;" "    \}"
@@ -565,11 +754,11 @@ proc char::cell_text {cell corner figures leakage} {
         "      voltage_name : VNB;" "    \}"
 
     # Q follows A and B when they agree and holds while they differ
-    lappend lines "    statetable (\"A B\", \"IQ\") \{" \
-        "      table : \"L L : - : L, H H : - : H, L H : - : N, H L : - : N\";" "    \}"
+    lassign [dict get $entry statetable] table_inputs table
+    lappend lines "    statetable (\"$table_inputs\", \"IQ\") \{" "      table : \"$table\";" "    \}"
 
-    foreach pin {A B} other {B A} {
-        set low [string tolower $pin]
+    foreach low [dict get $entry inputs] {
+        set pin [string toupper $low]
         set rise [dict get $pins cap_${low}_rise]
         set fall [dict get $pins cap_${low}_fall]
         lappend lines "    pin ($pin) \{" "      direction : input;" \
@@ -579,31 +768,43 @@ proc char::cell_text {cell corner figures leakage} {
             "      max_transition : [value [lindex $slews end] "$cell max transition"];" \
             "      related_power_pin : VPWR;" "      related_ground_pin : VGND;"
 
-        # Input energy while Q holds: a rise with the other input low, a fall with it high
-        lappend lines "      internal_power () \{" "        when : \"!$other\";" \
-            {*}[table_text "        " rise_power input_energy_7 [list [dict get $pins input_${low}_rise]] "$cell $pin"] \
-            "      \}"
-        lappend lines "      internal_power () \{" "        when : \"$other\";" \
-            {*}[table_text "        " fall_power input_energy_7 [list [dict get $pins input_${low}_fall]] "$cell $pin"] \
-            "      \}"
+        # Input energy while Q holds
+        foreach {input edge when} [dict get $entry holding] {
+            if {$input eq $low} {
+                lappend lines "      internal_power () \{" "        when : \"$when\";" \
+                    {*}[table_text "        " ${edge}_power input_energy_7 [list [dict get $pins input_${low}_$edge]] "$cell $pin"] \
+                    "      \}"
+            }
+        }
         lappend lines "    \}"
     }
 
     lappend lines "    pin (Q) \{" "      direction : output;" "      internal_node : \"IQ\";" \
         "      max_capacitance : [value [lindex [dict get $grid loads] end] "$cell max capacitance"];" \
         "      related_power_pin : VPWR;" "      related_ground_pin : VGND;"
-    foreach pin {A B} other {B A} {
-        set low [string tolower $pin]
-        foreach edge {rise fall} when [list $other !$other] {
+    foreach low [dict get $entry inputs] {
+        set pin [string toupper $low]
+        foreach {arc related type when} [dict get $entry timings] {
+            if {$related ne $pin} {
+                continue
+            }
+            set edge [lindex [split $arc _] end]
+            set condition [expr {$when eq "" ? {} : [list "        when : \"$when\";"]}]
+            set timing_type [expr {$type eq "combinational" ? {} : [list "        timing_type : $type;"]}]
             lappend lines "      timing () \{" "        related_pin : \"$pin\";" \
-                "        timing_sense : positive_unate;" "        when : \"$when\";" \
-                {*}[table_text "        " cell_$edge delay_7x7 [rows [dict get $tables delay_${low}_$edge] $count] "$cell $pin"] \
-                {*}[table_text "        " ${edge}_transition delay_7x7 [rows [dict get $tables transition_${low}_$edge] $count] "$cell $pin"] \
+                "        timing_sense : positive_unate;" {*}$timing_type {*}$condition \
+                {*}[table_text "        " cell_$edge delay_7x7 [rows [dict get $tables delay_$arc] $count] "$cell $pin"] \
+                {*}[table_text "        " ${edge}_transition delay_7x7 [rows [dict get $tables transition_$arc] $count] "$cell $pin"] \
                 "      \}"
         }
-        foreach edge {rise fall} when [list $other !$other] {
-            lappend lines "      internal_power () \{" "        related_pin : \"$pin\";" "        when : \"$when\";" \
-                {*}[table_text "        " ${edge}_power energy_7x7 [rows [dict get $tables energy_${low}_$edge] $count] "$cell $pin"] \
+        foreach {arc related type when} [dict get $entry timings] {
+            if {$related ne $pin} {
+                continue
+            }
+            set edge [lindex [split $arc _] end]
+            set condition [expr {$when eq "" ? {} : [list "        when : \"$when\";"]}]
+            lappend lines "      internal_power () \{" "        related_pin : \"$pin\";" {*}$condition \
+                {*}[table_text "        " ${edge}_power energy_7x7 [rows [dict get $tables energy_$arc] $count] "$cell $pin"] \
                 "      \}"
         }
     }

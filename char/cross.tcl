@@ -33,7 +33,7 @@ namespace eval cross {
 
 # Second simulation of the A arcs of one cell: rise from both low with B first, fall
 # from both high with B first, and two static copies for the end states' leakage
-proc cross::energy_deck {cell corner netlist models slew load} {
+proc cross::energy_deck {cell corner netlist models slew load {kind c2}} {
     variable settle
     variable step
     lassign [flow::condition $corner] process temperature vdd
@@ -51,12 +51,12 @@ proc cross::energy_deck {cell corner netlist models slew load} {
             lappend lines "V${pin}_$case ${pin}_$case 0 pwl(0 $start ${time}n $start [format %.6g [expr {$time + $ramp}]]n $end)"
         }
         lappend lines "Vpwr_$case vpwr_$case 0 $vdd" \
-            "X$case a_$case b_$case q_$case vpwr_$case 0 vpwr_$case 0 $cell" \
+            [char::instance $case $cell $kind [list a a_$case b b_$case q q_$case] vpwr_$case] \
             "C$case q_$case 0 [format %.6g [expr {$load * 1e-12}]]"
     }
     foreach state {high low} level [list $vdd 0] {
         lappend lines "Vpwr_$state vpwr_$state 0 $vdd" \
-            "X$state in_$state in_$state q_$state vpwr_$state 0 vpwr_$state 0 $cell" \
+            [char::instance $state $cell $kind [list a in_$state b in_$state q q_$state] vpwr_$state] \
             "Vin_$state in_$state 0 $level"
     }
     set stop [expr {$edge_a + $settle}]
@@ -206,8 +206,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set runs {}
     foreach cell [dict get $option cells] {
         if {[catch {
-            lassign [cross::power_entry $library $cell A B rise_power $cross::slew_entry $cross::load_entry] rise slew load
-            lassign [cross::power_entry $library $cell A !B fall_power $cross::slew_entry $cross::load_entry] fall
+            set kind [char::kind $cell]
+            lassign [cross::power_entry $library $cell A [char::arc_when $kind a_rise] rise_power \
+                         $cross::slew_entry $cross::load_entry] rise slew load
+            lassign [cross::power_entry $library $cell A [char::arc_when $kind a_fall] fall_power \
+                         $cross::slew_entry $cross::load_entry] fall
+            dict set kinds $cell $kind
         } message]} {
             fail $message
         }
@@ -218,7 +222,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set folder [file join [dict get $option build] $cell]
         file delete -force $folder
         flow::write_text [file join $folder energy.sp] \
-            [cross::energy_deck $cell $cross::corner $netlist $models $slew $load]
+            [cross::energy_deck $cell $cross::corner $netlist $models $slew $load [dict get $kinds $cell]]
         lappend runs [dict create name $cell folder $folder command {ngspice -b energy.sp} \
                           log energy.log statuses {}]
         dict set liberty_energy $cell [list $rise $fall $slew $load]

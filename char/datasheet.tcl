@@ -10,13 +10,9 @@ namespace eval datasheet {
     # Input transition of the arc tables: index_1 entry, from 0
     variable transition_entry 3
 
-    # Arcs to Q: input, output edge, when, and the plot's colour and dashes
-    variable arcs {
-        A rise B  #1f5fa8 {}
-        A fall !B #c0392b {}
-        B rise A  #1f5fa8 {6 4}
-        B fall !A #c0392b {6 4}
-    }
+    # Plot styles: a colour for each edge of Q and dashes for each input
+    variable colours {rise #1f5fa8 fall #c0392b}
+    variable dashes {A {} B {6 4} RESET_B {2 3}}
 
     # Plot size and margins in pixels
     variable width 640
@@ -94,9 +90,24 @@ proc datasheet::conditions {library} {
     return $result
 }
 
+# Arcs of a cell to Q, in the characteriser's order: input, edge of Q, when, colour
+# and dashes
+proc datasheet::arcs {cell} {
+    variable colours
+    variable dashes
+    set arcs {}
+    foreach {arc pin type when} [dict get [char::kind_entry [char::kind $cell]] timings] {
+        set edge [lindex [split $arc _] end]
+        if {![dict exists $dashes $pin]} {
+            error "$cell: no plot style for pin $pin"
+        }
+        lappend arcs $pin $edge $when [dict get $colours $edge] [dict get $dashes $pin]
+    }
+    return $arcs
+}
+
 # Figures of one cell, every one an entry of the Liberty as it stands
 proc datasheet::figures {library cell} {
-    variable arcs
     variable transition_entry
     set group [liberty::single [liberty::find [lindex $library 3] group cell $cell] $cell \
                    "cell group in the Liberty"]
@@ -104,7 +115,10 @@ proc datasheet::figures {library cell} {
     set result [dict create]
 
     # Input capacitance
-    foreach pin {A B} {
+    set arcs [arcs $cell]
+    dict set result arc_list $arcs
+    set inputs [lmap low [dict get [char::kind_entry [char::kind $cell]] inputs] {string toupper $low}]
+    foreach pin $inputs {
         set inner [lindex [liberty::single [liberty::find $body group pin $pin] $cell "pin ($pin)"] 3]
         dict set result capacitance $pin [list [value $inner rise_capacitance "$cell: pin ($pin)"] \
                                               [value $inner fall_capacitance "$cell: pin ($pin)"]]
@@ -142,7 +156,7 @@ proc datasheet::figures {library cell} {
     set transition {}
     set loads {}
     foreach {pin edge when colour dashes} $arcs {
-        set what "$cell: Q from $pin when $when"
+        set what [string trimright "$cell: Q from $pin when $when"]
         set timing [liberty::related $output timing Q $pin $when $cell]
         set power [liberty::related $output internal_power Q $pin $when $cell]
         set rows {}
@@ -224,7 +238,8 @@ proc datasheet::timing_text {cell figures conditions liberty} {
         set rows [list [list arc when {*}$loads]]
         dict for {arc parts} [dict get $figures arcs] {
             lassign $arc pin edge
-            lappend rows [list "$pin to Q $edge" "``[lindex $parts 0]``" \
+            set when [lindex $parts 0]
+            lappend rows [list "$pin to Q $edge" [expr {$when eq "" ? "any" : "``$when``"}] \
                               {*}[lmap value [lindex $parts $position] {shown_number $value 1000 $places}]]
         }
         lappend lines {*}[list_table "$title by load (fF)" $rows]
@@ -255,7 +270,6 @@ proc datasheet::marker {pin x y colour {class point}} {
 
 # Delay against load of one cell as a plain SVG line plot
 proc datasheet::svg_text {cell figures liberty} {
-    variable arcs
     variable width
     variable height
     variable margin_left
@@ -334,6 +348,7 @@ proc datasheet::svg_text {cell figures liberty} {
         transform=\"rotate(-90 18 $middle)\">delay (ps)</text>"
 
     # One line and its points per arc
+    set arcs [dict get $figures arc_list]
     foreach {pin edge when colour dashes} $arcs {
         set points {}
         foreach load $loads value [lindex [dict get $figures arcs "$pin $edge"] 1] {
@@ -358,7 +373,8 @@ proc datasheet::svg_text {cell figures liberty} {
         lappend lines "  <line x1=\"[expr {$legend_x + 8}]\" y1=\"[expr {$row - 4}]\" x2=\"[expr {$legend_x + 36}]\"\
             y2=\"[expr {$row - 4}]\" stroke=\"$colour\" stroke-width=\"1.5\"$dash/>"
         lappend lines [marker $pin [expr {$legend_x + 22}] [expr {$row - 4}] $colour legend]
-        lappend lines "  <text x=\"[expr {$legend_x + 44}]\" y=\"$row\">$pin to Q $edge ($when)</text>"
+        set condition [expr {$when eq "" ? "" : " ($when)"}]
+        lappend lines "  <text x=\"[expr {$legend_x + 44}]\" y=\"$row\">$pin to Q $edge$condition</text>"
         incr row 18
     }
     lappend lines "</svg>" ""

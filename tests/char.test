@@ -62,6 +62,81 @@ test edges-histories {the histories sequence times each arc after both ways into
     lsearch -all -inline -not $arcs {}
 } -result {a_rise a_fall b_rise b_fall a_rise b_fall b_rise a_fall a_rise}
 
+test edges-reset {the reset sequence times the clear from each held-high state and the release into both high} -body {
+    set levels {a 0 b 0 reset_b 1}
+    set sides {}
+    foreach edge [char::edges 0.1 0.01 c2_reset] {
+        if {[dict get $edge arc] eq "reset_b_fall"} {
+            lappend sides [dict get $levels a][dict get $levels b]
+        }
+        dict set levels [dict get $edge pin] [dict get $edge level]
+    }
+    list [lsearch -all -inline -not [lmap edge [char::edges 0.1 0.01 c2_reset] {dict get $edge arc}] {}] $sides
+} -result {{a_rise a_fall b_rise b_fall b_rise reset_b_fall reset_b_rise reset_b_fall - b_rise reset_b_fall - -} {11 10 01}}
+
+test edges-reset-clears {Q falls at each clear and holds low while RESET_B is low} -body {
+    set result {}
+    foreach edge [char::edges 0.1 0.01 c2_reset] {
+        if {[dict get $edge pin] eq "reset_b"} {
+            lappend result [dict get $edge level][dict get $edge before][dict get $edge after]
+        }
+    }
+    set result
+} -result {000 100 010 101 010 100 010 100}
+
+test edges-settle-only-switching {a settle-only entry whose edge moves Q fails} -body {
+    dict set char::kinds c2 sequences wrong {b 1 {} a 1 -}
+    set char::sequence wrong
+    char::edges 0.1 0.01
+} -cleanup {
+    set char::sequence plain
+    dict unset char::kinds c2 sequences wrong
+} -returnCodes error -match glob -result {*arc '-' where the cell gives 'a_rise'}
+
+test next-q {Q is low under reset, follows agreeing inputs, and holds} -body {
+    list [char::next_q {a 1 b 1 reset_b 0} 1] [char::next_q {a 1 b 1 reset_b 1} 0] \
+        [char::next_q {a 1 b 0 reset_b 1} 1] [char::next_q {a 0 b 0} 1] [char::next_q {a 0 b 1} 1]
+} -result {0 1 1 0 1}
+
+test kind-of-cells {each cell's kind comes from its symbol's signal pins} -body {
+    list [char::kind bacelle__c2_conv_1] [char::kind bacelle__c2_conv_reset_1]
+} -result {c2 c2_reset}
+
+test kind-unknown-pins {a symbol whose pins match no kind fails} -body {
+    set saved $char::symbols
+    set char::symbols [case_path kinds]
+    catch {char::kind bacelle__c2_odd_1} message
+    set char::symbols $saved
+    error $message
+} -returnCodes error -result {bacelle__c2_odd_1: no cell kind has the signal pins A, C, Q}
+
+test kind-missing-symbol {a cell without a symbol fails} -body {
+    set saved $char::symbols
+    set char::symbols [case_path kinds]
+    catch {char::kind bacelle__c2_none_1} message
+    set char::symbols $saved
+    error $message
+} -returnCodes error -match glob -result {cannot read *bacelle__c2_none_1.sym}
+
+test instance-rest {an input left out of the nets sits at its rest level} -body {
+    list [char::instance dut cell c2_reset {a a b b q q} vdd] [char::instance dut cell c2 {a x b y q z} vdd]
+} -result {{Xdut a b vdd q vdd 0 vdd 0 cell} {Xdut x y z vdd 0 vdd 0 cell}}
+
+test instance-missing-output {an instance without a net for Q fails} -body {
+    char::instance dut cell c2 {a a b b} vdd
+} -returnCodes error -result {dut: no net for q}
+
+test kind-unknown {an unknown kind fails, naming those known} -body {
+    char::edges 0.1 0.01 nokind
+} -returnCodes error -result {unknown cell kind 'nokind' (known: c2, c2_reset)}
+
+test deck-reset {the reset cell's deck drives RESET_B from its rest level and times every arc} -body {
+    set deck [char::timing_deck bacelle__c2_conv_reset_1 tt_027C_1v80 /x/cell.spice /x/models.lib c2_reset]
+    list [regexp -line {^Xdut a b reset_b q vpwr 0 vpwr 0 bacelle__c2_conv_reset_1$} $deck] \
+        [regexp -line {^Vreset_b reset_b 0 pwl\(0 1.8 1 1.8\)$} $deck] \
+        [regexp -all -line {^meas tran d_p0_0_} $deck] [regexp -all -line {^meas tran c_p0_0_} $deck]
+} -result {1 1 10 9}
+
 test edges-times {edges follow at one period, which grows with the ramp and the load} -body {
     set edges [char::edges 0.6 0.01]
     set period [char::period 0.6 0.01]
@@ -69,12 +144,12 @@ test edges-times {edges follow at one period, which grows with the ramp and the 
 } -result {3.100 3.100}
 
 test edges-bad-arc {a sequence whose arc is not what the cell does fails} -body {
-    dict set char::sequences wrong {b 1 a_rise}
+    dict set char::kinds c2 sequences wrong {b 1 a_rise}
     set char::sequence wrong
     char::edges 0.1 0.01
 } -cleanup {
     set char::sequence plain
-    dict unset char::sequences wrong
+    dict unset char::kinds c2 sequences wrong
 } -returnCodes error -match glob -result {*arc 'a_rise' where the cell gives ''}
 
 test edges-unknown-sequence {an unknown sequence fails} -body {
@@ -263,11 +338,12 @@ test tables-wrong-point {a log point at another slew than the grid's fails} -bod
 
 # Leakage
 
-proc leak_log {q supply} {
+proc leak_log {q supply {kind c2}} {
     set lines {}
-    dict for {state levels} $char::states {
-        set level [expr {$state eq "a1b0_q1" ? $q : [lindex $levels 2] * 1.8}]
-        lappend lines "char: leak cell_$state $level $supply 0 0"
+    dict for {state levels} [dict get $char::kinds $kind states] {
+        set level [expr {$state eq "a1b0_q1" ? $q : [lindex $levels end] * 1.8}]
+        set inputs [lrepeat [expr {[llength $levels] - 1}] 0]
+        lappend lines "char: leak cell_$state $level $supply [join $inputs]"
     }
     lappend lines "char: done"
     return [char::read_log [join $lines \n]]
@@ -291,8 +367,26 @@ test leakage-missing {a cell missing from the leakage log fails} -body {
 } -returnCodes error -result {other_a0b0: no leakage in the log}
 
 test leakage-when {each state's condition names the inputs, and Q where the inputs differ} -body {
-    lmap state [dict keys $char::states] {char::state_when $state}
+    lmap state [dict keys [dict get $char::kinds c2 states]] {char::state_when $state}
 } -result {!A&!B A&B A&!B&!Q A&!B&Q !A&B&!Q !A&B&Q}
+
+test leakage-when-reset {a reset cell's conditions name RESET_B, and Q only where it holds} -body {
+    lmap state [dict keys [dict get $char::kinds c2_reset states]] {char::state_when $state c2_reset}
+} -result {!A&!B&RESET_B A&B&RESET_B A&!B&RESET_B&!Q A&!B&RESET_B&Q !A&B&RESET_B&!Q !A&B&RESET_B&Q !A&!B&!RESET_B A&B&!RESET_B A&!B&!RESET_B !A&B&!RESET_B}
+
+test leakage-reset-input {the current into a high RESET_B counts, and a missing input current fails} -body {
+    set text "char: leak cell_a1b1_r0 0 -1e-10 -2e-10 -3e-10 -4e-10\nchar: done"
+    set log [char::read_log $text]
+    set partial [dict create leak [dict create cell_a1b1_r0 {0 -1e-10 -2e-10 -3e-10}]]
+    foreach state [dict keys [dict get $char::kinds c2_reset states]] {
+        if {$state ne "a1b1_r0"} {
+            dict set log leak cell_$state [list [expr {[lindex [dict get $char::kinds c2_reset states $state] end] * 1.8}] -1e-10 0 0 0]
+            dict set partial leak cell_$state [list [expr {[lindex [dict get $char::kinds c2_reset states $state] end] * 1.8}] -1e-10 0 0 0]
+        }
+    }
+    set power [dict get [char::leakage $log cell tt_027C_1v80 c2_reset] a1b1_r0]
+    list [format %.3f $power] [catch {char::leakage $partial cell tt_027C_1v80 c2_reset} message] $message
+} -result {1.080 1 {cell_a1b1_r0: 2 input currents in the log, not 3}}
 
 # One grid point in ngspice on the sign-off netlist
 
@@ -320,6 +414,57 @@ test ngspice-one-point {one grid point of the conventional cell runs and reads} 
     dict unset char::grids test_corner
     dict unset flow::conditions test_corner
 } -result {1 1 1}
+
+# Liberty group of a reset cell
+
+# Figures of one corner with every table entry the same
+proc flat_figures {kind corner} {
+    set count [llength [dict get $char::grids $corner slews]]
+    set tables [dict create]
+    foreach {arc pin type when} [dict get $char::kinds $kind timings] {
+        foreach table {delay transition energy} {
+            dict set tables ${table}_$arc [lrepeat [expr {$count * $count}] 0.1]
+        }
+    }
+    set pins [dict create]
+    foreach pin [dict get $char::kinds $kind inputs] {
+        foreach word {rise fall} {
+            dict set pins cap_${pin}_$word 0.002
+            dict set pins input_${pin}_$word [lrepeat $count 0.001]
+        }
+    }
+    return [dict create kind $kind tables $tables pins $pins]
+}
+
+test cell-text-reset {a reset cell holds RESET_B in its statetable and clears Q through it} -setup {
+    set saved $char::lef_folder
+    set char::lef_folder [case_path arrays]
+} -body {
+    set leakage [dict create]
+    foreach state [dict keys [dict get $char::kinds c2_reset states]] {
+        dict set leakage $state 1.0
+    }
+    set text [join [char::cell_text bacelle__test_10 tt_027C_1v80 [flat_figures c2_reset tt_027C_1v80] $leakage] \n]
+    list [regexp {statetable \("A B RESET_B", "IQ"\)} $text] \
+        [regexp {related_pin : "RESET_B";\s*timing_sense : positive_unate;\s*timing_type : clear;\s*cell_fall} $text] \
+        [regexp {related_pin : "RESET_B";\s*timing_sense : positive_unate;\s*when : "A&B";\s*cell_rise} $text] \
+        [regexp {related_pin : "A";\s*timing_sense : positive_unate;\s*when : "B&RESET_B";\s*cell_rise} $text] \
+        [regexp -all {pin \(RESET_B\)} $text] [regexp -all {leakage_power \(\)} $text] \
+        [regexp {when : "!A&!B&!RESET_B";} $text]
+} -cleanup {
+    set char::lef_folder $saved
+} -result {1 1 1 1 1 10 1}
+
+test cell-text-missing-arc {a reset cell's figures without the clear arc fail} -setup {
+    set saved $char::lef_folder
+    set char::lef_folder [case_path arrays]
+} -body {
+    set figures [flat_figures c2_reset tt_027C_1v80]
+    dict unset figures tables delay_reset_b_fall
+    char::cell_text bacelle__test_10 tt_027C_1v80 $figures {a0b0 1.0}
+} -cleanup {
+    set char::lef_folder $saved
+} -returnCodes error -match glob -result {key "delay_reset_b_fall" not known in dictionary}
 
 # Area from the LEF
 
