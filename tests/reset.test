@@ -40,7 +40,7 @@ test columns-reset-pex {the reset bench has no pex set} {
 test deck-reset-wrappers {the deck renames both kit cells, feeds X back through and2_1 and ties RESET_B high} -body {
     set out [file join [temporaryDirectory] reset.sp]
     lassign [study deck --bench reset --out $out \
-                 --reference {tests/cases/release/maj3_1_rc.spice tests/cases/reset/and2_1_rc.spice}] status output
+                 --reference {tests/cases/release/maj3_1_rc.spice tests/fixtures/reset/and2_1_rc.spice}] status output
     set text [read_text $out]
     file delete $out
     list $status [lindex [split $text \n] 0] \
@@ -59,7 +59,7 @@ test deck-reset-one-reference {one reference netlist for the two kit cells fails
 
 test deck-reset-swapped-references {the kit netlists in the wrong order fail} {
     lassign [study deck --bench reset --out [file join [temporaryDirectory] nokit.sp] \
-                 --reference {tests/cases/reset/and2_1_rc.spice tests/cases/release/maj3_1_rc.spice}] status output
+                 --reference {tests/fixtures/reset/and2_1_rc.spice tests/cases/release/maj3_1_rc.spice}] status output
     list $status [string match "*one sky130_fd_sc_hd__maj3_1*" $output]
 } {1 1}
 
