@@ -22,8 +22,8 @@ REFERENCE_PEX := build/pex/$(REFERENCE).spice
 RELEASE_REFERENCE_PEX := build/pex/$(RELEASE_REFERENCE).spice
 RESET_KIT_PEX := $(RESET_KIT:%=build/pex/%.spice)
 REFERENCE_EXTRACTED := build/extracted/$(REFERENCE).spice
-ACKNOWLEDGE := sky130_fd_sc_hd__nor2_1
-ACKNOWLEDGE_EXTRACTED := build/extracted/$(ACKNOWLEDGE).spice
+PIPELINE_KIT := $(shell echo 'source bench/pipeline.tcl; puts [pipeline::kit_cells]' | tclsh)
+PIPELINE_KIT_EXTRACTED := $(PIPELINE_KIT:%=build/extracted/%.spice)
 STUDY_DECK := build/study/study.sp
 RELEASE_DECK := build/release/release.sp
 RESET_DECK := build/reset/reset.sp
@@ -53,7 +53,7 @@ gds: $(GDS)
 lef: $(LEFS)
 lvs: $(LVS_NETLISTS)
 pex: $(PEX_NETLISTS) $(sort $(REFERENCE_PEX) $(RELEASE_REFERENCE_PEX) $(RESET_KIT_PEX))
-extracted: $(EXTRACTED) $(REFERENCE_EXTRACTED) $(ACKNOWLEDGE_EXTRACTED)
+extracted: $(EXTRACTED) $(REFERENCE_EXTRACTED) $(PIPELINE_KIT_EXTRACTED)
 arrays: $(ARRAY_VIEWS)
 study-deck: $(STUDY_DECK)
 release-deck: $(RELEASE_DECK)
@@ -94,9 +94,9 @@ $(filter-out $(REFERENCE_PEX),$(RESET_KIT_PEX)): build/pex/%.spice: $(FLOW_SOURC
 $(REFERENCE_EXTRACTED): $(SIGNOFF_CONFIG)
 	$(FLOW) extract $(REFERENCE)
 
-# the pipeline's acknowledge gate as signoff extracts it, for the pipeline bench
-$(ACKNOWLEDGE_EXTRACTED): $(SIGNOFF_CONFIG)
-	$(FLOW) extract $(ACKNOWLEDGE)
+# the pipeline's kit gates as signoff extracts them, for the pipeline bench
+$(PIPELINE_KIT_EXTRACTED): build/extracted/%.spice: $(SIGNOFF_CONFIG)
+	$(FLOW) extract $*
 
 # the study deck that signoff runs at every corner, with the reference's RC netlist inside
 $(STUDY_DECK): $(REFERENCE_PEX) $(STUDY_SOURCES)

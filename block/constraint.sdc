@@ -10,3 +10,6 @@ set_disable_timing -from A -to Y [get_cells stage_2_ack]
 
 # stage_3_c -> stage_4_c -> stage_3_ack -> stage_3_c
 set_disable_timing -from A -to Y [get_cells stage_3_ack]
+
+# stage_4_c -> stage_5_c -> stage_4_ack -> stage_4_c
+set_disable_timing -from A -to Y [get_cells stage_4_ack]

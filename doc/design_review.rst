@@ -173,9 +173,11 @@ named in its last column, and that part stands in ``signoff/pending``.
        active-high reset, so every C-element sees (0, 0) and clears in
        order while the input request is low.
      - **Covered now.** ``bench/pipeline.tcl``, run by ``tests/block.test``,
-       starts sixteen copies of the pipeline from every state of the four
-       stage outputs, (0, 0, 1, 0) and (1, 0, 1, 0) among them, on the cells' RC
-       netlists at tt. With ``reset`` high and ``req_in`` low every output
+       starts 32 copies of the pipeline from every state of the five
+       stage outputs, (0, 0, 1, 0, 0) and (1, 0, 1, 0, 0) among them, on the
+       cells' RC netlists at tt. The fourth stage is
+       ``bacelle__c2_conv_reset_1``, cleared by its own RESET_B. With
+       ``reset`` high and ``req_in`` low every output
        falls below 10 % of the supply within 10 ns, and one token then
        passes. The Verilog testbench checks the same clearing before and
        after routing.

@@ -111,9 +111,22 @@ proc fixture_log {name} {
     return [read_text [fixture_path block $name]]
 }
 
-# Judge a log and give its problems only
-proc log_problems {text} {
-    return [lindex [pipeline::judge [pipeline::read_log $text]] 1]
+# Read the two session logs of a passing run, with one change in each, and join them
+proc passed_log {{edit {}}} {
+    return [pipeline::join_logs [lmap name {passed.txt passed_2.txt} {
+        pipeline::read_log [string map $edit [fixture_log $name]]
+    }]]
+}
+
+# Judge the passing run with one change and give its problems only
+proc log_problems {edit} {
+    return [lindex [pipeline::judge [passed_log $edit]] 1]
+}
+
+# Join the session logs that the ngspice run left
+proc bench_log {} {
+    set paths [lsort [glob -directory [file join $::work spice] session_*/pipeline.log]]
+    return [pipeline::join_logs [lmap path $paths {pipeline::read_log [read_text $path]}]]
 }
 
 # Verilog, before and after routing
@@ -139,10 +152,22 @@ test broken-acknowledge {stage 2 acknowledged by stage 1 instead of stage 3 lose
     run_testbench wrong_ack $path
 } -match glob -result "pipeline: failed at * ns: * of $::tokens tokens out, then none within 50.000 ns"
 
-test broken-reset {stage 4 without reset on its acknowledge is left unknown} -body {
-    set path [broken_netlist no_reset {.A(ack_in), .B(reset), .Y(ack_4)} {.A(ack_in), .B(1'b0), .Y(ack_4)}]
+test broken-reset {stage 5 without reset on its acknowledge is left unknown} -body {
+    set path [broken_netlist no_reset {.A(ack_in), .B(reset), .Y(ack_5)} {.A(ack_in), .B(1'b0), .Y(ack_5)}]
     run_testbench no_reset $path
 } -result "pipeline: failed at 10.000 ns: reset left ack_out 0 and req_out x"
+
+test broken-reset-pin {stage 4 with its RESET_B tied high is left unknown} -body {
+    set path [broken_netlist reset_pin_high {.RESET_B(reset_b)} {.RESET_B(1'b1)}]
+    run_testbench reset_pin_high $path
+} -result "pipeline: failed at 10.000 ns: reset left stage_4 x"
+
+# With A and B both high when RESET_B rises, the reset cell sets. Tying stage 4's A high
+# breaks the release rule that the cleared stage 3 keeps in the real netlist.
+test broken-release {stage 4 released with A and B high rises with no token sent} -body {
+    set path [broken_netlist release_high {.A(stage_3), .B(ack_4)} {.A(1'b1), .B(ack_4)}]
+    run_testbench release_high $path
+} -match glob -result "pipeline: failed at 1?.* ns: stage_4 went to 1 after reset with no token sent"
 
 test limit-just-past {a limit 1 ps under the longest wait fails, 1 ps over it passes} -body {
     set longest [longest_wait limit $::pre_route]
@@ -152,29 +177,78 @@ test limit-just-past {a limit 1 ps under the longest wait fails, 1 ps over it pa
 
 # ngspice bench
 
-test deck-copies {the deck holds sixteen copies, each with its start state set on Q and QN} -body {
+test deck-copies {the deck holds 32 copies, each with its start state set on Q and QN} -body {
     set deck [pipeline::deck /x/models.lib {/x/a.spice /x/b.spice}]
     list [regexp -all -line {^X} $deck] [regexp -all -line {^\.ic } $deck] \
-        [regexp -line {^\.ic v\(ack_out_s1010\)=1\.8 v\(xs1_s1010\.qn\)=0\.0 v\(stage_2_s1010\)=0\.0 v\(xs2_s1010\.qn\)=1\.8 v\(stage_3_s1010\)=1\.8 v\(xs3_s1010\.qn\)=0\.0 v\(req_out_s1010\)=0\.0 v\(xs4_s1010\.qn\)=1\.8$} $deck] \
+        [regexp -line {^\.ic v\(ack_out_s10100\)=1\.8 v\(xs1_s10100\.qn\)=0\.0 v\(stage_2_s10100\)=0\.0 v\(xs2_s10100\.qn\)=1\.8 v\(stage_3_s10100\)=1\.8 v\(xs3_s10100\.qn\)=0\.0 v\(stage_4_s10100\)=0\.0 v\(xs4_s10100\.qn\)=1\.8 v\(req_out_s10100\)=0\.0 v\(xs5_s10100\.qn\)=1\.8$} $deck] \
         [regexp -line {^\.lib "/x/models.lib" tt$} $deck] [regexp -line {^\.temp 27$} $deck] \
         [regexp -all {echo "pipeline: done"} $deck]
-} -result {128 16 1 1 1 1}
+} -result {352 32 1 1 1 1}
 
 test deck-last-stage {the drive-2 cell drives req_out and is acknowledged by ack_in} -body {
     set deck [pipeline::deck /x/models.lib {/x/a.spice /x/b.spice}]
-    list [regexp -line {^Xs4_s0110 stage_3_s0110 ack_4_s0110 req_out_s0110 vpwr 0 vpwr 0 bacelle__c2_conv_2$} $deck] \
-        [regexp -line {^Xa4_s0110 ack_in_s0110 reset 0 0 vpwr vpwr ack_4_s0110 sky130_fd_sc_hd__nor2_1$} $deck] \
-        [regexp -line {^Xa3_s0110 req_out_s0110 reset } $deck]
+    list [regexp -line {^Xs5_s01100 stage_4_s01100 ack_5_s01100 req_out_s01100 vpwr 0 vpwr 0 bacelle__c2_conv_2$} $deck] \
+        [regexp -line {^Xa5_s01100 ack_in_s01100 reset 0 0 vpwr vpwr ack_5_s01100 sky130_fd_sc_hd__nor2_1$} $deck] \
+        [regexp -line {^Xa4_s01100 req_out_s01100 0 0 } $deck]
 } -result {1 1 1}
 
-test ngspice-run {every start state clears under reset and one token passes} -body {
-    puts "block: running bench/pipeline.tcl, about 95 s"
+test deck-reset-stage {the reset cell takes the inverted reset on RESET_B and an inverter of req_out as its acknowledge} -body {
+    set deck [pipeline::deck /x/models.lib {/x/a.spice /x/b.spice}]
+    list [regexp -line {^Xs4_s00110 stage_3_s00110 ack_4_s00110 reset_b_4_s00110 stage_4_s00110 vpwr 0 vpwr 0 bacelle__c2_conv_reset_1$} $deck] \
+        [regexp -line {^Xr4_s00110 reset 0 0 vpwr vpwr reset_b_4_s00110 sky130_fd_sc_hd__inv_1$} $deck] \
+        [regexp -line {^Xa4_s00110 req_out_s00110 0 0 vpwr vpwr ack_4_s00110 sky130_fd_sc_hd__inv_1$} $deck] \
+        [regexp -all -line {^Xa4_\S+ \S+ reset } $deck] [regexp -all -line {^Xr} $deck]
+} -result {1 1 1 0 32}
+
+test deck-unknown-clear {a stage whose way to clear is unknown fails} -body {
+    set saved $pipeline::stages
+    set pipeline::stages [string map {"stage_4 pin" "stage_4 pins"} $saved]
+    set status [catch {pipeline::deck /x/models.lib {/x/a.spice}} result]
+    set pipeline::stages $saved
+    list $status $result
+} -result {1 {stage 4: unknown way to clear 'pins'}}
+
+test deck-shares {two sessions share the start states, each state once} -body {
+    set shares [pipeline::shares]
+    set deck [pipeline::deck /x/models.lib {/x/a.spice} [lindex $shares 1]]
+    list [lmap share $shares {llength $share}] \
+        [expr {[lsort [concat {*}$shares]] eq [lsort [pipeline::states]]}] \
+        [regexp -all -line {^\.ic } $deck] [regexp -line {^\.ic v\(ack_out_s10000\)} $deck] \
+        [regexp -line {^\.ic v\(ack_out_s01111\)} $deck] \
+        [regexp -line {^bacelle pipeline: 16 start states at } $deck]
+} -result {{16 16} 1 16 1 0 1}
+
+test ngspice-run {every start state clears under reset, stays low after release and passes one token} -body {
+    puts "block: running bench/pipeline.tcl, two sessions at once, about 110 s"
     set status [catch {exec [info nameofexecutable] [file join $::project_root bench pipeline.tcl] \
                            --build [file join $::work spice] < /dev/null 2>@1} output]
     puts $output
-    list $status [llength [regexp -all -line -inline {^pipeline: [01]{4} } $output]] \
+    list $status [llength [regexp -all -line -inline {^pipeline: [01]{5} } $output]] \
         [regexp -line {^pipeline: every start state clears under reset and passes one token} $output]
-} -result {0 16 1}
+} -result {0 32 1}
+
+# Stage 4 released with A and B high sets, so its output rises with req_in still low. The deck
+# holds req_in low throughout, so that no delay is measured on a broken pipeline.
+test ngspice-release-broken {the bench fails a reset stage released with A high} -body {
+    set deck [pipeline::deck [flow::models] [pipeline::netlists] s00000]
+    set broken [string map {"Xs4_s00000 stage_3_s00000 " "Xs4_s00000 vpwr "} $deck]
+    regsub -line {^Vreq req_in 0 .*$} $broken {Vreq req_in 0 0} broken
+    if {$broken eq $deck || ![regexp -line {^Vreq req_in 0 0$} $broken]} {
+        error "the edits left the deck unchanged"
+    }
+    set folder [file join $::work release_high]
+    file mkdir $folder
+    flow::write_file [file join $folder pipeline.sp] $broken
+    puts "block: running a one-state deck with stage 4's A on the supply"
+    set ::env(OMP_NUM_THREADS) 1
+    set output [run_ngspice $folder pipeline.sp]
+    flow::write_file [file join $folder pipeline.log] $output
+    lassign [pipeline::judge [pipeline::read_log $output] s00000] figures problems
+    foreach problem $problems {
+        puts "block: $problem"
+    }
+    lsearch -all -inline -glob $problems "start 00000: stage_4 reached *"
+} -match glob -result {{start 00000: stage_4 reached 1.* V after reset fell with req_in low, not below 0.180 V}}
 
 # Arrival time of a rising req_in at one output from OpenSTA and the typical Liberty, in ns.
 # The bench's 0.1 ns ramp is 0.06 ns between 20 and 80 %.
@@ -195,8 +269,7 @@ proc sta_arrival {output} {
 }
 
 test sta-delays {the ngspice token's delays agree with OpenSTA on the Liberty within 5 %} -body {
-    set log [pipeline::read_log [read_text [file join $::work spice pipeline.log]]]
-    lassign [pipeline::entry $log s0000 delay] to_ack to_req
+    lassign [pipeline::entry [bench_log] s00000 delay] to_ack to_req
     set result {}
     foreach output {ack_out req_out} seconds [list $to_ack $to_req] {
         set sta [sta_arrival $output]
@@ -216,50 +289,77 @@ test bad-option {an unknown option fails with the usage} -body {
 
 # Log reading
 
-test log-passed {a whole log reads into sixteen states and no problems} -body {
-    set log [pipeline::read_log [fixture_log passed.txt]]
+test log-passed {the two session logs read into 32 states and no problems} -body {
+    set log [passed_log]
     lassign [pipeline::judge $log] figures problems
     list [dict size $figures] $problems [dict get $log setup vdd] \
-        [format %.4f [lindex [dict get $figures s1010 delays] 1]]
-} -result {16 {} 1.8 0.7547}
+        [format %.4f [lindex [dict get $figures s10100 delays] 1]]
+} -result {32 {} 1.8 0.9794}
 
 test log-missing {a state without its settle line fails} -body {
-    pipeline::judge [pipeline::read_log [case_log missing.txt]]
-} -returnCodes error -result {s0011: no settle figures in the log}
+    pipeline::judge [pipeline::join_logs [list [pipeline::read_log [case_log missing.txt]] \
+                                             [pipeline::read_log [fixture_log passed_2.txt]]]]
+} -returnCodes error -result {s00011: no settle figures in the log}
 
 test log-garbled {a level that is not a number fails} -body {
     pipeline::read_log [case_log garbled.txt]
-} -returnCodes error -match glob -result {*cannot read '3.09334E-07x' as a number}
+} -returnCodes error -match glob -result {*cannot read '3.0951E-07x' as a number}
 
 test log-ngspice-error {an ngspice error line fails} -body {
     pipeline::read_log [case_log error.txt]
-} -returnCodes error -match glob -result {ngspice: Error: measure  s2_s0010*}
+} -returnCodes error -match glob -result {ngspice: Error: measure  s2_s00010*}
 
 test log-no-end {a log that stops early fails} -body {
     pipeline::read_log [case_log no_end.txt]
 } -returnCodes error -result {the log stops before its end}
 
 test log-empty-field {a measure that ngspice left empty fails} -body {
-    pipeline::read_log [string map {"s1000 reach 1.8 1.8" "s1000 reach 1.8 "} [fixture_log passed.txt]]
-} -returnCodes error -result {garbled line 'pipeline: s1000 reach 1.8'}
+    pipeline::read_log [string map {"s10000 reach 1.8 1.8" "s10000 reach 1.8 "} [fixture_log passed_2.txt]]
+} -returnCodes error -result {garbled line 'pipeline: s10000 reach 1.8'}
+
+test log-one-session {one session's log alone lacks the other half of the states} -body {
+    pipeline::judge [pipeline::read_log [fixture_log passed.txt]]
+} -returnCodes error -result {s10000: no start figures in the log}
+
+test log-twice {a state reported by two sessions fails} -body {
+    set log [pipeline::read_log [fixture_log passed.txt]]
+    pipeline::join_logs [list $log $log]
+} -returnCodes error -result {s00000 is reported by two sessions}
+
+test log-setups-differ {sessions that report different setups fail} -body {
+    pipeline::join_logs [list [pipeline::read_log [fixture_log passed.txt]] \
+        [pipeline::read_log [string map {"setup 1.80 10.0 10.0" "setup 1.80 10.0 12.0"} [fixture_log passed_2.txt]]]]
+} -returnCodes error -result {the sessions report different setups: 'vdd 1.8 settle 10.0 bound 10.0' and 'vdd 1.8 settle 10.0 bound 12.0'}
 
 # Judging at the limits
 
 test settle-just-past {a stage at 0.181 V under reset fails, at 0.179 V it passes} -body {
-    set text [fixture_log passed.txt]
-    set line "s0011 settle 2.95566E-07 8.5817E-07 6.25847E-07 2.92621E-07"
-    list [log_problems [string map [list $line "s0011 settle 2.95566E-07 8.5817E-07 6.25847E-07 0.181"] $text]] \
-        [log_problems [string map [list $line "s0011 settle 2.95566E-07 8.5817E-07 6.25847E-07 0.179"] $text]]
-} -result {{{start 0011: req_out at 0.181 V under reset, not below 0.180 V}} {}}
+    set line "s00011 settle 2.95566E-07 2.96959E-07 8.23039E-07 2.6071E-07 2.92483E-07"
+    list [log_problems [list $line "s00011 settle 2.95566E-07 2.96959E-07 8.23039E-07 2.6071E-07 0.181"]] \
+        [log_problems [list $line "s00011 settle 2.95566E-07 2.96959E-07 8.23039E-07 2.6071E-07 0.179"]]
+} -result {{{start 00011: req_out at 0.181 V under reset, not below 0.180 V}} {}}
 
 test reach-just-past {req_out at 1.619 V at the bound fails, at 1.621 V it passes} -body {
-    set text [fixture_log passed.txt]
-    list [log_problems [string map {"s1100 reach 1.8 1.8" "s1100 reach 1.8 1.619"} $text]] \
-        [log_problems [string map {"s1100 reach 1.8 1.8" "s1100 reach 1.8 1.621"} $text]]
-} -result {{{start 1100: 10 ns after req_in, ack_out is at 1.800 V and req_out at 1.619 V, not both above 1.620 V}} {}}
+    list [log_problems {"s11000 reach 1.8 1.8" "s11000 reach 1.8 1.619"}] \
+        [log_problems {"s11000 reach 1.8 1.8" "s11000 reach 1.8 1.621"}]
+} -result {{{start 11000: 10 ns after req_in, ack_out is at 1.800 V and req_out at 1.619 V, not both above 1.620 V}} {}}
 
 test start-not-set {a start state that did not take fails, since the case would test nothing} -body {
-    log_problems [string map {"s1010 start 1.8 0 1.8 0" "s1010 start 1.8 0 0 0"} [fixture_log passed.txt]]
-} -result {{start 1010: stage_3 starts at 0.000 V, not at 1.800 V}}
+    log_problems {"s10100 start 1.8 0 1.8 0 0" "s10100 start 1.8 0 0 0 0"}
+} -result {{start 10100: stage_3 starts at 0.000 V, not at 1.800 V}}
+
+test quiet-just-past {stage 4 at 0.181 V after the release of reset fails, at 0.179 V it passes} -body {
+    set line "s00000 quiet 0.0149604 0.0218403 0.0126809 0.0110086 0.00433273"
+    list [log_problems [list $line "s00000 quiet 0.0149604 0.0218403 0.0126809 0.181 0.00433273"]] \
+        [log_problems [list $line "s00000 quiet 0.0149604 0.0218403 0.0126809 0.179 0.00433273"]]
+} -result {{{start 00000: stage_4 reached 0.181 V after reset fell with req_in low, not below 0.180 V}} {}}
+
+test quiet-missing {a state without its quiet line fails} -body {
+    if {![regsub -line {^pipeline: s00110 quiet .*$} [fixture_log passed.txt] {} text]} {
+        error "no quiet line of s00110 in the fixture"
+    }
+    pipeline::judge [pipeline::join_logs [list [pipeline::read_log $text] \
+                                             [pipeline::read_log [fixture_log passed_2.txt]]]]
+} -returnCodes error -result {s00110: no quiet figures in the log}
 
 finish

@@ -82,7 +82,7 @@ test read-no-loops {an empty loop list fails} -body {
 
 test sta-cut {the committed SDC cuts every loop of the netlist} -body {
     run_check --liberty $liberty --netlist $netlist --sdc $sdc --build [makeDirectory cut]
-} -result {0 {loops: 5 found, 0 left open}}
+} -result {0 {loops: 7 found, 0 left open}}
 
 test sta-one-missing {an SDC without the second disable fails} -body {
     set copy [makeFile [regsub -all -line {^set_disable_timing.*stage_2_ack.*$} [read_text $sdc] {}] one.sdc]
@@ -90,13 +90,18 @@ test sta-one-missing {an SDC without the second disable fails} -body {
 } -result {1 {loops: 2 loops are not cut by the SDC}}
 
 test sta-last-missing {an SDC without the disable of the drive-2 stage's loop fails} -body {
-    set copy [makeFile [regsub -all -line {^set_disable_timing.*stage_3_ack.*$} [read_text $sdc] {}] last.sdc]
+    set copy [makeFile [regsub -all -line {^set_disable_timing.*stage_4_ack.*$} [read_text $sdc] {}] last.sdc]
     run_check --liberty $liberty --netlist $netlist --sdc $copy --build [makeDirectory last]
+} -result {1 {loops: 2 loops are not cut by the SDC}}
+
+test sta-reset-stage-missing {an SDC without the disable of the loop through the reset stage's A fails} -body {
+    set copy [makeFile [regsub -all -line {^set_disable_timing.*stage_3_ack.*$} [read_text $sdc] {}] reset.sdc]
+    run_check --liberty $liberty --netlist $netlist --sdc $copy --build [makeDirectory reset]
 } -result {1 {loops: 2 loops are not cut by the SDC}}
 
 test sta-no-loops {a netlist without its acknowledge feedback fails} -body {
     set copy [makeFile [string map {".A(stage_2), .B(reset)" ".A(reset), .B(reset)" ".A(stage_3), .B(reset)" ".A(reset), .B(reset)"
-                                    ".A(req_out), .B(reset)" ".A(reset), .B(reset)"} [read_text $netlist]] no_feedback.v]
+                                    ".A(stage_4), .B(reset)" ".A(reset), .B(reset)" ".A(req_out), .Y(ack_4)" ".A(reset), .Y(ack_4)"} [read_text $netlist]] no_feedback.v]
     run_check --liberty $liberty --netlist $copy --sdc $sdc --build [makeDirectory none]
 } -result {1 {loops: OpenSTA lists no loops, but every handshake of the pipeline closes one}}
 

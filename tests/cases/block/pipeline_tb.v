@@ -14,6 +14,7 @@ module pipeline_tb;
     reg ack_in = 0;
     wire ack_out;
     wire req_out;
+    wire stage_4;
 
     reg running = 0;
     integer token;
@@ -31,6 +32,9 @@ module pipeline_tb;
     bacelle_pipeline dut (.req_in(req_in), .ack_out(ack_out), .req_out(req_out), .ack_in(ack_in),
                           .reset(reset));
 `endif
+
+    // Probe stage 4, which clears through its own RESET_B
+    assign stage_4 = dut.stage_4_c.Q;
 
     // Stop at the first failure
     task automatic fail(input string reason);
@@ -83,6 +87,11 @@ module pipeline_tb;
             end
         end
 
+    // Check that stage 4 stays low after reset until the first token enters
+    always @(stage_4)
+        if (running && ack_rises == 0 && stage_4 !== 1'b0)
+            fail($sformatf("stage_4 went to %b after reset with no token sent", stage_4));
+
     // Check the right handshake and the token count
     always @(req_out)
         if (running) begin
@@ -106,11 +115,13 @@ module pipeline_tb;
         end
 
     initial begin
-        // Check that reset clears both ends
+        // Check that reset clears stage 4 and both ends
         #(settle);
+        if (stage_4 !== 1'b0)
+            fail($sformatf("reset left stage_4 %b", stage_4));
         if (ack_out !== 1'b0 || req_out !== 1'b0)
             fail($sformatf("reset left ack_out %b and req_out %b", ack_out, req_out));
-        $display("pipeline: reset clears ack_out and req_out");
+        $display("pipeline: reset clears ack_out, stage_4 and req_out");
 
         // Release reset and check that no token leaves on its own
         reset = 0;
@@ -118,6 +129,7 @@ module pipeline_tb;
         #(settle);
         if (ack_out !== 1'b0 || req_out !== 1'b0)
             fail($sformatf("after reset ack_out is %b and req_out %b with no token sent", ack_out, req_out));
+        $display("pipeline: release of reset leaves ack_out, stage_4 and req_out low");
 
         // Send the tokens
         for (token = 1; token <= tokens; token = token + 1) begin
