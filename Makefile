@@ -29,10 +29,10 @@ RELEASE_DECK := build/release/release.sp
 RESET_DECK := build/reset/reset.sp
 CLEAR_DECK := build/clear/clear.sp
 STUDY_SOURCES := bench/study.tcl bench/studylib.tcl flow/corners.tcl flow/jobs.tcl
-CLEAR_SOURCES := bench/clear.tcl bench/clearlib.tcl $(STUDY_SOURCES)
+CLEAR_SOURCES := bench/clear.tcl bench/clearlib.tcl flow/pulse.tcl $(STUDY_SOURCES)
 CORNERS := $(shell echo 'source flow/corners.tcl; puts $$flow::liberty_corners' | tclsh)
 LIBS := $(CORNERS:%=build/lib/bacelle__%.lib)
-CHAR_SOURCES := char/characterise.tcl char/charlib.tcl flow/lib.tcl flow/corners.tcl flow/jobs.tcl
+CHAR_SOURCES := char/characterise.tcl char/charlib.tcl flow/lib.tcl flow/corners.tcl flow/jobs.tcl flow/pulse.tcl
 TYPICAL_LIB := lib/bacelle__$(firstword $(CORNERS)).lib
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 BLOCK_WORK := build/block/work

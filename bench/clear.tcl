@@ -153,13 +153,7 @@ switch -- $command {
         }
 
         # Name the run: its command and the commit it ran at
-        set commit unknown
-        set dirty 1
-        if {![catch {exec git -C $top rev-parse HEAD 2>/dev/null} head]} {
-            set commit $head
-            set dirty [expr {[catch {exec git -C $top status --porcelain -- .} changes]
-                             || [string trim $changes] ne ""}]
-        }
+        lassign [flow::commit $top] commit dirty
         set record [dict create \
             command [concat tclsh bench/clear.tcl run $arguments] \
             commit $commit dirty $dirty netlists $option(netlists) load $clear::load results $results]

@@ -1,6 +1,7 @@
 # Reset bench deck and figures
 
 source [file join [file dirname [file normalize [info script]]] studylib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. flow pulse.tcl]
 
 namespace eval clear {
     variable title "bacelle reset bench"
@@ -153,35 +154,22 @@ proc clear::circuit {columns} {
     return [join $lines \n]
 }
 
-# Alter one column's pulse to the width in a vector (s). Below the ramp time the
-# pulse is a triangle with the same slopes, whose tip stays above 0 V.
+# Alter one column's pulse to the width in a vector (s)
 proc clear::alter_pulse {name vector} {
     variable ramp
     variable pulse_start
-    set tag [tag $name pulse]
-    set ramp_s [expr {$ramp * 1e-9}]
-    set start_s [expr {$pulse_start * 1e-9}]
-
-    # Keep a tenth of a picosecond of flat bottom, so that a triangle's two floor points
-    # stay apart after echo rounds them to six digits. ngspice warns on a repeated time point.
-    return [list \
-        "let half_$name = ($vector + $ramp_s) / 2" \
-        "let edge_$name = ($ramp_s + half_$name - abs($ramp_s - half_$name)) / 2" \
-        "let flat_$name = ($vector - $ramp_s + abs($vector - $ramp_s)) / 2 + 1e-13" \
-        "let floor_$name = vrun * (1 - edge_$name / $ramp_s)" \
-        "let p1_$name = $start_s + edge_$name" \
-        "let p2_$name = p1_$name + flat_$name" \
-        "let p3_$name = p2_$name + edge_$name" \
-        "alter @vrb_$tag\[pwl\] = \[ 0 \$&vrun $start_s \$&vrun \$&p1_$name \$&floor_$name \$&p2_$name \$&floor_$name \$&p3_$name \$&vrun \]"]
+    return [pulse::alter $name $vector vrb_[tag $name pulse] $pulse_start $ramp vrun]
 }
 
-# Judge the search window into clr_<name> (1 when Q has cleared)
-proc clear::clear_test {name} {
-    lassign [pulse_window] from to
+# Pulse search of one column: its source, nodes, times and bracket
+proc clear::pulse_search {name} {
+    variable ramp
+    variable pulse_start
+    variable pulse_low
+    variable pulse_high
     set tag [tag $name pulse]
-    return [list \
-        "meas tran qa_$name max v(q_$tag) from=[study::ns $from] to=[study::ns $to]" \
-        "let clr_$name = qa_$name lt vlow"]
+    return [dict create source vrb_$tag node rb_$tag output q_$tag start $pulse_start ramp $ramp \
+                low [expr {$pulse_low * 1e-12}] high [expr {$pulse_high * 1e-12}] window [pulse_window]]
 }
 
 # Control lines of the main run for one column
@@ -254,7 +242,6 @@ proc clear::control {columns} {
     variable load
     variable energy_window
     variable pulse_entry
-    variable pulse_start
     variable pulse_low
     variable pulse_high
     variable pulse_step
@@ -262,20 +249,17 @@ proc clear::control {columns} {
     variable high_level
 
     set names [dict keys $columns]
-    set steps [study::search_steps $pulse_low $pulse_high $pulse_step]
-    set low_s [expr {$pulse_low * 1e-12}]
-    set high_s [expr {$pulse_high * 1e-12}]
+    set searches [dict create]
+    foreach name $names {
+        dict set searches $name [pulse_search $name]
+    }
+    set steps [flow::bisection_steps $pulse_low $pulse_high $pulse_step]
     lassign [pulse_window] from to
     set search "tran 1p [study::ns $to] 0 $step"
 
     # Create every vector that the searches change before the first run, in the constant plot
-    set lines [list ".control" "let vmid = 0" "let vhigh = 0" "let vlow = 0" "let vrun = 0"]
-    foreach name $names {
-        foreach vector {mid st clr qa half edge flat floor p1 p2 p3} {
-            lappend lines "let ${vector}_$name = 0"
-        }
-        lappend lines "let lo_$name = $low_s" "let hi_$name = $high_s"
-    }
+    set lines [list ".control" "let vmid = 0" "let vhigh = 0" "let vlow = 0" "let vrun = 0" \
+                   {*}[pulse::declare $searches]]
 
     # Run entries, releases, handshake and energy
     lappend lines "" "tran 1p [study::ns $stop] 0 $step" \
@@ -287,43 +271,10 @@ proc clear::control {columns} {
     }
     lappend lines "destroy all"
 
-    # Bracket every pulse search at both ends
-    foreach {end width outcome wanted} [list high $high_s 2 0 low $low_s 1 1] {
-        lappend lines "" "* search bracket, $end end"
-        foreach name $names {
-            lappend lines {*}[alter_pulse $name $width]
-        }
-        lappend lines $search
-        foreach name $names {
-            lappend lines {*}[clear_test $name] "if clr_$name eq $wanted" "  let st_$name = $outcome" "end"
-        }
-        lappend lines "destroy all"
-    }
-
-    # Bisect every search at once
-    lappend lines "" "* bisection, $steps steps" "repeat $steps"
+    # Search every pulse at once, then report each check run
+    lappend lines {*}[pulse::search $searches $steps $search {vrun vmid vlow}]
     foreach name $names {
-        lappend lines "let mid_$name = (lo_$name + hi_$name) / 2" {*}[alter_pulse $name mid_$name]
-    }
-    lappend lines $search
-    foreach name $names {
-        lappend lines {*}[clear_test $name] \
-            "if clr_$name eq 1" "  let hi_$name = mid_$name" "else" "  let lo_$name = mid_$name" "end"
-    }
-    lappend lines "destroy all" "end"
-
-    # Run the upper bounds once more, with the pulse width and Q before it
-    lappend lines "" "* check at the upper bound"
-    foreach name $names {
-        lappend lines {*}[alter_pulse $name hi_$name]
-    }
-    lappend lines $search
-    foreach name $names {
-        set tag [tag $name pulse]
-        lappend lines {*}[clear_test $name] \
-            "meas tran qb_$name find v(q_$tag) at=[study::ns [expr {$pulse_start - 0.05}]]" \
-            "meas tran pw_$name trig v(rb_$tag) val=\$&vmid fall=1 targ v(rb_$tag) val=\$&vmid rise=1" \
-            "echo \"clear: $name pulse $pulse_entry \$&st_$name \$&lo_$name \$&hi_$name \$&pw_$name \$&qb_$name \$&qa_$name\""
+        lappend lines "echo \"clear: $name pulse $pulse_entry \$&st_$name \$&lo_$name \$&hi_$name \$&pw_$name \$&qb_$name \$&qa_$name\""
     }
     lappend lines "echo \"clear: done\"" ".endc"
     return [join $lines \n]
@@ -509,36 +460,9 @@ proc clear::pulse_ps {log name} {
     variable width_tolerance
     variable low_level
     variable high_level
-    set vdd [dict get $log setup vdd]
-    lassign [entry $log $name pulse $pulse_entry] state low high width before after
-    switch -- [expr {int($state)}] {
-        0 {}
-        1 {
-            error "$name: a $pulse_low ps pulse already clears Q, so the search has no bracket"
-        }
-        2 {
-            error "$name: no pulse up to $pulse_high ps clears Q, so the search has no bracket"
-        }
-        default {
-            error "$name: unknown search state '$state'"
-        }
-    }
-    set low_ps [expr {$low * 1e12}]
-    set high_ps [expr {$high * 1e12}]
-    if {!($low_ps < $high_ps) || $high_ps - $low_ps > $pulse_step * 1.001} {
-        error [format "%s: the search ends with %.3f to %.3f ps, not within %g ps" $name $low_ps $high_ps $pulse_step]
-    }
-    if {abs($width * 1e12 - $high_ps) > $width_tolerance} {
-        error [format "%s: the check pulse is %.3f ps wide, not %.3f ps" $name [expr {$width * 1e12}] $high_ps]
-    }
-    if {!($before > $high_level * $vdd)} {
-        error [format "%s: Q is at %.4g V before the check pulse, not high" $name $before]
-    }
-    if {!($after < $low_level * $vdd)} {
-        error [format "%s: Q is at %.4g V after the found %.3f ps pulse, so it did not clear again" \
-                   $name $after $high_ps]
-    }
-    return $high_ps
+    set limits [dict create range_low $pulse_low range_high $pulse_high step $pulse_step \
+                    tolerance $width_tolerance high_level $high_level low_level $low_level]
+    return [pulse::width_ps $name [entry $log $name pulse $pulse_entry] [dict get $log setup vdd] $limits]
 }
 
 # Energy of one clear in fJ, the supply charge less leakage over the window

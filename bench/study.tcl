@@ -248,14 +248,7 @@ switch -- $command {
             dict set loads [dict get $column name] [study::column_load $column $load]
         }
         # Name the run: its command and the commit it ran at
-        set commit unknown
-        set dirty 1
-        if {![catch {exec git -C $top rev-parse HEAD 2>/dev/null} head]} {
-            set commit $head
-            set dirty [expr {[catch {exec git -C $top status --porcelain -- . \
-                             {:(exclude)doc/study.rst} {:(exclude)doc/sweep.rst}} changes]
-                             || [string trim $changes] ne ""}]
-        }
+        lassign [flow::commit $top {doc/study.rst doc/sweep.rst}] commit dirty
         set record [dict create \
             command [concat tclsh bench/study.tcl run $arguments] \
             commit $commit dirty $dirty bench $option(bench) set $option(set) load $load loads $loads \

@@ -572,13 +572,7 @@ foreach check $chosen {
 }
 
 # Name the run: its command and the commit it ran at
-set commit unknown
-set dirty 1
-if {![catch {exec git -C $top rev-parse HEAD 2>/dev/null} head]} {
-    set commit $head
-    set dirty [expr {[catch {exec git -C $top status --porcelain -- . \
-                             {:(exclude)doc/study.rst} {:(exclude)doc/sweep.rst}} changes] || [string trim $changes] ne ""}]
-}
+lassign [flow::commit $top {doc/study.rst doc/sweep.rst}] commit dirty
 set command [concat tclsh bench/study_cross.tcl $argv]
 set record "# Written by bench/study_cross.tcl: one dict per check with its figures, limit, verdict, command and commit\n"
 set failed {}

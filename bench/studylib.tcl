@@ -124,20 +124,6 @@ namespace eval study {
     variable fall_tau 50e-12
 }
 
-# Count the bisection steps that bring the bracket within the step
-proc study::search_steps {low high step} {
-    if {!($low > 0 && $high > $low && $step > 0)} {
-        error "charge search needs 0 < low < high and a positive step"
-    }
-    set steps 0
-    set width [expr {$high - $low}]
-    while {$width > $step} {
-        set width [expr {$width / 2.0}]
-        incr steps
-    }
-    return $steps
-}
-
 # Build a column: figure prefix, subcircuit, inner node below the instance, load multiple
 proc study::column {name subckt inner {parts {delay write hold}} {load_factor 1}} {
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
@@ -489,7 +475,7 @@ proc study::control {columns load} {
     variable charge_high
     variable charge_step
 
-    set steps [search_steps $charge_low $charge_high $charge_step]
+    set steps [flow::bisection_steps $charge_low $charge_high $charge_step]
     set tags {}
     set timed 0
     foreach column $columns {

@@ -62,7 +62,8 @@ foreach cell $cells {
     dict set netlists $cell $path
 }
 
-# Write decks: one timing session per cell and corner, one leakage session per corner
+# Write decks: one timing session per cell and corner, one pulse session per cell and
+# corner where the cell has a pulsed input, one leakage session per corner
 proc write_deck {folder name text} {
     file delete -force $folder
     flow::write_text [file join $folder $name] $text
@@ -74,12 +75,23 @@ foreach corner $corners {
     write_deck $folder leakage.sp [char::leakage_deck $cells $corner [dict values $netlists] $models $kinds]
     lappend runs [dict create name $corner/leakage folder $folder \
                       command {ngspice -b leakage.sp} log leakage.log statuses {}]
+    set timings {}
     foreach cell $cells {
+        set kind [dict get $kinds $cell]
         set folder [file join $build $corner $cell]
-        write_deck $folder timing.sp [char::timing_deck $cell $corner [dict get $netlists $cell] $models [dict get $kinds $cell]]
-        lappend runs [dict create name $corner/$cell folder $folder \
-                          command {ngspice -b timing.sp} log timing.log statuses {}]
+        write_deck $folder timing.sp [char::timing_deck $cell $corner [dict get $netlists $cell] $models $kind]
+        lappend timings [dict create name $corner/$cell folder $folder \
+                             command {ngspice -b timing.sp} log timing.log statuses {}]
+
+        # Put the pulse sessions ahead of the timing ones, because they take longest
+        if {[llength [char::pulse_keys $kind]]} {
+            set folder [file join $build $corner $cell pulse]
+            write_deck $folder pulse.sp [char::pulse_deck $cell $corner [dict get $netlists $cell] $models $kind]
+            lappend runs [dict create name $corner/$cell/pulse folder $folder \
+                              command {ngspice -b pulse.sp} log pulse.log statuses {}]
+        }
     }
+    lappend runs {*}$timings
 }
 
 # Run the longest sessions first: the slow corner's, then the rest
@@ -108,8 +120,13 @@ foreach corner $corners {
         if {[catch {
             set log [char::read_log [flow::read_file $path]]
             set kind [dict get $kinds $cell]
-            dict set parts $cell [list [char::cell_tables $log $corner $kind] \
-                                      [char::leakage $leakage_log $cell $corner $kind]]
+            set figures [char::cell_tables $log $corner $kind]
+            if {[llength [char::pulse_keys $kind]]} {
+                set path [file join $build $corner $cell pulse pulse.log]
+                set pulse_log [char::read_log [flow::read_file $path]]
+                dict set figures pulses [char::pulse_tables $pulse_log $corner $kind]
+            }
+            dict set parts $cell [list $figures [char::leakage $leakage_log $cell $corner $kind]]
         } message]} {
             fail "$path: $message"
         }

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. flow corners.tcl]
 source [file join [file dirname [file normalize [info script]]] .. flow jobs.tcl]
+source [file join [file dirname [file normalize [info script]]] .. flow pulse.tcl]
 
 namespace eval char {
     variable cells [flow::cells]
@@ -45,6 +46,33 @@ namespace eval char {
     variable step_max 10.0
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09"
 
+    # Pulse search at the grid's lightest load. Q is set high with every input high, then
+    # the inputs low in the entry fall at pulse_part (ns) with the first slew's ramp, and
+    # each pulse starts at the first edge time. Widths run 50 % to 50 % from pulse_low (ps)
+    # to pulse_reach (ps) plus a share of the ramp, and Q is judged over a window that
+    # starts pulse_judge (ns) after the longest pulse has ended. Levels are shares of the
+    # supply.
+    variable pulse_part 0.2
+    variable pulse_low 10
+    variable pulse_reach 500
+    variable pulse_share 0.6
+    variable pulse_step 1
+    variable pulse_judge 2
+    variable pulse_span 1
+    variable pulse_tolerance 1
+    variable pulse_low_level 0.1
+    variable pulse_high_level 0.9
+
+    # The width reported and checked is the search's upper bound plus pulse_guard (ps).
+    # Every search shares one transient, whose time steps follow all the instances, so a
+    # width right on the bound can flip between runs. At tt and 0.282311 ns one check on
+    # its bound failed, and the same check 0.25 ps above the bound cleared.
+    variable pulse_guard 1
+
+    # The pulse search keeps trtol at its default. The timing deck's trtol=0.15 moved the
+    # widths at tt by at most 0.53 ps and made the session a third slower.
+    variable pulse_options "klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1.8e-09"
+
     # Cell kinds, found by the signal ports of a cell's symbol. Each kind gives its
     # inputs and their levels at rest, its statetable, the arcs of Q as arc, related
     # pin, timing type and when, the when of each input's energy while Q holds, its
@@ -58,6 +86,10 @@ namespace eval char {
     # its old level. The slowest of several timings of one arc is kept.
     #
     # A leakage state lists the input levels in order, then Q.
+    #
+    # A pulse entry is the input that pulses, the edge that starts the pulse, and the
+    # levels of the other inputs while Q is high. The least pulse that clears Q is searched
+    # from every entry, and the greatest of a pin's entries is kept.
     variable kinds {
         c2 {
             ports {A B Q}
@@ -120,34 +152,6 @@ namespace eval char {
                 b rise !A&RESET_B  b fall A&RESET_B
                 reset_b rise !A&!B  reset_b fall !A&!B
             }
-            sequences {
-                plain {
-                    b 1 {}    a 1 a_rise
-                    b 0 {}    a 0 a_fall
-                    a 1 {}    b 1 b_rise
-                    a 0 {}    b 0 b_fall
-                    reset_b 0 {}    reset_b 1 {}
-                    a 1 {}    b 1 b_rise    reset_b 0 reset_b_fall    reset_b 1 reset_b_rise
-                    b 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
-                    b 1 b_rise    a 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
-                    b 0 -
-                }
-                histories {
-                    b 1 {}    a 1 a_rise
-                    b 0 {}    a 0 a_fall
-                    a 1 {}    b 1 b_rise
-                    a 0 {}    b 0 b_fall
-                    b 1 {}    a 1 a_rise
-                    a 0 {}    b 0 b_fall
-                    a 1 {}    b 1 b_rise
-                    b 0 {}    a 0 a_fall
-                    reset_b 0 {}    reset_b 1 {}
-                    a 1 {}    b 1 b_rise    reset_b 0 reset_b_fall    reset_b 1 reset_b_rise
-                    b 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
-                    b 1 b_rise    a 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
-                    b 0 -
-                }
-            }
             states {
                 a0b0 {0 0 1 0}
                 a1b1 {1 1 1 1}
@@ -160,8 +164,27 @@ namespace eval char {
                 a1b0_r0 {1 0 0 0}
                 a0b1_r0 {0 1 0 0}
             }
+            pulses {
+                reset_b fall {a 1 b 0}
+                reset_b fall {a 0 b 1}
+            }
         }
     }
+
+    # The reset kind runs each C2 sequence, brought back to rest where it ends
+    # elsewhere, then clears Q from every state that holds it high and releases
+    # once into both inputs high
+    variable clear_tail {
+        reset_b 0 {}    reset_b 1 {}
+        a 1 {}    b 1 b_rise    reset_b 0 reset_b_fall    reset_b 1 reset_b_rise
+        b 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
+        b 1 b_rise    a 0 {}    reset_b 0 reset_b_fall    reset_b 1 -
+        b 0 -
+    }
+    dict set kinds c2_reset sequences [dict create \
+        plain [concat [dict get $kinds c2 sequences plain] $clear_tail] \
+        histories [concat [dict get $kinds c2 sequences histories] {b 0 {} a 0 a_fall} $clear_tail]]
+
     variable sequence plain
     variable symbols [file join $flow::root cells]
 }
@@ -451,6 +474,136 @@ proc char::leakage_deck {cells corner netlists models {kinds {}}} {
     return [join $lines \n]
 }
 
+# Tag of the held levels of a pulse entry, as a1b0
+proc char::levels_tag {levels} {
+    set tag ""
+    dict for {pin level} $levels {
+        append tag $pin$level
+    }
+    return $tag
+}
+
+# Pulse entries of a kind as pin, edge and held levels, each checked
+proc char::pulse_entries {kind} {
+    set entry [kind_entry $kind]
+    if {![dict exists $entry pulses]} {
+        return {}
+    }
+    set inputs [dict get $entry inputs]
+    foreach {pin edge levels} [dict get $entry pulses] {
+        if {$pin ni $inputs} {
+            error "kind $kind: a pulse on '$pin', which is no input"
+        }
+        if {$edge ne "fall"} {
+            error "kind $kind: only low pulses are searched, not a $edge pulse on $pin"
+        }
+        dict for {other level} $levels {
+            if {$other ni $inputs || $other eq $pin || $level ni {0 1}} {
+                error "kind $kind: bad held level '$other $level' for the pulse on $pin"
+            }
+        }
+    }
+    return [dict get $entry pulses]
+}
+
+# Pins and edges of a kind's pulses, each once, in the order of its entries
+proc char::pulse_keys {kind} {
+    set keys {}
+    foreach {pin edge levels} [pulse_entries $kind] {
+        if {"$pin $edge" ni $keys} {
+            lappend keys "$pin $edge"
+        }
+    }
+    return $keys
+}
+
+# Longest pulse of a search at one slew, in ps
+proc char::pulse_high {slew} {
+    variable pulse_reach
+    variable pulse_share
+    return [expr {$pulse_reach + $pulse_share * [ramp $slew] * 1000}]
+}
+
+# Pulse searches of a kind at one corner as a dict of search name and its settings for
+# pulse::search, with its pin, edge, held levels and their tag, slew and slew index
+proc char::pulse_searches {corner kind} {
+    variable first
+    variable pulse_guard
+    variable pulse_low
+    variable pulse_judge
+    variable pulse_span
+    set slews [dict get [grid $corner] slews]
+    set searches [dict create]
+    foreach {pin edge levels} [pulse_entries $kind] {
+        set tag [levels_tag $levels]
+        foreach slew $slews slew_index [range [llength $slews]] {
+            set name ${pin}_${slew_index}_$tag
+            set ramp [ramp $slew]
+            set high [pulse_high $slew]
+            set from [expr {$first + $high / 1000.0 + $ramp + $pulse_judge}]
+            dict set searches $name [dict create pin $pin edge $edge levels $levels tag $tag \
+                slew $slew index $slew_index source v$name node $name output q_$name \
+                start $first ramp $ramp low [expr {$pulse_low * 1e-12}] high [format %.6g [expr {$high * 1e-12}]] \
+                window [list $from [expr {$from + $pulse_span}]] guard [expr {$pulse_guard * 1e-12}]]
+        }
+    }
+    return $searches
+}
+
+# Pulse deck for a cell at a corner: every search at every slew in one session
+proc char::pulse_deck {cell corner netlist models {kind c2}} {
+    variable pulse_options
+    variable pulse_part
+    variable pulse_low
+    variable pulse_step
+    variable pulse_low_level
+    lassign [flow::condition $corner] process temperature vdd
+    set grid [grid $corner]
+    set searches [pulse_searches $corner $kind]
+    if {![dict size $searches]} {
+        error "kind $kind has no pulse to search"
+    }
+    set slews [dict get $grid slews]
+    set load [lindex [dict get $grid loads] 0]
+    set lines {}
+    lappend lines "bacelle pulse search: $cell at $corner"
+    lappend lines "* Written by char/characterise.tcl"
+    lappend lines ".lib \"$models\" $process" ".temp $temperature" ".option $pulse_options"
+    lappend lines ".include \"$netlist\""
+
+    # Start with every input high, so that Q is high, then part the inputs
+    set parted [expr {$pulse_part + [ramp [lindex $slews 0]]}]
+    lappend lines "" "Vpwr vpwr 0 $vdd" "Vhigh high 0 $vdd" \
+        "Vpart part 0 pwl(0 $vdd [format %.6gn $pulse_part] $vdd [format %.6gn $parted] 0)"
+
+    # Add one instance for each search, whose pulse source the search alters
+    set stop 0
+    set highest 0
+    dict for {name search} $searches {
+        set nets [dict create q [dict get $search output] [dict get $search pin] [dict get $search node]]
+        dict for {pin level} [dict get $search levels] {
+            dict set nets $pin [expr {$level ? "high" : "part"}]
+        }
+        lappend lines "" "V$name $name 0 pwl(0 $vdd 1 $vdd)" [instance $name $cell $kind $nets vpwr] \
+            "C$name [dict get $search output] 0 [format %.6g [expr {$load * 1e-12}]]"
+        set stop [expr {max($stop, [lindex [dict get $search window] 1])}]
+        set highest [expr {max($highest, [pulse_high [dict get $search slew]])}]
+    }
+
+    set step [max_step [lindex $slews 0]]
+    set run "tran 1p [format %.6gn [expr {$stop + 0.1}]] 0 [format %.6gn $step]"
+    lappend lines "" ".control" "set noaskquit" "let vrun = $vdd" "let vmid = [expr {$vdd / 2.0}]" \
+        "let vlow = [expr {$pulse_low_level * $vdd}]" {*}[pulse::declare $searches]
+    lappend lines {*}[pulse::search $searches [flow::bisection_steps $pulse_low $highest $pulse_step] $run {vrun vmid vlow}]
+    lappend lines ""
+    dict for {name search} $searches {
+        set where "[dict get $search pin] [dict get $search index] [dict get $search slew] [dict get $search tag]"
+        lappend lines "echo \"char: pulse $where \$&st_$name \$&lo_$name \$&hi_$name \$&pw_$name \$&qb_$name \$&qa_$name\""
+    }
+    lappend lines "echo \"char: done\"" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
 proc char::range {count} {
     set values {}
     for {set index 0} {$index < $count} {incr index} {
@@ -461,7 +614,7 @@ proc char::range {count} {
 
 # Read the char lines of a log into a dict; errors, a garbled line or a missing end fail
 proc char::read_log {text} {
-    set log [dict create points {} leak {}]
+    set log [dict create points {} leak {} pulses {}]
     foreach entry [flow::tagged_lines $text char] {
         lassign $entry line fields
         switch -regexp -matchvar match -- [lindex $fields 0] {
@@ -497,6 +650,21 @@ proc char::read_log {text} {
                     lappend values [flow::number $value "leakage of [lindex $fields 1]"]
                 }
                 dict set log leak [lindex $fields 1] $values
+            }
+            {^pulse$} {
+                if {[llength $fields] != 11 || ![string is digit -strict [lindex $fields 2]]} {
+                    error "garbled pulse line '$line'"
+                }
+                lassign $fields kind pin index slew tag
+                set what "$pin pulse at slew $index from $tag"
+                if {[dict exists $log pulses $pin $index $tag]} {
+                    error "$what is reported twice"
+                }
+                set values [list [flow::number $slew "$what, slew"]]
+                foreach value [lrange $fields 5 end] {
+                    lappend values [flow::number $value $what]
+                }
+                dict set log pulses $pin $index $tag $values
             }
             default {
                 error "garbled line '$line'"
@@ -586,6 +754,43 @@ proc char::point_figures {log point vdd {kind c2}} {
         }
     }
     return $figures
+}
+
+# Least pulses of one cell at one corner from its pulse log, in ns by slew for each pin
+# and edge. At each slew the greatest over the pin's entries is kept.
+proc char::pulse_tables {log corner {kind c2}} {
+    variable pulse_low
+    variable pulse_step
+    variable pulse_tolerance
+    variable pulse_guard
+    variable pulse_low_level
+    variable pulse_high_level
+    set vdd [lindex [flow::condition $corner] 2]
+    set slews [dict get [grid $corner] slews]
+    set entries [pulse_entries $kind]
+    set tables [dict create]
+    foreach slew $slews slew_index [range [llength $slews]] {
+        set candidates [dict create]
+        foreach {pin edge levels} $entries {
+            set tag [levels_tag $levels]
+            set what "$pin pulse at slew $slew ns from $tag"
+            if {![dict exists $log pulses $pin $slew_index $tag]} {
+                error "$what: not in the log"
+            }
+            set fields [lassign [dict get $log pulses $pin $slew_index $tag] logged]
+            if {abs($logged - $slew) > 1e-9 * $slew} {
+                error "$what: the log's slew $logged is not the grid's"
+            }
+            set limits [dict create range_low $pulse_low range_high [format %.6g [pulse_high $slew]] \
+                            step $pulse_step tolerance $pulse_tolerance guard $pulse_guard \
+                            high_level $pulse_high_level low_level $pulse_low_level]
+            dict set candidates "$pin $edge" $tag [pulse::width_ps $what $fields $vdd $limits]
+        }
+        dict for {key widths} $candidates {
+            dict lappend tables $key [expr {[dict get [slowest $widths] value] / 1000.0}]
+        }
+    }
+    return $tables
 }
 
 # Tables of one cell at one corner from its timing log: a dict of table name and its
@@ -776,6 +981,23 @@ proc char::cell_text {cell corner figures leakage} {
                     "      \}"
             }
         }
+
+        # Least pulse that clears Q
+        foreach key [pulse_keys $kind] {
+            lassign $key pulsed edge
+            if {$pulsed ne $low} {
+                continue
+            }
+            if {![dict exists $figures pulses $key]} {
+                error "$cell: no least $edge pulse of $pin"
+            }
+            set widths [dict get $figures pulses $key]
+            if {[llength $widths] != $count} {
+                error "$cell: the least $edge pulse of $pin holds [llength $widths] values, not $count"
+            }
+            lappend lines "      timing () \{" "        related_pin : \"$pin\";" "        timing_type : min_pulse_width;" \
+                {*}[table_text "        " ${edge}_constraint pulse_width_7 [list $widths] "$cell $pin"] "      \}"
+        }
         lappend lines "    \}"
     }
 
@@ -841,6 +1063,8 @@ proc char::library_text {corner cells} {
     lappend lines "  power_lut_template (energy_7x7) \{" "    variable_1 : input_transition_time;" \
         "    variable_2 : total_output_net_capacitance;" "    index_1 (\"$slews\");" "    index_2 (\"$loads\");" "  \}"
     lappend lines "  power_lut_template (input_energy_7) \{" "    variable_1 : input_transition_time;" \
+        "    index_1 (\"$slews\");" "  \}"
+    lappend lines "  lu_table_template (pulse_width_7) \{" "    variable_1 : related_pin_transition;" \
         "    index_1 (\"$slews\");" "  \}"
     dict for {cell parts} $cells {
         lassign $parts figures leakage

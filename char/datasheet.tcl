@@ -181,6 +181,40 @@ proc datasheet::figures {library cell} {
     }
     dict set result transition $transition
     dict set result loads $loads
+    dict set result pulses [pulses $library $body $cell]
+    return $result
+}
+
+# Least pulse of each pulsed pin of a cell, as a dict of pin and edge and the table's
+# transitions and widths
+proc datasheet::pulses {library body cell} {
+    set result [dict create]
+    foreach key [char::pulse_keys [char::kind $cell]] {
+        lassign $key low edge
+        set pin [string toupper $low]
+        set what "$cell: pin ($pin)"
+        set inner [lindex [liberty::single [liberty::find $body group pin $pin] $cell "pin ($pin)"] 3]
+        set found {}
+        foreach group [liberty::find $inner group timing] {
+            if {[liberty::attribute [lindex $group 3] timing_type] eq "min_pulse_width"} {
+                lappend found $group
+            }
+        }
+        set timing [liberty::single $found $what "min_pulse_width timing group"]
+        set related [liberty::attribute [lindex $timing 3] related_pin]
+        if {$related ne $pin} {
+            error "$what: the min_pulse_width group is related to '$related', not $pin"
+        }
+        set kind ${edge}_constraint
+        set table [liberty::single [liberty::find [lindex $timing 3] group $kind] $what "$kind table"]
+        set transitions [liberty::index $library $table index_1 "$what, $kind"]
+        set rows [lindex [liberty::single [liberty::find [lindex $table 3] complex values] "$what, $kind" values] 2]
+        if {[llength $rows] != 1} {
+            error "$what, $kind holds [llength $rows] rows, not 1"
+        }
+        set widths [liberty::entries [lindex $rows 0] [llength $transitions] "$what, $kind"]
+        dict set result $key [list $transitions $widths]
+    }
     return $result
 }
 
@@ -243,6 +277,17 @@ proc datasheet::timing_text {cell figures conditions liberty} {
                               {*}[lmap value [lindex $parts $position] {shown_number $value 1000 $places}]]
         }
         lappend lines {*}[list_table "$title by load (fF)" $rows]
+    }
+
+    # Least pulse of each pulsed pin, where the cell has one
+    dict for {key parts} [dict get $figures pulses] {
+        lassign $key low edge
+        lassign $parts transitions widths
+        set pin [string toupper $low]
+        set level [expr {$edge eq "fall" ? "low" : "high"}]
+        set rows [list [list pin {*}[lmap value $transitions {shown_number $value 1000 1}]] \
+                      [list "$pin $level" {*}[lmap value $widths {shown_number $value 1000 1}]]]
+        lappend lines {*}[list_table "Least $pin $level pulse (ps) by input transition (ps)" $rows]
     }
     return [join [lrange $lines 0 end-1] \n]\n
 }

@@ -294,6 +294,33 @@ proc flow::shown {path} {
     return $path
 }
 
+# Bisection steps that bring a bracket from low to high within step
+proc flow::bisection_steps {low high step} {
+    if {!($low > 0 && $high > $low && $step > 0)} {
+        error "a search needs 0 < low < high and a positive step"
+    }
+    set steps 0
+    set width [expr {$high - $low}]
+    while {$width > $step} {
+        set width [expr {$width / 2.0}]
+        incr steps
+    }
+    return $steps
+}
+
+# Commit of a checkout and whether its tree differs from it, as {commit dirty}.
+# Paths in excluded (pathspecs) do not count as changes. Outside git the commit
+# is unknown and the tree is taken as changed.
+proc flow::commit {top {excluded {}}} {
+    if {[catch {exec git -C $top rev-parse HEAD 2>/dev/null} head]} {
+        return {unknown 1}
+    }
+    set pathspecs [lmap path $excluded {string cat ":(exclude)" $path}]
+    set dirty [expr {[catch {exec git -C $top status --porcelain -- . {*}$pathspecs} changes]
+                     || [string trim $changes] ne ""}]
+    return [list $head $dirty]
+}
+
 # Cells of the library: the folders under cells/, each with its layout script
 proc flow::cells {{top ""}} {
     variable root

@@ -74,6 +74,15 @@ test edges-reset {the reset sequence times the clear from each held-high state a
     list [lsearch -all -inline -not [lmap edge [char::edges 0.1 0.01 c2_reset] {dict get $edge arc}] {}] $sides
 } -result {{a_rise a_fall b_rise b_fall b_rise reset_b_fall reset_b_rise reset_b_fall - b_rise reset_b_fall - -} {11 10 01}}
 
+test edges-reset-histories {the reset kind's histories sequence runs the C2 one back to rest, then the clears} -body {
+    set char::sequence histories
+    set arcs [lmap edge [char::edges 0.1 0.01 c2_reset] {dict get $edge arc}]
+    set char::sequence plain
+    list [llength $arcs] [lrange [lsearch -all -inline -not $arcs {}] 8 end]
+} -cleanup {
+    set char::sequence plain
+} -result {34 {a_rise a_fall b_rise reset_b_fall reset_b_rise reset_b_fall - b_rise reset_b_fall - -}}
+
 test edges-reset-clears {Q falls at each clear and holds low while RESET_B is low} -body {
     set result {}
     foreach edge [char::edges 0.1 0.01 c2_reset] {
@@ -433,7 +442,11 @@ proc flat_figures {kind corner} {
             dict set pins input_${pin}_$word [lrepeat $count 0.001]
         }
     }
-    return [dict create kind $kind tables $tables pins $pins]
+    set pulses [dict create]
+    foreach key [char::pulse_keys $kind] {
+        dict set pulses $key [lrepeat $count 0.1]
+    }
+    return [dict create kind $kind tables $tables pins $pins pulses $pulses]
 }
 
 test cell-text-reset {a reset cell holds RESET_B in its statetable and clears Q through it} -setup {
@@ -465,6 +478,317 @@ test cell-text-missing-arc {a reset cell's figures without the clear arc fail} -
 } -cleanup {
     set char::lef_folder $saved
 } -returnCodes error -match glob -result {key "delay_reset_b_fall" not known in dictionary}
+
+# Pulse search: kinds and deck
+
+test pulse-keys {the reset kind pulses RESET_B low from both held-high states, and the plain kind has no pulse} -body {
+    list [char::pulse_keys c2_reset] [char::pulse_keys c2] \
+        [lmap {pin edge levels} [char::pulse_entries c2_reset] {char::levels_tag $levels}]
+} -result {{{reset_b fall}} {} {a1b0 a0b1}}
+
+test pulse-entry-rise {a kind with a high pulse fails, since only low pulses are searched} -setup {
+    dict set char::kinds pulse_test [dict get $char::kinds c2_reset]
+    dict set char::kinds pulse_test pulses {reset_b rise {a 1 b 0}}
+} -body {
+    char::pulse_keys pulse_test
+} -cleanup {
+    dict unset char::kinds pulse_test
+} -returnCodes error -result {kind pulse_test: only low pulses are searched, not a rise pulse on reset_b}
+
+test pulse-entry-level {a kind whose pulse holds an input that it does not have fails} -setup {
+    dict set char::kinds pulse_test [dict get $char::kinds c2_reset]
+    dict set char::kinds pulse_test pulses {reset_b fall {a 1 c 0}}
+} -body {
+    char::pulse_keys pulse_test
+} -cleanup {
+    dict unset char::kinds pulse_test
+} -returnCodes error -result {kind pulse_test: bad held level 'c 0' for the pulse on reset_b}
+
+test pulse-deck-none {a kind without a pulse gets no pulse deck} -body {
+    char::pulse_deck bacelle__c2_conv_1 tt_027C_1v80 /x/cell.spice /x/models.lib c2
+} -returnCodes error -result {kind c2 has no pulse to search}
+
+set ::pulse_deck [char::pulse_deck bacelle__c2_conv_reset_1 tt_027C_1v80 /x/cell.spice /x/models.lib c2_reset]
+
+test pulse-deck-instances {the deck holds both states at every slew, each at the lightest load with its own pulse source} -body {
+    list [regexp -all -line {^Xreset_b_\d_a1b0 high part reset_b_\d_a1b0 q_reset_b_\d_a1b0 vpwr 0 vpwr 0 bacelle__c2_conv_reset_1$} $::pulse_deck] \
+        [regexp -all -line {^Xreset_b_\d_a0b1 part high reset_b_\d_a0b1 q_reset_b_\d_a0b1 vpwr 0 vpwr 0 bacelle__c2_conv_reset_1$} $::pulse_deck] \
+        [regexp -all -line {^Creset_b_\d_a[01]b[01] q_reset_b_\d_a[01]b[01] 0 5e-16$} $::pulse_deck] \
+        [regexp -all -line {^Vreset_b_\d_a[01]b[01] reset_b_\d_a[01]b[01] 0 pwl\(0 1.80 1 1.80\)$} $::pulse_deck] \
+        [regexp -line {^Vpart part 0 pwl\(0 1.80 0.2n 1.80 0.216667n 0\)$} $::pulse_deck] \
+        [regexp -all -line {^\.option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1.8e-09$} $::pulse_deck]
+} -result {7 7 14 14 1 1}
+
+test pulse-deck-search {the deck brackets, bisects 11 steps from 10 ps to 2000 ps, checks one picosecond above, and reports every search} -body {
+    list [flow::bisection_steps 10 [char::pulse_high 1.5] 1] [regexp -all -line {^repeat 11$} $::pulse_deck] \
+        [regexp -all -line {^tran 1p 8.6n 0 0.02n$} $::pulse_deck] \
+        [regexp -all -line {^\* search bracket, (high|low) end$} $::pulse_deck] \
+        [regexp -all -line {^let ck_reset_b_\d_a[01]b[01] = hi_reset_b_\d_a[01]b[01] \+ 1e-12$} $::pulse_deck] \
+        [regexp -all -line {^let hi_reset_b_6_a[01]b[01] = 2e-09$} $::pulse_deck] \
+        [regexp -all -line {^echo "char: pulse reset_b \d \S+ a[01]b[01] (\$&\w+ ?){6}"$} $::pulse_deck] \
+        [regexp -all {echo "char: done"} $::pulse_deck]
+} -result {11 1 4 2 14 2 14 1}
+
+test pulse-deck-window {each search judges Q over 1 ns from 2 ns after its longest pulse has ended} -body {
+    # slew 1.5 ns: ramp 2.5 ns, longest pulse 500 ps + 0.6 * 2.5 ns, so 1 + 2 + 2.5 + 2 ns
+    regexp -inline -line {^meas tran qa_reset_b_6_a1b0 max .*$} $::pulse_deck
+} -result {{meas tran qa_reset_b_6_a1b0 max v(q_reset_b_6_a1b0) from=7.5n to=8.5n}}
+
+# Pulse search: log lines and the least width
+
+# Pulse log at tt: every search reports a bracketed width, a1b0 at 200 ps plus 10 ps per
+# slew and a0b1 3 ps above it, unless changes gives other fields for "index tag"
+proc pulse_log {{changes {}}} {
+    set lines {}
+    dict for {name search} [char::pulse_searches tt_027C_1v80 c2_reset] {
+        set key "[dict get $search index] [dict get $search tag]"
+        set high [expr {(200 + 10 * [dict get $search index] + ([dict get $search tag] eq "a0b1" ? 3 : 0)) * 1e-12}]
+        set fields [dict create st 0 lo [expr {$high - 0.5e-12}] hi $high pw [expr {$high + 1e-12}] qb 1.8 qa 1e-7]
+        if {[dict exists $changes $key]} {
+            set fields [dict merge $fields [dict get $changes $key]]
+        }
+        if {[dict get $fields st] ne "drop"} {
+            set where "[dict get $search index] [dict get $search slew] [dict get $search tag]"
+            lappend lines "char: pulse reset_b $where [join [dict values $fields]]"
+        }
+    }
+    lappend lines "char: done"
+    return [join $lines \n]
+}
+
+# Least widths in ps from a pulse log
+proc pulse_widths {text} {
+    set tables [char::pulse_tables [char::read_log $text] tt_027C_1v80 c2_reset]
+    lmap width [dict get $tables {reset_b fall}] {format %.3f [expr {$width * 1000}]}
+}
+
+test pulse-log-reads {the least width at each slew is the greater state's upper bound plus the 1 ps guard} -body {
+    pulse_widths [pulse_log]
+} -result {204.000 214.000 224.000 234.000 244.000 254.000 264.000}
+
+test pulse-greater-first {the first state is kept where it needs the longer pulse} -body {
+    lindex [pulse_widths [pulse_log {{2 a1b0} {lo 249.5e-12 hi 250e-12 pw 251e-12}}]] 2
+} -result 251.000
+
+test pulse-greater-second {the second state is kept where it needs the longer pulse} -body {
+    lindex [pulse_widths [pulse_log {{2 a0b1} {lo 259.5e-12 hi 260e-12 pw 261e-12}}]] 2
+} -result 261.000
+
+test pulse-log-garbled {a pulse line with a word for a number fails} -body {
+    pulse_widths [pulse_log {{3 a1b0} {qa none}}]
+} -returnCodes error -result {reset_b pulse at slew 3 from a1b0: cannot read 'none' as a number}
+
+test pulse-log-short {a pulse line cut short fails} -body {
+    pulse_widths [pulse_log {{3 a1b0} {qa {}}}]
+} -returnCodes error -match glob -result {garbled pulse line 'char: pulse reset_b 3 0.122474 a1b0 0 *'}
+
+test pulse-log-missing {a log without one search fails at its slew and state} -body {
+    pulse_widths [pulse_log {{4 a0b1} {st drop}}]
+} -returnCodes error -result {reset_b pulse at slew 0.282311 ns from a0b1: not in the log}
+
+test pulse-log-twice {a search reported twice fails} -body {
+    set text [pulse_log]
+    regexp -line {^char: pulse reset_b 1 .*$} $text line
+    pulse_widths [string map [list "char: done" "$line\nchar: done"] $text]
+} -returnCodes error -result {reset_b pulse at slew 1 from a1b0 is reported twice}
+
+test pulse-log-other-slew {a search logged at another slew than the grid's fails} -body {
+    pulse_widths [string map {"reset_b 5 0.650743 a1b0" "reset_b 5 0.65 a1b0"} [pulse_log]]
+} -returnCodes error -result {reset_b pulse at slew 0.650743 ns from a1b0: the log's slew 0.65 is not the grid's}
+
+test pulse-no-bracket-short {a search whose shortest pulse already clears Q fails} -body {
+    pulse_widths [pulse_log {{0 a1b0} {st 1}}]
+} -returnCodes error -result {reset_b pulse at slew 0.01 ns from a1b0: a 10 ps pulse already clears Q, so the search has no bracket}
+
+test pulse-no-bracket-long {a search whose longest pulse does not clear Q fails} -body {
+    pulse_widths [pulse_log {{6 a0b1} {st 2}}]
+} -returnCodes error -result {reset_b pulse at slew 1.5 ns from a0b1: no pulse up to 2000 ps clears Q, so the search has no bracket}
+
+test pulse-unknown-state {a search state that is not 0, 1 or 2 fails} -body {
+    pulse_widths [pulse_log {{6 a0b1} {st 0.5}}]
+} -returnCodes error -result {reset_b pulse at slew 1.5 ns from a0b1: unknown search state '0.5'}
+
+test pulse-step-inside {a bracket of 0.99 ps has finished} -body {
+    lindex [pulse_widths [pulse_log {{1 a0b1} {lo 212.01e-12}}]] 1
+} -result 214.000
+
+test pulse-step-past {a bracket of 1.02 ps has not finished} -body {
+    pulse_widths [pulse_log {{1 a0b1} {lo 211.98e-12}}]
+} -returnCodes error -result {reset_b pulse at slew 0.0230506 ns from a0b1: the search ends with 211.980 to 213.000 ps, not within 1 ps}
+
+test pulse-width-inside {a check pulse 0.9 ps off the bound plus the guard passes} -body {
+    lindex [pulse_widths [pulse_log {{0 a1b0} {pw 201.9e-12}}]] 0
+} -result 204.000
+
+test pulse-width-past {a check pulse 1.1 ps off the bound plus the guard fails} -body {
+    pulse_widths [pulse_log {{0 a1b0} {pw 202.1e-12}}]
+} -returnCodes error -result {reset_b pulse at slew 0.01 ns from a1b0: the check pulse is 202.100 ps wide, not 201.000 ps}
+
+test pulse-cleared-inside {Q at 0.1799 V after the check pulse has cleared} -body {
+    lindex [pulse_widths [pulse_log {{5 a0b1} {qa 0.1799}}]] 5
+} -result 254.000
+
+test pulse-cleared-past {Q at 0.1801 V after the check pulse did not clear, which fails} -body {
+    pulse_widths [pulse_log {{5 a0b1} {qa 0.1801}}]
+} -returnCodes error -result {reset_b pulse at slew 0.650743 ns from a0b1: Q is at 0.1801 V after the found 254.000 ps pulse, so it did not clear again}
+
+test pulse-before-inside {Q at 1.6201 V before the check pulse is high} -body {
+    lindex [pulse_widths [pulse_log {{5 a1b0} {qb 1.6201}}]] 5
+} -result 254.000
+
+test pulse-before-past {Q at 1.6199 V before the check pulse is not high, which fails} -body {
+    pulse_widths [pulse_log {{5 a1b0} {qb 1.6199}}]
+} -returnCodes error -result {reset_b pulse at slew 0.650743 ns from a1b0: Q is at 1.62 V before the check pulse, not high}
+
+test pulse-steps {11 steps bring 10 to 2000 ps within 1 ps, and an empty bracket fails} -body {
+    list [flow::bisection_steps 10 2000 1] [flow::bisection_steps 10 11 1] [catch {flow::bisection_steps 10 10 1} message] $message
+} -result {11 0 1 {a search needs 0 < low < high and a positive step}}
+
+test pulse-fields-short {a check line with five fields fails} -body {
+    pulse::width_ps test {0 1e-10 1.01e-10 1.01e-10 1.8} 1.8 \
+        {range_low 10 range_high 2000 step 1 tolerance 1 high_level 0.9 low_level 0.1}
+} -returnCodes error -result {test: 5 search fields, not 6}
+
+# Pulse search: Liberty
+
+test cell-text-pulse {pin (RESET_B) carries the least pulse as a min_pulse_width table, and no other pin does} -setup {
+    set saved $char::lef_folder
+    set char::lef_folder [case_path arrays]
+} -body {
+    set leakage [dict create]
+    foreach state [dict keys [dict get $char::kinds c2_reset states]] {
+        dict set leakage $state 1.0
+    }
+    set figures [flat_figures c2_reset tt_027C_1v80]
+    dict set figures pulses {reset_b fall} {0.11 0.12 0.13 0.14 0.15 0.16 0.17}
+    set text [join [char::cell_text bacelle__test_10 tt_027C_1v80 $figures $leakage] \n]
+    set reset [string range $text [string first "pin (RESET_B)" $text] [string first "pin (Q)" $text]]
+    list [regexp -all {min_pulse_width} $text] \
+        [regexp {\n      timing \(\) \{\n        related_pin : "RESET_B";\n        timing_type : min_pulse_width;\n        fall_constraint \(pulse_width_7\) \{\n            values \("0.11, 0.12, 0.13, 0.14, 0.15, 0.16, 0.17"\);\n        \}\n      \}\n    \}\n} $reset]
+} -cleanup {
+    set char::lef_folder $saved
+} -result {1 1}
+
+test cell-text-no-pulse {a reset cell's figures without its least pulse fail} -setup {
+    set saved $char::lef_folder
+    set char::lef_folder [case_path arrays]
+} -body {
+    set figures [flat_figures c2_reset tt_027C_1v80]
+    dict unset figures pulses
+    char::cell_text bacelle__test_10 tt_027C_1v80 $figures {a0b0 1.0}
+} -cleanup {
+    set char::lef_folder $saved
+} -returnCodes error -result {bacelle__test_10: no least fall pulse of RESET_B}
+
+test cell-text-short-pulse {a least pulse table one value short fails} -setup {
+    set saved $char::lef_folder
+    set char::lef_folder [case_path arrays]
+} -body {
+    set figures [flat_figures c2_reset tt_027C_1v80]
+    dict set figures pulses {reset_b fall} {0.11 0.12 0.13 0.14 0.15 0.16}
+    char::cell_text bacelle__test_10 tt_027C_1v80 $figures {a0b0 1.0}
+} -cleanup {
+    set char::lef_folder $saved
+} -returnCodes error -result {bacelle__test_10: the least fall pulse of RESET_B holds 6 values, not 7}
+
+test cell-text-plain-no-pulse {a cell without a pulsed input has no min_pulse_width group} -setup {
+    set saved $char::lef_folder
+    set char::lef_folder [case_path arrays]
+} -body {
+    set text [join [char::cell_text bacelle__test_10 tt_027C_1v80 [flat_figures c2 tt_027C_1v80] {a0b0 1.0}] \n]
+    regexp -all {min_pulse_width|_constraint} $text
+} -cleanup {
+    set char::lef_folder $saved
+} -result 0
+
+test library-pulse-template {the library header has the pulse template over the related pin's transition at the grid's slews} -body {
+    regexp -inline {lu_table_template \(pulse_width_7\) \{[^\}]*\}} [char::library_text ss_n40C_1v60 {}]
+} -result [list "lu_table_template (pulse_width_7) \{
+    variable_1 : related_pin_transition;
+    index_1 (\"0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5\");
+  \}"]
+
+# Pulse search in ngspice on the sign-off netlist at one slew, and a second plain transient
+# at 5 % either side of the found width
+
+set ::reset_netlist [file join $::project_root build extracted bacelle__c2_conv_reset_1.spice]
+
+# Plain deck: each state of each factor gets its own pulse, written here as a trapezoid or,
+# under the ramp, a triangle with the ramp's slopes
+proc second_pulse_deck {width slew} {
+    lassign [flow::condition tt_027C_1v80] process temperature vdd
+    set ramp [expr {$slew / 0.6}]
+    set lines [list "pulse search second simulation" ".lib \"$::models\" $process" ".temp $temperature" \
+                   ".option klu" ".include \"$::reset_netlist\"" "Vpwr vpwr 0 $vdd" "Vhigh high 0 $vdd" \
+                   "Vpart part 0 pwl(0 $vdd 0.2n $vdd 0.25n 0)"]
+    set measures {}
+    set echo "echo \"second:"
+    foreach state {a1b0 a0b1} inputs {{high part} {part high}} {
+        foreach factor {plus minus} share {1.05 0.95} {
+            set tag ${state}_$factor
+            set pulse [expr {$width * $share}]
+            if {$pulse >= $ramp} {
+                set points [list 1n $vdd [expr {1 + $ramp}]n 0 [expr {1 + $pulse}]n 0 [expr {1 + $pulse + $ramp}]n $vdd]
+            } else {
+                set tip [expr {($pulse + $ramp) / 2}]
+                set points [list 1n $vdd [expr {1 + $tip}]n [expr {$vdd * (1 - $tip / $ramp)}] \
+                                [expr {1 + 2 * $tip}]n $vdd]
+            }
+            set from [expr {1 + $pulse + $ramp + 2}]
+            lappend lines "Vr_$tag r_$tag 0 pwl(0 $vdd $points)" \
+                "X$tag $inputs r_$tag q_$tag vpwr 0 vpwr 0 bacelle__c2_conv_reset_1" "C$tag q_$tag 0 0.5f"
+            lappend measures "meas tran m_$tag max v(q_$tag) from=${from}n to=[expr {$from + 1}]n" \
+                "meas tran w_$tag trig v(r_$tag) val=[expr {$vdd / 2}] fall=1 targ v(r_$tag) val=[expr {$vdd / 2}] rise=1"
+            append echo " $tag \$&m_$tag \$&w_$tag"
+        }
+    }
+    lappend lines ".control" "tran 1p 8n 0 2p" {*}$measures "$echo\"" "echo \"second: done\"" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+test ngspice-pulse {the least RESET_B pulse at one slew clears Q at 5 % over and not at 5 % under} -setup {
+    dict set char::grids test_corner {slews {0.122474} loads {0.0005}}
+    dict set flow::conditions test_corner {tt 27 1.80}
+} -body {
+    if {![file readable $::reset_netlist]} {
+        error "missing $::reset_netlist: make extracted writes it"
+    }
+    set folder [makeDirectory pulse]
+    flow::write_file [file join $folder pulse.sp] \
+        [char::pulse_deck bacelle__c2_conv_reset_1 test_corner $::reset_netlist $::models c2_reset]
+    puts "ngspice: pulse search at tt, 0.122474 ns"
+    set log [char::read_log [run_ngspice $folder pulse.sp]]
+    set width [lindex [dict get [char::pulse_tables $log test_corner c2_reset] {reset_b fall}] 0]
+    set states [lmap tag {a1b0 a0b1} {format "%s %.3f ps" $tag [expr {[lindex [dict get $log pulses reset_b 0 $tag] 3] * 1e12}]}]
+    puts "ngspice: least pulse [format %.3f [expr {$width * 1000}]] ps, bounds [join $states {, }]"
+
+    set folder [makeDirectory second_pulse]
+    flow::write_file [file join $folder deck.sp] [second_pulse_deck $width 0.122474]
+    puts "ngspice: second transient at 5 % either side"
+    set entries [flow::tagged_lines [run_ngspice $folder deck.sp] second]
+    if {[llength $entries] != 1 || [llength [lindex $entries 0 1]] != 12} {
+        error "garbled second simulation log"
+    }
+    set result {}
+    foreach {tag level measured} [lindex $entries 0 1] {
+        set level [flow::number $level $tag]
+        set measured [expr {[flow::number $measured $tag] * 1e9}]
+        set wanted [expr {$width * ([string match *plus $tag] ? 1.05 : 0.95)}]
+        puts [format "ngspice: %s %.3f ps wide, Q %.4g V" $tag [expr {$measured * 1000}] $level]
+        if {abs($measured - $wanted) > 0.0005} {
+            error "$tag pulse is [format %.4f $measured] ns wide, not [format %.4f $wanted] ns"
+        }
+        lappend result $tag [expr {$level < 0.18 ? "cleared" : $level > 1.62 ? "held" : "between"}]
+    }
+
+    # The state that sets the width must hold at 5 % under it
+    set greater [expr {[lindex [dict get $log pulses reset_b 0 a0b1] 3] >= [lindex [dict get $log pulses reset_b 0 a1b0] 3] ? "a0b1" : "a1b0"}]
+    list [expr {$width > 0.05 && $width < 1.0}] [dict get $result ${greater}_plus] [dict get $result ${greater}_minus] \
+        [dict get $result [expr {$greater eq "a0b1" ? "a1b0" : "a0b1"}]_plus]
+} -cleanup {
+    dict unset char::grids test_corner
+    dict unset flow::conditions test_corner
+} -result {1 cleared held cleared}
 
 # Area from the LEF
 

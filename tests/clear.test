@@ -422,7 +422,7 @@ test deck-ramps {all 74 input edges of the deck's sources take 0.125 ns} {
 } {74 0.1250}
 
 test deck-search-steps {10 to 2000 ps within 1 ps takes 11 bisection steps} {
-    list [study::search_steps 10 2000 1] [regexp -line {^repeat 11$} $::deck]
+    list [flow::bisection_steps 10 2000 1] [regexp -line {^repeat 11$} $::deck]
 } {11 1}
 
 test deck-needs-references {the kit column without the kit's netlists fails} {

@@ -374,4 +374,87 @@ test bad-option {an unknown option fails with the usage} {
     list $status [string match "*bad option '--library'*usage:*" $output]
 } {1 1}
 
+# Least pulse table of a reset cell
+
+set ::reset_cell bacelle__c2_conv_reset_1
+set ::reset_fixture [read_text [case_path datasheet reset.lib]]
+
+# Write a changed reset case, run the generator on it, and check the edit took
+proc run_reset {name {from {}} {to {}}} {
+    if {$from ne "" && [string first $from $::reset_fixture] < 0} {
+        error "no '$from' in the reset case"
+    }
+    set path [write_scratch [file join $::work reset $name.lib] [string map [list $from $to] $::reset_fixture]]
+    set out [file join $::work reset_out $name]
+    lassign [run_generator --liberty $path --out $out --cells $::reset_cell] status output
+    set path [file join $out $::reset_cell.timing.rst]
+    return [list $status $output [expr {[file exists $path] ? [read_text $path] : ""}]]
+}
+
+# Index and values of the case's pulse table
+regexp {lu_table_template \(pulse_width_7\) \{[^\}]*index_1 \("([^"]*)"\);} $::reset_fixture -> ::pulse_index
+regexp {timing_type : min_pulse_width;\s*fall_constraint \(pulse_width_7\) \{\s*values \("([^"]*)"\);} \
+    $::reset_fixture -> ::pulse_values
+set ::pulse_index [split [string map {" " ""} $::pulse_index] ,]
+set ::pulse_values [split [string map {" " ""} $::pulse_values] ,]
+lassign [run_reset plain] ::reset_status ::reset_output ::reset_timing
+set ::reset_shown [rst_tables $::reset_timing]
+set ::pulse_title "Least RESET_B low pulse (ps) by input transition (ps)"
+
+test pulse-case-read {the test's own reader finds seven transitions and seven widths in the reset case} {
+    list [llength $::pulse_index] [llength $::pulse_values] [llength [lsort -unique $::pulse_values]]
+} {7 7 7}
+
+test pulse-run {the generator writes the reset cell's files with status 0} {
+    list $::reset_status [regexp -all -line {^datasheet: wrote \S+\.(rst|svg)$} $::reset_output]
+} {0 2}
+
+test pulse-table {the pulse table's columns are index_1 and its row the fall_constraint entries, both in ps} {
+    set rows [dict get $::reset_shown $::pulse_title]
+    set header [lindex $rows 0]
+    set row [lindex $rows 1]
+    list [llength $rows] [lindex $header 0] [lindex $row 0] \
+        [mismatches [lrange $header 1 end] $::pulse_index 1000 1 transition] \
+        [mismatches [lrange $row 1 end] $::pulse_values 1000 1 width]
+} {2 pin {RESET_B low} {} {}}
+
+test pulse-table-last {the pulse table closes the file, after the arc tables, with one newline} {
+    list [lindex [dict keys $::reset_shown] end] [string match "*\n\n" $::reset_timing] \
+        [string match "*\n" $::reset_timing]
+} [list $::pulse_title 0 1]
+
+test pulse-none-plain {a cell without a pulsed input gets no pulse table} {
+    lsearch -all -inline -glob [dict keys $::shown] Least*
+} {}
+
+test pulse-missing-group {a reset cell without its min_pulse_width group fails and writes nothing} {
+    lassign [run_reset missing_group "timing_type : min_pulse_width;" "timing_type : min_period;"] status output text
+    list $status [string match "*$::reset_cell: pin (RESET_B): no min_pulse_width timing group*" $output] $text
+} {1 1 {}}
+
+test pulse-other-related {a min_pulse_width group related to another pin fails} {
+    lassign [run_reset related "related_pin : \"RESET_B\";\n        timing_type : min_pulse_width;" \
+                 "related_pin : \"A\";\n        timing_type : min_pulse_width;"] status output
+    list $status [string match "*pin (RESET_B): the min_pulse_width group is related to 'A', not RESET_B*" $output]
+} {1 1}
+
+test pulse-garbled {a garbled width fails} {
+    set from "values (\"[join $::pulse_values {, }]\")"
+    set to "values (\"[join [lreplace $::pulse_values 2 2 0.2x] {, }]\")"
+    lassign [run_reset garbled $from $to] status output
+    list $status [string match "*pin (RESET_B), fall_constraint: '0.2x' is not a number*" $output]
+} {1 1}
+
+test pulse-short {a pulse table one width short fails} {
+    set from "values (\"[join $::pulse_values {, }]\")"
+    set to "values (\"[join [lrange $::pulse_values 0 end-1] {, }]\")"
+    lassign [run_reset short $from $to] status output
+    list $status [string match "*pin (RESET_B), fall_constraint holds 6 values, not 7*" $output]
+} {1 1}
+
+test pulse-missing-template {a pulse table whose template is missing fails} {
+    lassign [run_reset template "lu_table_template (pulse_width_7)" "lu_table_template (pulse_other_7)"] status output
+    list $status [string match "*pin (RESET_B), fall_constraint: no lu_table_template (pulse_width_7)*" $output]
+} {1 1}
+
 finish

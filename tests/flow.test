@@ -461,4 +461,29 @@ test lef-missing {a missing LEF fails} -body {
     flow::add_lef_header [file join [temporaryDirectory] nosuch.lef] bacelle__c2_weak_1
 } -returnCodes error -match glob -result {cannot read *nosuch.lef}
 
+# Commit of a run
+
+test commit-states {a clean tree, a changed file, an excluded change and no git} -setup {
+    set repo [file join [temporaryDirectory] commit_repo]
+    file delete -force $repo
+    file mkdir $repo
+    exec git -C $repo init -q
+    flow::write_file [file join $repo a.txt] "a\n"
+    flow::write_file [file join $repo b.txt] "b\n"
+    exec git -C $repo add a.txt b.txt
+    exec git -C $repo -c user.name=test -c user.email=test@localhost commit -q -m first
+    set outside [file join [temporaryDirectory] commit_outside]
+    file mkdir $outside
+} -body {
+    set head [exec git -C $repo rev-parse HEAD]
+    set clean [flow::commit $repo]
+    flow::write_file [file join $repo b.txt] "changed\n"
+    set changed [flow::commit $repo]
+    set excluded [flow::commit $repo {b.txt}]
+    list [expr {[lindex $clean 0] eq $head}] [lindex $clean 1] [lindex $changed 1] [lindex $excluded 1] \
+        [flow::commit $outside]
+} -cleanup {
+    file delete -force $repo $outside
+} -result {1 0 1 0 {unknown 1}}
+
 finish

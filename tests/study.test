@@ -202,19 +202,19 @@ test run-all-statuses {run_all accepts the listed exit statuses and reports the 
 # Search length and the deck's inputs
 
 test steps-plan {0.05 to 50 fC within 0.01 fC takes 13 steps} {
-    study::search_steps 0.05 50 0.01
+    flow::bisection_steps 0.05 50 0.01
 } 13
 
 test steps-at-limit {a bracket of 1.28 halves to 0.01 in 7 steps} {
-    study::search_steps 1 2.28 0.01
+    flow::bisection_steps 1 2.28 0.01
 } 7
 
 test steps-past-limit {a bracket just past 1.28 needs an eighth step} {
-    study::search_steps 1 2.2801 0.01
+    flow::bisection_steps 1 2.2801 0.01
 } 8
 
 test steps-bad {a bracket with its ends swapped fails} {
-    catch {study::search_steps 50 0.05 0.01}
+    catch {flow::bisection_steps 50 0.05 0.01}
 } 1
 
 test reference-no-resistor {a reference netlist with no resistor fails (R14)} {
