@@ -10,6 +10,7 @@ xschem schematic, abstracted to LEF, and judged by `signoff`.
 | `bacelle__c2_conv_1` | two-input Muller C-element, conventional with staticizer, drive 1 | `doc/cells/bacelle__c2_conv_1.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
 | `bacelle__c2_sym_1` | two-input Muller C-element, van Berkel's symmetric form, drive 1 | `doc/cells/bacelle__c2_sym_1.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
 | `bacelle__c2_conv_2` | two-input Muller C-element, conventional with staticizer, drive 2 | `doc/cells/bacelle__c2_conv_2.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
+| `bacelle__c2_conv_reset_1` | two-input Muller C-element, conventional with staticizer, active-low reset (RESET_B), drive 1 | `doc/cells/bacelle__c2_conv_reset_1.rst` | schematic, layout, LEF, Liberty, Verilog with specify |
 
 Every cell carries hvtp from y = 2.34 um to its top edge, across its full
 width, so that it abuts the kit's cells in any placement, and our pfets end
@@ -21,10 +22,11 @@ with the kit's `sky130_fd_sc_hd__maj3_1` fed back, and `doc/sweep.rst` holds
 the same figures at fifteen conditions. All three meet the hold and overwrite
 limits, and `bacelle__c2_conv_1` is the smallest at 7 sites, against 8 for
 `sky130_fd_sc_hd__maj3_1` (`make study` at commit `faeaf2f`).
-`bacelle__c2_conv_2` is the winner at drive 2, the first cell of release 2.
-The release 1 block in `doc/block.rst`, a four-stage Muller pipeline with one
-C2 cell in each stage, routes with every cell as drawn and passes signoff's
-DRC and LVS. The rest of the plan (the other release 2 cells and their block)
+`bacelle__c2_conv_2` is the winner at drive 2, and `bacelle__c2_conv_reset_1`
+the winner with a reset that clears Q while RESET_B is low (9 sites, against
+13 for the kit's `maj3_1` fed back through `and2_1`). The block in
+`doc/block.rst`, a Muller pipeline with one C2 cell in each stage, routes with
+every cell as drawn and passes signoff's DRC and LVS. The rest of the plan (the other release 2 cells and their block)
 is listed in `signoff/pending`.
 
 ## Commands
@@ -44,9 +46,14 @@ stands in `signoff/pending` with its reason.
 C2 cells at the typical corner and at the slow one (ss, 1.60 V, -40 C,
 which the sweep found slower than ss at 125 C). Each cell has NLDM delay,
 transition and internal energy tables on the kit's 7 by 7 grid for its
-drive-1 `maj3_1` at that corner, pin capacitance, leakage in six states, a
-statetable with the internal node IQ and no combinational function on Q. Each
-arc to Q has a `when` on the other input. `make lib` builds them under
+drive-1 `maj3_1` at that corner, pin capacitance, leakage in every held
+state, a statetable with the internal node IQ and no combinational function
+on Q. Each arc to Q from A or B has a `when` on the other input. The reset
+cell's statetable holds RESET_B, its A and B arcs add RESET_B to their
+`when`, and RESET_B has a `clear` arc to Q and a `min_pulse_width` table, the
+least low pulse that clears Q at each input transition, found by bisection in
+ngspice (`flow/pulse.tcl`, which the clear bench shares). The characteriser
+takes a cell's kind (plain C2 or C2 with reset) from the pins of its symbol. `make lib` builds them under
 `build/lib/` with `char/characterise.tcl`, one ngspice session per cell and
 corner on the RC netlist that `signoff extract` writes, and `make update-lib`
 copies them to `lib/`. signoff holds the committed files to the rebuilt ones.
@@ -61,7 +68,8 @@ than 0.06 % and no transition by more than 0.27 %.
 `verilog/CELL.v` is each cell's behaviour from `cells/CELL/CELL.v` with a
 `specify` block in the kit's form: one conditional, positive-unate path for
 each timing group of the typical Liberty, with the group's `when` as its
-condition (`if (B) (A +=> Q)`, `if (!B) (A +=> Q)`). Its delay is the group's
+condition (`if (B) (A +=> Q)`, `if (!B) (A +=> Q)`). A `clear` arc becomes
+an edge path, `(negedge RESET_B => (Q +: RESET_B))`. Its delay is the group's
 `cell_rise` or `cell_fall` at an input transition of 0.122474 ns and a load of
 8.82 fF. Simulate with `iverilog -gspecify`, or the delays are ignored.
 `make verilog` writes them from the committed Liberty under `build/verilog/`,
@@ -102,6 +110,17 @@ the study's ramp and load, which the characteriser's own deck writer made,
 and fail a bench that swaps an input's rising and falling edges
 (`tests/faults/study_edges_swapped.patch`, applied to a copy by
 `tests/study_cross.test`).
+
+`make reset` runs the same bench with `--bench reset` at the six conditions:
+`bacelle__c2_conv_reset_1` with RESET_B high against `bacelle__c2_conv_1` and
+against the kit's `maj3_1` fed back through `and2_1`, all at 10 fF, and writes
+`build/reset/signoff/figures.tcl`. signoff runs its deck as the `reset` bench,
+with the reset cell's hold row. `make clear` runs `bench/clear.tcl`, which
+takes the reset cell and the same kit pair through reset from every state,
+the release and the first handshake after it, and searches the least RESET_B
+pulse. It writes `build/clear/signoff/figures.tcl`, and signoff runs its deck,
+`build/clear/clear.sp`, as the `clear` bench, whose row `c2_reset_fails`
+holds the count of failed reset checks to 0.
 
 `make release` runs the same bench with `--bench release` at the six
 conditions: `bacelle__c2_conv_2` with 20 fF against `bacelle__c2_conv_1` with
@@ -172,7 +191,7 @@ xschem and Magic crash when HOME is unset or empty. The flow driver and
 | `lef/` | committed LEF, written by the flow's `lef` step (its first line says so) and held equal to the rebuilt one by signoff |
 | `lib/`, `verilog/` | committed Liberty and Verilog, generated, held to the rebuilt ones by signoff |
 | `char/` | characteriser, Liberty reader, Verilog and datasheet writers, Liberty cross-checks |
-| `block/` | the release 1 pipeline: netlist, OpenROAD-flow-scripts configuration, SDC, loop check |
+| `block/` | the pipeline block: netlist, OpenROAD-flow-scripts configuration, SDC, loop check |
 | `bench/` | ngspice benches |
 | `signoff/` | sign-off configuration, the pending list, and `celements.limits.toml`, the specification's kind, kit, corners and study limits, a locked copy that `celements.toml` includes and signoff's `lock` check compares (never edit it; new rows go in `celements.toml`) |
 | `tests/` | tests of own code (`tclsh tests/all.tcl`), inputs written here (`tests/cases/`), files captured from tools (`tests/fixtures/`, each with a first line that names its source) and fault patches (`tests/faults/`) |
