@@ -179,9 +179,10 @@ every loop with its verdict.
 Results
 -------
 
-The figures below come from ``make block`` at the commit of this change.
-signoff's ``routed`` check, which runs LVS on the routed GDS, was not run for
-this change, so no device count is given here.
+The figures below come from ``make block``, run within ``make test`` at
+commit ``5f2c0e2``. signoff's ``routed`` check in the same run found no DRC
+violation in the routed GDS with KLayout and Magic, and its LVS matched 80
+devices.
 
 .. list-table::
    :header-rows: 1
@@ -264,10 +265,10 @@ ngspice sessions of 16, which run at once.
      - 0.9794 ns, or 0.9804 ns from the four start states with stages 3, 4
        and 5 low
    * - run time
-     - 113 s and 110 s for the two sessions, run at once on two cores
+     - 105 s and 108 s for the two sessions, run at once
 
 These figures come from ``tclsh tests/all.tcl block``, which runs
-``bench/pipeline.tcl``, at the commit of this change. The small rises after
+``bench/pipeline.tcl``, within ``make test`` at commit ``5f2c0e2``. The small rises after
 the release peak between 11.10 and 11.23 ns, just after ``reset`` has fallen,
 when the acknowledges and ``reset_b`` switch, and stay far below the 0.18 V
 limit. The copies are split because a trial of this bench with all 32
@@ -283,4 +284,5 @@ the release of reset.
 stage low with OpenSTA on the typical Liberty and the pre-route netlist, with
 the same 0.06 ns input transition. OpenSTA gives 0.2351 ns to ``ack_out`` and
 0.9517 ns to ``req_out``, within 0.03 % and 3.0 % of ngspice, and the test
-allows 5 % (``tclsh tests/all.tcl block`` at the commit of this change).
+allows 5 % (``tclsh tests/all.tcl block`` within ``make test`` at commit
+``5f2c0e2``).

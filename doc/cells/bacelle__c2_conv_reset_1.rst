@@ -213,7 +213,8 @@ both inputs high at five of the six conditions. The pulse widths run from 50 % t
 signoff runs the same deck as its ``clear`` bench, and its row
 ``c2_reset_fails`` holds the count of failed checks to 0 at every corner. The
 figures come from ``make clear`` at commit ``8845a1a``
-(``build/clear/signoff/figures.tcl``).
+(``build/clear/signoff/figures.tcl``), and ``make clear`` at ``c87d1cd``
+gave the same figures.
 
 Layout
 ------
@@ -392,12 +393,12 @@ load's C V^2 taken off the rising output only. Each arc from A and B takes
 at most 69 % of the same arc of the kit pair at tt_027C_1v80 and 71 % at
 ss_n40C_1v60 (89 % at fs_125C_1v60, the highest of the six conditions), and
 each transition takes less energy. The clear is the one arc where the kit
-pair is faster, by up to 15 % (at sf_n40C_1v60, 410.1 against 355.7 ps),
-because its and2 pulls Q down directly, where this cell clears through QN
-and its output inverter. Its least pulse is about half the kit pair's at
+pair is faster, at five of the six conditions and by up to 15 % (at
+sf_n40C_1v60, 410.1 against 355.7 ps). Its least pulse is about half the kit pair's at
 every condition. The arc figures come from ``make reset`` at commit
 ``8845a1a`` (``build/reset/signoff/figures.tcl``) and the reset figures from
-``make clear`` at the same commit.
+``make clear`` at the same commit. Both gave the same figures at
+``c87d1cd``.
 
 Hold
 ----
