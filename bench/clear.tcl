@@ -136,12 +136,7 @@ switch -- $command {
         }
 
         # Run ngspice, a few conditions at a time
-        set batch {}
-        foreach {condition folder} $runs {
-            lappend batch [dict create name $condition folder $folder command {ngspice -b deck.sp} \
-                               log ngspice.log statuses 0]
-        }
-        dict for {condition problem} [flow::run_all $batch $option(jobs) clear] {
+        dict for {condition problem} [flow::run_all [flow::deck_runs $runs] $option(jobs) clear] {
             fail "$condition: $problem"
         }
 

@@ -39,6 +39,16 @@ proc flow::number {value what} {
     return [expr {double($value)}]
 }
 
+# Runs of ngspice on deck.sp in each folder, from pairs of name and folder
+proc flow::deck_runs {pairs} {
+    set runs {}
+    foreach {name folder} $pairs {
+        lappend runs [dict create name $name folder $folder command {ngspice -b deck.sp} \
+                          log ngspice.log statuses 0]
+    }
+    return $runs
+}
+
 # Run commands in their folders, a few at a time, each with its output in its log.
 # A run is a dict of name, folder, command, log and the exit statuses it may end with.
 # Returns a dict of name and problem for every run that did not end well; the

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] testlib.tcl]
 source [file join $::project_root flow lib.tcl]
+source [file join $::project_root flow jobs.tcl]
 
 proc problems_of {name} {
     return [flow::check_nfet_models [read_text [case_path netlist $name.spice]]]
@@ -460,6 +461,12 @@ test lef-twice {a LEF that already has the header is refused} -body {
 test lef-missing {a missing LEF fails} -body {
     flow::add_lef_header [file join [temporaryDirectory] nosuch.lef] bacelle__c2_weak_1
 } -returnCodes error -match glob -result {cannot read *nosuch.lef}
+
+# Deck runs
+
+test deck-runs {each name and folder becomes an ngspice run on its deck.sp} -body {
+    flow::deck_runs {tt /x/tt ss /x/ss}
+} -result {{name tt folder /x/tt command {ngspice -b deck.sp} log ngspice.log statuses 0} {name ss folder /x/ss command {ngspice -b deck.sp} log ngspice.log statuses 0}}
 
 # Commit of a run
 
