@@ -58,8 +58,9 @@ takes a cell's kind (plain C2 or C2 with reset) from the pins of its symbol. `ma
 corner on the RC netlist that `signoff extract` writes, and `make update-lib`
 copies them to `lib/`. signoff holds the committed files to the rebuilt ones.
 On two cores (`taskset -c 0,1`) the characterisation of both corners takes
-163 s for ten sessions, in a CI run of 22.5 min (`bash .ci/run` on a fresh
-clone at commit `fce2a01`). Each arc is timed once, with the other input moved to its `when` value
+335 s for fourteen sessions (a timing session for each cell, a leakage
+session and the reset cell's pulse search at each corner), in a CI run of
+31.6 min (`bash .ci/run` on a fresh clone at commit `0105eb4`). Each arc is timed once, with the other input moved to its `when` value
 first. Timing each arc after both ways into its old level
 (`tclsh char/characterise.tcl --sequence histories`, commit `a6fc436`,
 compared entry by entry with the committed Liberty) moved no delay by more
