@@ -283,15 +283,7 @@ proc clear::control {columns} {
 # Renamed RC netlists of the kit construction, from a folder of the flow's pex step
 proc clear::reference_text {folder} {
     variable references
-    set parts {}
-    foreach cell $references {
-        set path [file join $folder $cell.spice]
-        if {[catch {study::reference_text [flow::read_file $path] $cell} text]} {
-            error "[flow::shown $path]: $text"
-        }
-        lappend parts [string trim $text]
-    }
-    return [join $parts \n\n]
+    return [study::kit_text reset [lmap cell $references {file join $folder $cell.spice}]]
 }
 
 # Write a whole deck. Setup holds models, corner and netlists, and is empty under signoff.
@@ -324,17 +316,11 @@ proc clear::read_log {text} {
     foreach entry [flow::tagged_lines $text clear] {
         lassign $entry line fields
         if {[lindex $fields 0] eq "setup"} {
-            if {[llength $fields] != 7 || [lindex $fields 1] ne "vdd" || [lindex $fields 3] ne "load"
-                    || [lindex $fields 5] ne "window"} {
-                error "garbled setup line '$line'"
-            }
+            set setup [study::setup_line $fields $line]
             if {[dict size [dict get $log setup]]} {
                 error "the setup line is reported twice"
             }
-            dict set log setup [dict create \
-                vdd [flow::number [lindex $fields 2] "supply"] \
-                load [flow::number [lindex $fields 4] "load"] \
-                window [flow::number [lindex $fields 6] "energy window"]]
+            dict set log setup $setup
             continue
         }
         set values [lassign $fields name kind case]
@@ -470,7 +456,7 @@ proc clear::energy_fJ {log name} {
     variable energy
     set setup [dict get $log setup]
     lassign [entry $log $name supply $energy] charge leak
-    set joules [expr {-[dict get $setup vdd] * ($charge - $leak * [dict get $setup window])}]
+    set joules [study::supply_joules $setup $charge $leak]
     if {$joules <= 0} {
         error "$name: clear energy [format %.4g [expr {$joules * 1e15}]] fJ is not positive"
     }

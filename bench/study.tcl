@@ -61,21 +61,13 @@ proc bench_entry {name} {
 # The RC netlists of a bench's kit cells, each renamed; paths default to build/pex
 proc reference_text {bench {paths {}}} {
     global top
-    set kit [study::kit $bench]
     if {![llength $paths]} {
-        set paths [lmap cell $kit {file join build pex $cell.spice}]
+        set paths [lmap cell [study::kit $bench] {file join build pex $cell.spice}]
     }
-    if {[llength $paths] != [llength $kit]} {
-        fail "--reference lists [llength $paths] netlists for the [llength $kit] kit cells [join $kit {, }]"
+    if {[catch {study::kit_text $bench [lmap path $paths {file join $top $path}]} text]} {
+        fail $text
     }
-    set texts {}
-    foreach path $paths cell $kit {
-        if {[catch {study::reference_text [read_file [file join $top $path]] $cell} text]} {
-            fail "$path: $text"
-        }
-        lappend texts [string trim $text]
-    }
-    return [join $texts \n]
+    return $text
 }
 
 # The figures of every column of one log, or fail

@@ -636,6 +636,22 @@ proc study::kit {bench} {
     return $cells
 }
 
+# The RC netlists of a bench's kit cells, each renamed, from one path for each kit cell
+proc study::kit_text {bench paths} {
+    set kit [kit $bench]
+    if {[llength $paths] != [llength $kit]} {
+        error "the reference lists [llength $paths] netlists for the [llength $kit] kit cells [join $kit {, }]"
+    }
+    set texts {}
+    foreach path $paths cell $kit {
+        if {[catch {reference_text [flow::read_file $path] $cell} text]} {
+            error "[flow::shown $path]: $text"
+        }
+        lappend texts [string trim $text]
+    }
+    return [join $texts \n\n]
+}
+
 # Cells that a bench's held wrappers place
 proc study::held_cells {bench} {
     set entry [bench $bench]
@@ -710,14 +726,7 @@ proc study::read_log {text} {
             continue
         }
         if {[lindex $fields 0] eq "setup"} {
-            if {[llength $fields] != 7 || [lindex $fields 1] ne "vdd" || [lindex $fields 3] ne "load"
-                    || [lindex $fields 5] ne "window"} {
-                error "garbled setup line '$line'"
-            }
-            dict set log setup [dict create \
-                vdd [flow::number [lindex $fields 2] "supply"] \
-                load [flow::number [lindex $fields 4] "load"] \
-                window [flow::number [lindex $fields 6] "energy window"]]
+            dict set log setup [setup_line $fields $line]
             continue
         }
         lassign $fields name kind case
@@ -747,6 +756,24 @@ proc study::read_log {text} {
         dict set log columns $name $kind $case $values
     }
     return $log
+}
+
+# Supply, load and energy window of a setup line's fields, as a dict
+proc study::setup_line {fields line} {
+    if {[llength $fields] != 7 || [lindex $fields 1] ne "vdd" || [lindex $fields 3] ne "load"
+            || [lindex $fields 5] ne "window"} {
+        error "garbled setup line '$line'"
+    }
+    return [dict create \
+        vdd [flow::number [lindex $fields 2] "supply"] \
+        load [flow::number [lindex $fields 4] "load"] \
+        window [flow::number [lindex $fields 6] "energy window"]]
+}
+
+# Energy in J that a supply gave over a setup's window, less its leakage: the charge
+# integrated over the window and the current at its end, both as the source reports them
+proc study::supply_joules {setup charge leak} {
+    return [expr {-[dict get $setup vdd] * ($charge - $leak * [dict get $setup window])}]
 }
 
 # Take one entry of a read log, failing when it is missing
@@ -803,7 +830,7 @@ proc study::energy {log name arc} {
     set setup [dict get $log setup]
     lassign [entry $log $name supply $arc] charge leak
     set vdd [dict get $setup vdd]
-    set joules [expr {-$vdd * ($charge - $leak * [dict get $setup window])}]
+    set joules [supply_joules $setup $charge $leak]
     if {[string match *_rise $arc]} {
         set joules [expr {$joules - [log_load $log $name] * $vdd * $vdd}]
     }

@@ -75,6 +75,21 @@ test run-missing-held-netlist {a run whose netlists lack the held cell fails bef
     file delete -force $folder
 } -result {1 1 0}
 
+# Shared readers
+
+test supply-joules {a supply's energy is its charge less the leakage over the window, times the supply} -body {
+    # 20 fC drawn, 1 uA of leakage over 3.5 ns is 3.5 fC, so 16.5 fC at 1.8 V is 29.7 fJ
+    format %.4g [study::supply_joules {vdd 1.8 load 1e-14 window 3.5e-9} -2e-14 -1e-6]
+} -result 2.97e-14
+
+test setup-line-garbled {a setup line with a field out of place fails} -body {
+    study::setup_line {setup vdd 1.8 window 1e-14 load 3.5e-9} "study: setup vdd 1.8 window 1e-14 load 3.5e-9"
+} -returnCodes error -result {garbled setup line 'study: setup vdd 1.8 window 1e-14 load 3.5e-9'}
+
+test kit-text-missing {a kit netlist that cannot be read fails, naming it} -body {
+    study::kit_text reset [list [case_path release maj3_1_rc.spice] [file join [temporaryDirectory] nokit_and2_1.spice]]
+} -returnCodes error -match glob -result {*nokit_and2_1.spice: cannot read *}
+
 # Post step, on the study lines of one run
 
 test post-reset {post prints the reset cell's hold and the ratios of its slowest arcs} -body {
