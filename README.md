@@ -24,7 +24,8 @@ limits, and `bacelle__c2_conv_1` is the smallest at 7 sites, against 8 for
 `sky130_fd_sc_hd__maj3_1` (`make study` at commit `faeaf2f`).
 `bacelle__c2_conv_2` is the winner at drive 2, and `bacelle__c2_conv_reset_1`
 the winner with a reset that clears Q while RESET_B is low (9 sites, against
-13 for the kit's `maj3_1` fed back through `and2_1`). The block in
+13 for the kit's `maj3_1` fed back through `and2_1`, by the LEF sizes, with
+signoff's `lvs` area of 11.261 um^2 in `make test` at commit `5f2c0e2`). The block in
 `doc/block.rst`, a Muller pipeline with one C2 cell in each stage, routes with
 every cell as drawn and passes signoff's DRC and LVS. The rest of the plan (the other release 2 cells and their block)
 is listed in `signoff/pending`.
