@@ -40,7 +40,7 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/bacelle_pipeline/base
 BLOCK := $(foreach view,odb gds v sdc,build/block/6_final.$(view))
 JOBS ?= 2
 
-.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck release-deck reset-deck clear-deck lib verilog lib-cross fingers datasheets block test test-own signoff update-lef update-lib update-verilog fight drive study sweep release reset clear clean
+.PHONY: all views schematic layout gds lef lvs pex extracted arrays study-deck release-deck reset-deck clear-deck lib verilog lib-cross fingers datasheets block test test-own signoff update-lef update-lib update-verilog fight drive study sweep release reset clear clear-pulse clean
 .SECONDEXPANSION:
 
 all: views
@@ -198,6 +198,11 @@ reset: views
 # build/clear/signoff/figures.tcl
 clear: views
 	tclsh bench/clear.tcl run --conditions study --jobs $(JOBS)
+
+# the reset cell's RESET_B pulses of each committed Liberty's min_pulse_width, at
+# every Q load up to max_capacitance, into build/clear_pulse/figures.tcl
+clear-pulse: views
+	tclsh bench/clear_pulse.tcl run --jobs $(JOBS)
 
 # copy rebuilt views over the committed ones
 update-lef: $(LEFS)
