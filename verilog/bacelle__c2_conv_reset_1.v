@@ -42,12 +42,12 @@ module bacelle__c2_conv_reset_1 (
     assign Q = state;
 
     specify
-        if (B&RESET_B) (A +=> Q) = (0.260002, 0.260002);
-        if (!B&RESET_B) (A +=> Q) = (0.332818, 0.332818);
-        if (A&RESET_B) (B +=> Q) = (0.26162, 0.26162);
-        if (!A&RESET_B) (B +=> Q) = (0.332752, 0.332752);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.258129, 0.258129);
-        if (A&B) (RESET_B +=> Q) = (0.272196, 0.272196);
+        if (B&RESET_B) (A +=> Q) = (0.273857, 0.273857);
+        if (!B&RESET_B) (A +=> Q) = (0.373445, 0.373445);
+        if (A&RESET_B) (B +=> Q) = (0.275602, 0.275602);
+        if (!A&RESET_B) (B +=> Q) = (0.373812, 0.373812);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.285833, 0.285833);
+        if (A&B) (RESET_B +=> Q) = (0.285904, 0.285904);
     endspecify
 
 endmodule

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bacelle__c2_conv_reset_1 conventional C-element with staticizer and active-low reset} -320 -560 0 0 0.5 0.5 {}
+T {bacelle__c2_conv_reset_1 conventional C-element with staticizer and active-low reset, the staticizer driven by its own inverter} -320 -560 0 0 0.5 0.5 {}
 N 20 -460 20 -430 {lab=VPWR}
 N 200 -460 200 -430 {lab=VPWR}
 N 320 -460 320 -430 {lab=VPWR}
@@ -39,13 +39,13 @@ N 140 -400 160 -400 {lab=A}
 N 200 -400 240 -400 {lab=VPB}
 N 260 -400 280 -400 {lab=B}
 N 320 -400 360 -400 {lab=VPB}
-N 140 -300 160 -300 {lab=Q}
+N 140 -300 160 -300 {lab=QI}
 N 200 -300 240 -300 {lab=VPB}
 N -40 -160 -20 -160 {lab=B}
 N 20 -160 60 -160 {lab=VNB}
 N -40 -60 -20 -60 {lab=A}
 N 20 -60 60 -60 {lab=VNB}
-N 140 -160 160 -160 {lab=Q}
+N 140 -160 160 -160 {lab=QI}
 N 200 -160 240 -160 {lab=VNB}
 N 140 -60 160 -60 {lab=A}
 N 200 -60 240 -60 {lab=VNB}
@@ -244,13 +244,13 @@ C {devices/lab_pin.sym} 140 -400 0 0 {name=l10 lab=A}
 C {devices/lab_pin.sym} 240 -400 0 1 {name=l11 lab=VPB}
 C {devices/lab_pin.sym} 260 -400 0 0 {name=l12 lab=B}
 C {devices/lab_pin.sym} 360 -400 0 1 {name=l13 lab=VPB}
-C {devices/lab_pin.sym} 140 -300 0 0 {name=l14 lab=Q}
+C {devices/lab_pin.sym} 140 -300 0 0 {name=l14 lab=QI}
 C {devices/lab_pin.sym} 240 -300 0 1 {name=l15 lab=VPB}
 C {devices/lab_pin.sym} -40 -160 0 0 {name=l16 lab=B}
 C {devices/lab_pin.sym} 60 -160 0 1 {name=l17 lab=VNB}
 C {devices/lab_pin.sym} -40 -60 0 0 {name=l18 lab=A}
 C {devices/lab_pin.sym} 60 -60 0 1 {name=l19 lab=VNB}
-C {devices/lab_pin.sym} 140 -160 0 0 {name=l20 lab=Q}
+C {devices/lab_pin.sym} 140 -160 0 0 {name=l20 lab=QI}
 C {devices/lab_pin.sym} 240 -160 0 1 {name=l21 lab=VNB}
 C {devices/lab_pin.sym} 140 -60 0 0 {name=l22 lab=A}
 C {devices/lab_pin.sym} 240 -60 0 1 {name=l23 lab=VNB}
@@ -308,3 +308,46 @@ C {devices/lab_pin.sym} 620 -460 0 1 {name=l38 lab=VPWR}
 C {devices/lab_pin.sym} 620 -340 0 1 {name=l39 lab=QN}
 C {devices/lab_pin.sym} 560 -400 0 0 {name=l40 lab=RESET_B}
 C {devices/lab_pin.sym} 660 -400 0 1 {name=l41 lab=VPB}
+N 780 -360 780 -330 {lab=VPWR}
+N 780 -270 780 -230 {lab=QI}
+N 780 -230 780 -190 {lab=QI}
+N 780 -130 780 -100 {lab=VGND}
+N 720 -300 740 -300 {lab=QN}
+N 780 -300 820 -300 {lab=VPB}
+N 720 -160 740 -160 {lab=QN}
+N 780 -160 820 -160 {lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -300 0 0 {name=MPI
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -160 0 0 {name=MNI
+W=0.36
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=special_nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -360 0 1 {name=l42 lab=VPWR}
+C {devices/lab_pin.sym} 780 -100 0 1 {name=l43 lab=VGND}
+C {devices/lab_pin.sym} 720 -300 0 0 {name=l44 lab=QN}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l45 lab=VPB}
+C {devices/lab_pin.sym} 720 -160 0 0 {name=l46 lab=QN}
+C {devices/lab_pin.sym} 820 -160 0 1 {name=l47 lab=VNB}
+C {devices/lab_wire.sym} 780 -230 0 0 {name=l48 lab=QI}

@@ -13,27 +13,36 @@ set op 0.675
 # and gates alternate as VGND, R, NRST, B2, NFB, A2, NRST, A, NMID, B, QN, QG,
 # NFB on the nfet side and QN, R, VPWR, B2, PFB, A2, VPWR, A, PMID, B, QN, QG,
 # PFB on the pfet side. The pfet network has four nodes of odd degree, so the
-# output pair cannot share its strip and stands on its own on the right, Q
-# end first, next to the staticizer gate.
+# two inverters on QN stand in their own strip on the right: QI, FB, the
+# shared supplies, OUT, then Q. QI drives the staticizer gate QG, so that Q's
+# load does not hold the staticizer on after a short reset pulse. The FB pair
+# is minimum width, so the strip steps up to the output pair's width just
+# right of FB, one poly spacing from its gate.
 set core_gaps {0.265 0.28 0.28 0.28 0.21 0.35 0.265}
 set core_names {R B2 A2 A B QG}
-set q_track 7
+set sites 10
+set q_track 9
 
 set xleft [expr {$row::keepout(diff)}]
 set core_right [shape::columns $xleft $core_gaps $core_names $gate g0 g1]
 
-# Centre the Q contacts on the Q pin track. They stand 0.06 um in from the
-# strip end (licon.5c), because two n cuts leave too little room above and
-# below them.
-set q_mid [row::pin_x $q_track]
-set out_left [expr {$q_mid - $rule::licon_size / 2.0 - $rule::diff_licon_end}]
-set out_gaps [list [expr {$rule::diff_licon_end + $rule::licon_size + $rule::licon_gate}] \
-                  [expr {$rule::licon_gate + $rule::licon_size + $rule::diff_licon}]]
-set out_right [shape::columns $out_left $out_gaps {OUT} $gate g0 g1]
+# Push the inverter strip to the right edge, so that the Q contacts come as
+# close as they can to the Q pin track. The end contacts stand 0.06 um in
+# from the strip ends (licon.5c), because two n cuts leave too little room
+# above and below them.
+set end_gap [expr {$rule::diff_licon_end + $rule::licon_size + $rule::licon_gate}]
+set step_gap [expr {$rule::poly_diff + $rule::diff_licon + $rule::licon_size + $rule::licon_gate}]
+set out_gaps [list $end_gap $step_gap $end_gap]
+set out_width [shape::columns 0 $out_gaps {FB OUT} $gate g0 g1]
+set out_left [expr {[row::width $sites] - $row::keepout(diff) - $out_width}]
+set out_right [shape::columns $out_left $out_gaps {FB OUT} $gate g0 g1]
 if {$out_left - $core_right < $rule::diff_space - $shape::slack} {
-    error "the output strip is [expr {$out_left - $core_right}] um from the core strip"
+    error "the inverter strip is [expr {$out_left - $core_right}] um from the core strip"
 }
-set sites [row::sites_for [expr {$out_right + $row::keepout(diff)}]]
+set out_step [expr {$g1(FB) + $rule::poly_diff}]
+if {$g0(OUT) - $out_step < $rule::diff_past_gate - $shape::slack} {
+    error "the strip steps [expr {$g0(OUT) - $out_step}] um from the OUT gate (poly.7)"
+}
 
 draw::frame bacelle__c2_conv_reset_1 $sites
 set h $row::height
@@ -42,8 +51,10 @@ set h $row::height
 set nb $row::ndiff_y0
 set nt [expr {$nb + $wn}]
 set ntout [expr {$nb + $on}]
+set ntfb [expr {$nb + $wn}]
 set pt_out $row::pdiff_y1
 set pb_out [expr {$pt_out - $op}]
+set pbfb [expr {$pt_out - $wp}]
 
 # B crosses to B2 on a poly bar above the pfets, so the core pfets end low
 # enough for the bar to keep poly spacing to the other gate ends.
@@ -81,22 +92,26 @@ if {$pfb0 - $gc1 < $rule::li_space - $shape::slack} {
     error "the PFB wire is [expr {$pfb0 - $gc1}] um from the gate contacts (li.3)"
 }
 
-# The output gate contact sits between the output diffusions, inside the
-# standard NPC band.
+# The inverters' gate contact sits on a poly bar between the strip's
+# diffusions, inside the standard NPC band.
 set oc0 [expr {$ntout + $rule::polycont_diff}]
 if {$pb_out - ($oc0 + $rule::licon_size) < $rule::polycont_pdiff - $shape::slack} {
-    error "the output gate contact is too close to the output pfet (licon.9, psdm.5a)"
+    error "the inverter gate contact is too close to the pfets (licon.9, psdm.5a)"
 }
 
 # diffusions
 draw::rect ndiff $xleft $nb $core_right $nt
 draw::rect pdiff $xleft $pb $core_right $pt
-draw::rect ndiff $out_left $nb $out_right $ntout
-draw::rect pdiff $out_left $pb_out $out_right $pt_out
+draw::rect ndiff $out_left $nb $out_step $ntfb
+draw::rect ndiff $out_step $nb $out_right $ntout
+draw::rect pdiff $out_left $pbfb $out_step $pt_out
+draw::rect pdiff $out_step $pb_out $out_right $pt_out
 set nband [list $xleft $nb $core_right $nt]
 set pband [list $xleft $pb $core_right $pt]
-set nout [list $out_left $nb $out_right $ntout]
-set pout [list $out_left $pb_out $out_right $pt_out]
+set n_fb [list $out_left $nb $out_step $ntfb]
+set p_fb [list $out_left $pbfb $out_step $pt_out]
+set nout [list $out_step $nb $out_right $ntout]
+set pout [list $out_step $pb_out $out_right $pt_out]
 
 # gates; B and B2 rise to the bar
 foreach name $core_names {
@@ -106,6 +121,7 @@ foreach name $core_names {
         draw::gate $g0($name) $gate -nfet [list $nb $nt] -pfet [list $pb $pt]
     }
 }
+draw::gate $g0(FB) $gate -nfet [list $nb $ntfb] -pfet [list $pbfb $pt_out]
 draw::gate $g0(OUT) $gate -nfet [list $nb $ntout] -pfet [list $pb_out $pt_out]
 draw::rect poly $g0(B2) $bar0 $g1(B) $bar1
 
@@ -120,18 +136,19 @@ set column(NFB) [gap_contact $g1(B2) $g0(A2)]
 set column(NRST1) [gap_contact $g1(A2) $g0(A)]
 set column(QN) [expr {$g0(QG) - $rule::licon_gate - $rule::licon_size}]
 set column(NFB1) [expr {$core_right - $rule::diff_licon - $rule::licon_size}]
-set column(Q) [expr {$out_left + $rule::diff_licon_end}]
-set column(out_right) [expr {$out_right - $rule::diff_licon - $rule::licon_size}]
+set column(QI) [expr {$out_left + $rule::diff_licon_end}]
+set column(supply) [expr {$out_step + $rule::diff_licon}]
+set column(Q) [expr {$out_right - $rule::diff_licon_end - $rule::licon_size}]
 
 # supply contacts to the rails
 draw::licon ndiffc [shape::cut $column(end) $nc_rail] h -in $nband -bottom 0
 foreach name {NRST NRST1} {
     draw::licon pdiffc [shape::cut $column($name) $pc0] h -in $pband -top $h
 }
-foreach cut [shape::cut_column $column(out_right) $nc_rail 2] {
+foreach cut [shape::cut_column $column(supply) $nc_rail 2] {
     draw::licon ndiffc $cut h -in $nout -bottom 0
 }
-foreach cut [shape::cut_column $column(out_right) $pc_out0 2] {
+foreach cut [shape::cut_column $column(supply) $pc_out0 2] {
     draw::licon pdiffc $cut h -in $pout -top $h
 }
 
@@ -174,10 +191,18 @@ set strap1 [expr {[lindex $via(QN,n) 2] + $rule::met1_mcon}]
 set strap0 [expr {$strap1 - $rule::met1_width}]
 draw::rect metal1 $strap0 [expr {$nm0 - $rule::met1_mcon}] $strap1 [expr {$pc1 + $rule::met1_mcon}]
 
-# Q drains, two cuts a side, on one li1 column
+# QI drains, one cut a side, on one li1 column
+set qi_ncut [shape::cut $column(QI) $nc0]
+set qi_pcut [shape::cut $column(QI) [expr {$pc_out1 - $rule::licon_size}]]
+set qi_column [shape::li_span v $qi_ncut $qi_pcut]
+draw::licon ndiffc $qi_ncut $qi_column -in $n_fb
+draw::licon pdiffc $qi_pcut $qi_column -in $p_fb
+
+# Q drains, two cuts a side, on one li1 column that reaches the pin track
 set q_ncuts [shape::cut_column $column(Q) $nc0 2]
 set q_pcuts [shape::cut_column $column(Q) $pc_out0 2]
-set q_column [shape::li_span v {*}$q_ncuts {*}$q_pcuts]
+set q_column [shape::stretch [shape::li_span v {*}$q_ncuts {*}$q_pcuts] \
+                  -right [expr {[row::pin_x $q_track] + $row::pin_half}]]
 foreach cut $q_ncuts {
     draw::licon ndiffc $cut $q_column -in $nout
 }
@@ -185,12 +210,12 @@ foreach cut $q_pcuts {
     draw::licon pdiffc $cut $q_column -in $pout
 }
 
-# Output gate contact on a flag clear of the Q column, with the QN strap
+# Inverter gate contact on a poly bar from FB to OUT, with the QN strap
 # brought to it on met1
-set out_x [expr {$column(Q) + $rule::licon_size + $rule::li_space}]
-set out_cut [shape::cut $out_x $oc0]
+set out_cut [shape::cut $column(supply) $oc0]
 draw::licon polycont $out_cut v \
-    -pad [shape::stretch [shape::around $out_cut v $rule::poly_licon $rule::poly_licon_end] -left $g0(OUT)]
+    -pad [shape::stretch [shape::around $out_cut v $rule::poly_licon $rule::poly_licon_end] \
+              -left $g0(FB) -right $g1(OUT)]
 draw::mcon $out_cut h -left $strap0
 
 # Join A2 to A across the NRST gap, with the A pin on the contact
@@ -203,12 +228,12 @@ set r_cut [shape::cut [expr {($g0(R) + $g1(R)) / 2.0 - $rule::licon_size / 2.0}]
 draw::licon polycont $r_cut h -pad v -right [expr {[row::pin_x 1] + $row::pin_half}]
 
 # Flag B and QG into the gaps on their right. The QG landing runs right to
-# the Q column.
+# the QI column.
 foreach name {B QG} {
     set flag($name) [shape::cut [expr {$g0($name) + $rule::poly_licon}] $gc0]
 }
 draw::licon polycont $flag(B) h -pad v
-draw::licon polycont $flag(QG) h -pad v -right [lindex $q_column 2]
+draw::licon polycont $flag(QG) h -pad v -right [lindex $qi_column 2]
 
 # Cover the gate contacts above the NPC band with one shape, so that no notch
 # is left narrower than the NPC spacing
