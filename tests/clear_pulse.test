@@ -56,8 +56,8 @@ test liberty-ss {the shipped ss Liberty gives 7 transitions, 7 widths, max_capac
     liberty_summary [file join $::project_root lib bacelle__ss_n40C_1v60.lib]
 } {7 7 0.2479653 7 7}
 
-test liberty-tt-values {the tt table's ends and its supply and temperature} {
-    set figures [clear_pulse::liberty_figures [file join $::project_root lib bacelle__tt_027C_1v80.lib]]
+test liberty-tt-values {the cut-down tt case's table ends and its supply and temperature} {
+    set figures [clear_pulse::liberty_figures $::trimmed]
     list [lindex [dict get $figures transitions] 0] [lindex [dict get $figures transitions] end] \
         [lindex [dict get $figures widths] 0] [lindex [dict get $figures widths] end] \
         [lindex [dict get $figures used_loads] 0] [dict get $figures vdd] [dict get $figures temperature]
@@ -234,9 +234,9 @@ test shapes-ngspice {in ngspice both shapes are as wide as asked within 0.05 ps,
     set misses
 } {}
 
-# Plan and deck
+# Plan and deck, from the cut-down tt case, whose table stays as it was cut
 
-set ::tt_figures [clear_pulse::liberty_figures [file join $::project_root lib bacelle__tt_027C_1v80.lib]]
+set ::tt_figures [clear_pulse::liberty_figures $::trimmed]
 set ::tt_plan [clear_pulse::plan $::tt_figures]
 
 test plan-cases {the plan holds 2 states, 7 transitions and 7 loads} {
@@ -549,10 +549,14 @@ proc signoff_run {} {
     return [list $status $output [clear_pulse::read_log $log]]
 }
 
+# The bench under signoff reads the shipped tt Liberty, so these cases plan from it too
+set ::shipped_plan [clear_pulse::plan [clear_pulse::liberty_figures [file join $::project_root lib bacelle__tt_027C_1v80.lib]]]
+set ::second_case [lsearch -inline -index 1 $::shipped_plan a0b1_k3_l3]
+
 test signoff-run {the bench runs as signoff runs it and prints its figure once, with a line for each failed case} -body {
     lassign [signoff_run] status output ::bench_log
     set count [regexp -all -line {^c2_reset_pulse_fails = (\d+)$} $output -> figure]
-    set results [clear_pulse::judge $::bench_log $::tt_plan 1.8]
+    set results [clear_pulse::judge $::bench_log $::shipped_plan 1.8]
     set failed [llength [clear_pulse::failed $results]]
     puts "c2_reset_pulse_fails = $figure at $flow::typical"
     list $status $count [expr {$figure == $failed}] [expr {[regexp -all -line {^clear_pulse: fail } $output] == $failed}] \
@@ -561,20 +565,20 @@ test signoff-run {the bench runs as signoff runs it and prints its figure once, 
 
 proc second_run {} {
     lassign [flow::condition $flow::typical] process temperature vdd
-    set ramp [expr {0.122474 / 0.6}]
-    set width [expr {0.21765 * 1.05}]
+    set ramp [expr {[dict get $::second_case transition] / 0.6}]
+    set width [dict get $::second_case width]
     if {$width < $ramp} {
         error "the pulse is under its ramp: this deck writes trapezoids only"
     }
     set start $clear_pulse::pulse_start
-    lassign [clear_pulse::window $::tt_plan] from to
+    lassign [clear_pulse::window $::shipped_plan] from to
     set lines [list "RESET_B pulse second simulation" ".lib \"[flow::models]\" $process" ".temp $temperature" \
                    ".option klu" ".include \"$::netlist\"" "Vpwr vpwr 0 $vdd" \
                    "Va a 0 pwl(0 0 0.2n 0 0.325n $vdd 15n $vdd 15.125n 0)" "Vb b 0 pwl(0 0 0.2n 0 0.325n $vdd)" \
                    [format "Vrb rb 0 pwl(0 %s %.9gn %s %.9gn 0 %.9gn 0 %.9gn %s)" $vdd $start $vdd [expr {$start + $ramp}] \
                         [expr {$start + $width}] [expr {$start + $width + $ramp}] $vdd] \
                    "Xcell a b rb q vpwr 0 vpwr 0 bacelle__c2_conv_reset_1" "Cq q 0 8.821836f" \
-                   ".control" [format "tran 1p %.9gn 0 10p" $to] \
+                   ".control" [format "tran 1p %.9gn 0 10p" [expr {$to + 0.1}]] \
                    [format "meas tran before find v(q) at=%.9gn" [expr {$start - 0.05}]] \
                    [format "meas tran final find v(q) at=%.9gn" $to] \
                    "meas tran width trig v(rb) val=[expr {$vdd / 2}] fall=1 targ v(rb) val=[expr {$vdd / 2}] rise=1" \
@@ -601,7 +605,7 @@ test second-case {a single instance at transition index 3, a0b1 and 8.821836 fF 
     puts [format "bench: Q %.4f V before, %.4f V at most after; single instance: %.4f V before, %.4f V at the end, %.3f ps wide" \
               $bench_before $bench_after $before $final [expr {$width * 1e12}]]
     list [expr {($bench_after < 0.18) == ($final < 0.18)}] [near $final $bench_after 0.02] [near $before $bench_before 0.02] \
-        [near [expr {$width * 1e12}] 228.5325 0.5]
+        [near [expr {$width * 1e12}] [expr {[dict get $::second_case width] * 1000}] 0.5]
 } -result {1 1 1 1}
 
 finish
