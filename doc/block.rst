@@ -179,10 +179,10 @@ every loop with its verdict.
 Results
 -------
 
-The figures below come from ``make block``, run within ``make test`` at
-commit ``5f2c0e2``. signoff's ``routed`` check in the same run found no DRC
-violation in the routed GDS with KLayout and Magic, and its LVS matched 80
-devices.
+The figures below come from ``make block`` at commit ``3abbb2d``. signoff's
+``routed`` check (``signoff run signoff/celements.toml`` at the same commit)
+found no DRC violation in the routed GDS with KLayout and Magic, and its LVS
+matched 82 devices.
 
 .. list-table::
    :header-rows: 1
@@ -192,23 +192,23 @@ devices.
    * - die
      - 46 um by 46 um
    * - instances
-     - 178: 5 C2 cells, 4 ``nor2_1``, 2 ``inv_1``, 15 ``tapvpwrvgnd_1``,
-       152 fill cells (16 ``fill_1``, 13 ``fill_2``, 29 ``fill_4``,
+     - 181: 5 C2 cells, 4 ``nor2_1``, 2 ``inv_1``, 15 ``tapvpwrvgnd_1``,
+       155 fill cells (17 ``fill_1``, 18 ``fill_2``, 26 ``fill_4``,
        94 ``fill_8``)
    * - area
-     - 98 um\ :sup:`2` of cells in a core of 1236 um\ :sup:`2` (8 %), of
-       which the C2 cells and the kit gates take 79 um\ :sup:`2` and the taps
+     - 99 um\ :sup:`2` of cells in a core of 1236 um\ :sup:`2` (8 %), of
+       which the C2 cells and the kit gates take 80 um\ :sup:`2` and the taps
        19 um\ :sup:`2`
    * - detailed-route violations
-     - 6 after the first iteration, 0 at the end
+     - 8 after the first iteration, 0 at the end
    * - wire length
-     - 147 um on met1 to met3, 67 vias
+     - 150 um on met1 to met3, 69 vias
    * - loops
      - 7 listed by OpenSTA (the loops closed by ``stage_2_ack``,
        ``stage_3_ack`` and ``stage_4_ack`` once for each of the two B arcs of
        stages 2, 3 and 4), 0 left open
    * - run time
-     - 40 s for the flow's own steps, by the elapsed times that
+     - 22 s for the flow's own steps, by the elapsed times that
        OpenROAD-flow-scripts prints for each step
 
 Simulation
@@ -258,20 +258,19 @@ ngspice sessions of 16, which run at once.
    * - stage outputs under reset
      - 0.26 uV to 3.1 uV
    * - highest stage output from the release of reset to ``req_in``
-     - 3.9 mV to 24 mV (stage 4 at most 14 mV)
+     - 22 mV to 24 mV
    * - ``req_in`` to ``ack_out``, 50 % to 50 %
      - 0.2352 ns
    * - ``req_in`` to ``req_out``, 50 % to 50 %
-     - 0.9794 ns, or 0.9804 ns from the four start states with stages 3, 4
-       and 5 low
+     - 0.9892 ns to 0.9893 ns, or 0.9901 ns from the four start states with
+       stages 3, 4 and 5 low
    * - run time
-     - 105 s and 108 s for the two sessions, run at once
+     - 115 s and 128 s for the two sessions, run at once
 
 These figures come from ``tclsh tests/all.tcl block``, which runs
-``bench/pipeline.tcl``, within ``make test`` at commit ``5f2c0e2``. The small rises after
-the release peak between 11.10 and 11.23 ns, just after ``reset`` has fallen,
-when the acknowledges and ``reset_b`` switch, and stay far below the 0.18 V
-limit. The copies are split because a trial of this bench with all 32
+``bench/pipeline.tcl``, at commit ``3abbb2d``. The small rises after the
+release come just after ``reset`` has fallen, when the acknowledges and
+``reset_b`` switch, and stay far below the 0.18 V limit. The copies are split because a trial of this bench with all 32
 copies in one session took 286 s. The kit gates' netlists carry capacitance
 only, because ``signoff extract`` adds wire resistance only for the listed
 cells.
@@ -283,6 +282,5 @@ the release of reset.
 ``tests/block.test`` compares the two delays from the start state with every
 stage low with OpenSTA on the typical Liberty and the pre-route netlist, with
 the same 0.06 ns input transition. OpenSTA gives 0.2351 ns to ``ack_out`` and
-0.9517 ns to ``req_out``, within 0.03 % and 3.0 % of ngspice, and the test
-allows 5 % (``tclsh tests/all.tcl block`` within ``make test`` at commit
-``5f2c0e2``).
+0.9616 ns to ``req_out``, within 0.03 % and 3.0 % of ngspice, and the test
+allows 5 % (``tclsh tests/all.tcl block`` at commit ``3abbb2d``).

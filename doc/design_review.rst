@@ -4,7 +4,7 @@ Design review table
 This table tracks each finding of the plan's design reviews (R1 to R21), the
 two cases of the second review of the plan (S1 and S2), the routed trial
 that failed on hvtp (B1) and the faults found in release 1's own figures and
-checks (F1 to F22), with the test or run that covers it in this repository. A row marked *open* waits for the part
+checks (F1 to F23), with the test or run that covers it in this repository. A row marked *open* waits for the part
 named in its last column, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -603,3 +603,9 @@ named in its last column, and that part stands in ``signoff/pending``.
      - **Covered now.** ``signoff run signoff/celements.toml`` at commit
        ``290f40e`` passed ``drc`` and ``lvs`` on ``tap_row``, which holds
        two taps, and caught ``tap_row_without_tap`` in ``lvs``.
+   * - F23
+     - The reset cell's RESET_B ``min_pulse_width`` held only with 0.5 fF on
+       Q. Heavier loads kept the staticizer on, and Q stayed high.
+     - wrong result
+     - An inverter of its own drives the staticizer from QN.
+     - **Covered now.** ``c2_reset_pulse_fails`` (``bench/clear_pulse.tcl``).

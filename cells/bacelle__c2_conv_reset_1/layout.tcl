@@ -17,7 +17,7 @@ set op 0.675
 # shared supplies, OUT, then Q. QI drives the staticizer gate QG, so that Q's
 # load does not hold the staticizer on after a short reset pulse. The FB pair
 # is minimum width, so the strip steps up to the output pair's width just
-# right of FB, one poly spacing from its gate.
+# right of FB, at the poly to diffusion spacing from its gate.
 set core_gaps {0.265 0.28 0.28 0.28 0.21 0.35 0.265}
 set core_names {R B2 A2 A B QG}
 set sites 10
@@ -27,9 +27,9 @@ set xleft [expr {$row::keepout(diff)}]
 set core_right [shape::columns $xleft $core_gaps $core_names $gate g0 g1]
 
 # Push the inverter strip to the right edge, so that the Q contacts come as
-# close as they can to the Q pin track. The end contacts stand 0.06 um in
-# from the strip ends (licon.5c), because two n cuts leave too little room
-# above and below them.
+# close as they can to the Q pin track. Both ends keep 0.06 um of diffusion
+# past their contacts (licon.5c), because the two Q n cuts leave too little
+# room above and below them.
 set end_gap [expr {$rule::diff_licon_end + $rule::licon_size + $rule::licon_gate}]
 set step_gap [expr {$rule::poly_diff + $rule::diff_licon + $rule::licon_size + $rule::licon_gate}]
 set out_gaps [list $end_gap $step_gap $end_gap]

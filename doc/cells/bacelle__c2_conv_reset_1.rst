@@ -4,7 +4,8 @@ bacelle__c2_conv_reset_1
 ``bacelle__c2_conv_reset_1`` is a two-input Muller C-element of the
 conventional kind, with a staticizer and an active-low reset, at drive 1. It
 has the circuit of ``bacelle__c2_conv_1``, the study's winner, with a footer
-and a pull-up on RESET_B, so that it clears itself. It is placed in
+and a pull-up on RESET_B, so that it clears itself, and with its staticizer
+driven from an inverter of its own. It is placed in
 ``sky130_fd_sc_hd`` rows beside the kit's cells. You use it where a pipeline
 stage must start empty without a gate on its acknowledge, as in the fourth
 stage of the pipeline in ``doc/block.rst``.
@@ -71,7 +72,7 @@ Ports
    * - Q
      - output
      - li1
-     - output, with its li1 wire to the staticizer gate in the pin
+     - output of the output inverter, which drives nothing inside the cell
    * - VPWR, VGND
      - inout
      - met1
@@ -86,11 +87,11 @@ Ports
      - substrate bias, tied by the row's tap cells
 
 The pins sit on the li1 track grid at RESET_B (0.69, 1.19), A (1.61, 1.19),
-B (2.07, 1.19) and Q (3.45, 1.87), in um from the cell origin. The inner
+B (2.07, 1.19) and Q (4.37, 1.87), in um from the cell origin. The inner
 node is named QN in the schematic and labelled QN in the layout, so that you
 can probe it in an extracted netlist. The gate areas and pin positions are
 read from ``lef/bacelle__c2_conv_reset_1.lef``, the flow's ``lef`` step
-committed at ``ee70457``.
+committed at ``3abbb2d``.
 
 Circuit
 -------
@@ -100,13 +101,22 @@ it is 0, as in ``bacelle__c2_conv_1``. The pull-down has two branches to QN:
 nA in series with nB, and nQ in series with nA2 and nB2 in parallel. Both
 branches end on the node NRST, and the footer nR joins NRST to VGND under
 RESET_B. The pull-up is the dual of the two branches, and the reset pfet pR
-joins VPWR to QN under RESET_B. The output inverter drives Q from QN.
+joins VPWR to QN under RESET_B. The output inverter drives Q from QN, and a
+second, minimum inverter drives QI from QN. QI, not Q, drives the
+staticizer gates nQ and pQ.
 
 When RESET_B falls, the footer turns off, so no branch can pull QN down, and
 the reset pfet pulls QN high, so Q falls. Neither device fights another
 branch once the footer is off, so the cell has no ratioed fight. While
 RESET_B is high, the footer is on and the reset pfet is off, and the cell is
 ``bacelle__c2_conv_1`` with a third device in each pull-down stack.
+
+The staticizer's own inverter keeps the clear independent of the load on Q.
+When RESET_B rises again, the footer re-enables nQ. If its gate were Q, a
+heavily loaded Q that had not yet fallen would turn nQ on, QN would be pulled
+low again, and Q would return high. QI carries only the two staticizer gates,
+so it has fallen by the time a pulse of the ``min_pulse_width`` table ends,
+at any load on Q.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +141,14 @@ RESET_B is high, the footer is on and the reset pfet is off, and the cell is
      - ``sky130_fd_pr__pfet_01v8``
      - 0.42
      - minimum pfet
+   * - MNI (staticizer inverter)
+     - ``sky130_fd_pr__special_nfet_01v8``
+     - 0.36
+     - minimum nfet inside areaid.sc, to keep QN light
+   * - MPI (staticizer inverter)
+     - ``sky130_fd_pr__pfet_01v8``
+     - 0.42
+     - minimum pfet, to keep QN light
    * - MNOUT (output)
      - ``sky130_fd_pr__nfet_01v8``
      - 0.65
@@ -140,12 +158,12 @@ RESET_B is high, the footer is on and the reset pfet is off, and the cell is
      - 0.675
      - drive 1, as fast as the kit's 1.00 um hvt pfet
 
-Every L is 0.15 um. The cell has 14 devices, each drawn as one finger. The
+Every L is 0.15 um. The cell has 16 devices, each drawn as one finger. The
 footer carries both pull-down branches at the minimum width, so Q rises
-through a stack of three nfets. That makes the rising arcs of A and B 8 to
-34 % slower than those of ``bacelle__c2_conv_1`` at the same load, and the
-falling arcs 7 to 11 % slower, over the six sign-off conditions (the reset
-bench below).
+through a stack of three nfets, and QN also carries the gates of the
+staticizer's inverter. Over the six sign-off conditions, the rising arcs of A
+and B are 9 to 47 % slower than those of ``bacelle__c2_conv_1`` at the same
+load, and the falling arcs 19 to 28 % slower (the reset bench below).
 
 Reset
 -----
@@ -173,48 +191,47 @@ high with A high and B low, by bisection to 1 ps.
      - energy of a clear (fJ)
    * - tt_027C_1v80
      - 0
-     - 244.0
+     - 269.6
      - Q = 1, A = B = 1
-     - 198.5
-     - 19.97
+     - 190.7
+     - 23.12
    * - ss_n40C_1v60
      - 0
-     - 370.6
+     - 415.7
      - Q = 1, A = B = 1
-     - 295.7
-     - 14.38
+     - 323.9
+     - 17.02
    * - sf_n40C_1v60
      - 0
-     - 410.1
+     - 466.0
      - Q = 1, A = B = 1
-     - 361.7
-     - 15.53
+     - 314.1
+     - 17.67
    * - sf_125C_1v60
      - 0
-     - 312.6
+     - 346.6
      - Q = 1, A = B = 1
-     - 266.5
-     - 16.49
+     - 217.0
+     - 19.05
    * - fs_n40C_1v60
      - 0
-     - 257.1
+     - 285.1
      - Q = 1, A = B = 1
-     - 194.6
-     - 14.28
+     - 217.0
+     - 16.73
    * - fs_125C_1v60
      - 0
-     - 248.3
-     - Q = 1, A = 1, B = 0
-     - 166.4
-     - 15.24
+     - 271.0
+     - Q = 1, A = B = 1
+     - 182.0
+     - 17.89
 
 The delay runs from RESET_B at 50 % to Q at 50 %. The clear is slowest from
-both inputs high at five of the six conditions. The pulse widths run from 50 % to 50 % of RESET_B.
-signoff runs the same deck as its ``clear`` bench, and its row
+both inputs high at every condition. The pulse widths run from 50 % to 50 %
+of RESET_B. signoff runs the same deck as its ``clear`` bench, and its row
 ``c2_reset_fails`` holds the count of failed checks to 0 at every corner. The
-figures come from ``make clear`` at commit ``8845a1a``
-(``build/clear/signoff/figures.tcl``), and ``make clear`` at ``c87d1cd``
-gave the same figures.
+figures come from ``make clear`` at commit ``3abbb2d``
+(``build/clear/signoff/figures.tcl``).
 
 Layout
 ------
@@ -225,40 +242,43 @@ Layout
    * - figure
      - value
    * - size
-     - 9 sites, 4.14 um by 2.72 um (11.261 um^2)
+     - 10 sites, 4.60 um by 2.72 um (12.512 um^2)
    * - transistors in the layout's own extraction
-     - 14, one finger each
+     - 16, one finger each
    * - wiring capacitance (signoff ``pex``)
-     - 6.07 fF
+     - 6.66 fF
    * - taps
      - none (the row's ``sky130_fd_sc_hd__tapvpwrvgnd_1`` ties the wells)
 
 The cell holds two diffusion strips. The core strip carries the reset pair,
-the stacks and the staticizer in six gate columns, R, B2, A2, A, B and Q from
-left to right. Its nfet nodes run VGND, NRST, NFB, NRST, NMID, QN, NFB, where
-NFB is the node between nQ and the parallel pair, and its pfet nodes run QN,
-VPWR, PFB, VPWR, PMID, QN, PFB. The output pair stands in its own strip on
-the right, with its Q contacts on the Q pin's track. The pull-up network has
-four nodes with an odd number of devices (VPWR, QN, PFB and Q), so no single
-pfet strip can hold all seven pfets, and the second strip costs one
-diffusion gap, 0.8 um where a shared contact would take 0.28 um.
+the stacks and the staticizer in six gate columns, R, B2, A2, A, B and QI
+from left to right. Its nfet nodes run VGND, NRST, NFB, NRST, NMID, QN, NFB,
+where NFB is the node between nQ and the parallel pair, and its pfet nodes
+run QN, VPWR, PFB, VPWR, PMID, QN, PFB. The two inverters on QN share a
+strip on the right, with nodes QI, the supplies and Q. The strip is at the
+minimum widths under the staticizer's inverter and steps up to the output
+pair's widths 0.075 um to the right of its gate (poly.4). The pull-up network
+has four nodes with an odd number of devices (QN, PFB, QI and Q), so no
+single pfet strip can hold all nine pfets, and the second strip costs one
+diffusion gap.
 
 A and A2 stand side by side and are joined by a poly bar across the NRST
 gap, and the A pin sits on its contact. B and B2 are joined by a poly bar
 above the pfets, so the inner pfets end at y = 2.125 um. The two NFB
 contacts are joined on li1 above the nfet contacts, the two NRST contacts on
-met1, and QN runs to the output gate and to the reset pfet's drain on met1.
-The Q wire from the output drains to the staticizer gate is li1. Above every
-pin the met1 stays clear, so a router via on a pin keeps met1 spacing to
-every wire.
+met1, and QN runs on met1 to the reset pfet's drain and to one contact on a
+poly bar that joins the two inverter gates. QI runs from its drains to the
+staticizer gates on li1. The Q contacts stand 0.05 um left of the Q pin's
+track, and the Q li1 column is widened to take the pin. Above every pin the
+met1 stays clear, so a router via on a pin keeps met1 spacing to every
+wire.
 
 The size comes from the LEF, the device count from
 ``build/lvs/bacelle__c2_conv_reset_1.spice`` (Magic ``ext2spice lvs``), and
 the wiring capacitance from signoff's ``pex`` figure. The checks below come
-from ``signoff run signoff/celements.toml`` (the last step of ``make test``)
-at commit ``5f2c0e2``, on a working tree that differed from it only in the
-README, ``signoff/pending``, the first line of a test log and this
-datasheet. Its verdict was ``SIGNOFF PASS``.
+from ``signoff run signoff/celements.toml`` at commit ``3abbb2d``, on a
+working tree that differed from it only in documents and in one comment of
+the cell's layout script. Its verdict was ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -268,14 +288,14 @@ datasheet. Its verdict was ``SIGNOFF PASS``.
    * - drc
      - no violation in the kit's KLayout deck and Magic's full rules
    * - abutment
-     - no violation on 115 side-by-side junctions in 15 rows, with the
+     - no violation on 115 side-by-side junctions in 14 rows, with the
        other C2 cells and the kit's cells
    * - lvs
-     - 14 devices and 8 ports match, in the port order of the layout
+     - 16 devices and 8 ports match, in the port order of the layout
    * - pex
-     - 6.07 fF and 75 resistors of wiring
+     - 6.66 fF and 89 resistors of wiring
    * - lef
-     - size 4.14 by 2.72 um, 8 pins, no metal outside a PIN or OBS
+     - size 4.60 by 2.72 um, 8 pins, no metal outside a PIN or OBS
    * - original
      - differs from all 1170 kit cells
    * - logic
@@ -288,10 +308,11 @@ datasheet. Its verdict was ``SIGNOFF PASS``.
        states, and the least RESET_B pulse met at 1.05 times its table value
        and missed at 0.7 times
    * - spec
-     - ``c2_reset_hold_qcrit_fC`` and ``c2_reset_fails`` met at every corner
+     - ``c2_reset_hold_qcrit_fC`` and ``c2_reset_fails`` met at every
+       corner, and ``c2_reset_pulse_fails`` at tt and ss
    * - routed
      - the block's GDS, with this cell as its fourth stage, passes DRC, and
-       its LVS matches 80 devices
+       its LVS matches 82 devices
 
 Timing
 ------
@@ -303,8 +324,8 @@ characteriser (``make lib``, then ``make update-lib`` to copy it to
 ``signoff extract`` writes. The slow corner, ss_n40C_1v60, is in
 ``lib/bacelle__ss_n40C_1v60.lib``. You can regenerate the tables and the
 figure with ``tclsh char/datasheet.tcl``. The Liberty behind them was
-written by ``make lib`` and committed at ``5f2c0e2``, and ``make lib`` at that
-commit rebuilt it byte for byte.
+written by ``make lib`` and committed at ``3abbb2d``, and ``make block``,
+which runs ``make lib`` first, rebuilt it byte for byte at that commit.
 
 Every arc from A and B to Q holds a ``when`` condition with the other input
 and RESET_B high, because the cell switches only when its inputs agree and
@@ -318,12 +339,27 @@ differ and RESET_B is high. The Liberty gives the cell the footprint
 ``bacelle__c2_conv_reset``, which no other cell shares.
 
 Pin RESET_B carries a ``min_pulse_width`` table, the least low pulse that
-clears Q at each input transition, with 0.5 fF on Q. The characteriser
-searches it by bisection to 1 ps from Q high with A and B at 10 and at 01,
-keeps the greater of the two (01 at every transition of both corners) and
+clears Q at each input transition. It holds for any load on Q up to the pin's
+``max_capacitance`` (0.1556 pF in the typical Liberty, 0.2480 pF in the slow
+one). The characteriser searches it with 0.5 fF on Q, by bisection to 1 ps,
+from Q high with A and B at 10 and at 01. It keeps the greater of the two and
 adds 1 ps, because its check run at the found width must clear too. The
 clear bench's pulse above is a different figure, with 10 fF on Q and A and B
 at 10 only.
+
+The pulse bench (``make clear-pulse``, ``bench/clear_pulse.tcl``) applies
+the table as shipped. From Q high with A and B at 10 and at 01, it gives one
+RESET_B pulse of the table's width plus 5 % (at least 2 ps) at each of the
+table's transitions, into each load of the Q tables up to
+``max_capacitance``. That is 98 cases at each Liberty corner, and Q must end
+below 10 % of VDD in each. signoff runs it as its ``clear_pulse`` bench, and
+its row ``c2_reset_pulse_fails`` holds the count of failures to 0 at
+tt_027C_1v80 and ss_n40C_1v60. ``make clear-pulse`` at commit ``3abbb2d``
+found no failure at either corner. At that commit, ``tclsh
+bench/clear_pulse.tcl search`` found the least clearing pulse at
+``max_capacitance`` 1 to 5 % shorter than at 0.5 fF at every transition
+(144.6 against 149.0 ps at tt and 0.01 ns, 267.2 against 280.4 ps at ss and
+0.01 ns).
 
 .. include:: bacelle__c2_conv_reset_1.timing.rst
 
@@ -353,61 +389,60 @@ runs it under the same reset stimulus as this cell.
      - ``bacelle__c2_conv_reset_1``, ss_n40C_1v60
      - kit pair, ss_n40C_1v60
    * - size
-     - 9 sites, 11.261 um^2
+     - 10 sites, 12.512 um^2
      - 13 sites, 16.266 um^2
      - 
      - 
    * - A rise, A fall (ps)
-     - 257.9, 326.5
+     - 271.7, 366.6
      - 376.6, 557.0
-     - 452.3, 555.2
+     - 483.8, 640.5
      - 643.3, 1033.2
    * - B rise, B fall (ps)
-     - 257.9, 323.5
+     - 271.9, 364.0
      - 376.3, 548.5
-     - 450.1, 552.2
+     - 481.8, 638.2
      - 638.1, 1033.3
    * - RESET_B to Q fall, slowest (ps)
-     - 244.0
+     - 269.6
      - 228.3
-     - 370.6
+     - 415.7
      - 365.3
    * - least RESET_B pulse (ps)
-     - 198.5
-     - 352.0
-     - 295.7
+     - 190.7
+     - 353.0
+     - 323.9
      - 688.2
    * - energy per rising, falling output (fJ)
-     - 11.0, 19.6
+     - 14.2, 23.1
      - 33.1, 36.8
-     - 8.5, 14.6
+     - 11.1, 17.1
      - 25.3, 27.6
    * - energy of a clear (fJ)
-     - 19.97
+     - 23.12
      - 34.35
-     - 14.38
+     - 17.02
      - 25.84
 
 Energy is the supply energy of one output transition less leakage, with the
 load's C V^2 taken off the rising output only. Each arc from A and B takes
-at most 69 % of the same arc of the kit pair at tt_027C_1v80 and 71 % at
-ss_n40C_1v60 (89 % at fs_125C_1v60, the highest of the six conditions), and
+at most 73 % of the same arc of the kit pair at tt_027C_1v80 and 76 % at
+ss_n40C_1v60 (98 % at fs_125C_1v60, the highest of the six conditions), and
 each transition takes less energy. The clear is the one arc where the kit
-pair is faster, at five of the six conditions and by up to 15 % (at
-sf_n40C_1v60, 410.1 against 355.7 ps). Its least pulse is about half the kit pair's at
-every condition. The arc figures come from ``make reset`` at commit
-``8845a1a`` (``build/reset/signoff/figures.tcl``) and the reset figures from
-``make clear`` at the same commit. Both gave the same figures at
-``c87d1cd``.
+pair is faster, at every condition and by up to 31 % (at sf_n40C_1v60, 466.0
+against 355.7 ps). Its least pulse is 42 to 57 % of the kit pair's. The arc
+figures come from ``make reset`` at commit ``3abbb2d``
+(``build/reset/signoff/figures.tcl``) and the reset figures from ``make
+clear`` at the same commit.
 
 Hold
 ----
 
 The reset bench injects charge into QN while the inputs differ and RESET_B
-is high. The least critical charge that flips Q is 6.788 fC (at sf_n40C_1v60,
+is high. The least critical charge that flips Q is 8.373 fC (at fs_125C_1v60,
 over the six sign-off conditions, Q unloaded), and the limit is at least
 2.0 fC. signoff holds it as the row ``c2_reset_hold_qcrit_fC``. The figure
-comes from ``make reset`` at commit ``8845a1a``.
+comes from ``make reset`` at commit ``3abbb2d``.
 
 Status
 ------

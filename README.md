@@ -23,9 +23,10 @@ the same figures at fifteen conditions. All three meet the hold and overwrite
 limits, and `bacelle__c2_conv_1` is the smallest at 7 sites, against 8 for
 `sky130_fd_sc_hd__maj3_1` (`make study` at commit `faeaf2f`).
 `bacelle__c2_conv_2` is the winner at drive 2, and `bacelle__c2_conv_reset_1`
-the winner with a reset that clears Q while RESET_B is low (9 sites, against
+the winner with a reset that clears Q while RESET_B is low (10 sites, against
 13 for the kit's `maj3_1` fed back through `and2_1`, by the LEF sizes, with
-signoff's `lvs` area of 11.261 um^2 in `make test` at commit `5f2c0e2`). The block in
+signoff's `lvs` area of 12.512 um^2 in `signoff run signoff/celements.toml` at
+commit `3abbb2d`). The block in
 `doc/block.rst`, a Muller pipeline with one C2 cell in each stage, routes with
 every cell as drawn and passes signoff's DRC and LVS. The rest of the plan (the other release 2 cells and their block)
 is listed in `signoff/pending`.
@@ -53,7 +54,8 @@ on Q. Each arc to Q from A or B has a `when` on the other input. The reset
 cell's statetable holds RESET_B, its A and B arcs add RESET_B to their
 `when`, and RESET_B has a `clear` arc to Q and a `min_pulse_width` table, the
 least low pulse that clears Q at each input transition, found by bisection in
-ngspice (`flow/pulse.tcl`, which the clear bench shares). The characteriser
+ngspice (`flow/pulse.tcl`, which the clear bench shares). The table holds at
+every load on Q up to `max_capacitance`, which `make clear-pulse` checks. The characteriser
 takes a cell's kind (plain C2 or C2 with reset) from the pins of its symbol. `make lib` builds them under
 `build/lib/` with `char/characterise.tcl`, one ngspice session per cell and
 corner on the RC netlist that `signoff extract` writes, and `make update-lib`
@@ -122,7 +124,14 @@ takes the reset cell and the same kit pair through reset from every state,
 the release and the first handshake after it, and searches the least RESET_B
 pulse. It writes `build/clear/signoff/figures.tcl`, and signoff runs its deck,
 `build/clear/clear.sp`, as the `clear` bench, whose row `c2_reset_fails`
-holds the count of failed reset checks to 0.
+holds the count of failed reset checks to 0. `make clear-pulse` runs
+`bench/clear_pulse.tcl`, which gives the reset cell one RESET_B pulse of each
+committed Liberty's `min_pulse_width` (plus 5 %, at least 2 ps) at every
+transition of the table and every Q load up to `max_capacitance`, and counts
+the pulses after which Q is not low. signoff runs it at tt and ss as the
+`clear_pulse` bench, whose row `c2_reset_pulse_fails` holds that count to 0.
+`tclsh bench/clear_pulse.tcl search` finds the least clearing pulse at loads
+that you choose.
 
 `make release` runs the same bench with `--bench release` at the six
 conditions: `bacelle__c2_conv_2` with 20 fF against `bacelle__c2_conv_1` with
