@@ -17,6 +17,41 @@ namespace eval cross {
     variable settle 20.0
     variable step 2p
 
+    # Heaviest load at the slow corner: every output arc at the middle and the last slew, each from
+    # quiet rest, in a window that closes on a quiet supply. Setup edges start at
+    # heavy_first (ns), the edge of the arc heavy_setup after their ramp has ended,
+    # and its window runs heavy_settle on. The current still flowing when the window closes, over the
+    # whole window, may carry at most heavy_quiet (%) of the energy.
+    variable heavy_corner $flow::slow
+    variable heavy_slew_entries {3 6}
+    variable heavy_first 1.0
+    variable heavy_setup 3.0
+    variable heavy_settle 60.0
+    variable heavy_step 10p
+    variable heavy_quiet 1.0
+
+    # Cases of each kind: name, arc, input levels at the start, then the input edges,
+    # the last of which is the arc's. The clear's entry is the mean over the three
+    # states that hold Q high, as the characteriser takes it.
+    variable heavy_cases {
+        c2 {
+            a_rise a_rise {a 0 b 0} {b 1 a 1}
+            a_fall a_fall {a 1 b 1} {b 0 a 0}
+            b_rise b_rise {a 0 b 0} {a 1 b 1}
+            b_fall b_fall {a 1 b 1} {a 0 b 0}
+        }
+        c2_reset {
+            a_rise a_rise {a 0 b 0 reset_b 1} {b 1 a 1}
+            a_fall a_fall {a 1 b 1 reset_b 1} {b 0 a 0}
+            b_rise b_rise {a 0 b 0 reset_b 1} {a 1 b 1}
+            b_fall b_fall {a 1 b 1 reset_b 1} {a 0 b 0}
+            release reset_b_rise {a 1 b 1 reset_b 0} {reset_b 1}
+            clear_11 reset_b_fall {a 1 b 1 reset_b 1} {reset_b 0}
+            clear_10 reset_b_fall {a 1 b 1 reset_b 1} {b 0 reset_b 0}
+            clear_01 reset_b_fall {a 1 b 1 reset_b 1} {a 0 reset_b 0}
+        }
+    }
+
     # Pin capacitance against the drawn gate area times the oxide capacitance. The
     # charge also fills overlap, fringe and wire capacitance, so the measured value
     # must lie above the hand figure, and below 1.6 times it.
@@ -69,6 +104,176 @@ proc cross::energy_deck {cell corner netlist models slew load {kind c2}} {
     }
     lappend lines "echo \"cross: done\"" ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# Heavy cases of a kind as dicts of name, arc, start levels, edges and the levels at
+# the end. Fail unless Q starts in a known state, only the last edge moves it, and it
+# moves as the arc says.
+proc cross::heavy_case_list {kind} {
+    variable heavy_cases
+    if {![dict exists $heavy_cases $kind]} {
+        error "no heavy cases for kind $kind"
+    }
+    set inputs [dict get [char::kind_entry $kind] inputs]
+    set cases {}
+    foreach {name arc start edges} [dict get $heavy_cases $kind] {
+        if {[lsort [dict keys $start]] ne [lsort $inputs]} {
+            error "$name: start levels of [dict keys $start], not of $inputs"
+        }
+        if {[dict exists $start reset_b] && ![dict get $start reset_b]} {
+            set q 0
+        } elseif {[dict get $start a] == [dict get $start b]} {
+            set q [dict get $start a]
+        } else {
+            error "$name: Q is not known at the start"
+        }
+        set levels $start
+        set count 0
+        foreach {pin level} $edges {
+            incr count
+            dict set levels $pin $level
+            set next [char::next_q $levels $q]
+            if {$count < [llength $edges] / 2} {
+                if {$next != $q} {
+                    error "$name: a setup edge on $pin moves Q"
+                }
+                continue
+            }
+            set word [expr {$next > $q ? "rise" : $next < $q ? "fall" : "none"}]
+            if {"${pin}_$word" ne $arc} {
+                error "$name: the last edge gives ${pin}_$word, not $arc"
+            }
+            set q $next
+        }
+        lappend cases [dict create name $name arc $arc start $start edges $edges end $levels q $q]
+    }
+    return $cases
+}
+
+# Second simulation of every output arc of one cell at one slew and load, each case
+# from quiet rest with its own supply, and a static copy at its end levels for leakage
+proc cross::heavy_deck {cell corner netlist models slew load kind} {
+    variable heavy_first
+    variable heavy_setup
+    variable heavy_settle
+    variable heavy_step
+    lassign [flow::condition $corner] process temperature vdd
+    set ramp [char::ramp $slew]
+    set active [expr {$heavy_first + $ramp + $heavy_setup}]
+    set stop [expr {$active + $heavy_settle}]
+    set lines [list "bacelle heavy-load energy cross-check: $cell at $corner" "* Written by char/cross.tcl"                    ".lib \"$models\" $process" ".temp $temperature" ".option klu" ".include \"$netlist\""]
+    set measures {}
+    foreach case [heavy_case_list $kind] {
+        set name [dict get $case name]
+        set edges [dict get $case edges]
+        set nets [dict create q q_$name]
+        set static [dict create q q_s$name]
+        dict for {pin level} [dict get $case start] {
+            set points [list 0 [expr {$level * $vdd}]]
+            set count 0
+            foreach {moved new} $edges {
+                incr count
+                if {$moved ne $pin} {
+                    continue
+                }
+                set time [expr {$count == [llength $edges] / 2 ? $active : $heavy_first}]
+                lappend points [format %.6gn $time] [expr {$level * $vdd}] \
+                    [format %.6gn [expr {$time + $ramp}]] [expr {$new * $vdd}]
+                set level $new
+            }
+            lappend points [format %.6gn [expr {$stop + 1}]] [expr {$level * $vdd}]
+            lappend lines "V${pin}_$name ${pin}_$name 0 pwl([join $points])"
+            dict set nets $pin ${pin}_$name
+            dict set static $pin [expr {[dict get $case end $pin] ? "vpwr_s$name" : 0}]
+        }
+        lappend lines "Vpwr_$name vpwr_$name 0 $vdd" [char::instance $name $cell $kind $nets vpwr_$name] \
+            "C$name q_$name 0 [format %.6g [expr {$load * 1e-12}]]" \
+            "Vpwr_s$name vpwr_s$name 0 $vdd" [char::instance s$name $cell $kind $static vpwr_s$name] \
+            "Cs$name q_s$name 0 [format %.6g [expr {$load * 1e-12}]]" ""
+        lappend measures "meas tran e_$name integ i(vpwr_$name) from=[format %.6gn $active] to=[format %.6gn $stop]" \
+            "meas tran i_$name find i(vpwr_$name) at=[format %.6gn $stop]" \
+            "meas tran l_$name find i(vpwr_s$name) at=[format %.6gn $stop]" \
+            "meas tran b_$name find v(q_$name) at=[format %.6gn $active]" \
+            "meas tran v_$name find v(q_$name) at=[format %.6gn $stop]" \
+            "echo \"cross: heavy $name \$&e_$name \$&i_$name \$&l_$name \$&b_$name \$&v_$name\""
+    }
+    lappend lines ".control" "tran $heavy_step [format %.6gn [expr {$stop + 0.1}]] 0 $heavy_step" {*}$measures \
+        "echo \"cross: done\"" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Energy in pJ of every arc of a kind from a heavy deck's log: each case's supply
+# energy less its static copy's leakage and the charge that its rising Q took from the
+# supply, then the mean of each arc's cases. A case whose Q has not settled at its rail,
+# or whose supply is not quiet when its window closes, fails.
+proc cross::heavy_energies {text kind vdd load} {
+    variable heavy_settle
+    variable heavy_quiet
+    set found [dict create]
+    foreach entry [flow::tagged_lines $text cross] {
+        lassign $entry line fields
+        if {[lindex $fields 0] ne "heavy" || [llength $fields] != 7} {
+            error "garbled line '$line'"
+        }
+        set values [lassign $fields word name]
+        if {[dict exists $found $name]} {
+            error "case $name is reported twice"
+        }
+        dict set found $name [lmap value $values {flow::number $value "case $name"}]
+    }
+    set energies [dict create]
+    foreach case [heavy_case_list $kind] {
+        set name [dict get $case name]
+        if {![dict exists $found $name]} {
+            error "no figures for case $name in the log"
+        }
+        lassign [dict get $found $name] charge current leak before after
+        set target [expr {[dict get $case q] * $vdd}]
+        if {abs($after - $target) > 0.01 * $vdd} {
+            error "$name: Q at [format %.4f $after] V when the window closes, not settled at [format %.4g $target] V"
+        }
+        set joules [expr {-$vdd * ($charge - $leak * $heavy_settle * 1e-9) \
+                              - $load * 1e-12 * $vdd * max(0.0, $after - $before)}]
+        set left [expr {abs($current - $leak) * $heavy_settle * 1e-9 * $vdd}]
+        if {$left > $heavy_quiet / 100.0 * abs($joules)} {
+            error [format "%s: %.3g A still flows when the window closes, %.3g J over the window against %.3g J" \
+                       $name [expr {$current - $leak}] $left $joules]
+        }
+        dict lappend energies [dict get $case arc] [expr {$joules * 1e12}]
+    }
+    dict for {arc values} $energies {
+        dict set energies $arc [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    }
+    return $energies
+}
+
+# Negative entries of every output energy table of the given cells, as a dict of cell
+# and arc to {count least}; arcs with none are left out
+proc cross::negative_energies {library cells} {
+    set found [dict create]
+    foreach cell $cells {
+        set group [liberty::single [liberty::find [lindex $library 3] group cell $cell] library "cell $cell"]
+        set output [liberty::single [liberty::find [lindex $group 3] group pin Q] $cell "pin Q"]
+        set powers [liberty::find [lindex $output 3] group internal_power]
+        if {![llength $powers]} {
+            error "$cell pin Q: no internal_power group"
+        }
+        foreach power $powers {
+            set inner [lindex $power 3]
+            set arc "[liberty::attribute $inner related_pin] when [liberty::attribute $inner when]"
+            foreach kind {rise_power fall_power} {
+                if {![llength [liberty::find $inner group $kind]]} {
+                    continue
+                }
+                set rows [lindex [liberty::table $library $power $kind "$cell Q $arc"] 0]
+                set negative [lmap value [concat {*}$rows] {expr {$value < 0 ? $value : [continue]}}]
+                if {[llength $negative]} {
+                    dict set found $cell "$arc $kind" [list [llength $negative] [tcl::mathfunc::min {*}$negative]]
+                }
+            }
+        }
+    }
+    return $found
 }
 
 # Energies in pJ from the cross-check log: {rise fall}
@@ -189,9 +394,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     if {[catch {flow::options $argv [dict create liberty [file join $top lib bacelle__$cross::corner.lib] \
+            slow-liberty [file join $top lib bacelle__$cross::heavy_corner.lib] \
             build [file join $top build lib cross] netlists [file join $top build extracted] \
             layouts [file join $top build lvs] cells $char::cells]} option]} {
-        fail "$option\nusage: tclsh char/cross.tcl \[--liberty FILE\] \[--build DIR\] \[--netlists DIR\] \[--layouts DIR\] \[--cells LIST\]"
+        fail "$option\nusage: tclsh char/cross.tcl \[--liberty FILE\] \[--slow-liberty FILE\] \[--build DIR\] \[--netlists DIR\] \[--layouts DIR\] \[--cells LIST\]"
     }
     if {[catch {flow::models} models]} {
         fail $models
@@ -199,8 +405,31 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {liberty::load [file normalize [dict get $option liberty]]} library]} {
         fail $library
     }
+    if {[catch {liberty::load [file normalize [dict get $option slow-liberty]]} slow_library]} {
+        fail $slow_library
+    }
     set vdd [lindex [flow::condition $cross::corner] 2]
     set results {}
+
+    # Negative output energies in both Liberty files
+    foreach corner [list $cross::corner $cross::heavy_corner] lib [list $library $slow_library] {
+        if {[catch {cross::negative_energies $lib [dict get $option cells]} negative]} {
+            fail "$corner: $negative"
+        }
+        set count 0
+        set least 0
+        dict for {cell arcs} $negative {
+            dict for {arc figures} $arcs {
+                lassign $figures number lowest
+                incr count $number
+                set least [expr {min($least, $lowest)}]
+                puts "cross: $corner $cell Q $arc: $number negative, least $lowest pJ"
+            }
+        }
+        lappend results [list [expr {$count ? "fail" : "pass"}] \
+            [format "%s %s Liberty: %d negative output energies, least %.4g pJ" \
+                 [expr {$count ? "fail" : "pass"}] $corner $count $least]]
+    }
 
     # Energy of each A arc against a second simulation
     set runs {}
@@ -226,6 +455,22 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lappend runs [dict create name $cell folder $folder command {ngspice -b energy.sp} \
                           log energy.log statuses {}]
         dict set liberty_energy $cell [list $rise $fall $slew $load]
+
+        # Every output arc at the slow Liberty's heaviest load
+        foreach entry $cross::heavy_slew_entries {
+            if {[catch {cross::power_entry $slow_library $cell A [char::arc_when [dict get $kinds $cell] a_rise] \
+                            rise_power $entry end} point]} {
+                fail $point
+            }
+            lassign $point - slew load
+            dict set heavy_point $cell $entry [list $slew $load]
+            set folder [file join [dict get $option build] $cell heavy_$entry]
+            file delete -force $folder
+            flow::write_text [file join $folder heavy.sp] [cross::heavy_deck $cell $cross::heavy_corner $netlist \
+                $models $slew $load [dict get $kinds $cell]]
+            lappend runs [dict create name $cell/heavy_$entry folder $folder command {ngspice -b heavy.sp} \
+                              log heavy.log statuses {}]
+        }
     }
     set problems [flow::run_all $runs 2 cross]
     if {[dict size $problems]} {
@@ -242,6 +487,36 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach kind {rise fall} liberty_value [list $rise $fall] simulated_value $simulated {
             lappend results [cross::judge "$cell A $kind energy (pJ) at $slew ns, $load pF" \
                                  $liberty_value $simulated_value $low $high]
+        }
+    }
+
+    # Heaviest-load energies at the slow corner against the second simulation
+    set slow_vdd [lindex [flow::condition $cross::heavy_corner] 2]
+    foreach cell [dict get $option cells] {
+        set kind [dict get $kinds $cell]
+        foreach entry $cross::heavy_slew_entries {
+            set path [file join [dict get $option build] $cell heavy_$entry heavy.log]
+            if {[catch {
+                lassign [dict get $heavy_point $cell $entry] deck_slew deck_load
+                set simulated [cross::heavy_energies [flow::read_file $path] $kind $slow_vdd $deck_load]
+                set entries {}
+                foreach {arc pin type when} [dict get [char::kind_entry $kind] timings] {
+                    set table [expr {[string match *_rise $arc] ? "rise_power" : "fall_power"}]
+                    lassign [cross::power_entry $slow_library $cell $pin $when $table $entry end] value slew load
+                    if {$slew != $deck_slew || $load != $deck_load} {
+                        error "$arc: the table's point $slew ns, $load pF is not the deck's"
+                    }
+                    lappend entries $arc $value $slew $load
+                }
+            } message]} {
+                fail "$path: $message"
+            }
+            set low [expr {1 - $cross::energy_tolerance / 100}]
+            set high [expr {1 + $cross::energy_tolerance / 100}]
+            foreach {arc value slew load} $entries {
+                lappend results [cross::judge "$cell $arc energy (pJ) at $cross::heavy_corner, $slew ns, $load pF" \
+                                     $value [dict get $simulated $arc] $low $high]
+            }
         }
     }
 
