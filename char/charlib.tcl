@@ -31,8 +31,12 @@ namespace eval char {
     variable ramp_share 0.6
 
     # Edge timing in ns: the first edge, the settling time before each next edge
-    # (a base and a part per fF of load), and how long before the next edge the
-    # supply current is taken as leakage
+    # (a base and a part per fF of load), and how long before the first edge the
+    # supply current is taken as the leakage of every edge's window.
+    #
+    # Leakage comes from the quiet rest state. At ss into 0.25 pF an output edge
+    # has not ended when its window closes, so the current then is no leakage. The
+    # rest state's leakage differs from other states' by nW, far below the edges.
     variable first 1.0
     variable settle_base 1.5
     variable settle_per_fF 0.06
@@ -40,10 +44,13 @@ namespace eval char {
 
     # Steps: the maximum step is this share of the input ramp, within the bounds (ns).
     # A tight truncation tolerance (trtol) keeps the output edges accurate at these
-    # steps, which with trtol left at its default put output slews 5 % off.
+    # steps, which with trtol left at its default put output slews 5 % off. An edge's
+    # energy into a heavy load is the small difference of the supply's charge and the
+    # load's (7 fJ of 640 fJ at ss into 0.25 pF), so the step stays at 0.1 ns or
+    # under. At 4.2 ns, the supply charge came out 0.25 % low and that energy 30 % low.
     variable step_share 0.5
     variable step_min 0.02
-    variable step_max 10.0
+    variable step_max 0.1
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09"
 
     # Pulse search at the grid's lightest load. Q is set high with every input high, then
@@ -347,7 +354,6 @@ proc char::measures {edge point slew load vdd} {
     variable delay_level
     variable slew_low
     variable slew_high
-    variable leak_margin
     set index [dict get $edge index]
     set pin [dict get $edge pin]
     set start [dict get $edge start]
@@ -357,9 +363,8 @@ proc char::measures {edge point slew load vdd} {
     set to [format %.6gn $end]
     set lines {}
     lappend lines "meas tran e_$tag integ i(vpwr) from=$from to=$to"
-    lappend lines "meas tran l_$tag find i(vpwr) at=[format %.6gn [expr {$end - $leak_margin}]]"
     lappend lines "meas tran v_$tag find v(q) at=$to"
-    set names {e l v}
+    set names {e v}
     if {[dict get $edge arc] ni {"" -}} {
         set edge_word [expr {[dict get $edge after] ? "rise" : "fall"}]
         set in_edge [expr {[dict get $edge level] ? "rise" : "fall"}]
@@ -372,7 +377,10 @@ proc char::measures {edge point slew load vdd} {
         } else {
             lappend lines "meas tran s_$tag trig v(q) val=$high fall=1 td=$from targ v(q) val=$low fall=1 td=$from"
         }
-        lappend names d s
+
+        # Q at the window's start, for the charge that a rise puts on the load
+        lappend lines "meas tran b_$tag find v(q) at=$from"
+        lappend names d s b
     } elseif {[dict get $edge arc] eq ""} {
         lappend lines "meas tran c_$tag integ i(v$pin) from=$from to=$to"
         lappend names c
@@ -385,6 +393,8 @@ proc char::measures {edge point slew load vdd} {
 
 # One deck for a cell at a corner: every grid point in one session
 proc char::timing_deck {cell corner netlist models {kind c2}} {
+    variable first
+    variable leak_margin
     lassign [flow::condition $corner] process temperature vdd
     set grid [grid $corner]
     set lines {}
@@ -421,7 +431,9 @@ proc char::timing_deck {cell corner netlist models {kind c2}} {
             lappend lines "alter cload = [format %.6g [expr {$load * 1e-12}]]"
             set step [max_step $slew]
             lappend lines "tran [format %.6gn $step] [format %.6gn [expr {$stop + 0.1}]] 0 [format %.6gn $step]"
-            lappend lines "echo \"char: $point point $slew $load [format %.6g $stop]\""
+            lappend lines "echo \"char: $point point $slew $load [format %.6g $stop]\"" \
+                "meas tran l_$point find i(vpwr) at=[format %.6gn [expr {$first - $leak_margin}]]" \
+                "echo \"char: $point quiet \$&l_$point\""
             foreach edge $edges {
                 lappend lines {*}[measures $edge $point $slew $load $vdd]
             }
@@ -620,6 +632,16 @@ proc char::read_log {text} {
         switch -regexp -matchvar match -- [lindex $fields 0] {
             {^p(\d+)_(\d+)$} {
                 set point [lindex $fields 0]
+                if {[lindex $fields 1] eq "quiet"} {
+                    if {[llength $fields] != 3} {
+                        error "garbled quiet line '$line'"
+                    }
+                    if {[dict exists $log points $point quiet]} {
+                        error "$point quiet current is reported twice"
+                    }
+                    dict set log points $point quiet [flow::number [lindex $fields 2] "$point quiet current"]
+                    continue
+                }
                 if {[lindex $fields 1] eq "point"} {
                     if {[llength $fields] != 5} {
                         error "garbled point line '$line'"
@@ -631,7 +653,7 @@ proc char::read_log {text} {
                     continue
                 }
                 if {[llength $fields] != 4 || ![string is digit -strict [lindex $fields 1]]
-                        || [lindex $fields 2] ni {e l v d s c}} {
+                        || [lindex $fields 2] ni {e v d s c b}} {
                     error "garbled measure line '$line'"
                 }
                 lassign $fields point index name value
@@ -703,6 +725,10 @@ proc char::point_figures {log point vdd {kind c2}} {
         error "$point: not in the log"
     }
     lassign [dict get $log points $point setup] slew load stop
+    if {![dict exists $log points $point quiet]} {
+        error "$point: no quiet current in the log"
+    }
+    set leak [dict get $log points $point quiet]
     set period [period $slew $load]
     set edges [edges $slew $load $kind]
     set candidates [dict create]
@@ -716,7 +742,6 @@ proc char::point_figures {log point vdd {kind c2}} {
             error "$point edge $index: Q at [format %.3f $settled] V at the edge's end, not settled at $target V"
         }
         set charge [measure $log $point $index e]
-        set leak [measure $log $point $index l]
         set energy [expr {-$vdd * ($charge - $leak * $period * 1e-9)}]
         if {$arc ni {"" -}} {
             set delay [measure $log $point $index d]
@@ -724,8 +749,13 @@ proc char::point_figures {log point vdd {kind c2}} {
             if {$delay <= 0 || $transition <= 0} {
                 error "$point edge $index: delay or transition not positive"
             }
+
+            # Take off the charge that a rise put on the load by the window's end. At ss
+            # into 0.25 pF, Q is still 2 mV short of the rail then, which is a tenth of
+            # the edge's own energy.
             if {[string match *_rise $arc]} {
-                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                set swing [expr {$settled - [measure $log $point $index b]}]
+                set energy [expr {$energy - $load * 1e-12 * $vdd * $swing}]
             }
             dict set candidates $arc delay "edge$index" [expr {$delay * 1e9}]
             dict set candidates $arc transition "edge$index" [expr {$transition * 1e9}]

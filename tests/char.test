@@ -5,19 +5,20 @@ source [file join $::project_root char charlib.tcl]
 
 # Write a log for one grid point: measures is a dict of edge index and a dict of
 # measure name and value; every other measure gets a plausible value
-proc fake_log {slew load measures {sequence plain} {vdd 1.8}} {
+proc fake_log {slew load measures {sequence plain} {vdd 1.8} {quiet -1e-11}} {
     set saved $char::sequence
     set char::sequence $sequence
     set edges [char::edges $slew $load]
     set char::sequence $saved
     set stop [expr {[dict get [lindex $edges end] start] + [char::period $slew $load]}]
-    set lines [list "char: p0_0 point $slew $load $stop"]
+    set lines [list "char: p0_0 point $slew $load $stop" "char: p0_0 quiet $quiet"]
     foreach edge $edges {
         set index [dict get $edge index]
-        set values [dict create e -1e-14 l -1e-11 v [expr {[dict get $edge after] * $vdd}]]
+        set values [dict create e -1e-14 v [expr {[dict get $edge after] * $vdd}]]
         if {[dict get $edge arc] ne ""} {
             dict set values d 1e-10
             dict set values s 5e-11
+            dict set values b [expr {[dict get $edge before] * $vdd}]
         } else {
             dict set values c -3.6e-15
         }
@@ -174,8 +175,8 @@ test pwl-levels {an input's points ramp at each of its edges and hold between} -
 } -result {0 0 2.66e-09 0 2.76e-09 1.8 5.98e-09 1.8 6.08e-09 0 7.64e-09 0 7.74e-09 1.8 1.096e-08 1.8 1.106e-08 0 3e-08 0}
 
 test step-follows-ramp {the maximum step is half the ramp, within its bounds} -body {
-    list [char::max_step 0.006] [format %.3f [char::max_step 0.6]] [char::max_step 60]
-} -result {0.02 0.500 10.0}
+    list [char::max_step 0.006] [format %.3f [char::max_step 0.06]] [char::max_step 0.6]
+} -result {0.02 0.050 0.1}
 
 test grid-unknown {a corner without a grid fails, naming those known} -body {
     char::grid nokit_027C_1v80
@@ -235,7 +236,7 @@ test figures-missing-measure {a measure missing from the log fails at its use} -
 # Figures of a point
 
 test figures-units {delays in ns, energies in pJ, capacitance in pF} -body {
-    set log [char::read_log [fake_log 0.1 0.01 [dict create 1 {d 2.5e-10 s 8e-11 e -5e-14 l 0}]]]
+    set log [char::read_log [fake_log 0.1 0.01 [dict create 1 {d 2.5e-10 s 8e-11 e -5e-14}] plain 1.8 0]]
     set figures [char::point_figures $log p0_0 1.8]
     list [dict get $figures delay_a_rise] [dict get $figures transition_a_rise] \
         [format %.5f [dict get $figures energy_a_rise]] [format %.4f [dict get $figures cap_b_rise]]
@@ -243,17 +244,53 @@ test figures-units {delays in ns, energies in pJ, capacitance in pF} -body {
 
 test figures-energy-rise {a rising arc's energy loses the load's C V^2, a falling one keeps it} -body {
     # 40 fC from 1.8 V is 72 fJ; 10 fF at 1.8 V is 32.4 fJ
-    set log [char::read_log [fake_log 0.1 0.01 [dict create 1 {e -4e-14 l 0} 3 {e -4e-14 l 0}]]]
+    set log [char::read_log [fake_log 0.1 0.01 [dict create 1 {e -4e-14} 3 {e -4e-14}] plain 1.8 0]]
     set figures [char::point_figures $log p0_0 1.8]
     list [format %.4f [expr {[dict get $figures energy_a_rise] * 1e3}]] \
         [format %.4f [expr {[dict get $figures energy_a_fall] * 1e3}]]
 } -result {39.6000 72.0000}
 
-test figures-leakage-off {the leakage current over the period comes off the energy} -body {
+test figures-leakage-off {the quiet current over the period comes off the energy} -body {
     # 1 uA over a 2.267 ns period is 2.267 fC, so 37.733 fC at 1.8 V
-    set log [char::read_log [fake_log 0.1 0.01 [dict create 3 {e -4e-14 l -1e-6}]]]
+    set log [char::read_log [fake_log 0.1 0.01 [dict create 3 {e -4e-14}] plain 1.8 -1e-6]]
     format %.4f [expr {[dict get [char::point_figures $log p0_0 1.8] energy_a_fall] * 1e3}]
 } -result {67.9200}
+
+test figures-rise-swing {a rise that starts 0.1 V up takes the load's charge for 1.7 V only} -body {
+    # 72 fJ less 10 fF x 1.8 V x 1.7 V = 30.6 fJ
+    set log [char::read_log [fake_log 0.1 0.01 [dict create 1 {e -4e-14 b 0.1}] plain 1.8 0]]
+    format %.4f [expr {[dict get [char::point_figures $log p0_0 1.8] energy_a_rise] * 1e3}]
+} -result {41.4000}
+
+test figures-rise-short {a rise that ends 2 mV short of the rail takes the load's charge for 1.798 V} -body {
+    # 72 fJ less 10 fF x 1.8 V x 1.798 V = 32.364 fJ
+    set log [char::read_log [fake_log 0.1 0.01 [dict create 1 {e -4e-14 v 1.798}] plain 1.8 0]]
+    format %.4f [expr {[dict get [char::point_figures $log p0_0 1.8] energy_a_rise] * 1e3}]
+} -result {39.6360}
+
+test figures-fall-no-load {a fall takes no load charge off, whatever Q did at the window's start} -body {
+    set log [char::read_log [fake_log 0.1 0.01 [dict create 3 {e -4e-14 b 1.79}] plain 1.8 0]]
+    format %.4f [expr {[dict get [char::point_figures $log p0_0 1.8] energy_a_fall] * 1e3}]
+} -result {72.0000}
+
+test figures-no-quiet {a point without its quiet current fails at its use} -body {
+    set text [string map {"char: p0_0 quiet -1e-11\n" ""} [fake_log 0.1 0.01 {}]]
+    char::point_figures [char::read_log $text] p0_0 1.8
+} -returnCodes error -result {p0_0: no quiet current in the log}
+
+test log-quiet-twice {a quiet current reported twice fails} -body {
+    char::read_log [string map {"char: done" "char: p0_0 quiet 0\nchar: done"} [fake_log 0.1 0.01 {}]]
+} -returnCodes error -result {p0_0 quiet current is reported twice}
+
+test log-quiet-garbled {a quiet line with two values fails} -body {
+    char::read_log [string map {"char: p0_0 quiet -1e-11" "char: p0_0 quiet -1e-11 0"} [fake_log 0.1 0.01 {}]]
+} -returnCodes error -match glob -result {garbled quiet line*}
+
+test deck-quiet {each grid point takes its quiet current 0.05 ns before the first edge} -body {
+    set deck [char::timing_deck bacelle__c2_conv_1 tt_027C_1v80 /x/cell.spice /x/models.lib]
+    list [regexp -all -line {^meas tran l_p\d_\d find i\(vpwr\) at=0\.95n$} $deck] \
+        [regexp -all -line {^meas tran l_p\d_\d_\d} $deck] [regexp -all -line {^meas tran b_p\d_\d_\d find v\(q\)} $deck]
+} -result {49 0 196}
 
 test figures-unsettled {Q short of its rail at an edge's end fails} -body {
     set log [char::read_log [fake_log 0.1 0.01 [dict create 1 {v 1.5}]]]

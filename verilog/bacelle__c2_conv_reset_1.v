@@ -42,12 +42,12 @@ module bacelle__c2_conv_reset_1 (
     assign Q = state;
 
     specify
-        if (B&RESET_B) (A +=> Q) = (0.273857, 0.273857);
-        if (!B&RESET_B) (A +=> Q) = (0.373445, 0.373445);
-        if (A&RESET_B) (B +=> Q) = (0.275602, 0.275602);
-        if (!A&RESET_B) (B +=> Q) = (0.373812, 0.373812);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.285833, 0.285833);
-        if (A&B) (RESET_B +=> Q) = (0.285904, 0.285904);
+        if (B&RESET_B) (A +=> Q) = (0.273864, 0.273864);
+        if (!B&RESET_B) (A +=> Q) = (0.373447, 0.373447);
+        if (A&RESET_B) (B +=> Q) = (0.275608, 0.275608);
+        if (!A&RESET_B) (B +=> Q) = (0.37379, 0.37379);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.285831, 0.285831);
+        if (A&B) (RESET_B +=> Q) = (0.285908, 0.285908);
     endspecify
 
 endmodule
