@@ -9,31 +9,30 @@ source [file join $here liberty.tcl]
 namespace eval cross {
     variable corner $flow::typical
 
-    # Energy: one grid point away from the lightest corner of the table, checked by a
-    # second simulation of each A arc from rest, with leakage from static copies
+    # Energy: a second simulation of every output arc, each case from quiet rest
+    # with its own supply. It runs at the typical Liberty's point one grid step in
+    # from its lightest corner, and at the slow Liberty's heaviest load at its
+    # middle and its last slew. Setup edges start at first (ns), the arc's edge
+    # comes setup after their ramp has ended, and its window runs settle on. The
+    # supply current when the window closes is the leakage. The change of that
+    # current over the window's last span, over the whole window, may carry at
+    # most quiet (%) of the energy.
     variable slew_entry 5
     variable load_entry 4
-    variable energy_tolerance 5.0
-    variable settle 20.0
-    variable step 2p
-
-    # Heaviest load at the slow corner: every output arc at the middle and the last slew, each from
-    # quiet rest, in a window that closes on a quiet supply. Setup edges start at
-    # heavy_first (ns), the edge of the arc heavy_setup after their ramp has ended,
-    # and its window runs heavy_settle on. The current still flowing when the window closes, over the
-    # whole window, may carry at most heavy_quiet (%) of the energy.
     variable heavy_corner $flow::slow
     variable heavy_slew_entries {3 6}
-    variable heavy_first 1.0
-    variable heavy_setup 3.0
-    variable heavy_settle 60.0
-    variable heavy_step 10p
-    variable heavy_quiet 1.0
+    variable energy_tolerance 5.0
+    variable first 1.0
+    variable setup 3.0
+    variable settle 60.0
+    variable span 10.0
+    variable step 10p
+    variable quiet 1.0
 
     # Cases of each kind: name, arc, input levels at the start, then the input edges,
     # the last of which is the arc's. The clear's entry is the mean over the three
     # states that hold Q high, as the characteriser takes it.
-    variable heavy_cases {
+    variable cases {
         c2 {
             a_rise a_rise {a 0 b 0} {b 1 a 1}
             a_fall a_fall {a 1 b 1} {b 0 a 0}
@@ -66,57 +65,17 @@ namespace eval cross {
     }
 }
 
-# Second simulation of the A arcs of one cell: rise from both low with B first, fall
-# from both high with B first, and two static copies for the end states' leakage
-proc cross::energy_deck {cell corner netlist models slew load {kind c2}} {
-    variable settle
-    variable step
-    lassign [flow::condition $corner] process temperature vdd
-    set ramp [char::ramp $slew]
-    set lines {}
-    lappend lines "bacelle energy cross-check: $cell at $corner"
-    lappend lines "* Written by char/cross.tcl"
-    lappend lines ".lib \"$models\" $process" ".temp $temperature" ".option klu" ".include \"$netlist\""
-    set edge_b 1.0
-    set edge_a 6.0
-    foreach case {rise fall} {
-        set start [expr {$case eq "rise" ? 0 : $vdd}]
-        set end [expr {$case eq "rise" ? $vdd : 0}]
-        foreach pin {a b} time [list $edge_a $edge_b] {
-            lappend lines "V${pin}_$case ${pin}_$case 0 pwl(0 $start ${time}n $start [format %.6g [expr {$time + $ramp}]]n $end)"
-        }
-        lappend lines "Vpwr_$case vpwr_$case 0 $vdd" \
-            [char::instance $case $cell $kind [list a a_$case b b_$case q q_$case] vpwr_$case] \
-            "C$case q_$case 0 [format %.6g [expr {$load * 1e-12}]]"
-    }
-    foreach state {high low} level [list $vdd 0] {
-        lappend lines "Vpwr_$state vpwr_$state 0 $vdd" \
-            [char::instance $state $cell $kind [list a in_$state b in_$state q q_$state] vpwr_$state] \
-            "Vin_$state in_$state 0 $level"
-    }
-    set stop [expr {$edge_a + $settle}]
-    lappend lines "" ".control" "tran $step ${stop}n 0 $step"
-    foreach case {rise fall} state {high low} {
-        lappend lines "meas tran charge_$case integ i(vpwr_$case) from=${edge_a}n to=${stop}n" \
-            "meas tran leak_$case find i(vpwr_$state) at=${stop}n" \
-            "meas tran q_$case find v(q_$case) at=${stop}n" \
-            "echo \"cross: $case \$&charge_$case \$&leak_$case \$&q_$case\""
-    }
-    lappend lines "echo \"cross: done\"" ".endc" ".end" ""
-    return [join $lines \n]
-}
-
-# Heavy cases of a kind as dicts of name, arc, start levels, edges and the levels at
+# Cases of a kind as dicts of name, arc, start levels, edges and the levels at
 # the end. Fail unless Q starts in a known state, only the last edge moves it, and it
 # moves as the arc says.
-proc cross::heavy_case_list {kind} {
-    variable heavy_cases
-    if {![dict exists $heavy_cases $kind]} {
-        error "no heavy cases for kind $kind"
+proc cross::arc_cases {kind} {
+    variable cases
+    if {![dict exists $cases $kind]} {
+        error "no energy cases for kind $kind"
     }
     set inputs [dict get [char::kind_entry $kind] inputs]
-    set cases {}
-    foreach {name arc start edges} [dict get $heavy_cases $kind] {
+    set found {}
+    foreach {name arc start edges} [dict get $cases $kind] {
         if {[lsort [dict keys $start]] ne [lsort $inputs]} {
             error "$name: start levels of [dict keys $start], not of $inputs"
         }
@@ -145,29 +104,30 @@ proc cross::heavy_case_list {kind} {
             }
             set q $next
         }
-        lappend cases [dict create name $name arc $arc start $start edges $edges end $levels q $q]
+        lappend found [dict create name $name arc $arc start $start edges $edges end $levels q $q]
     }
-    return $cases
+    return $found
 }
 
 # Second simulation of every output arc of one cell at one slew and load, each case
-# from quiet rest with its own supply, and a static copy at its end levels for leakage
-proc cross::heavy_deck {cell corner netlist models slew load kind} {
-    variable heavy_first
-    variable heavy_setup
-    variable heavy_settle
-    variable heavy_step
+# from quiet rest with its own supply
+proc cross::arc_deck {cell corner netlist models slew load kind} {
+    variable first
+    variable setup
+    variable settle
+    variable span
+    variable step
     lassign [flow::condition $corner] process temperature vdd
     set ramp [char::ramp $slew]
-    set active [expr {$heavy_first + $ramp + $heavy_setup}]
-    set stop [expr {$active + $heavy_settle}]
-    set lines [list "bacelle heavy-load energy cross-check: $cell at $corner" "* Written by char/cross.tcl"                    ".lib \"$models\" $process" ".temp $temperature" ".option klu" ".include \"$netlist\""]
+    set active [expr {$first + $ramp + $setup}]
+    set stop [expr {$active + $settle}]
+    set lines [list "bacelle energy cross-check: $cell at $corner" "* Written by char/cross.tcl" \
+                   ".lib \"$models\" $process" ".temp $temperature" ".option klu" ".include \"$netlist\""]
     set measures {}
-    foreach case [heavy_case_list $kind] {
+    foreach case [arc_cases $kind] {
         set name [dict get $case name]
         set edges [dict get $case edges]
         set nets [dict create q q_$name]
-        set static [dict create q q_s$name]
         dict for {pin level} [dict get $case start] {
             set points [list 0 [expr {$level * $vdd}]]
             set count 0
@@ -176,7 +136,7 @@ proc cross::heavy_deck {cell corner netlist models slew load kind} {
                 if {$moved ne $pin} {
                     continue
                 }
-                set time [expr {$count == [llength $edges] / 2 ? $active : $heavy_first}]
+                set time [expr {$count == [llength $edges] / 2 ? $active : $first}]
                 lappend points [format %.6gn $time] [expr {$level * $vdd}] \
                     [format %.6gn [expr {$time + $ramp}]] [expr {$new * $vdd}]
                 set level $new
@@ -184,35 +144,34 @@ proc cross::heavy_deck {cell corner netlist models slew load kind} {
             lappend points [format %.6gn [expr {$stop + 1}]] [expr {$level * $vdd}]
             lappend lines "V${pin}_$name ${pin}_$name 0 pwl([join $points])"
             dict set nets $pin ${pin}_$name
-            dict set static $pin [expr {[dict get $case end $pin] ? "vpwr_s$name" : 0}]
         }
         lappend lines "Vpwr_$name vpwr_$name 0 $vdd" [char::instance $name $cell $kind $nets vpwr_$name] \
-            "C$name q_$name 0 [format %.6g [expr {$load * 1e-12}]]" \
-            "Vpwr_s$name vpwr_s$name 0 $vdd" [char::instance s$name $cell $kind $static vpwr_s$name] \
-            "Cs$name q_s$name 0 [format %.6g [expr {$load * 1e-12}]]" ""
+            "C$name q_$name 0 [format %.6g [expr {$load * 1e-12}]]" ""
         lappend measures "meas tran e_$name integ i(vpwr_$name) from=[format %.6gn $active] to=[format %.6gn $stop]" \
             "meas tran i_$name find i(vpwr_$name) at=[format %.6gn $stop]" \
-            "meas tran l_$name find i(vpwr_s$name) at=[format %.6gn $stop]" \
+            "meas tran j_$name find i(vpwr_$name) at=[format %.6gn [expr {$stop - $span}]]" \
             "meas tran b_$name find v(q_$name) at=[format %.6gn $active]" \
             "meas tran v_$name find v(q_$name) at=[format %.6gn $stop]" \
-            "echo \"cross: heavy $name \$&e_$name \$&i_$name \$&l_$name \$&b_$name \$&v_$name\""
+            "echo \"cross: arc $name \$&e_$name \$&i_$name \$&j_$name \$&b_$name \$&v_$name\""
     }
-    lappend lines ".control" "tran $heavy_step [format %.6gn [expr {$stop + 0.1}]] 0 $heavy_step" {*}$measures \
+    lappend lines ".control" "tran $step [format %.6gn [expr {$stop + 0.1}]] 0 $step" {*}$measures \
         "echo \"cross: done\"" ".endc" ".end" ""
     return [join $lines \n]
 }
 
-# Energy in pJ of every arc of a kind from a heavy deck's log: each case's supply
-# energy less its static copy's leakage and the charge that its rising Q took from the
-# supply, then the mean of each arc's cases. A case whose Q has not settled at its rail,
-# or whose supply is not quiet when its window closes, fails.
-proc cross::heavy_energies {text kind vdd load} {
-    variable heavy_settle
-    variable heavy_quiet
+# Energy in pJ of every arc of a kind from an energy deck's log: each case's supply
+# energy less its leakage, which is its supply current when the window closes, and
+# less the charge that its rising Q took from the supply, then the mean of each arc's
+# cases. A case whose Q has not settled at its rail, or whose supply current still
+# moves over the window's last span, fails.
+proc cross::arc_energies {text kind vdd load} {
+    variable settle
+    variable span
+    variable quiet
     set found [dict create]
     foreach entry [flow::tagged_lines $text cross] {
         lassign $entry line fields
-        if {[lindex $fields 0] ne "heavy" || [llength $fields] != 7} {
+        if {[lindex $fields 0] ne "arc" || [llength $fields] != 7} {
             error "garbled line '$line'"
         }
         set values [lassign $fields word name]
@@ -222,22 +181,22 @@ proc cross::heavy_energies {text kind vdd load} {
         dict set found $name [lmap value $values {flow::number $value "case $name"}]
     }
     set energies [dict create]
-    foreach case [heavy_case_list $kind] {
+    foreach case [arc_cases $kind] {
         set name [dict get $case name]
         if {![dict exists $found $name]} {
             error "no figures for case $name in the log"
         }
-        lassign [dict get $found $name] charge current leak before after
+        lassign [dict get $found $name] charge leak earlier before after
         set target [expr {[dict get $case q] * $vdd}]
         if {abs($after - $target) > 0.01 * $vdd} {
             error "$name: Q at [format %.4f $after] V when the window closes, not settled at [format %.4g $target] V"
         }
-        set joules [expr {-$vdd * ($charge - $leak * $heavy_settle * 1e-9) \
+        set joules [expr {-$vdd * ($charge - $leak * $settle * 1e-9) \
                               - $load * 1e-12 * $vdd * max(0.0, $after - $before)}]
-        set left [expr {abs($current - $leak) * $heavy_settle * 1e-9 * $vdd}]
-        if {$left > $heavy_quiet / 100.0 * abs($joules)} {
-            error [format "%s: %.3g A still flows when the window closes, %.3g J over the window against %.3g J" \
-                       $name [expr {$current - $leak}] $left $joules]
+        set left [expr {abs($leak - $earlier) * $settle * 1e-9 * $vdd}]
+        if {$left > $quiet / 100.0 * abs($joules)} {
+            error [format "%s: the supply current moved by %.3g A over the window's last %g ns, %.3g J over the window against %.3g J" \
+                       $name [expr {$leak - $earlier}] $span $left $joules]
         }
         dict lappend energies [dict get $case arc] [expr {$joules * 1e12}]
     }
@@ -274,55 +233,6 @@ proc cross::negative_energies {library cells} {
         }
     }
     return $found
-}
-
-# Energies in pJ from the cross-check log: {rise fall}
-proc cross::energies {text vdd load} {
-    variable settle
-    set found [dict create]
-    set done 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^error\y|\yerror:|failed|aborted|fatal} $line]} {
-            error "ngspice: $line"
-        }
-        if {$line eq "cross: done"} {
-            set done 1
-            continue
-        }
-        if {![string match "cross:*" $line]} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} [string range $line 6 end]]
-        if {[llength $fields] != 4 || [lindex $fields 0] ni {rise fall}} {
-            error "garbled line '$line'"
-        }
-        lassign $fields case charge leak level
-        foreach value [list $charge $leak $level] {
-            flow::number $value "$case energy"
-        }
-        dict set found $case [list $charge $leak $level]
-    }
-    if {!$done} {
-        error "the log stops before its end"
-    }
-    set result {}
-    foreach case {rise fall} {
-        if {![dict exists $found $case]} {
-            error "no $case figures in the log"
-        }
-        lassign [dict get $found $case] charge leak level
-        set target [expr {$case eq "rise" ? $vdd : 0}]
-        if {abs($level - $target) > 0.01 * $vdd} {
-            error "$case: Q at [format %.3f $level] V at the end, not settled"
-        }
-        set joules [expr {-$vdd * ($charge - $leak * $settle * 1e-9)}]
-        if {$case eq "rise"} {
-            set joules [expr {$joules - $load * 1e-12 * $vdd * $vdd}]
-        }
-        lappend result [expr {$joules * 1e12}]
-    }
-    return $result
 }
 
 # The Liberty entry of one internal power table of Q: related pin, when, kind, entries
@@ -408,7 +318,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {liberty::load [file normalize [dict get $option slow-liberty]]} slow_library]} {
         fail $slow_library
     }
-    set vdd [lindex [flow::condition $cross::corner] 2]
     set results {}
 
     # Negative output energies in both Liberty files
@@ -426,83 +335,68 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 puts "cross: $corner $cell Q $arc: $number negative, least $lowest pJ"
             }
         }
-        lappend results [list [expr {$count ? "fail" : "pass"}] \
-            [format "%s %s Liberty: %d negative output energies, least %.4g pJ" \
-                 [expr {$count ? "fail" : "pass"}] $corner $count $least]]
+        if {$count} {
+            lappend results [list fail [format "fail %s Liberty: %d negative output energies, least %.4g pJ" \
+                                            $corner $count $least]]
+        } else {
+            lappend results [list pass "pass $corner Liberty: no negative output energy"]
+        }
     }
 
-    # Energy of each A arc against a second simulation
+    # Energy points: the typical one, and the slow Liberty's heaviest load at each slew entry
+    set points [list [list $cross::corner $library $cross::slew_entry $cross::load_entry]]
+    foreach entry $cross::heavy_slew_entries {
+        lappend points [list $cross::heavy_corner $slow_library $entry end]
+    }
+
+    # Simulate every output arc of each cell at each point
     set runs {}
     foreach cell [dict get $option cells] {
-        if {[catch {
-            set kind [char::kind $cell]
-            lassign [cross::power_entry $library $cell A [char::arc_when $kind a_rise] rise_power \
-                         $cross::slew_entry $cross::load_entry] rise slew load
-            lassign [cross::power_entry $library $cell A [char::arc_when $kind a_fall] fall_power \
-                         $cross::slew_entry $cross::load_entry] fall
-            dict set kinds $cell $kind
-        } message]} {
-            fail $message
+        if {[catch {char::kind $cell} kind]} {
+            fail $kind
         }
+        dict set kinds $cell $kind
         set netlist [file normalize [file join [dict get $option netlists] $cell.spice]]
         if {![file readable $netlist]} {
             fail "cannot read $netlist"
         }
-        set folder [file join [dict get $option build] $cell]
-        file delete -force $folder
-        flow::write_text [file join $folder energy.sp] \
-            [cross::energy_deck $cell $cross::corner $netlist $models $slew $load [dict get $kinds $cell]]
-        lappend runs [dict create name $cell folder $folder command {ngspice -b energy.sp} \
-                          log energy.log statuses {}]
-        dict set liberty_energy $cell [list $rise $fall $slew $load]
-
-        # Every output arc at the slow Liberty's heaviest load
-        foreach entry $cross::heavy_slew_entries {
-            if {[catch {cross::power_entry $slow_library $cell A [char::arc_when [dict get $kinds $cell] a_rise] \
-                            rise_power $entry end} point]} {
-                fail $point
+        foreach point $points index [char::range [llength $points]] {
+            lassign $point corner lib slew_entry load_entry
+            if {[catch {cross::power_entry $lib $cell A [char::arc_when $kind a_rise] rise_power \
+                            $slew_entry $load_entry} entry]} {
+                fail $entry
             }
-            lassign $point - slew load
-            dict set heavy_point $cell $entry [list $slew $load]
-            set folder [file join [dict get $option build] $cell heavy_$entry]
+            lassign $entry - slew load
+            dict set decks $cell $index [list $slew $load]
+            set folder [file join [dict get $option build] $cell energy_$index]
             file delete -force $folder
-            flow::write_text [file join $folder heavy.sp] [cross::heavy_deck $cell $cross::heavy_corner $netlist \
-                $models $slew $load [dict get $kinds $cell]]
-            lappend runs [dict create name $cell/heavy_$entry folder $folder command {ngspice -b heavy.sp} \
-                              log heavy.log statuses {}]
+            flow::write_text [file join $folder energy.sp] \
+                [cross::arc_deck $cell $corner $netlist $models $slew $load $kind]
+            lappend runs [dict create name $cell/energy_$index folder $folder command {ngspice -b energy.sp} \
+                              log energy.log statuses {}]
         }
     }
     set problems [flow::run_all $runs 2 cross]
     if {[dict size $problems]} {
         fail "[join [dict values $problems] {; }]"
     }
-    foreach cell [dict get $option cells] {
-        lassign [dict get $liberty_energy $cell] rise fall slew load
-        set path [file join [dict get $option build] $cell energy.log]
-        if {[catch {cross::energies [flow::read_file $path] $vdd $load} simulated]} {
-            fail "$path: $simulated"
-        }
-        set low [expr {1 - $cross::energy_tolerance / 100}]
-        set high [expr {1 + $cross::energy_tolerance / 100}]
-        foreach kind {rise fall} liberty_value [list $rise $fall] simulated_value $simulated {
-            lappend results [cross::judge "$cell A $kind energy (pJ) at $slew ns, $load pF" \
-                                 $liberty_value $simulated_value $low $high]
-        }
-    }
 
-    # Heaviest-load energies at the slow corner against the second simulation
-    set slow_vdd [lindex [flow::condition $cross::heavy_corner] 2]
+    # Judge each Liberty entry against its simulation
+    set low [expr {1 - $cross::energy_tolerance / 100}]
+    set high [expr {1 + $cross::energy_tolerance / 100}]
     foreach cell [dict get $option cells] {
         set kind [dict get $kinds $cell]
-        foreach entry $cross::heavy_slew_entries {
-            set path [file join [dict get $option build] $cell heavy_$entry heavy.log]
+        foreach point $points index [char::range [llength $points]] {
+            lassign $point corner lib slew_entry load_entry
+            set path [file join [dict get $option build] $cell energy_$index energy.log]
             if {[catch {
-                lassign [dict get $heavy_point $cell $entry] deck_slew deck_load
-                set simulated [cross::heavy_energies [flow::read_file $path] $kind $slow_vdd $deck_load]
+                lassign [dict get $decks $cell $index] deck_slew deck_load
+                set simulated [cross::arc_energies [flow::read_file $path] $kind \
+                                   [lindex [flow::condition $corner] 2] $deck_load]
                 set entries {}
                 foreach {arc pin type when} [dict get [char::kind_entry $kind] timings] {
                     set table [expr {[string match *_rise $arc] ? "rise_power" : "fall_power"}]
-                    lassign [cross::power_entry $slow_library $cell $pin $when $table $entry end] value slew load
+                    lassign [cross::power_entry $lib $cell $pin $when $table $slew_entry $load_entry] value slew load
                     if {$slew != $deck_slew || $load != $deck_load} {
                         error "$arc: the table's point $slew ns, $load pF is not the deck's"
                     }
@@ -511,10 +405,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             } message]} {
                 fail "$path: $message"
             }
-            set low [expr {1 - $cross::energy_tolerance / 100}]
-            set high [expr {1 + $cross::energy_tolerance / 100}]
             foreach {arc value slew load} $entries {
-                lappend results [cross::judge "$cell $arc energy (pJ) at $cross::heavy_corner, $slew ns, $load pF" \
+                lappend results [cross::judge "$cell $arc energy (pJ) at $corner, $slew ns, $load pF" \
                                      $value [dict get $simulated $arc] $low $high]
             }
         }

@@ -5,7 +5,6 @@ set argv0 ""
 source [file join $::project_root char cross.tcl]
 
 set gates [read_text [case_path char_cross gates.spice]]
-set energy_log [read_text [case_path char_cross energy.txt]]
 set typical [liberty::read_library [read_text [fixture_path verilog typical.lib]]]
 
 # Judging
@@ -37,55 +36,6 @@ test judge-garbled {a value that is not a number fails} -body {
 test judge-zero {a zero reference fails} -body {
     cross::judge x 1.0 0 0.95 1.05
 } -returnCodes error -result {x: cannot compare '1.0' with '0'}
-
-# Second simulation's energies
-
-test energies-hand {energies are the supply charge less leakage, and C V^2 off the rise} -body {
-    # rise: 1.8 V x (25 fC - 100 nA x 20 ns) - 10 fF x 1.8 V^2 = 41.4 - 32.4 = 9.0 fJ
-    # fall: 1.8 V x (12 fC - 200 nA x 20 ns) = 14.4 fJ
-    lmap value [cross::energies $energy_log 1.8 0.01] {format %.4f [expr {$value * 1e3}]}
-} -result {9.0000 14.4000}
-
-test energies-unsettled {a Q short of its rail at the end fails} -body {
-    cross::energies [string map {"-1e-7 1.8" "-1e-7 1.5"} $energy_log] 1.8 0.01
-} -returnCodes error -result {rise: Q at 1.500 V at the end, not settled}
-
-test energies-rise-overshoot {a rise that ends 19 mV above the rail fails} -body {
-    cross::energies [string map {"-1e-7 1.8" "-1e-7 1.819"} $energy_log] 1.8 0.01
-} -returnCodes error -result {rise: Q at 1.819 V at the end, not settled}
-
-test energies-fall-stuck {a fall stuck at mid-rail fails} -body {
-    cross::energies [string map {"-2e-7 0.0" "-2e-7 0.9"} $energy_log] 1.8 0.01
-} -returnCodes error -result {fall: Q at 0.900 V at the end, not settled}
-
-test energies-fall-short {a fall that ends 19 mV above ground fails} -body {
-    cross::energies [string map {"-2e-7 0.0" "-2e-7 0.019"} $energy_log] 1.8 0.01
-} -returnCodes error -result {fall: Q at 0.019 V at the end, not settled}
-
-test energies-settled-inside {a rise and a fall that end 17 mV off their rails count as settled} -body {
-    set log [string map {"-1e-7 1.8" "-1e-7 1.817" "-2e-7 0.0" "-2e-7 0.017"} $energy_log]
-    lmap value [cross::energies $log 1.8 0.01] {format %.4f [expr {$value * 1e3}]}
-} -result {9.0000 14.4000}
-
-test energies-missing {a case missing from the log fails} -body {
-    cross::energies [regsub -line {^cross: fall.*$} $energy_log {}] 1.8 0.01
-} -returnCodes error -result {no fall figures in the log}
-
-test energies-garbled {a garbled figure fails} -body {
-    cross::energies [string map {-2.5e-14 -2.5e-1x4} $energy_log] 1.8 0.01
-} -returnCodes error -match glob -result {*cannot read '-2.5e-1x4' as a number}
-
-test energies-empty-measure {a measure that ngspice left empty fails} -body {
-    cross::energies [string map {"-2e-7 0.0" "0.0"} $energy_log] 1.8 0.01
-} -returnCodes error -match glob -result {garbled line*}
-
-test energies-no-end {a log that stops early fails} -body {
-    cross::energies [string map {"cross: done" ""} $energy_log] 1.8 0.01
-} -returnCodes error -result {the log stops before its end}
-
-test energies-error {an ngspice error fails} -body {
-    cross::energies "Error: measure charge_rise failed\n$energy_log" 1.8 0.01
-} -returnCodes error -match glob -result {ngspice: Error*}
 
 # Hand gate capacitance
 
@@ -184,52 +134,52 @@ test negative-missing-cell {a cell missing from the Liberty fails} -body {
     cross::negative_energies [liberty::read_library $::typical_text] nosuch_cell
 } -returnCodes error -result {library: no cell nosuch_cell}
 
-# Heaviest-load cases and their log
+# Energy cases and their log
 
-test heavy-cases-c2 {the plain kind has the four arcs, each ending where its arc leaves Q} -body {
-    lmap case [cross::heavy_case_list c2] {list [dict get $case name] [dict get $case end] [dict get $case q]}
+test arc-cases-c2 {the plain kind has the four arcs, each ending where its arc leaves Q} -body {
+    lmap case [cross::arc_cases c2] {list [dict get $case name] [dict get $case end] [dict get $case q]}
 } -result {{a_rise {a 1 b 1} 1} {a_fall {a 0 b 0} 0} {b_rise {a 1 b 1} 1} {b_fall {a 0 b 0} 0}}
 
-test heavy-cases-reset {the reset kind adds the release and three clears} -body {
-    lmap case [cross::heavy_case_list c2_reset] {dict get $case arc}
+test arc-cases-reset {the reset kind adds the release and three clears} -body {
+    lmap case [cross::arc_cases c2_reset] {dict get $case arc}
 } -result {a_rise a_fall b_rise b_fall reset_b_rise reset_b_fall reset_b_fall reset_b_fall}
 
 proc with_cases {cases script} {
-    set saved $cross::heavy_cases
-    dict set cross::heavy_cases c2 $cases
+    set saved $cross::cases
+    dict set cross::cases c2 $cases
     catch {uplevel 1 $script} result options
-    set cross::heavy_cases $saved
+    set cross::cases $saved
     return -options $options $result
 }
 
-test heavy-case-setup-moves-q {a setup edge that moves Q fails} -body {
-    with_cases {bad a_rise {a 0 b 1} {b 1 a 1}} {cross::heavy_case_list c2}
+test arc-case-setup-moves-q {a setup edge that moves Q fails} -body {
+    with_cases {bad a_rise {a 0 b 1} {b 1 a 1}} {cross::arc_cases c2}
 } -returnCodes error -result {bad: Q is not known at the start}
 
-test heavy-case-setup-switches {a setup edge that switches Q fails} -body {
-    with_cases {bad b_rise {a 0 b 0} {a 1 b 1 a 0}} {cross::heavy_case_list c2}
+test arc-case-setup-switches {a setup edge that switches Q fails} -body {
+    with_cases {bad b_rise {a 0 b 0} {a 1 b 1 a 0}} {cross::arc_cases c2}
 } -returnCodes error -result {bad: a setup edge on b moves Q}
 
-test heavy-case-wrong-arc {a last edge that gives another arc fails} -body {
-    with_cases {bad a_rise {a 1 b 1} {b 0 a 0}} {cross::heavy_case_list c2}
+test arc-case-wrong-arc {a last edge that gives another arc fails} -body {
+    with_cases {bad a_rise {a 1 b 1} {b 0 a 0}} {cross::arc_cases c2}
 } -returnCodes error -result {bad: the last edge gives a_fall, not a_rise}
 
-test heavy-case-unknown-kind {a kind without cases fails} -body {
-    cross::heavy_case_list nokind
-} -returnCodes error -result {no heavy cases for kind nokind}
+test arc-case-unknown-kind {a kind without cases fails} -body {
+    cross::arc_cases nokind
+} -returnCodes error -result {no energy cases for kind nokind}
 
-test heavy-deck-after-ramp {the arc's edge starts 3 ns after the setup edge's 8.33 ns ramp has ended} -body {
-    set deck [cross::heavy_deck bacelle__c2_conv_1 $flow::slow /x/cell.spice /x/models.lib 5 0.25 c2]
+test arc-deck-after-ramp {the arc's edge starts 3 ns after the setup edge's 8.33 ns ramp has ended} -body {
+    set deck [cross::arc_deck bacelle__c2_conv_1 $flow::slow /x/cell.spice /x/models.lib 5 0.25 c2]
     list [regexp -line {^Va_a_rise a_a_rise 0 pwl\(0 0.0 12.3333n 0.0 20.6667n 1.6 73.3333n 1.6\)$} $deck] \
         [regexp -line {^Vb_a_rise b_a_rise 0 pwl\(0 0.0 1n 0.0 9.33333n 1.6 73.3333n 1.6\)$} $deck] \
-        [regexp -line {^Xsa_rise vpwr_sa_rise vpwr_sa_rise q_sa_rise vpwr_sa_rise 0 vpwr_sa_rise 0 bacelle__c2_conv_1$} $deck] \
+        [regexp -line {^meas tran j_a_rise find i\(vpwr_a_rise\) at=62.3333n$} $deck] \
         [regexp -line {^meas tran e_a_rise integ i\(vpwr_a_rise\) from=12.3333n to=72.3333n$} $deck] \
         [regexp -all -line {^Ca_rise q_a_rise 0 2.5e-13$} $deck]
 } -result {1 1 1 1 1}
 
 # A log of the plain kind at 1.6 V and 0.1 pF: every case charges 2e-13 C, leaks
 # 1e-12 A and swings rail to rail
-proc heavy_log {args} {
+proc arc_log {args} {
     set figures [dict create \
         a_rise {-2e-13 -1e-12 -1e-12 0 1.6} a_fall {-1e-13 -1e-12 -1e-12 1.6 0} \
         b_rise {-2e-13 -1e-12 -1e-12 0 1.6} b_fall {-1e-13 -1e-12 -1e-12 1.6 0}]
@@ -238,84 +188,88 @@ proc heavy_log {args} {
     }
     set lines {}
     dict for {name values} $figures {
-        lappend lines "cross: heavy $name [join $values]"
+        lappend lines "cross: arc $name [join $values]"
     }
     lappend lines "cross: done"
     return [join $lines \n]
 }
 
-proc heavy_pj {text} {
-    dict map {arc value} [cross::heavy_energies $text c2 1.6 0.1] {format %.6f $value}
+proc arc_pj {text} {
+    dict map {arc value} [cross::arc_energies $text c2 1.6 0.1] {format %.6f $value}
 }
 
-test heavy-hand {rise: supply energy less leakage and C V dV; fall: no load term} -body {
-    heavy_pj [heavy_log]
+test arc-hand {rise: supply energy less leakage and C V dV; fall: no load term} -body {
+    arc_pj [arc_log]
 } -result [dict create a_rise [format %.6f [expr {(1.6 * (2e-13 - 1e-12 * 60e-9) - 1e-13 * 1.6 * 1.6) * 1e12}]] \
                a_fall [format %.6f [expr {1.6 * (1e-13 - 1e-12 * 60e-9) * 1e12}]] \
                b_rise [format %.6f [expr {(1.6 * (2e-13 - 1e-12 * 60e-9) - 1e-13 * 1.6 * 1.6) * 1e12}]] \
                b_fall [format %.6f [expr {1.6 * (1e-13 - 1e-12 * 60e-9) * 1e12}]]]
 
-test heavy-swing {the load term takes the swing that Q made in the window} -body {
-    dict get [heavy_pj [heavy_log a_rise {-2e-13 -1e-12 -1e-12 0.1 1.6}]] a_rise
+test arc-swing {the load term takes the swing that Q made in the window} -body {
+    dict get [arc_pj [arc_log a_rise {-2e-13 -1e-12 -1e-12 0.1 1.6}]] a_rise
 } -result [format %.6f [expr {(1.6 * (2e-13 - 1e-12 * 60e-9) - 1e-13 * 1.6 * 1.5) * 1e12}]]
 
-test heavy-quiet-inside {a current left just under 1 % of the energy over the window passes} -body {
-    dict get [heavy_pj [heavy_log a_rise {-2e-13 -6.6e-9 -1e-12 0 1.6}]] a_rise
+test arc-quiet-inside {a current that moved just under 1 % of the energy over the window passes} -body {
+    dict get [arc_pj [arc_log a_rise {-2e-13 -1e-12 -6.6e-9 0 1.6}]] a_rise
 } -result [format %.6f [expr {(1.6 * (2e-13 - 1e-12 * 60e-9) - 1e-13 * 1.6 * 1.6) * 1e12}]]
 
-test heavy-quiet-past {a current left just over 1 % of the energy over the window fails} -body {
-    heavy_pj [heavy_log a_rise {-2e-13 -6.8e-9 -1e-12 0 1.6}]
-} -returnCodes error -match glob -result {a_rise: * A still flows when the window closes*}
+test arc-quiet-past {a current that moved just over 1 % of the energy over the window fails} -body {
+    arc_pj [arc_log a_rise {-2e-13 -1e-12 -6.8e-9 0 1.6}]
+} -returnCodes error -match glob -result {a_rise: the supply current moved by * A over the window's last 10 ns*}
 
-test heavy-settled-inside {Q 15.9 mV short of its rail counts as settled} -body {
-    dict exists [heavy_pj [heavy_log a_rise {-2e-13 -1e-12 -1e-12 0 1.5841}]] a_rise
+test arc-settled-inside {Q 15.9 mV short of its rail counts as settled} -body {
+    dict exists [arc_pj [arc_log a_rise {-2e-13 -1e-12 -1e-12 0 1.5841}]] a_rise
 } -result 1
 
-test heavy-settled-past {Q 16.1 mV short of its rail fails} -body {
-    heavy_pj [heavy_log a_rise {-2e-13 -1e-12 -1e-12 0 1.5839}]
+test arc-settled-past {Q 16.1 mV short of its rail fails} -body {
+    arc_pj [arc_log a_rise {-2e-13 -1e-12 -1e-12 0 1.5839}]
 } -returnCodes error -result {a_rise: Q at 1.5839 V when the window closes, not settled at 1.6 V}
 
-test heavy-fall-settled-past {a fall 16.1 mV above ground fails} -body {
-    heavy_pj [heavy_log b_fall {-1e-13 -1e-12 -1e-12 1.6 0.0161}]
+test arc-rise-overshoot {a rise that ends 16.1 mV above the rail fails} -body {
+    arc_pj [arc_log a_rise {-2e-13 -1e-12 -1e-12 0 1.6161}]
+} -returnCodes error -result {a_rise: Q at 1.6161 V when the window closes, not settled at 1.6 V}
+
+test arc-fall-settled-past {a fall 16.1 mV above ground fails} -body {
+    arc_pj [arc_log b_fall {-1e-13 -1e-12 -1e-12 1.6 0.0161}]
 } -returnCodes error -result {b_fall: Q at 0.0161 V when the window closes, not settled at 0 V}
 
-test heavy-mean {the clear's entry is the mean of its cases, in either order} -body {
-    set saved $cross::heavy_cases
-    dict set cross::heavy_cases c2 {
+test arc-mean {the clear's entry is the mean of its cases, in either order} -body {
+    set saved $cross::cases
+    dict set cross::cases c2 {
         one a_fall {a 1 b 1} {b 0 a 0}
         two a_fall {a 1 b 1} {b 0 a 0}
     }
-    set text "cross: heavy one -1e-13 -1e-12 -1e-12 1.6 0\ncross: heavy two -3e-13 -1e-12 -1e-12 1.6 0\ncross: done"
-    set swapped "cross: heavy two -3e-13 -1e-12 -1e-12 1.6 0\ncross: heavy one -1e-13 -1e-12 -1e-12 1.6 0\ncross: done"
-    set result [list [heavy_pj $text] [heavy_pj $swapped]]
-    set cross::heavy_cases $saved
+    set text "cross: arc one -1e-13 -1e-12 -1e-12 1.6 0\ncross: arc two -3e-13 -1e-12 -1e-12 1.6 0\ncross: done"
+    set swapped "cross: arc two -3e-13 -1e-12 -1e-12 1.6 0\ncross: arc one -1e-13 -1e-12 -1e-12 1.6 0\ncross: done"
+    set result [list [arc_pj $text] [arc_pj $swapped]]
+    set cross::cases $saved
     set result
 } -result [list [list a_fall [format %.6f [expr {1.6 * (2e-13 - 1e-12 * 60e-9) * 1e12}]]] \
                [list a_fall [format %.6f [expr {1.6 * (2e-13 - 1e-12 * 60e-9) * 1e12}]]]]
 
-test heavy-missing-case {a case missing from the log fails} -body {
-    heavy_pj [string map {"cross: heavy b_fall" "cross: other b_fall"} [heavy_log]]
+test arc-missing-case {a case missing from the log fails} -body {
+    arc_pj [string map {"cross: arc b_fall" "cross: other b_fall"} [arc_log]]
 } -returnCodes error -match glob -result {garbled line 'cross: other b_fall*}
 
-test heavy-absent-case {a case the log never names fails} -body {
-    set text [join [lsearch -all -inline -not [split [heavy_log] \n] "cross: heavy b_fall *"] \n]
-    heavy_pj $text
+test arc-absent-case {a case the log never names fails} -body {
+    set text [join [lsearch -all -inline -not [split [arc_log] \n] "cross: arc b_fall *"] \n]
+    arc_pj $text
 } -returnCodes error -result {no figures for case b_fall in the log}
 
-test heavy-twice {a case reported twice fails} -body {
-    heavy_pj "cross: heavy a_rise -2e-13 -1e-12 -1e-12 0 1.6\n[heavy_log]"
+test arc-twice {a case reported twice fails} -body {
+    arc_pj "cross: arc a_rise -2e-13 -1e-12 -1e-12 0 1.6\n[arc_log]"
 } -returnCodes error -result {case a_rise is reported twice}
 
-test heavy-garbled {a garbled figure fails} -body {
-    heavy_pj [heavy_log a_rise {-2e-13 -1e-12 abc 0 1.6}]
+test arc-garbled {a garbled figure fails} -body {
+    arc_pj [arc_log a_rise {-2e-13 -1e-12 abc 0 1.6}]
 } -returnCodes error -match glob -result {*abc*}
 
-test heavy-no-end {a log that stops early fails} -body {
-    heavy_pj [string map {"cross: done" ""} [heavy_log]]
+test arc-no-end {a log that stops early fails} -body {
+    arc_pj [string map {"cross: done" ""} [arc_log]]
 } -returnCodes error -result {the log stops before its end}
 
-test heavy-ngspice-error {an ngspice error fails} -body {
-    heavy_pj "Error: measure e_a_rise failed\n[heavy_log]"
+test arc-ngspice-error {an ngspice error fails} -body {
+    arc_pj "Error: measure e_a_rise failed\n[arc_log]"
 } -returnCodes error -match glob -result {ngspice: *}
 
 finish
