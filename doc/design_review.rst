@@ -4,7 +4,7 @@ Design review table
 This table tracks each finding of the plan's design reviews (R1 to R21), the
 two cases of the second review of the plan (S1 and S2), the routed trial
 that failed on hvtp (B1) and the faults found in release 1's own figures and
-checks (F1 to F23), with the test or run that covers it in this repository. A row marked *open* waits for the part
+checks (F1 to F24), with the test or run that covers it in this repository. A row marked *open* waits for the part
 named in its last column, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -609,3 +609,9 @@ named in its last column, and that part stands in ``signoff/pending``.
      - wrong result
      - An inverter of its own drives the staticizer from QN.
      - **Covered now.** ``c2_reset_pulse_fails`` (``bench/clear_pulse.tcl``).
+   * - F24
+     - The slow Liberty held negative output energies at heavy loads. Each
+       window's closing current, still the output edge, was taken as leakage.
+     - wrong result
+     - Leakage from the rest state, the load's real charge, 0.1 ns steps.
+     - **Covered now.** ``make lib-cross``.

@@ -257,7 +257,7 @@ characteriser (``make lib``, then ``make update-lib`` to copy it to ``lib/``)
 builds that file from ngspice runs on the RC netlist that ``signoff extract``
 writes. The slow corner, ss_n40C_1v60, is in ``lib/bacelle__ss_n40C_1v60.lib``.
 You can regenerate the tables and the figure with ``tclsh char/datasheet.tcl``.
-The Liberty behind them was written by ``make lib`` at commit ``7a79aab``.
+The Liberty behind them was written by ``make lib`` at commit ``ccf996e``.
 Every CI run builds both corners' files again, and signoff's ``rebuilt``
 check holds the committed ones to them.
 

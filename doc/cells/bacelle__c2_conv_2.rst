@@ -287,8 +287,7 @@ builds that file from ngspice runs on the RC netlist that ``signoff extract``
 writes. The slow corner, ss_n40C_1v60, is in ``lib/bacelle__ss_n40C_1v60.lib``.
 You can regenerate the tables and the figure with ``tclsh char/datasheet.tcl``.
 The Liberty behind them was written by ``make lib`` and committed at
-``a4fb4ed``, and signoff's ``rebuilt`` check held it equal to the rebuilt
-files in the run at ``290f40e``.
+``ccf996e``.
 The tables use the same loads as the drive-1 cells, the kit's grid for its
 ``maj3_1``.
 

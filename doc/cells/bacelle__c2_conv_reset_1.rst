@@ -324,8 +324,7 @@ characteriser (``make lib``, then ``make update-lib`` to copy it to
 ``signoff extract`` writes. The slow corner, ss_n40C_1v60, is in
 ``lib/bacelle__ss_n40C_1v60.lib``. You can regenerate the tables and the
 figure with ``tclsh char/datasheet.tcl``. The Liberty behind them was
-written by ``make lib`` and committed at ``3abbb2d``, and ``make block``,
-which runs ``make lib`` first, rebuilt it byte for byte at that commit.
+written by ``make lib`` and committed at ``ccf996e``.
 
 Every arc from A and B to Q holds a ``when`` condition with the other input
 and RESET_B high, because the cell switches only when its inputs agree and

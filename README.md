@@ -64,7 +64,11 @@ On two cores (`taskset -c 0,1`) the characterisation of both corners takes
 335 s for fourteen sessions (a timing session for each cell, a leakage
 session and the reset cell's pulse search at each corner), in a CI run of
 31.6 min (`bash .ci/run` on a fresh clone at commit `0105eb4`). Each arc is timed once, with the other input moved to its `when` value
-first. Timing each arc after both ways into its old level
+first. An arc's internal energy is the supply's energy over the edge's
+window, less the rest state's leakage over the window and, where Q rises,
+the charge that the load took by the window's end. Every ngspice step is at
+most 0.1 ns, because into a heavy load that energy is a small difference of
+two large ones. Timing each arc after both ways into its old level
 (`tclsh char/characterise.tcl --sequence histories`, commit `a6fc436`,
 compared entry by entry with the committed Liberty) moved no delay by more
 than 0.06 % and no transition by more than 0.27 %.
@@ -79,8 +83,12 @@ an edge path, `(negedge RESET_B => (Q +: RESET_B))`. Its delay is the group's
 `make verilog` writes them from the committed Liberty under `build/verilog/`,
 and `make update-verilog` copies them to `verilog/`. `make datasheets`
 rewrites the timing tables and delay plots of the datasheets from the same
-Liberty, and `make lib-cross` compares one internal energy of each cell with
-a second simulation and the pin capacitance of A with its drawn gate area.
+Liberty. `make lib-cross` compares one internal energy of each cell at tt
+with a second simulation, and every output energy at the slow Liberty's
+heaviest load, at its middle and its last slew, with a second simulation
+whose 60 ns window closes on a quiet supply, each within 5 %. It fails on
+any negative output energy in either Liberty, and compares the pin
+capacitance of A with its drawn gate area.
 
 ## Routed block
 
